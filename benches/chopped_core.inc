@@ -7,15 +7,18 @@
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* logic and clock through 1 kOhm, 5 ns edges
-vbias_en bias_en_src 0 pwl(0 0 2u 0 2.005u {vdd})
+* logic and clock through 1 kOhm, 2 ns edges in 0.2 ns pieces
+vbias_en bias_en_src 0 pwl(0 0 2u 0 2.0002u {0.1*vdd} 2.0004u {0.2*vdd} 2.0006u {0.3*vdd} 2.0008u {0.4*vdd}
++ 2.0010u {0.5*vdd} 2.0012u {0.6*vdd} 2.0014u {0.7*vdd} 2.0016u {0.8*vdd} 2.0018u {0.9*vdd} 2.0020u {vdd})
 rbias_en bias_en_src bias_en 1k
-vchop_en chop_en_src 0 pwl(0 0 60u 0 60.005u {vdd})
+vchop_en chop_en_src 0 pwl(0 0 60u 0 60.0002u {0.1*vdd} 60.0004u {0.2*vdd} 60.0006u {0.3*vdd} 60.0008u {0.4*vdd}
++ 60.0010u {0.5*vdd} 60.0012u {0.6*vdd} 60.0014u {0.7*vdd} 60.0016u {0.8*vdd} 60.0018u {0.9*vdd} 60.0020u {vdd})
 rchop_en chop_en_src chop_en 1k
-vrst_sum rst_sum_src 0 pwl(0 {vdd} 100u {vdd} 100.005u 0)
+vrst_sum rst_sum_src 0 pwl(0 {vdd} 100u {vdd} 100.0002u {0.9*vdd} 100.0004u {0.8*vdd} 100.0006u {0.7*vdd}
++ 100.0008u {0.6*vdd} 100.0010u {0.5*vdd} 100.0012u {0.4*vdd} 100.0014u {0.3*vdd} 100.0016u {0.2*vdd}
++ 100.0018u {0.1*vdd} 100.0020u 0)
 rrst_sum rst_sum_src rst_sum 1k
-vclk_chop clk_chop_src 0 pulse(0 {vdd} 5u 5n 5n 9.995u 20u)
-rclk_chop clk_chop_src clk_chop 1k
+.include benches/clocks.inc
 
 * device under test
 xbias vdd vss bias_en bias_en_b vcm_in vcm_out ib_tail ib_pcas ib_sink ib_ncas ib_stage2 ib_cmfb halec_bias

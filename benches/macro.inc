@@ -10,10 +10,7 @@ vground vss 0 0
 
 * en and clocks through 1 kOhm, 2 ns edges
 ren en_src en 1k
-vclk_chop clk_chop_src 0 pulse(0 {vdd} 5u 2n 2n 9.998u 20u)
-rclk_chop clk_chop_src clk_chop 1k
-vclk_ref clk_ref_src 0 pulse(0 {vdd} 7u 2n 2n 15.2569u 30.5176u)
-rclk_ref clk_ref_src clk_ref 1k
+.include benches/clocks.inc
 
 * electrodes: 2 kOhm each around vdd/2, half-cell offset vid between them
 vcommon ecm 0 {vdd/2}

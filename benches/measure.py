@@ -39,8 +39,11 @@ def read_wrdata(path, names):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path} holds a value that is not finite")
     time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
+    # ngspice can write two rows at one time where it takes femtosecond steps at an edge
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time goes back")
+    if time[-1] <= time[0]:
+        raise MeasureError(f"{path}: time does not advance")
     return {"time": time, **{name: data[:, 2 * k + 1] for k, name in enumerate(names)}}
 
 
@@ -131,12 +134,28 @@ def edge_time(time, value, level, rising=True, start=0.0):
     return float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
 
 
+def ready_tick(time, enable, clock, ready, vdd):
+    """The clk_ref rising edge, counted from the enable edge, on which ready rose."""
+    half = 0.5 * vdd
+    start = edge_time(time, enable, half)
+    raised = edge_time(time, ready, half, start=start)
+    above = clock > half
+    k = np.nonzero(~above[:-1] & above[1:])[0]
+    rises = time[k] + (half - clock[k]) * (time[k + 1] - time[k]) / (clock[k + 1] - clock[k])
+    return int(np.count_nonzero((rises > start) & (rises <= raised)))
+
+
 # loop gain
+
+MONOTONIC_BAND = 3.0
+
 
 def phase_margin(frequency, loop_gain):
     """Phase margin in degrees and unity-gain frequency of a loop gain T = A beta.
 
-    The last fall of |T| through unity is the crossover. Its phase is taken in
+    |T| must fall through unity once, and fall at every point from where it was
+    last above 3 to where it is first below 1/3; anything else is numerical noise
+    or a second crossover, and no margin is read from it. The phase is taken in
     (-360, 0] degrees, so a loop whose feedback has the wrong sign (T near 180
     degrees at low frequency) shows a negative margin rather than a good one.
     """
@@ -144,7 +163,16 @@ def phase_margin(frequency, loop_gain):
     falls = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
     if len(falls) == 0:
         raise MeasureError("the loop gain never falls through unity")
-    k = falls[-1]
+    if len(falls) > 1:
+        crossings = ", ".join(f"{frequency[k]:.3g}" for k in falls)
+        raise MeasureError(f"the loop gain falls through unity {len(falls)} times (near {crossings} Hz)")
+    k = falls[0]
+    above = np.nonzero(magnitude[:k + 1] >= MONOTONIC_BAND)[0]
+    below = np.nonzero(magnitude[k + 1:] <= 1 / MONOTONIC_BAND)[0]
+    first = above[-1] if len(above) else 0
+    last = k + 1 + below[0] if len(below) else len(magnitude) - 1
+    if np.any(np.diff(magnitude[first:last + 1]) >= 0):
+        raise MeasureError(f"the loop gain does not fall monotonically through unity near {frequency[k]:.3g} Hz")
     fraction = math.log(magnitude[k]) / (math.log(magnitude[k]) - math.log(magnitude[k + 1]))
     step = math.degrees(np.angle(loop_gain[k + 1] / loop_gain[k]))
     phase = (math.degrees(np.angle(loop_gain[k])) + fraction * step) % 360.0
@@ -152,10 +180,24 @@ def phase_margin(frequency, loop_gain):
     return 180.0 + phase, float(frequency[k] * (frequency[k + 1] / frequency[k]) ** fraction)
 
 
-def read_loop(path):
-    """Frequency and complex loop gain from a wrdata file of its real and imaginary parts."""
+def read_complex(path):
+    """Frequency and a complex quantity from a wrdata file of its real and imaginary parts."""
     wave = read_wrdata(path, ["real", "imag"])
     return wave["time"], wave["real"] + 1j * wave["imag"]
+
+
+def middlebrook(voltage_ratio, current_ratio):
+    """Loop gain from Middlebrook's voltage and current injection ratios at one break point."""
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def read_loop(stem):
+    """Frequency and loop gain from the voltage-run (STEM_v.txt) and current-run (STEM_i.txt) files."""
+    frequency, voltage_ratio = read_complex(f"{stem}_v.txt")
+    frequency_i, current_ratio = read_complex(f"{stem}_i.txt")
+    if len(frequency) != len(frequency_i) or np.any(frequency != frequency_i):
+        raise MeasureError(f"{stem}: the voltage and current runs have different frequencies")
+    return frequency, middlebrook(voltage_ratio, current_ratio)
 
 
 def worst(values, sense):
@@ -203,20 +245,28 @@ def mismatch(folder):
             "cmrr_50hz_db": 20 * math.log10(NOMINAL_GAIN * abs(step) / moved)}
 
 
+MACRO_LOGIC = ["en", "clk_ref", "ready"]
+
+
+def macro_tick(wave):
+    return ready_tick(wave["time"], wave["en"], wave["clk_ref"], wave["ready"], supply())
+
+
 def wakeup(folder):
-    wave = read_wrdata(folder / "wakeup.txt", ["en", "vod"])
+    wave = read_wrdata(folder / "wakeup.txt", MACRO_LOGIC + ["vod"])
     time = wave["time"]
     enable = edge_time(time, wave["en"], 0.5 * supply())
     grid, vod = trailing_mean(time, wave["vod"])
     final = mean_over(time, wave["vod"], time[-1] - 5 * CHOP_PERIOD, time[-1])
-    return {"t_wake_us": settling_time(grid, vod, final, 4e-3, enable) * 1e6, "vout_final_mv": final * 1e3}
+    return {"t_wake_us": settling_time(grid, vod, final, 4e-3, enable) * 1e6, "vout_final_mv": final * 1e3,
+            "ready_tick": macro_tick(wave)}
 
 
 REVERSAL = 0.65e-3
 
 
 def function(folder):
-    wave = read_wrdata(folder / "function.txt", ["ready", "vid", "vod"])
+    wave = read_wrdata(folder / "function.txt", MACRO_LOGIC + ["vid", "vod"])
     time = wave["time"]
     ready = edge_time(time, wave["ready"], 0.5 * supply())
     if ready + 5 * CHOP_PERIOD > REVERSAL:
@@ -226,14 +276,14 @@ def function(folder):
     swing = positive[1] - negative[1]
     if abs(swing) < 1e-3:
         raise MeasureError("the electrode voltage was not reversed")
-    return {"gain_vv": (positive[0] - negative[0]) / swing, "t_ready_us": ready * 1e6,
+    return {"gain_vv": (positive[0] - negative[0]) / swing, "t_ready_us": ready * 1e6, "ready_tick": macro_tick(wave),
             "vout_pos_mv": positive[0] * 1e3, "vout_neg_mv": negative[0] * 1e3}
 
 
 def stability(folder):
     figures = {}
     for loop in ("dm", "cm"):
-        margins = [phase_margin(*read_loop(folder / f"stability_{loop}_{case}.txt")) for case in (0, 1)]
+        margins = [phase_margin(*read_loop(folder / f"stability_{loop}_{case}")) for case in (0, 1)]
         worst_margin, worst_unity = worst(margins, "min")
         figures[f"pm_{loop}_deg"] = worst_margin
         figures[f"ugf_{loop}_hz"] = worst_unity
@@ -241,16 +291,26 @@ def stability(folder):
 
 
 def power(folder):
-    wave = read_wrdata(folder / "power.txt", ["isupply"])
+    wave = read_wrdata(folder / "power.txt", MACRO_LOGIC + ["isupply"])
     vdd = supply()
     current = mean_over(wave["time"], wave["isupply"], wave["time"][-1] - 0.2e-3, wave["time"][-1])
-    return {"p_active_uw": abs(current) * vdd * 1e6, "i_active_ua": abs(current) * 1e6}
+    return {"p_active_uw": abs(current) * vdd * 1e6, "i_active_ua": abs(current) * 1e6, "ready_tick": macro_tick(wave)}
+
+
+POWERDOWN_WINDOW = 100e-6
 
 
 def powerdown(folder):
-    wave = read_wrdata(folder / "powerdown.txt", ["isupply"])
-    current = mean_over(wave["time"], wave["isupply"], wave["time"][-1] - 200e-6, wave["time"][-1])
-    return {"i_pd_na": abs(current) * 1e9}
+    wave = read_wrdata(folder / "powerdown.txt", MACRO_LOGIC + ["isupply"])
+    time, half = wave["time"], 0.5 * supply()
+    tick = macro_tick(wave)
+    disable = edge_time(time, wave["en"], half, rising=False, start=edge_time(time, wave["en"], half))
+    if time[-1] - disable < 2 * POWERDOWN_WINDOW:
+        raise MeasureError("the record ends too soon after en fell")
+    if np.any(wave["ready"][time > time[-1] - POWERDOWN_WINDOW] > half):
+        raise MeasureError("ready is still high in power-down")
+    current = mean_over(time, wave["isupply"], time[-1] - POWERDOWN_WINDOW, time[-1])
+    return {"i_pd_na": abs(current) * 1e9, "ready_tick": tick}
 
 
 BENCHES = {"closed_loop": closed_loop, "mismatch": mismatch, "wakeup": wakeup, "function": function,

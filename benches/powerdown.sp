@@ -1,15 +1,18 @@
-powerdown: HALEC macro with en low and both clocks running, supply current
+powerdown: HALEC macro awake and chopping, then en low with both clocks running, supply current
 
 .include benches/macro.inc
 
-* en held low, 10 mV of electrode offset
-ven en_src 0 0
+* en high from 20 us until past ready, then low for the rest of the run
+ven en_src 0 pwl(0 0 20u 0 20.0002u {0.1*vdd} 20.0004u {0.2*vdd} 20.0006u {0.3*vdd} 20.0008u {0.4*vdd}
++ 20.0010u {0.5*vdd} 20.0012u {0.6*vdd} 20.0014u {0.7*vdd} 20.0016u {0.8*vdd} 20.0018u {0.9*vdd} 20.0020u {vdd}
++ 520u {vdd} 520.0002u {0.9*vdd} 520.0004u {0.8*vdd} 520.0006u {0.7*vdd} 520.0008u {0.6*vdd} 520.0010u {0.5*vdd}
++ 520.0012u {0.4*vdd} 520.0014u {0.3*vdd} 520.0016u {0.2*vdd} 520.0018u {0.1*vdd} 520.0020u 0)
 voffset vid 0 10m
 
 .control
 set num_threads=1
-save vsupply#branch
-tran 50n 0.3m 0 1u
-wrdata powerdown.txt i(vsupply)
+save en clk_ref ready vsupply#branch
+tran 50n 0.76m 0 1u
+wrdata powerdown.txt en clk_ref ready i(vsupply)
 .endc
 .end

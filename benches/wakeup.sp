@@ -3,14 +3,15 @@ wakeup: HALEC macro from power-down with 10 mV of electrode offset
 .include benches/macro.inc
 
 * en rises at 20 us, 10 mV of electrode offset
-ven en_src 0 pwl(0 0 20u 0 20.002u {vdd})
+ven en_src 0 pwl(0 0 20u 0 20.0002u {0.1*vdd} 20.0004u {0.2*vdd} 20.0006u {0.3*vdd} 20.0008u {0.4*vdd}
++ 20.0010u {0.5*vdd} 20.0012u {0.6*vdd} 20.0014u {0.7*vdd} 20.0016u {0.8*vdd} 20.0018u {0.9*vdd} 20.0020u {vdd})
 voffset vid 0 10m
 
 .control
 set num_threads=1
-save en outp outn
+save en clk_ref ready outp outn
 tran 50n 1m 0 1u
 let vod = v(outp) - v(outn)
-wrdata wakeup.txt en vod
+wrdata wakeup.txt en clk_ref ready vod
 .endc
 .end

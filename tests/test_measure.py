@@ -52,7 +52,21 @@ def test_read_wrdata_wrong_width(tmp_path):
 
 def test_read_wrdata_time_backwards(tmp_path):
     (tmp_path / "w.txt").write_text("0 1\n2e-6 1\n1e-6 1\n")
-    with pytest.raises(MeasureError, match="time"):
+    with pytest.raises(MeasureError, match="time goes back"):
+        measure.read_wrdata(tmp_path / "w.txt", ["a"])
+
+
+def test_read_wrdata_equal_times(tmp_path):
+    # two rows at one time, as ngspice writes at a femtosecond step, are kept
+    (tmp_path / "w.txt").write_text("0 0\n1e-6 0\n1e-6 1.8\n2e-6 1.8\n")
+    wave = measure.read_wrdata(tmp_path / "w.txt", ["a"])
+    assert list(wave["time"]) == [0, 1e-6, 1e-6, 2e-6]
+    assert measure.edge_time(wave["time"], wave["a"], 0.9) == pytest.approx(1e-6)
+
+
+def test_read_wrdata_time_stands_still(tmp_path):
+    (tmp_path / "w.txt").write_text("1e-6 0\n1e-6 1\n")
+    with pytest.raises(MeasureError, match="does not advance"):
         measure.read_wrdata(tmp_path / "w.txt", ["a"])
 
 
@@ -167,8 +181,55 @@ def test_phase_margin_no_crossing():
         measure.phase_margin(frequency, two_pole_loop(frequency))
 
 
-def write_loop(path, frequency, loop):
-    write(path, frequency, loop.real, loop.imag)
+def write_loop(stem, frequency, loop):
+    """Voltage- and current-run files whose Middlebrook combination is loop: Tv = Ti = 2 T + 1."""
+    ratio = 2 * loop + 1
+    for run in ("v", "i"):
+        write(Path(f"{stem}_{run}.txt"), frequency, ratio.real, ratio.imag)
+
+
+def test_middlebrook_known_answers():
+    # equal ratios X give (X - 1) / 2; an ideal current run (Ti huge) leaves Tv, and the other way round
+    assert measure.middlebrook(49.0, 49.0) == pytest.approx(24.0)
+    assert measure.middlebrook(-49.0, -49.0) == pytest.approx(-25.0)
+    assert measure.middlebrook(30.0, 1e12) == pytest.approx(30.0, rel=1e-9)
+    assert measure.middlebrook(1e12, 30.0) == pytest.approx(30.0, rel=1e-9)
+    assert measure.middlebrook(30.0, 60.0) == pytest.approx((1800 - 1) / 92)
+
+
+def test_read_loop_frequencies_differ(tmp_path):
+    frequency = np.logspace(0, 8, 201)
+    loop = two_pole_loop(frequency)
+    write(tmp_path / "s_v.txt", frequency, loop.real, loop.imag)
+    write(tmp_path / "s_i.txt", frequency * 1.01, loop.real, loop.imag)
+    with pytest.raises(MeasureError, match="different frequencies"):
+        measure.read_loop(tmp_path / "s")
+
+
+def test_read_loop_missing_current_run(tmp_path):
+    frequency = np.logspace(0, 8, 201)
+    loop = two_pole_loop(frequency)
+    write(tmp_path / "s_v.txt", frequency, loop.real, loop.imag)
+    with pytest.raises(MeasureError, match="missing"):
+        measure.read_loop(tmp_path / "s")
+
+
+def test_phase_margin_refuses_noisy_crossover():
+    frequency = np.logspace(0, 8, 4001)
+    loop = two_pole_loop(frequency)
+    # a bump of 30 % near the crossover, as numerical noise gives, keeps |T| from falling monotonically
+    bump = 1 + 0.3 * np.exp(-((np.log10(frequency) - np.log10(60e3)) / 0.02) ** 2)
+    with pytest.raises(MeasureError, match="monotonically"):
+        measure.phase_margin(frequency, loop * bump)
+
+
+def test_phase_margin_refuses_second_crossing():
+    frequency = np.logspace(0, 8, 4001)
+    loop = two_pole_loop(frequency)
+    # a resonance far above the crossover lifts |T| back over unity
+    resonance = 1 + 1e5 * np.exp(-((np.log10(frequency) - 7) / 0.05) ** 2)
+    with pytest.raises(MeasureError, match="2 times"):
+        measure.phase_margin(frequency, loop * resonance)
 
 
 def test_stability_worst_case_both_orders(tmp_path):
@@ -177,8 +238,8 @@ def test_stability_worst_case_both_orders(tmp_path):
     expected_poor = measure.phase_margin(frequency, poor)[0]
     for rest, apart in ((good, poor), (poor, good)):
         for loop in ("dm", "cm"):
-            write_loop(tmp_path / f"stability_{loop}_0.txt", frequency, rest)
-            write_loop(tmp_path / f"stability_{loop}_1.txt", frequency, apart)
+            write_loop(tmp_path / f"stability_{loop}_0", frequency, rest)
+            write_loop(tmp_path / f"stability_{loop}_1", frequency, apart)
         figures = measure.stability(tmp_path)
         assert figures["pm_dm_deg"] == pytest.approx(expected_poor, abs=1e-9)
         assert figures["pm_cm_deg"] == pytest.approx(expected_poor, abs=1e-9)
@@ -186,7 +247,7 @@ def test_stability_worst_case_both_orders(tmp_path):
 
 def test_stability_missing_case(tmp_path):
     frequency = np.logspace(0, 8, 201)
-    write_loop(tmp_path / "stability_dm_0.txt", frequency, two_pole_loop(frequency))
+    write_loop(tmp_path / "stability_dm_0", frequency, two_pole_loop(frequency))
     with pytest.raises(MeasureError, match="missing"):
         measure.stability(tmp_path)
 
@@ -248,14 +309,53 @@ def test_mismatch_without_step(tmp_path):
         measure.mismatch(tmp_path)
 
 
+TICK = 30.5176e-6
+
+
+def macro_logic(time, enable=20e-6, ready_tick=15, disable=None):
+    """en, clk_ref and ready of a whole-macro run: ready rises 5 ns after the given clk_ref tick."""
+    clock = np.where(((time - 7e-6) % TICK < TICK / 2) & (time >= 7e-6), 1.8, 0.0)
+    first = 7e-6 + TICK * math.ceil((enable - 7e-6) / TICK)
+    raised = first + (ready_tick - 1) * TICK + 5e-9
+    en = np.where(time < enable, 0.0, 1.8)
+    ready = np.where(time < raised, 0.0, 1.8)
+    if disable is not None:
+        en = np.where(time < disable, en, 0.0)
+        ready = np.where(time < disable, ready, 0.0)
+    return en, clock, ready
+
+
+def test_ready_tick_counts_edges():
+    time = np.linspace(0, 0.6e-3, 600001)
+    for tick in (15, 14, 3):
+        en, clock, ready = macro_logic(time, ready_tick=tick)
+        assert measure.ready_tick(time, en, clock, ready, 1.8) == tick
+
+
+def test_ready_tick_enable_just_after_an_edge():
+    # en 1 us after a clk_ref edge: that edge is not counted
+    time = np.linspace(0, 0.6e-3, 600001)
+    en, clock, ready = macro_logic(time, enable=7e-6 + TICK + 1e-6)
+    assert measure.ready_tick(time, en, clock, ready, 1.8) == 15
+
+
+def test_ready_tick_never_raised():
+    time = np.linspace(0, 0.6e-3, 60001)
+    en, clock, _ = macro_logic(time)
+    with pytest.raises(MeasureError, match="no rising"):
+        measure.ready_tick(time, en, clock, 0 * time, 1.8)
+
+
 def test_wakeup_figures(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     start, release, tau = 20e-6, 100e-6, 40e-6
     time = np.linspace(0, 0.8e-3, 160001)
     en = np.where(time < start, 0.0, 1.8)
     vod = np.where(time < release, 0.0, 0.4 * (1 - np.exp(-(time - release) / tau)))
-    write(tmp_path / "wakeup.txt", time, en, vod + square(time, 0.03))
+    _, clock, ready = macro_logic(time, enable=start)
+    write(tmp_path / "wakeup.txt", time, en, clock, ready, vod + square(time, 0.03))
     figures = measure.wakeup(tmp_path)
+    assert figures["ready_tick"] == 15
     assert figures["vout_final_mv"] == pytest.approx(400, abs=0.01)
     # trailing one-period mean lags the settled exponential by about half a period
     expected = release - start + tau * math.log(0.4 / 4e-3) + PERIOD / 2
@@ -265,52 +365,80 @@ def test_wakeup_figures(tmp_path, monkeypatch):
 def test_function_figures(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     time = np.linspace(0, 1.2e-3, 24001)
-    ready = np.where(time < 0.5e-3, 0.0, 1.8)
+    en, clock, ready = macro_logic(time)
     vid = np.where(time < measure.REVERSAL, 10e-3, -10e-3)
-    write(tmp_path / "function.txt", time, ready, vid, 39.6 * vid + 0.002 + square(time, 0.02))
+    write(tmp_path / "function.txt", time, en, clock, ready, vid, 39.6 * vid + 0.002 + square(time, 0.02))
     figures = measure.function(tmp_path)
     assert figures["gain_vv"] == pytest.approx(39.6, rel=1e-4)
-    assert figures["t_ready_us"] == pytest.approx(500, abs=0.1)
+    assert figures["t_ready_us"] == pytest.approx((7 + 15 * 30.5176) + 0.005, abs=0.1)
+    assert figures["ready_tick"] == 15
 
 
 def test_function_ready_late(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     time = np.linspace(0, 1.2e-3, 2401)
-    ready = np.where(time < 0.64e-3, 0.0, 1.8)
+    en, clock, ready = macro_logic(time, ready_tick=20)
     vid = np.where(time < measure.REVERSAL, 10e-3, -10e-3)
-    write(tmp_path / "function.txt", time, ready, vid, 40 * vid)
+    write(tmp_path / "function.txt", time, en, clock, ready, vid, 40 * vid)
     with pytest.raises(MeasureError, match="too late"):
         measure.function(tmp_path)
 
 
 def test_power_figures(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    time = np.linspace(0, 0.6e-3, 6001)
-    write(tmp_path / "power.txt", time, -15e-6 + square(time, 2e-6))
+    time = np.linspace(0, 0.8e-3, 80001)
+    write(tmp_path / "power.txt", time, *macro_logic(time, ready_tick=16), -15e-6 + square(time, 2e-6))
     figures = measure.power(tmp_path)
     assert figures["p_active_uw"] == pytest.approx(27.0, rel=1e-4)
+    assert figures["ready_tick"] == 16
 
 
 def test_power_without_supply(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    time = np.linspace(0, 0.6e-3, 601)
-    write(tmp_path / "power.txt", time, 0 * time)
+    time = np.linspace(0, 0.8e-3, 8001)
+    write(tmp_path / "power.txt", time, *macro_logic(time), 0 * time)
     with pytest.raises(MeasureError, match="SIGNOFF_VDD"):
         measure.power(tmp_path)
 
 
 def test_wakeup_without_supply(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    time = np.linspace(0, 0.4e-3, 401)
-    write(tmp_path / "wakeup.txt", time, np.where(time < 20e-6, 0.0, 1.8), 0 * time)
+    time = np.linspace(0, 0.6e-3, 6001)
+    write(tmp_path / "wakeup.txt", time, *macro_logic(time), 0 * time)
     with pytest.raises(MeasureError, match="SIGNOFF_VDD"):
         measure.wakeup(tmp_path)
 
 
-def test_powerdown_figure(tmp_path):
-    time = np.linspace(0, 0.4e-3, 4001)
-    write(tmp_path / "powerdown.txt", time, 120e-9 + square(time, 50e-9))
-    assert measure.powerdown(tmp_path)["i_pd_na"] == pytest.approx(120, rel=1e-3)
+def powerdown_current(time, disable):
+    """15 uA awake, then a decay to 120 nA with 50 nA of chopper-rate ripple."""
+    return np.where(time < disable, 15e-6, 120e-9 + 15e-6 * np.exp(-(time - disable) / 5e-6)) + square(time, 50e-9)
+
+
+def test_powerdown_figure(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    time = np.linspace(0, 0.76e-3, 76001)
+    write(tmp_path / "powerdown.txt", time, *macro_logic(time, disable=0.52e-3), powerdown_current(time, 0.52e-3))
+    figures = measure.powerdown(tmp_path)
+    assert figures["i_pd_na"] == pytest.approx(120, rel=1e-3)
+    assert figures["ready_tick"] == 15
+
+
+def test_powerdown_ready_left_high(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    time = np.linspace(0, 0.76e-3, 76001)
+    en, clock, ready = macro_logic(time)
+    en = np.where(time < 0.52e-3, en, 0.0)
+    write(tmp_path / "powerdown.txt", time, en, clock, ready, powerdown_current(time, 0.52e-3))
+    with pytest.raises(MeasureError, match="ready is still high"):
+        measure.powerdown(tmp_path)
+
+
+def test_powerdown_en_never_falls(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    time = np.linspace(0, 0.76e-3, 76001)
+    write(tmp_path / "powerdown.txt", time, *macro_logic(time), 15e-6 + 0 * time)
+    with pytest.raises(MeasureError, match="falling"):
+        measure.powerdown(tmp_path)
 
 
 def test_main_fails_on_missing_file(tmp_path, monkeypatch, capsys):
