@@ -2,16 +2,28 @@ clkgen: chopper phases, dead time and modes with asynchronous chop_en and rst_su
 
 vdd vdd 0 {vdd}
 
-* 50 kHz clock, rising edges at 3 us + k 20 us
-vclk clk_src 0 pulse(0 {vdd} 3u 5n 5n 9.995u 20u)
+* 50 kHz clock, rising edges at 3 us + k 20 us, 5 ns edges in 0.5 ns pieces
+vclk clk_src 0 pwl( 0 0 3u 0 3.0005u {0.1*vdd} 3.0010u {0.2*vdd} 3.0015u {0.3*vdd} 3.0020u {0.4*vdd}
++ 3.0025u {0.5*vdd} 3.0030u {0.6*vdd} 3.0035u {0.7*vdd} 3.0040u {0.8*vdd} 3.0045u {0.9*vdd} 3.0050u {vdd}
++ 13u {vdd} 13.0005u {0.9*vdd} 13.0010u {0.8*vdd} 13.0015u {0.7*vdd} 13.0020u {0.6*vdd} 13.0025u {0.5*vdd}
++ 13.0030u {0.4*vdd} 13.0035u {0.3*vdd} 13.0040u {0.2*vdd} 13.0045u {0.1*vdd} 13.0050u 0 20u 0) r=0
 rclk clk_src clk_chop 1k
 
 * chop_en up at 27.3 us and down at 217.9 us; rst_sum down at 61.7 us, up at 131.1 us, down at 150.4 us
-ven en_src 0 pwl(0 0 27.3u 0 27.305u {vdd} 217.9u {vdd} 217.905u 0)
+ven en_src 0 pwl( 0 0 27.3u 0 27.3005u {0.1*vdd} 27.3010u {0.2*vdd} 27.3015u {0.3*vdd} 27.3020u {0.4*vdd}
++ 27.3025u {0.5*vdd} 27.3030u {0.6*vdd} 27.3035u {0.7*vdd} 27.3040u {0.8*vdd} 27.3045u {0.9*vdd} 27.3050u {vdd}
++ 217.9u {vdd} 217.9005u {0.9*vdd} 217.9010u {0.8*vdd} 217.9015u {0.7*vdd} 217.9020u {0.6*vdd} 217.9025u {0.5*vdd}
++ 217.9030u {0.4*vdd} 217.9035u {0.3*vdd} 217.9040u {0.2*vdd} 217.9045u {0.1*vdd} 217.9050u 0)
 ren en_src chop_en 1k
-vrst rst_src 0 pwl(0 {vdd} 61.7u {vdd} 61.705u 0 131.1u 0 131.105u {vdd} 150.4u {vdd} 150.405u 0)
+vrst rst_src 0 pwl( 0 {vdd} 61.7u {vdd} 61.7005u {0.9*vdd} 61.7010u {0.8*vdd} 61.7015u {0.7*vdd} 61.7020u {0.6*vdd}
++ 61.7025u {0.5*vdd} 61.7030u {0.4*vdd} 61.7035u {0.3*vdd} 61.7040u {0.2*vdd} 61.7045u {0.1*vdd} 61.7050u 0
++ 131.1u 0 131.1005u {0.1*vdd} 131.1010u {0.2*vdd} 131.1015u {0.3*vdd} 131.1020u {0.4*vdd} 131.1025u {0.5*vdd}
++ 131.1030u {0.6*vdd} 131.1035u {0.7*vdd} 131.1040u {0.8*vdd} 131.1045u {0.9*vdd} 131.1050u {vdd} 150.4u {vdd}
++ 150.4005u {0.9*vdd} 150.4010u {0.8*vdd} 150.4015u {0.7*vdd} 150.4020u {0.6*vdd} 150.4025u {0.5*vdd} 150.4030u {0.4*vdd}
++ 150.4035u {0.3*vdd} 150.4040u {0.2*vdd} 150.4045u {0.1*vdd} 150.4050u 0)
 rrst rst_src rst_sum 1k
 
+.include spice/halec_clkgen.spice
 xdut vdd 0 clk_chop chop_en rst_sum phi1 phi1_b phi2 phi2_b dem1 dem1_b dem2 dem2_b halec_clkgen
 
 * chopper gates and wire on the phase lines, demodulator gates on the others

@@ -313,8 +313,66 @@ def powerdown(folder):
     return {"i_pd_na": abs(current) * 1e9, "ready_tick": tick}
 
 
+PULSE_WATCH = 2.5e-6
+
+
+def crossings(time, value, level, rising):
+    """Every crossing of level in the given sense, linearly interpolated."""
+    above = value > level
+    k = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    return time[k] + (level - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k])
+
+
+def en_pulse(folder):
+    """Pulses on en that clear some registers but not all.
+
+    Before each en-low pulse the macro must be awake. Within PULSE_WATCH after
+    its falling edge each of bias_en, chop_en, rst_sum, ready and the clock
+    generator's run flag is marked cleared if it left its awake level at all.
+    """
+    names = ["en", "bias_en", "chop_en", "rst_sum", "ready", "run"]
+    wave = read_wrdata(folder / "en_pulse.txt", names)
+    time, half = wave["time"], 0.5 * supply()
+    awake = {"bias_en": True, "chop_en": True, "rst_sum": False, "ready": True, "run": True}
+    falls = crossings(time, wave["en"], half, rising=False)
+    rises = crossings(time, wave["en"], half, rising=True)
+    if len(rises) == 0 or len(falls) < 2:
+        raise MeasureError("en does not rise and then pulse low at least twice")
+    partial, cleared, ignored = 0, [], []
+    for fall in falls[falls > rises[0]]:
+        later = rises[rises > fall]
+        if len(later) == 0 or later[0] > fall + PULSE_WATCH:
+            raise MeasureError(f"en stays low after {fall * 1e6:.3f} us")
+        width = later[0] - fall
+        before = np.nonzero(time < fall - 0.1e-6)[0][-1]
+        window = (time > fall) & (time < fall + PULSE_WATCH)
+        if time[-1] < fall + PULSE_WATCH:
+            raise MeasureError(f"the record ends within {PULSE_WATCH * 1e6:g} us of the pulse at {fall * 1e6:.3f} us")
+        touched = 0
+        for name, high in awake.items():
+            if (wave[name][before] > half) != high:
+                raise MeasureError(f"{name} is not at its awake level before the pulse at {fall * 1e6:.3f} us")
+            values = wave[name][window]
+            touched += bool(np.any(values < half) if high else np.any(values > half))
+        if touched == len(awake):
+            cleared.append(width)
+        elif touched == 0:
+            ignored.append(width)
+        else:
+            partial += 1
+            print(f"partial clear: {touched} of {len(awake)} by {width * 1e9:.3g} ns at {fall * 1e6:.3f} us",
+                  file=sys.stderr)
+    if not cleared:
+        raise MeasureError("no pulse cleared the macro, so the sweep does not reach a clearing width")
+    figures = {"partial_clears": partial, "pulses": partial + len(cleared) + len(ignored),
+               "narrowest_clear_ns": min(cleared) * 1e9}
+    if ignored:
+        figures["widest_ignored_ns"] = max(ignored) * 1e9
+    return figures
+
+
 BENCHES = {"closed_loop": closed_loop, "mismatch": mismatch, "wakeup": wakeup, "function": function,
-           "stability": stability, "power": power, "powerdown": powerdown}
+           "stability": stability, "power": power, "powerdown": powerdown, "en_pulse": en_pulse}
 
 
 def main(argv):

@@ -1,14 +1,22 @@
 seq_cells: halec_seq as the kit's transistor cells, wake-up order and power-down current
 .csparam vsupply = {vdd}
 
+.include build/spice/halec_seq.spice
 xseq vdd 0 clk_ref en bias_en rst_sum chop_en ready halec_seq
 vsupply vdd 0 {vdd}
 
 * stimulus
 * A clk_ref rising edge comes 1 us before the en edge at 100 us, so the wake-up takes its longest count.
-vclk clk_source 0 pulse(0 {vdd} 7.4472u 2n 2n 15.2568u 30.5176u)
+* Clock and en edges are 2 ns, written in 0.2 ns pieces so that ngspice resolves every one.
+vclk clk_source 0 pwl( 0 0 7.4472u 0 7.4474u {0.1*vdd} 7.4476u {0.2*vdd} 7.4478u {0.3*vdd} 7.4480u {0.4*vdd}
++ 7.4482u {0.5*vdd} 7.4484u {0.6*vdd} 7.4486u {0.7*vdd} 7.4488u {0.8*vdd} 7.4490u {0.9*vdd} 7.4492u {vdd}
++ 22.7040u {vdd} 22.7042u {0.9*vdd} 22.7044u {0.8*vdd} 22.7046u {0.7*vdd} 22.7048u {0.6*vdd} 22.7050u {0.5*vdd}
++ 22.7052u {0.4*vdd} 22.7054u {0.3*vdd} 22.7056u {0.2*vdd} 22.7058u {0.1*vdd} 22.7060u 0 30.5176u 0) r=0
 rclk clk_source clk_ref 1k
-ven en_source 0 pwl(0 0 100u 0 100.002u {vdd} 650u {vdd} 650.002u 0)
+ven en_source 0 pwl( 0 0 100u 0 100.0002u {0.1*vdd} 100.0004u {0.2*vdd} 100.0006u {0.3*vdd} 100.0008u {0.4*vdd}
++ 100.0010u {0.5*vdd} 100.0012u {0.6*vdd} 100.0014u {0.7*vdd} 100.0016u {0.8*vdd} 100.0018u {0.9*vdd} 100.0020u {vdd}
++ 650u {vdd} 650.0002u {0.9*vdd} 650.0004u {0.8*vdd} 650.0006u {0.7*vdd} 650.0008u {0.6*vdd} 650.0010u {0.5*vdd}
++ 650.0012u {0.4*vdd} 650.0014u {0.3*vdd} 650.0016u {0.2*vdd} 650.0018u {0.1*vdd} 650.0020u 0)
 ren en_source en 1k
 
 * loads

@@ -2,8 +2,9 @@
 
 .subckt halec vdd vss inp inn outp outn en clk_chop clk_ref ready
 
-* sequencer
-xseq vdd vss clk_ref en bias_en rst_sum chop_en ready halec_seq
+* en filter and sequencer
+xdeglitch vdd vss en en_clean halec_deglitch
+xseq vdd vss clk_ref en_clean bias_en rst_sum chop_en ready halec_seq
 
 * bias
 xbias vdd vss bias_en bias_en_b vcm_in vcm_out ib_tail ib_pcas ib_sink ib_ncas ib_stage2 ib_cmfb halec_bias

@@ -1,0 +1,64 @@
+en_pulse: en filter, sequencer and clock generator cells, en-low pulses of 0.1 to 20 ns while awake
+
+* A pulse on en must clear every register, the clock generator's run flag
+* included, or none. The macro wakes once, then takes one en-low pulse every
+* 20 us, each 0.5 us after a clk_ref edge, with 0.1 ns edges. The widths are
+* 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.7, 1, 1.5, 2, 3, 4, 5, 7, 10, 14 and 20 ns
+* between half-supply points. clk_ref runs at 1 MHz here, so that a full clear
+* is ready again 15 ticks later, well before the next pulse.
+
+vsupply vdd 0 {vdd}
+
+* clocks through 1 kOhm, 2 ns edges in 0.2 ns pieces
+vclk_ref clk_ref_src 0 pwl(0 0 0.25u 0 0.2502u {0.1*vdd} 0.2504u {0.2*vdd} 0.2506u {0.3*vdd} 0.2508u {0.4*vdd}
++ 0.2510u {0.5*vdd} 0.2512u {0.6*vdd} 0.2514u {0.7*vdd} 0.2516u {0.8*vdd} 0.2518u {0.9*vdd} 0.2520u {vdd}
++ 0.75u {vdd} 0.7502u {0.9*vdd} 0.7504u {0.8*vdd} 0.7506u {0.7*vdd} 0.7508u {0.6*vdd} 0.7510u {0.5*vdd}
++ 0.7512u {0.4*vdd} 0.7514u {0.3*vdd} 0.7516u {0.2*vdd} 0.7518u {0.1*vdd} 0.7520u 0 1u 0) r=0
+rclk_ref clk_ref_src clk_ref 1k
+vclk_chop clk_chop_src 0 pwl(0 0 0.1u 0 0.1002u {0.1*vdd} 0.1004u {0.2*vdd} 0.1006u {0.3*vdd} 0.1008u {0.4*vdd}
++ 0.1010u {0.5*vdd} 0.1012u {0.6*vdd} 0.1014u {0.7*vdd} 0.1016u {0.8*vdd} 0.1018u {0.9*vdd} 0.1020u {vdd}
++ 1.1u {vdd} 1.1002u {0.9*vdd} 1.1004u {0.8*vdd} 1.1006u {0.7*vdd} 1.1008u {0.6*vdd} 1.1010u {0.5*vdd}
++ 1.1012u {0.4*vdd} 1.1014u {0.3*vdd} 1.1016u {0.2*vdd} 1.1018u {0.1*vdd} 1.1020u 0 2u 0) r=0
+rclk_chop clk_chop_src clk_chop 1k
+
+* en: awake at 1 us, then the pulses
+ven en_src 0 pwl(
++ 0 0 1u 0 1.0001u {vdd} 20500n {vdd} 20500.10n 0 20500.20n {vdd} 40500n {vdd} 40500.10n 0
++ 40500.15n 0 40500.25n {vdd} 60500n {vdd} 60500.10n 0 60500.20n 0 60500.30n {vdd} 80500n {vdd} 80500.10n 0
++ 80500.30n 0 80500.40n {vdd} 100500n {vdd} 100500.10n 0 100500.40n 0 100500.50n {vdd} 120500n {vdd} 120500.10n 0
++ 120500.50n 0 120500.60n {vdd} 140500n {vdd} 140500.10n 0 140500.70n 0 140500.80n {vdd} 160500n {vdd} 160500.10n 0
++ 160501.00n 0 160501.10n {vdd} 180500n {vdd} 180500.10n 0 180501.50n 0 180501.60n {vdd} 200500n {vdd} 200500.10n 0
++ 200502.00n 0 200502.10n {vdd} 220500n {vdd} 220500.10n 0 220503.00n 0 220503.10n {vdd} 240500n {vdd} 240500.10n 0
++ 240504.00n 0 240504.10n {vdd} 260500n {vdd} 260500.10n 0 260505.00n 0 260505.10n {vdd} 280500n {vdd} 280500.10n 0
++ 280507.00n 0 280507.10n {vdd} 300500n {vdd} 300500.10n 0 300510.00n 0 300510.10n {vdd} 320500n {vdd} 320500.10n 0
++ 320514.00n 0 320514.10n {vdd} 340500n {vdd} 340500.10n 0 340520.00n 0 340520.10n {vdd})
+ren en_src en 1k
+cwire_en en 0 20f
+
+* cells under test
+.include spice/halec_clkgen.spice
+.include build/spice/halec_seq.spice
+xdeglitch vdd 0 en en_clean halec_deglitch
+xseq vdd 0 clk_ref en_clean bias_en rst_sum chop_en ready halec_seq
+xclkgen vdd 0 clk_chop chop_en rst_sum phi1 phi1_b phi2 phi2_b dem1 dem1_b dem2 dem2_b halec_clkgen
+
+* loads: bias and pseudo-resistor gates, chopper and demodulator gates, the ready pin
+cbias bias_en 0 50f
+crst rst_sum 0 50f
+cready ready 0 5p
+cl1 phi1 0 300f
+cl2 phi1_b 0 300f
+cl3 phi2 0 300f
+cl4 phi2_b 0 300f
+cl5 dem1 0 200f
+cl6 dem1_b 0 200f
+cl7 dem2 0 200f
+cl8 dem2_b 0 200f
+
+.control
+set num_threads=1
+save en bias_en chop_en rst_sum ready v(xclkgen.run)
+tran 1n 343.5u 0 50n
+wrdata en_pulse.txt en bias_en chop_en rst_sum ready v(xclkgen.run)
+.endc
+.end
