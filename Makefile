@@ -4,12 +4,12 @@ YOSYS ?= yosys
 SIGNOFF ?= signoff
 CONFIG := signoff/halec.toml
 
-.PHONY: all deps gmid seq build test signoff pending check demo clean
+.PHONY: all deps gmid seq layout build test signoff pending check demo clean
 
 all: build
 
 deps:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib gdstk
 
 # gm/ID tables from ngspice sweeps of the kit's devices
 gmid: build/gmid/gmid_tt.csv
@@ -27,7 +27,24 @@ build/seq/halec_seq.json: rtl/halec_seq.sv synth/halec_seq.tcl
 build/spice/halec_seq.spice: build/seq/halec_seq.json scripts/seq_to_spice.py
 	$(PYTHON) scripts/seq_to_spice.py $< -o $@
 
-build: gmid seq
+# drawn cells of the core: device cells from Magic's generators, wiring by gdstk
+LAYOUT_DEVICES := layout/devices.py
+layout: build/gds/halec_caps.gds build/gds/halec_chop_in.gds build/gds/halec_chop_fb.gds
+
+build/gds/halec_caps.gds: layout/halec_caps.py $(LAYOUT_DEVICES)
+	$(PYTHON) layout/halec_caps.py -o $@
+
+build/gds/halec_chop_in.gds: layout/halec_chop.py $(LAYOUT_DEVICES)
+	$(PYTHON) layout/halec_chop.py halec_chop_in -o $@
+
+build/gds/halec_chop_fb.gds: layout/halec_chop.py $(LAYOUT_DEVICES)
+	$(PYTHON) layout/halec_chop.py halec_chop_fb -o $@
+
+# plan view of the capacitor array for the documentation
+doc/halec_caps.png: build/gds/halec_caps.gds layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py --caps $< $@
+
+build: gmid seq layout
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -13,11 +13,12 @@ HALF = 7                # columns in each half of the array
 ROWS = 6
 
 # Plates of one half-row are one metal3 sheet. Where neighbours sit on different plates, capm.11
-# keeps every capm 1.34 um from the other plate, and each plate reaches EXTEND past its capm so
-# that Cfb sees as much bottom-plate metal around it as a Cin unit inside a sheet.
+# keeps every capm 1.34 um from the other plate, met3.3d keeps wide plates 0.4 um apart, and each
+# plate reaches EXTEND past its capm so that Cfb sees as much bottom-plate metal around it as a
+# Cin unit inside a sheet.
 PITCH_SHARED = 10.75
 EXTEND = 1.05
-PITCH_APART = 12.25
+PITCH_APART = 12.4
 CHANNEL = 13.0          # between the two Cfb columns, for their two metal2 wires
 ROW_PITCH = 11.45
 
@@ -50,6 +51,11 @@ def polarity(row, side):
     return "n" if left == "p" else "p"
 
 
+def plate_polarity(row, side):
+    """Bottom net of a half-row; the dummy rows take the net of the row beside them."""
+    return polarity(min(max(row, 0), ROWS - 1), side)
+
+
 def role(row, column):
     """What sits at an inner position: cin, cfb or dummy."""
     if row == ROWS // 2 and column in (HALF - 1, HALF):
@@ -57,6 +63,25 @@ def role(row, column):
     if row == ROWS // 2 - 1 and column in (HALF - 1, HALF):
         return "dummy"
     return "cin"
+
+
+def unit_map():
+    """Centre and name of every unit: P and N for Cin, FP and FN for Cfb, d for a dummy."""
+    xs = columns()
+    names = {}
+    for row in range(-1, ROWS + 1):
+        for column in range(-1, 2 * HALF + 1):
+            y = (row + 1) * ROW_PITCH
+            inner = 0 <= row < ROWS and 0 <= column < 2 * HALF
+            kind = role(row, column) if inner else "dummy"
+            side = "left" if column < HALF else "right"
+            if kind == "cin":
+                names[xs[column], y] = polarity(row, side).upper()
+            elif kind == "cfb":
+                names[xs[column], y] = "FP" if column < HALF else "FN"
+            else:
+                names[xs[column], y] = "d"
+    return names
 
 
 def build():
@@ -88,7 +113,8 @@ def build():
                 x0, x1 = (x0, xs[inner] + reach) if side == "left" else (xs[inner] - reach, x1)
             rect(top, MET3, x0, y0, x1, y1)
 
-    # dummies: top plate shorted to the bottom plate through via3 outside the capm
+    # dummies: top plate shorted to the bottom plate through via3 outside the capm, every plate
+    # on the Cin net of its half-row, so none floats
     for row in (-1, ROWS):
         for span in (range(-1, HALF), range(HALF, 2 * HALF + 1)):
             for column in list(span)[:-1]:
@@ -127,8 +153,8 @@ def build():
             "n_sum": (outer + sign * 5.0, outer + sign * 6.6),
             "p_sum": (outer + sign * 8.8, outer + sign * 10.8),
         }
-        for row in range(ROWS):
-            pol = polarity(row, side)
+        for row in range(-1, ROWS + 1):
+            pol = plate_polarity(row, side)
             y = ys[row]
             rect(top, MET3, edge, y - STUB, outer, y + STUB)
             via_array(top, VIA2, min(edge, outer), y - STUB / 2, max(edge, outer), y + STUB / 2)
@@ -174,7 +200,10 @@ def build():
         pol = net[0]
         for side in ("left", "right"):
             lo, hi = sorted(spine[side][net])
-            side_rows = [row for row in range(ROWS) if polarity(row, side) == pol]
+            if net.endswith("bot"):
+                side_rows = [row for row in range(-1, ROWS + 1) if plate_polarity(row, side) == pol]
+            else:
+                side_rows = [row for row in range(ROWS) if polarity(row, side) == pol]
             if net.endswith("bot"):
                 rect(top, spine_layer[net], lo, ys[min(side_rows)] - STUB, hi, y1)
             else:

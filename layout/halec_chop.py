@@ -82,6 +82,12 @@ def build(name):
                 if toward > 0:
                     cut(top, VIA2, strip.cx, y_bus)
 
+        # The generator's gate pads are under the metal1 minimum area (met1.6), so both are lengthened.
+        for terminals, toward in ((n, 1), (p, -1)):
+            pad = terminals["gate_top"] if toward > 0 else terminals["gate_bottom"]
+            y0, y1 = (pad.y0, pad.y0 + 0.32) if toward > 0 else (pad.y1 - 0.32, pad.y1)
+            rect(top, MET1, pad.x0, y0, pad.x1, y1)
+
         # gates: the pad away from the buses, metal2 over the guard ring to the clock bus
         for terminals, net, toward in ((n, n_gate, -1), (p, p_gate, 1)):
             pad = terminals["gate_bottom"] if toward < 0 else terminals["gate_top"]
