@@ -25,6 +25,7 @@ ROW_PITCH = 11.45
 # wires
 CFB_WIRE = (0.175, 0.775)    # metal2 of each Cfb bottom plate, from its plate edge into the channel
 SUM_STRIP = 2.0
+EXIT = 1.6           # metal5 between two dummy rows, whose top plates are 1.99 um apart
 TAB = 1.5
 STUB = 1.0
 
@@ -164,26 +165,35 @@ def build():
                 lo, hi = sorted(spine[side]["n_bot"])
                 via_array(top, VIA1, lo, y - STUB / 2, hi, y + STUB / 2)
 
-    # top plates: a metal5 strip along each half-row, via4 into every Cin and Cfb patch
+    # Top plates: a metal5 strip along each half-row, via4 into every Cin and Cfb patch. The strip
+    # leaves between two rows of the dummy column, not over a dummy, because a dummy's top plate
+    # is on the Cin net below it and 19 um2 of metal5 over it added 1.3 fF to one Cin only.
     for row in range(ROWS):
         for side in ("left", "right"):
             pol = polarity(row, side)
             span = range(0, HALF) if side == "left" else range(HALF, 2 * HALF)
             members = [column for column in span if role(row, column) != "dummy"]
             y = ys[row]
+            y_exit = y + ROW_PITCH / 2
             for column in members:
                 patch = placed[row, column]["top"]
                 via_array(top, VIA4, patch.cx - 2.0, y - 0.7, patch.cx + 2.0, y + 0.7)
             if side == "left":
                 inner = placed[row, max(members)]["top"].x1
+                outer_patch = placed[row, 0]["top"].x0
                 far = min(spine[side][f"{pol}_sum"])
+                turn = (outer_patch, outer_patch + EXIT)
             else:
                 inner = placed[row, min(members)]["top"].x0
+                outer_patch = placed[row, 2 * HALF - 1]["top"].x1
                 far = max(spine[side][f"{pol}_sum"])
-            rect(top, MET5, far, y - SUM_STRIP / 2, inner, y + SUM_STRIP / 2)
+                turn = (outer_patch - EXIT, outer_patch)
+            rect(top, MET5, outer_patch, y - SUM_STRIP / 2, inner, y + SUM_STRIP / 2)
+            rect(top, MET5, turn[0], y - SUM_STRIP / 2, turn[1], y_exit + EXIT / 2)
+            rect(top, MET5, far, y_exit - EXIT / 2, turn[1] if side == "left" else turn[0], y_exit + EXIT / 2)
             if pol == "n":
                 lo, hi = sorted(spine[side]["n_sum"])
-                via_array(top, VIA4, lo, y - SUM_STRIP / 2, hi, y + SUM_STRIP / 2)
+                via_array(top, VIA4, lo, y_exit - EXIT / 2, hi, y_exit + EXIT / 2)
 
     # side spines and the buses: Cin plates along the top, summing nodes along the bottom
     ring_top = ys[ROWS] + plate_half
@@ -207,7 +217,7 @@ def build():
             if net.endswith("bot"):
                 rect(top, spine_layer[net], lo, ys[min(side_rows)] - STUB, hi, y1)
             else:
-                rect(top, spine_layer[net], lo, y0, hi, ys[max(side_rows)] + SUM_STRIP / 2)
+                rect(top, spine_layer[net], lo, y0, hi, ys[max(side_rows)] + ROW_PITCH / 2 + EXIT / 2)
         x0 = min(spine["left"][net])
         x1 = max(spine["right"][net])
         rect(top, layer, x0, y0, x1, y1)
