@@ -4,7 +4,7 @@ YOSYS ?= yosys
 SIGNOFF ?= signoff
 CONFIG := signoff/halec.toml
 
-.PHONY: all deps gmid seq build test signoff pending check demo clean
+.PHONY: all deps gmid seq build layout test signoff pending check demo clean
 
 all: build
 
@@ -28,6 +28,17 @@ build/spice/halec_seq.spice: build/seq/halec_seq.json scripts/seq_to_spice.py
 	$(PYTHON) scripts/seq_to_spice.py $< -o $@
 
 build: gmid seq
+
+# drawn blocks: the kit's device generators in Magic, placed and wired by gdstk
+OTA_DEVICES := layout/ota_devices.py
+
+layout: build/gds/halec_stage2.gds build/gds/halec_cmfb.gds
+
+build/gds/halec_stage2.gds: layout/halec_stage2.py $(OTA_DEVICES)
+	cd layout && $(PYTHON) halec_stage2.py -o ../$@
+
+build/gds/halec_cmfb.gds: layout/halec_cmfb.py $(OTA_DEVICES)
+	cd layout && $(PYTHON) halec_cmfb.py -o ../$@
 
 test:
 	$(PYTHON) -m pytest -q tests
