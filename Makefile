@@ -32,7 +32,10 @@ build: gmid seq
 # drawn blocks: the kit's device generators in Magic, placed and wired by gdstk
 OTA_DEVICES := layout/ota_devices.py
 
-layout: build/gds/halec_stage2.gds build/gds/halec_cmfb.gds
+layout: build/gds/halec_stage1.gds build/gds/halec_stage2.gds build/gds/halec_cmfb.gds
+
+build/gds/halec_stage1.gds: layout/halec_stage1.py layout/ota_floor.py $(OTA_DEVICES)
+	cd layout && $(PYTHON) halec_stage1.py -o ../$@
 
 build/gds/halec_stage2.gds: layout/halec_stage2.py $(OTA_DEVICES)
 	cd layout && $(PYTHON) halec_stage2.py -o ../$@

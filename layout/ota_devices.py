@@ -131,13 +131,14 @@ def _number(value):
     return f"{value:g}".replace(".", "p").replace("-", "m")
 
 
-def mos(kind, w, l, nf=1):
-    """A MOSFET with nf fingers of width w, gate contacts on top, guard ring with metal on its sides.
+def mos(kind, w, l, nf=1, gate="top"):
+    """A MOSFET with nf fingers of width w, gate contacts on one side, guard ring with metal on its sides.
 
     Terminals: g (gate pads), sd (diffusion stripes, left to right), b (guard ring sides).
     """
-    name = f"ota_{kind}_w{_number(w)}_l{_number(l)}_nf{nf}"
-    params = {"w": w, "l": l, "nf": nf, "topc": 1, "botc": 0, "guard": 1,
+    flip = "" if gate == "top" else "_gb"
+    name = f"ota_{kind}_w{_number(w)}_l{_number(l)}_nf{nf}{flip}"
+    params = {"w": w, "l": l, "nf": nf, "topc": int(gate == "top"), "botc": int(gate != "top"), "guard": 1,
               "viagl": 100, "viagr": 100, "viagt": 0, "viagb": 0}
     cell = _load(name, _generate(name, kind, params))
     diff = _rects(cell, "diff")[0]
@@ -145,7 +146,7 @@ def mos(kind, w, l, nf=1):
     for rect in _rects(cell, "m1"):
         if rect.x1 < diff.x0 or rect.x0 > diff.x1:
             ring.append(rect)
-        elif rect.y0 > diff.y1:
+        elif rect.y0 > diff.y1 or rect.y1 < diff.y0:
             gates.append(rect)
         else:
             stripes.append(rect)

@@ -1,0 +1,107 @@
+"""Layout of halec_stage1: PMOS-input folded cascode with the demodulator at the folding nodes and the load chopper
+at the PMOS source drains.
+
+Rows from the bottom: lower sink devices, upper sink devices, demodulator and NMOS cascodes, PMOS cascodes and
+load chopper, PMOS sources and tail, input pair. The summing nodes meet only the pair's gates and the dummies'
+vdd in the top channel, and their columns lie outermost in the left spine.
+"""
+
+import argparse
+
+from ota_devices import Builder, mos
+from ota_floor import Floor, Part, dummy
+
+PORTS = ["vdd", "vss", "sump", "sumn", "o1p", "o1n", "vcmfb", "dem1", "dem1_b", "dem2", "dem2_b",
+         "ib_tail", "ib_pcas", "ib_sink", "ib_ncas"]
+
+# summing nodes outermost; clock columns nearest the rows, so that clock tracks cross no other column
+LEFT = ["sump", "sumn", "vss", "vdd", "ib_sink", "ib_ncas", "ib_pcas", "ib_tail", "vcmfb", "o1p", "o1n",
+        "dem1", "dem2", "dem1_b", "dem2_b"]
+RIGHT = ["folda", "foldb", "tail"]
+
+# sink units: a and b sides around the diode, common centroid
+SINK_ORDER = "abbaabdbaabba"
+# input pair and PMOS cascodes, interdigitated
+PAIR_ORDER = "abbaabbaabbaabbaabba"
+CASCODE_ORDER = "abbaabba"
+TAIL_UNITS = 8
+
+# track order in the sink channel: escapes from above land above those from below at the same x
+ORDER = {1: [["fold*", "ib_sink"], ["*_mid"], ["vss"]]}
+
+
+def build(out):
+    b = Builder("halec_stage1")
+    floor = Floor(b, LEFT, RIGHT, PORTS, order=ORDER)
+
+    sink_upper = mos("nfet_01v8", 2, 14)
+    sink_lower = mos("nfet_01v8", 2, 14, gate="bottom")
+    ncas_diode = mos("nfet_01v8", 0.8, 16)
+    ncas = mos("nfet_01v8", 4, 4)
+    switch_n = mos("nfet_01v8", 1, 0.15)
+    pcas_diode = mos("pfet_01v8", 1.2, 4, gate="bottom")
+    pcas = mos("pfet_01v8", 6.25, 0.5, nf=2, gate="bottom")
+    switch_p = mos("pfet_01v8", 1, 0.15, gate="bottom")
+    source = mos("pfet_01v8", 1.8, 4)
+    tail = mos("pfet_01v8", 3, 4)
+    pair = mos("pfet_01v8_lvt", 6.5, 0.5, nf=2)
+
+    # sinks: two devices of L = 14 in series a unit, the lower row with its gates turned down
+    counters = {"a": 0, "b": 0}
+    lower, upper = [dummy(sink_lower, "vss")], [dummy(sink_upper, "vss")]
+    for side in SINK_ORDER:
+        if side == "d":
+            middle, drain = "sinkd_mid", "ib_sink"
+        else:
+            counters[side] += 1
+            middle, drain = f"sink{side}{counters[side]}_mid", f"fold{side}"
+        lower.append(Part(sink_lower, "ib_sink", "vss", middle, "vss"))
+        upper.append(Part(sink_upper, "ib_sink", middle, drain, "vss"))
+    lower.append(dummy(sink_lower, "vss"))
+    upper.append(dummy(sink_upper, "vss"))
+    floor.row(lower)
+    floor.row(upper)
+
+    # demodulator beside the NMOS cascodes and their gate reference
+    cascodes = [Part(ncas, "ib_ncas", "ncasp" if side == "a" else "ncasn", "o1p" if side == "a" else "o1n", "vss")
+                for side in "abba"]
+    floor.row([Part(ncas_diode, "ib_ncas", "ncasb_mid", "ib_ncas", "vss"),
+               Part(ncas_diode, "ib_ncas", "vss", "ncasb_mid", "vss"),
+               dummy(ncas, "vss"), *cascodes, dummy(ncas, "vss"),
+               Part(switch_n, "dem1", "ncasn", "folda", "vss"),
+               Part(switch_n, "dem2", "ncasp", "folda", "vss"),
+               Part(switch_n, "dem2", "ncasn", "foldb", "vss"),
+               Part(switch_n, "dem1", "ncasp", "foldb", "vss")])
+
+    # PMOS cascodes and load chopper, gates turned down toward the clock channel
+    cascodes = [Part(pcas, "ib_pcas", "pcasp" if side == "a" else "pcasn", "o1p" if side == "a" else "o1n", "vdd")
+                for side in CASCODE_ORDER]
+    floor.row([Part(pcas_diode, "ib_pcas", "vdd", "ib_pcas", "vdd"),
+               dummy(pcas, "vdd"), *cascodes, dummy(pcas, "vdd"),
+               Part(switch_p, "dem1_b", "pcasp", "srcp", "vdd"),
+               Part(switch_p, "dem2_b", "pcasn", "srcp", "vdd"),
+               Part(switch_p, "dem2_b", "pcasp", "srcn", "vdd"),
+               Part(switch_p, "dem1_b", "pcasn", "srcn", "vdd")], well="pmos")
+
+    # PMOS sources from vcmfb, and the tail with its diode in the middle
+    sources = [Part(source, "vcmfb", "vdd", "srcp" if side == "a" else "srcn", "vdd") for side in "abba"]
+    tails = [Part(tail, "ib_tail", "vdd", "tail", "vdd") for _ in range(TAIL_UNITS)]
+    tails.insert(TAIL_UNITS // 2, Part(tail, "ib_tail", "vdd", "ib_tail", "vdd"))
+    floor.row([dummy(source, "vdd"), *sources, dummy(source, "vdd"),
+               dummy(tail, "vdd"), *tails, dummy(tail, "vdd")], well="pmos")
+
+    # input pair, body at vdd
+    pairs = [Part(pair, "sump" if side == "a" else "sumn", "tail", "folda" if side == "a" else "foldb", "vdd")
+             for side in PAIR_ORDER]
+    floor.row([dummy(pair, "vdd"), *pairs, dummy(pair, "vdd")], well="pmos")
+
+    floor.build()
+    b.write(out)
+    box = b.box()
+    print(f"halec_stage1: {box.width:.1f} x {box.height:.1f} um")
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("-o", "--out", default="build/gds/halec_stage1.gds")
+    build(parser.parse_args().out)
