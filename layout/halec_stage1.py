@@ -3,7 +3,8 @@ at the PMOS source drains.
 
 Rows from the bottom: lower sink devices, upper sink devices, demodulator and NMOS cascodes, PMOS cascodes and
 load chopper, PMOS sources and tail, input pair. The summing nodes meet only the pair's gates and the dummies'
-vdd in the top channel, and their columns lie outermost in the left spine.
+vdd in the top channel, where a vdd track runs between them, and their columns lie outermost, sump on the left
+and sumn on the right.
 """
 
 import argparse
@@ -14,10 +15,11 @@ from ota_floor import Floor, Part, dummy
 PORTS = ["vdd", "vss", "sump", "sumn", "o1p", "o1n", "vcmfb", "dem1", "dem1_b", "dem2", "dem2_b",
          "ib_tail", "ib_pcas", "ib_sink", "ib_ncas"]
 
-# summing nodes outermost; clock columns nearest the rows, so that clock tracks cross no other column
-LEFT = ["sump", "sumn", "vss", "vdd", "ib_sink", "ib_ncas", "ib_pcas", "ib_tail", "vcmfb", "o1p", "o1n",
+# summing nodes outermost on opposite sides; clock columns nearest the rows, so that clock tracks cross
+# no other column
+LEFT = ["sump", "vss", "vdd", "ib_sink", "ib_ncas", "ib_pcas", "ib_tail", "vcmfb", "o1p", "o1n",
         "dem1", "dem2", "dem1_b", "dem2_b"]
-RIGHT = ["folda", "foldb", "tail"]
+RIGHT = ["folda", "foldb", "tail", "sumn"]
 
 # sink units: a and b sides around the diode, common centroid
 SINK_ORDER = "abbaabdbaabba"
@@ -27,7 +29,8 @@ CASCODE_ORDER = "abbaabba"
 TAIL_UNITS = 8
 
 # track order in the sink channel: escapes from above land above those from below at the same x
-ORDER = {1: [["fold*", "ib_sink"], ["*_mid"], ["vss"]]}
+ORDER = {1: [["fold*", "ib_sink"], ["*_mid"], ["vss"]],
+         6: [["sump"], ["vdd"], ["sumn"]]}
 
 
 def build(out):

@@ -2,7 +2,7 @@
 
 import argparse
 
-from ota_devices import (COLUMN, Builder, Channel, Columns, mim, mos, res_high_po, row, snap, well)
+from ota_devices import (COLUMN, Builder, Channel, Columns, channel_depth, mim, mos, res_high_po, row, snap, well)
 
 PORTS = ["vdd", "vss", "o1p", "o1n", "outp", "outn", "pd", "ib_stage2"]
 
@@ -25,16 +25,16 @@ def build(out):
     switch_n = mos("nfet_01v8", 1, 0.5)
     driver = mos("pfet_01v8", 5, 0.5, nf=2)
     switch_p = mos("pfet_01v8", 1, 0.5)
-    nulling = res_high_po("1p41", 35, nx=5)
+    nulling = res_high_po("1p41", 17.5, nx=10)
 
     # NMOS row: clamps outside, sinks in a common-centroid row with dummies
     n_row = [("pdp", switch_n), ("dummy", sink),
              ("p", sink), ("n", sink), ("n", sink), ("p", sink), ("diode", sink),
              ("p", sink), ("n", sink), ("n", sink), ("p", sink),
              ("dummy", sink), ("pdn", switch_n), ("pdinvn", switch_n)]
-    n_bottom_nets = ["vss", "outp", "outn", "ib_stage2", "pd_b"]
+    n_bottom_nets = ["vss", "outp", "outn", "ib_stage2", "pd_b", "o1p", "o1n", "mzp", "mzn"]
     n_top_nets = ["ib_stage2", "pd", "vss"]
-    y = snap(0.7 + (len(n_bottom_nets) - 1) * 0.7 + 1.2)
+    y = snap(channel_depth(n_bottom_nets) + 0.5)
     placed = row(b, [device for _, device in n_row], x_devices, y)
     n_bottom = Channel(b, n_bottom_nets, min(p.box.y0 for p in placed), "below")
     n_top = Channel(b, n_top_nets, max(p.box.y1 for p in placed), "above")
@@ -48,6 +48,8 @@ def build(out):
         n_bottom.connect(device["sd"][1], drain)
         for ring in device["b"]:
             n_bottom.connect(ring, "vss")
+    n_right = max(p.box.x1 for p in placed)
+    n_base = min(p.box.y0 for p in placed)
 
     # PMOS row: drivers interdigitated ABBAABBA, clamps at the ends
     p_row = [("pdinvp", switch_p), ("pup", switch_p)]
@@ -55,7 +57,7 @@ def build(out):
     p_row += [("pun", switch_p)]
     p_bottom_nets = ["vdd", "outp", "outn", "o1p", "o1n", "pd_b"]
     p_top_nets = ["o1p", "o1n", "pd_b", "pd"]
-    y = snap(n_top.far + 1.5 + 0.7 + (len(p_bottom_nets) - 1) * 0.7 + 0.5)
+    y = snap(n_top.far + 1.5 + channel_depth(p_bottom_nets))
     placed = row(b, [device for _, device in p_row], x_devices, y)
     well(b, placed)
     p_bottom = Channel(b, p_bottom_nets, min(p.box.y0 for p in placed), "below")
@@ -72,26 +74,23 @@ def build(out):
         for ring in device["b"]:
             p_bottom.connect(ring, "vdd")
 
-    # nulling resistors, five stripes in series each
-    r_bottom_nets = ["vss", "o1p", "o1n"]
-    r_top_nets = ["mzp", "mzn"]
-    y = snap(p_top.far + 1.5 + 0.7 + (len(r_bottom_nets) - 1) * 0.7 + 0.5)
-    placed = row(b, [nulling, nulling], x_devices, y, gap=2.0)
-    r_bottom = Channel(b, r_bottom_nets, min(p.box.y0 for p in placed), "below")
-    r_top = Channel(b, r_top_nets, max(p.box.y1 for p in placed), "above")
-    for device, (start, end) in zip(placed, [("o1p", "mzp"), ("o1n", "mzn")]):
+    # nulling resistors beside the transistor rows, ten stripes in series each, both ends down
+    x = snap(max(n_right, max(p.box.x1 for p in placed)) + 3.0)
+    resistors = row(b, [nulling, nulling], x, n_base, gap=2.0, align="bottom")
+    for device, (start, end) in zip(resistors, [("o1p", "mzp"), ("o1n", "mzn")]):
         top, bottom = device["top"], device["bottom"]
         for index in range(len(top) - 1):
             ends = top if index % 2 == 0 else bottom
             b.rect("m1", ends[index].x0, ends[index].y0, ends[index + 1].x1, ends[index].y1)
-        r_bottom.connect(bottom[0], start, width=0.3)
-        r_top.connect(top[-1], end, width=0.3)
+        n_bottom.connect(bottom[0], start, width=0.3)
+        n_bottom.connect(bottom[-1], end, width=0.3)
         for ring in device["b"]:
-            r_bottom.connect(ring, "vss")
+            n_bottom.connect(ring, "vss")
+    top_of_rows = max(p_top.far, max(r.box.y1 for r in resistors))
 
     # Miller capacitors: n group in the two lower rows, p group in the two upper rows
     unit = mim(30, 30)
-    y = snap(r_top.far + 4.0)
+    y = snap(top_of_rows + 4.0)
     groups = {}
     for group in ("n", "p"):
         rows = []
@@ -124,19 +123,19 @@ def build(out):
                 else:
                     b.rect("m4", top.xc - 2.0, y_bus, top.xc + 2.0, top.y0 + 0.5)
         # from the resistor's track to the bus: via2 and via3 at the bus column, metal4 upward
-        y_track = r_top.y[bus_net]
-        r_top.reach(bus_net, x_bus)
+        y_track = n_bottom.y[bus_net]
+        n_bottom.reach(bus_net, x_bus)
         b.via2(x_bus, y_track)
         b.via3(x_bus, y_track)
         b.rect("m3", x_bus - 0.2, y_track - 0.4, x_bus + 0.2, y_track + 0.4)
         b.rect("m4", x_bus - 0.5, y_track - 0.2, x_bus + 0.5, y_bus)
 
     # spine
-    for channel in (n_bottom, n_top, p_bottom, p_top, r_bottom):
+    for channel in (n_bottom, n_top, p_bottom, p_top):
         for net in SPINE:
             if net in channel.y and net not in ("mzp", "mzn"):
                 columns.join(channel, net)
-    for channel in (n_bottom, n_top, p_bottom, p_top, r_bottom, r_top):
+    for channel in (n_bottom, n_top, p_bottom, p_top):
         channel.finish()
     columns.finish()
 
