@@ -1,7 +1,8 @@
 * HALEC core: chopped OTA, choppers, pseudo-resistors and capacitor array
 
+* sump and sumn are ports so that the static benches can give the drawn core a DC path.
 .subckt halec_core vdd vss inp inn outp outn phi1 phi1_b phi2 phi2_b dem1 dem1_b dem2 dem2_b
-+ rst_sum pd vcm_in vcm_out ib_tail ib_pcas ib_sink ib_ncas ib_stage2 ib_cmfb
++ rst_sum pd vcm_in vcm_out ib_tail ib_pcas ib_sink ib_ncas ib_stage2 ib_cmfb sump sumn
 
 * input modulator
 * Phase 1 puts inn on the Cin of sump and inp on the Cin of sumn, so that the
@@ -21,27 +22,5 @@ xcmfb vdd vss outp outn vcm_out vcmfb ib_cmfb halec_cmfb
 
 * feedback remodulator
 xchop_fb vdd vss outp outn cfb_p cfb_n phi1 phi1_b phi2 phi2_b halec_chop_fb
-
-* estimated wire loads
-* Until the core is drawn, each long net carries a capacitance to vss estimated
-* from its length in the planned floorplan (about 0.1 fF/um on metal 2).
-cwire_sump sump vss 25f
-cwire_sumn sumn vss 25f
-cwire_cinp cin_p vss 40f
-cwire_cinn cin_n vss 40f
-cwire_cfbp cfb_p vss 10f
-cwire_cfbn cfb_n vss 10f
-cwire_outp outp vss 60f
-cwire_outn outn vss 60f
-cwire_o1p o1p vss 20f
-cwire_o1n o1n vss 20f
-cwire_phi1 phi1 vss 80f
-cwire_phi1b phi1_b vss 80f
-cwire_phi2 phi2 vss 80f
-cwire_phi2b phi2_b vss 80f
-cwire_dem1 dem1 vss 40f
-cwire_dem1b dem1_b vss 40f
-cwire_dem2 dem2 vss 40f
-cwire_dem2b dem2_b vss 40f
 
 .ends halec_core
