@@ -3,8 +3,11 @@ PYTHON ?= python3
 YOSYS ?= yosys
 SIGNOFF ?= signoff
 CONFIG := signoff/halec.toml
+CONFIGS := $(wildcard signoff/*.toml)
+LIMITS := $(wildcard signoff/*.limits.toml)
+export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps gmid seq layout build test signoff pending check demo clean
+.PHONY: all deps gmid seq layout build test signoff pending check demo plots crossings clean
 
 all: build
 
@@ -64,23 +67,34 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+		echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# CI: build from source, sign off, list what is open, then the unit tests
-check: build
-	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+# CI: install, build from source, sign off every configuration, list what is open, then the unit tests
+check: deps build
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	exit $$status
 
-# the whole macro waking up and amplifying at typical, with a plot
+# the whole macro waking up and amplifying at typical, with a plot in build/
 demo: build
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
-	$(PYTHON) scripts/plot_function.py build/signoff/halec.sim.function/spec/function/tt doc/function_tt.png
+	$(PYTHON) scripts/plot_function.py build/signoff/halec.sim.function/spec/function/tt build/function_tt.png
+	@echo "plot: build/function_tt.png"
+
+# the committed plots, from the demo run and the drawn cells
+plots: demo doc/halec_caps.png
+	cp build/function_tt.png doc/function_tt.png
+
+# each block's shortest bench at the crossing corners X1 to X5, outside CI; failures are recorded too
+crossings: build
+	$(PYTHON) scripts/crossings.py --out doc/crossings.md
 
 clean:
 	rm -rf build
