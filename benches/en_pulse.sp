@@ -1,11 +1,12 @@
 en_pulse: en filter, sequencer and clock generator cells, en-low pulses of 0.1 to 20 ns while awake
 
 * A pulse on en must clear every register, the clock generator's run flag
-* included, or none. The macro wakes once, then takes one en-low pulse every
-* 20 us, each 0.5 us after a clk_ref edge, with 0.1 ns edges. The widths are
-* 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.7, 1, 1.5, 2, 3, 4, 5, 7, 10, 14 and 20 ns
-* between half-supply points. clk_ref runs at 1 MHz here, so that a full clear
-* is ready again 15 ticks later, well before the next pulse.
+* included, or none. The macro wakes once, then takes en-low pulses of 0.1, 0.2,
+* 0.3, 0.5, 1, 2, 3 and 5 ns three ticks apart, which the en filter must ignore,
+* and of 7, 9, 12 and 20 ns eighteen ticks apart, around and past the filter's
+* threshold. Widths are between half-supply points, with 0.1 ns edges, each
+* pulse 0.25 us after a clk_ref edge. clk_ref runs at 1 MHz here, so that a
+* full clear is ready again 15 ticks later, before the next pulse.
 
 vsupply vdd 0 {vdd}
 
@@ -23,15 +24,13 @@ rclk_chop clk_chop_src clk_chop 1k
 
 * en: awake at 1 us, then the pulses
 ven en_src 0 pwl(
-+ 0 0 1u 0 1.0001u {vdd} 20500n {vdd} 20500.10n 0 20500.20n {vdd} 40500n {vdd} 40500.10n 0
-+ 40500.15n 0 40500.25n {vdd} 60500n {vdd} 60500.10n 0 60500.20n 0 60500.30n {vdd} 80500n {vdd} 80500.10n 0
-+ 80500.30n 0 80500.40n {vdd} 100500n {vdd} 100500.10n 0 100500.40n 0 100500.50n {vdd} 120500n {vdd} 120500.10n 0
-+ 120500.50n 0 120500.60n {vdd} 140500n {vdd} 140500.10n 0 140500.70n 0 140500.80n {vdd} 160500n {vdd} 160500.10n 0
-+ 160501.00n 0 160501.10n {vdd} 180500n {vdd} 180500.10n 0 180501.50n 0 180501.60n {vdd} 200500n {vdd} 200500.10n 0
-+ 200502.00n 0 200502.10n {vdd} 220500n {vdd} 220500.10n 0 220503.00n 0 220503.10n {vdd} 240500n {vdd} 240500.10n 0
-+ 240504.00n 0 240504.10n {vdd} 260500n {vdd} 260500.10n 0 260505.00n 0 260505.10n {vdd} 280500n {vdd} 280500.10n 0
-+ 280507.00n 0 280507.10n {vdd} 300500n {vdd} 300500.10n 0 300510.00n 0 300510.10n {vdd} 320500n {vdd} 320500.10n 0
-+ 320514.00n 0 320514.10n {vdd} 340500n {vdd} 340500.10n 0 340520.00n 0 340520.10n {vdd})
++ 0 0 1u 0 1.0001u {vdd} 18500n {vdd} 18500.10n 0 18500.20n {vdd} 21500n {vdd} 21500.10n 0
++ 21500.20n 0 21500.30n {vdd} 24500n {vdd} 24500.10n 0 24500.30n 0 24500.40n {vdd} 27500n {vdd} 27500.10n 0
++ 27500.50n 0 27500.60n {vdd} 30500n {vdd} 30500.10n 0 30501.00n 0 30501.10n {vdd} 33500n {vdd} 33500.10n 0
++ 33502.00n 0 33502.10n {vdd} 36500n {vdd} 36500.10n 0 36503.00n 0 36503.10n {vdd} 39500n {vdd} 39500.10n 0
++ 39505.00n 0 39505.10n {vdd} 42500n {vdd} 42500.10n 0 42507.00n 0 42507.10n {vdd} 60500n {vdd} 60500.10n 0
++ 60509.00n 0 60509.10n {vdd} 78500n {vdd} 78500.10n 0 78512.00n 0 78512.10n {vdd} 96500n {vdd} 96500.10n 0
++ 96520.00n 0 96520.10n {vdd})
 ren en_src en 1k
 cwire_en en 0 20f
 
@@ -58,7 +57,7 @@ cl8 dem2_b 0 200f
 .control
 set num_threads=1
 save en bias_en chop_en rst_sum ready v(xclkgen.run)
-tran 1n 343.5u 0 50n
+tran 20n 99.5u 0 50n
 wrdata en_pulse.txt en bias_en chop_en rst_sum ready v(xclkgen.run)
 .endc
 .end

@@ -1,11 +1,11 @@
 * HALEC en filter: RC low-pass into a Schmitt trigger, so that a pulse on en clears every register or none
 .subckt halec_deglitch vdd vss en en_clean
 
-* low-pass, about 4 ns at tt
+* low-pass, about 8 ns at tt
 * A narrow pulse never crosses the low threshold. A wider one gives an output
 * pulse of at least the time the filter takes from the low to the high
 * threshold, far longer than any flip-flop's minimum clear.
-xrf en filt vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kOhm: 4 ns with 40 fF
+xrf en filt vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kOhm: 8 ns with 40 fF
 xcf filt vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ 40 fF
 
 * Schmitt trigger, inverting

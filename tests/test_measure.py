@@ -449,3 +449,60 @@ def test_main_fails_on_missing_file(tmp_path, monkeypatch, capsys):
 
 def test_main_unknown_bench():
     assert measure.main(["measure.py", "nothing"]) == 2
+
+
+# en pulses
+
+def pulse_record(path, cleared_by, partial_at=None, restart=15e-6):
+    """An en_pulse record: awake at 15 us, en-low pulses of 1 ns at 20 us and 10 ns at 40 us.
+
+    Pulses whose start is in cleared_by clear every register, and the macro is awake again
+    restart later. The pulse at partial_at clears ready alone, for 1 us.
+    """
+    pulses = [(20e-6, 1e-9), (40e-6, 10e-9)]
+    fine = [start + np.linspace(-1e-9, width + 20e-9, 2001) for start, width in pulses]
+    time = np.unique(np.concatenate([np.linspace(0, 60e-6, 6001)] + fine))
+    en = np.where(time > 1e-6, 1.8, 0.0)
+    bias_en = en.copy()
+    awake = time > 15e-6
+    for start, width in pulses:
+        en = np.where((time > start) & (time < start + width), 0.0, en)
+        if start in cleared_by:
+            bias_en = np.where((time > start) & (time < start + width + 8e-9), 0.0, bias_en)
+            awake &= ~((time > start) & (time < start + restart))
+    high = np.where(awake, 1.8, 0.0)
+    ready = high.copy()
+    if partial_at is not None:
+        ready = np.where((time > partial_at) & (time < partial_at + 1e-6), 0.0, ready)
+    write(path, time, en, bias_en, high, 1.8 - high, ready, high)
+
+
+def test_en_pulse_all_or_none(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    pulse_record(tmp_path / "en_pulse.txt", cleared_by=[40e-6])
+    figures = measure.en_pulse(tmp_path)
+    assert figures["partial_clears"] == 0
+    assert figures["pulses"] == 2
+    assert figures["narrowest_clear_ns"] == pytest.approx(10, abs=0.1)
+    assert figures["widest_ignored_ns"] == pytest.approx(1, abs=0.1)
+
+
+def test_en_pulse_partial(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    pulse_record(tmp_path / "en_pulse.txt", cleared_by=[40e-6], partial_at=20e-6)
+    assert measure.en_pulse(tmp_path)["partial_clears"] == 1
+
+
+def test_en_pulse_nothing_clears(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    pulse_record(tmp_path / "en_pulse.txt", cleared_by=[])
+    with pytest.raises(MeasureError, match="no pulse cleared"):
+        measure.en_pulse(tmp_path)
+
+
+def test_en_pulse_not_awake(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    # the first pulse clears, and the second comes before the restart is done
+    pulse_record(tmp_path / "en_pulse.txt", cleared_by=[20e-6, 40e-6], restart=25e-6)
+    with pytest.raises(MeasureError, match="awake level"):
+        measure.en_pulse(tmp_path)
