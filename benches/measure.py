@@ -234,10 +234,10 @@ def closed_loop(folder):
 
 def mismatch(folder):
     wave = read_wrdata(folder / "mismatch.txt", ["vod", "vic"])
-    offset = mean_over(wave["time"], wave["vod"], 0.4e-3, 0.6e-3)
-    before = mean_over(wave["time"], wave["vod"], 0.5e-3, 0.6e-3)
-    after = mean_over(wave["time"], wave["vod"], 1.1e-3, 1.2e-3)
-    step = mean_over(wave["time"], wave["vic"], 1.1e-3, 1.2e-3) - mean_over(wave["time"], wave["vic"], 0.5e-3, 0.6e-3)
+    offset = mean_over(wave["time"], wave["vod"], 0.32e-3, 0.5e-3)
+    before = mean_over(wave["time"], wave["vod"], 0.42e-3, 0.5e-3)
+    after = mean_over(wave["time"], wave["vod"], 0.75e-3, 0.85e-3)
+    step = mean_over(wave["time"], wave["vic"], 0.75e-3, 0.85e-3) - mean_over(wave["time"], wave["vic"], 0.42e-3, 0.5e-3)
     if abs(step) < 0.1:
         raise MeasureError(f"the common-mode step is {step:g} V, not 0.2 V")
     moved = max(abs(after - before), 1e-9)

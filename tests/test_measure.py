@@ -286,9 +286,9 @@ def test_closed_loop_inverted(tmp_path):
 
 
 def test_mismatch_figures(tmp_path):
-    time = np.linspace(0, 1.2e-3, 24001)
-    vic = np.where(time < 0.7e-3, 0.9, 1.1)
-    vod = 40 * 50e-6 + np.where(time < 0.7e-3, 0.0, 0.8e-3) + square(time, 0.02)
+    time = np.linspace(0, 0.85e-3, 17001)
+    vic = np.where(time < 0.52e-3, 0.9, 1.1)
+    vod = 40 * 50e-6 + np.where(time < 0.52e-3, 0.0, 0.8e-3) + square(time, 0.02)
     write(tmp_path / "mismatch.txt", time, vod, vic)
     figures = measure.mismatch(tmp_path)
     assert figures["vos_uv"] == pytest.approx(50.0, rel=1e-3)
@@ -296,14 +296,14 @@ def test_mismatch_figures(tmp_path):
 
 
 def test_mismatch_negative_offset_is_magnitude(tmp_path):
-    time = np.linspace(0, 1.2e-3, 24001)
-    vic = np.where(time < 0.7e-3, 0.9, 1.1)
+    time = np.linspace(0, 0.85e-3, 17001)
+    vic = np.where(time < 0.52e-3, 0.9, 1.1)
     write(tmp_path / "mismatch.txt", time, -40 * 70e-6 + 0 * time, vic)
     assert measure.mismatch(tmp_path)["vos_uv"] == pytest.approx(70.0, rel=1e-3)
 
 
 def test_mismatch_without_step(tmp_path):
-    time = np.linspace(0, 1.2e-3, 2401)
+    time = np.linspace(0, 0.85e-3, 1701)
     write(tmp_path / "mismatch.txt", time, 0 * time, 0.9 + 0 * time)
     with pytest.raises(MeasureError, match="common-mode step"):
         measure.mismatch(tmp_path)
