@@ -2,11 +2,12 @@ en_pulse: en filter, sequencer and clock generator cells, en-low pulses of 0.1 t
 
 * A pulse on en must clear every register, the clock generator's run flag
 * included, or none. The macro wakes once, then takes en-low pulses of 0.1, 0.2,
-* 0.3, 0.5, 1, 2, 3 and 5 ns three ticks apart, which the en filter must ignore,
-* and of 7, 9, 12 and 20 ns eighteen ticks apart, around and past the filter's
-* threshold. Widths are between half-supply points, with 0.1 ns edges, each
-* pulse 0.25 us after a clk_ref edge. clk_ref runs at 1 MHz here, so that a
-* full clear is ready again 15 ticks later, before the next pulse.
+* 0.3, 0.5, 1, 2, 3 and 5 ns two ticks apart, which the en filter must ignore,
+* and last one of 20 ns, which must clear everything. Widths are between
+* half-supply points, with 0.1 ns edges, each pulse 0.25 us after a clk_ref
+* edge. clk_ref runs at 1 MHz here. Pulses between 5 ns and the filter's
+* threshold are swept on the filter alone (benches/en_filter.sp), which must
+* give either no pulse or a full one long enough for every clear.
 
 vsupply vdd 0 {vdd}
 
@@ -24,13 +25,11 @@ rclk_chop clk_chop_src clk_chop 1k
 
 * en: awake at 1 us, then the pulses
 ven en_src 0 pwl(
-+ 0 0 1u 0 1.0001u {vdd} 18500n {vdd} 18500.10n 0 18500.20n {vdd} 21500n {vdd} 21500.10n 0
-+ 21500.20n 0 21500.30n {vdd} 24500n {vdd} 24500.10n 0 24500.30n 0 24500.40n {vdd} 27500n {vdd} 27500.10n 0
-+ 27500.50n 0 27500.60n {vdd} 30500n {vdd} 30500.10n 0 30501.00n 0 30501.10n {vdd} 33500n {vdd} 33500.10n 0
-+ 33502.00n 0 33502.10n {vdd} 36500n {vdd} 36500.10n 0 36503.00n 0 36503.10n {vdd} 39500n {vdd} 39500.10n 0
-+ 39505.00n 0 39505.10n {vdd} 42500n {vdd} 42500.10n 0 42507.00n 0 42507.10n {vdd} 60500n {vdd} 60500.10n 0
-+ 60509.00n 0 60509.10n {vdd} 78500n {vdd} 78500.10n 0 78512.00n 0 78512.10n {vdd} 96500n {vdd} 96500.10n 0
-+ 96520.00n 0 96520.10n {vdd})
++ 0 0 1u 0 1.0001u {vdd} 18500n {vdd} 18500.10n 0 18500.20n {vdd} 20500n {vdd} 20500.10n 0
++ 20500.20n 0 20500.30n {vdd} 22500n {vdd} 22500.10n 0 22500.30n 0 22500.40n {vdd} 24500n {vdd} 24500.10n 0
++ 24500.50n 0 24500.60n {vdd} 26500n {vdd} 26500.10n 0 26501.00n 0 26501.10n {vdd} 28500n {vdd} 28500.10n 0
++ 28502.00n 0 28502.10n {vdd} 30500n {vdd} 30500.10n 0 30503.00n 0 30503.10n {vdd} 32500n {vdd} 32500.10n 0
++ 32505.00n 0 32505.10n {vdd} 34500n {vdd} 34500.10n 0 34520.00n 0 34520.10n {vdd})
 ren en_src en 1k
 cwire_en en 0 20f
 
@@ -57,7 +56,7 @@ cl8 dem2_b 0 200f
 .control
 set num_threads=1
 save en bias_en chop_en rst_sum ready v(xclkgen.run)
-tran 20n 99.5u 0 50n
+tran 20n 37.5u 0 50n
 wrdata en_pulse.txt en bias_en chop_en rst_sum ready v(xclkgen.run)
 .endc
 .end

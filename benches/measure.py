@@ -371,8 +371,52 @@ def en_pulse(folder):
     return figures
 
 
+FILTER_WATCH = 150e-9
+SHORTEST_CLEAR = 2e-9
+
+
+def en_filter(folder):
+    """Pulses on en that give a runt on en_clean: neither none nor a full-swing pulse of SHORTEST_CLEAR or more."""
+    wave = read_wrdata(folder / "en_filter.txt", ["en", "en_clean"])
+    time, vdd = wave["time"], supply()
+    falls = crossings(time, wave["en"], 0.5 * vdd, rising=False)
+    rises = crossings(time, wave["en"], 0.5 * vdd, rising=True)
+    if len(rises) == 0 or len(falls) < 2:
+        raise MeasureError("en does not rise and then pulse low at least twice")
+    out_falls = crossings(time, wave["en_clean"], 0.5 * vdd, rising=False)
+    out_rises = crossings(time, wave["en_clean"], 0.5 * vdd, rising=True)
+    runts, outputs, ignored, passed = 0, [], [], []
+    for fall in falls[falls > rises[0]]:
+        width = rises[rises > fall][0] - fall if np.any(rises > fall) else None
+        if width is None or time[-1] < fall + width + FILTER_WATCH:
+            raise MeasureError(f"the record ends within the pulse at {fall * 1e6:.3f} us")
+        window = (time > fall) & (time < fall + width + FILTER_WATCH)
+        low = float(np.min(wave["en_clean"][window]))
+        if low > 0.9 * vdd:
+            ignored.append(width)
+            continue
+        starts = out_falls[(out_falls > fall) & (out_falls < fall + width + FILTER_WATCH)]
+        ends = out_rises[out_rises > fall]
+        if low > 0.1 * vdd or len(starts) != 1 or len(ends) == 0 or ends[0] > fall + width + FILTER_WATCH:
+            runts += 1
+            continue
+        output = ends[0] - starts[0]
+        if output < SHORTEST_CLEAR:
+            runts += 1
+            continue
+        outputs.append(output)
+        passed.append(width)
+    if not passed:
+        raise MeasureError("no pulse passed the filter, so the sweep does not reach its threshold")
+    figures = {"runts": runts, "shortest_output_ns": min(outputs) * 1e9, "narrowest_passed_ns": min(passed) * 1e9}
+    if ignored:
+        figures["widest_ignored_ns"] = max(ignored) * 1e9
+    return figures
+
+
 BENCHES = {"closed_loop": closed_loop, "mismatch": mismatch, "wakeup": wakeup, "function": function,
-           "stability": stability, "power": power, "powerdown": powerdown, "en_pulse": en_pulse}
+           "stability": stability, "power": power, "powerdown": powerdown, "en_pulse": en_pulse,
+           "en_filter": en_filter}
 
 
 def main(argv):

@@ -506,3 +506,52 @@ def test_en_pulse_not_awake(tmp_path, monkeypatch):
     pulse_record(tmp_path / "en_pulse.txt", cleared_by=[20e-6, 40e-6], restart=25e-6)
     with pytest.raises(MeasureError, match="awake level"):
         measure.en_pulse(tmp_path)
+
+
+def filter_record(path, outputs):
+    """en with en-low pulses of 1, 10 and 20 ns at 1, 2 and 3 us; en_clean from outputs.
+
+    outputs holds, for each pulse, None (no output) or (depth, width): en_clean falls to
+    depth volts for width seconds, 8 ns after the pulse starts.
+    """
+    pulses = [(1e-6, 1e-9), (2e-6, 10e-9), (3e-6, 20e-9)]
+    time = np.unique(np.concatenate([np.linspace(0, 3.5e-6, 35001)]
+                                    + [start + np.linspace(0, 100e-9, 2001) for start, _ in pulses]))
+    en = np.where(time > 0.1e-6, 1.8, 0.0)
+    clean = en.copy()
+    for (start, width), output in zip(pulses, outputs):
+        en = np.where((time > start) & (time < start + width), 0.0, en)
+        if output is not None:
+            depth, length = output
+            clean = np.where((time > start + 8e-9) & (time < start + 8e-9 + length), depth, clean)
+    write(path, time, en, clean)
+
+
+def test_en_filter_clean(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    filter_record(tmp_path / "en_filter.txt", [None, (0.0, 6e-9), (0.0, 15e-9)])
+    figures = measure.en_filter(tmp_path)
+    assert figures["runts"] == 0
+    assert figures["shortest_output_ns"] == pytest.approx(6, abs=0.05)
+    assert figures["narrowest_passed_ns"] == pytest.approx(10, abs=0.05)
+    assert figures["widest_ignored_ns"] == pytest.approx(1, abs=0.05)
+
+
+def test_en_filter_runts(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    # a half-swing dip, then a full-swing pulse too short to clear every register
+    filter_record(tmp_path / "en_filter.txt", [(0.9, 5e-9), (0.0, 1e-9), (0.0, 15e-9)])
+    assert measure.en_filter(tmp_path)["runts"] == 2
+
+
+def test_en_filter_nothing_passes(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    filter_record(tmp_path / "en_filter.txt", [None, None, None])
+    with pytest.raises(MeasureError, match="no pulse passed"):
+        measure.en_filter(tmp_path)
+
+
+def test_en_filter_missing(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(MeasureError, match="missing"):
+        measure.en_filter(tmp_path)
