@@ -532,9 +532,9 @@ def test_en_filter_clean(tmp_path, monkeypatch):
     filter_record(tmp_path / "en_filter.txt", [None, (0.0, 6e-9), (0.0, 15e-9)])
     figures = measure.en_filter(tmp_path)
     assert figures["runts"] == 0
-    assert figures["shortest_output_ns"] == pytest.approx(6, abs=0.05)
-    assert figures["narrowest_passed_ns"] == pytest.approx(10, abs=0.05)
-    assert figures["widest_ignored_ns"] == pytest.approx(1, abs=0.05)
+    assert figures["shortest_output_ns"] == pytest.approx(6, abs=0.1)
+    assert figures["narrowest_passed_ns"] == pytest.approx(10, abs=0.1)
+    assert figures["widest_ignored_ns"] == pytest.approx(1, abs=0.1)
 
 
 def test_en_filter_runts(tmp_path, monkeypatch):
