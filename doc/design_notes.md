@@ -35,3 +35,11 @@ Each design failure met while building HALEC, with its cause and the fix taken. 
 ## Whole macro
 
 **Gain of 41.9 at slow that was the simulator's.** The first closed_loop run at slow, at ngspice's default reltol of 1e-3, gave a gain of 41.86 and a bandwidth of 2.8 kHz, and the chopper-period means of its output held 10 mV RMS that no tone explained (4 mV at tt, 4 uV at fast). The wakeup run at fast, also at 1e-3, showed the output falling to zero every third clk_ref tick, and the function run at tt raised ready 260 us early: the sequencer's counter skipped codes there as in its own bench. At reltol 1e-4 the same closed_loop deck gives 39.79 and 4.98 kHz with 3 uV of residue, and the sequencer counts right, so signoff/halec.toml sets reltol = 1e-4 for every bench. It costs about four times the CPU time (18.5 minutes for closed_loop at slow).
+
+**Sequencer state lost at a clk_ref edge.** At ff, 1.98 V, -40 C the wakeup run with trapezoidal integration lost every flip-flop's state at one clk_ref edge, and the clk_ref PULSE source was crossed in one to nine steps at some ticks even with gear. Every bench now integrates with gear (the [spice] options of signoff/halec.toml), and every clock and enable source is a PWL whose 2 ns edges are written as ten pieces of 0.2 ns (benches/clocks.inc), so ngspice puts a breakpoint at each corner. Every whole-macro bench prints the clk_ref tick on which ready rose, held at 15 by an own row, and the wakeup bench runs at fast and -40 C as an own row.
+
+**A narrow en pulse cleared the macro only partly.** The sequencer's flip-flops and the clock generator's run flag clear at different pulse widths, so an en-low pulse of 0.15 to 0.4 ns cleared some and left ready high. en now passes through halec_deglitch, an RC filter of about 8 ns into a Schmitt trigger, ahead of every clear. A narrow pulse never reaches the low threshold, and any pulse that does gives a full-swing clear at least as long as the filter's swing between the two thresholds (4.8 ns at fast, 6.3 ns at tt, 10 ns at slow in the en_filter bench, schematic). The first en_pulse bench, seventeen widths each followed by a full restart of the sequencer at 1 MHz, took over 12 CPU-minutes a corner with the kit cells extracted, so the widths between 5 ns and the filter's threshold moved to the en_filter bench on the filter alone.
+
+**Loop gain that was numerical noise.** The first stability bench broke each loop with a 1e12 H inductor and a 1 F capacitor. At cold corners the common-mode loop gain above 1 kHz was noise and the margin routine took the last crossing of many. The loop gains are now taken by Middlebrook's double injection with zero-volt probes, which leaves the circuit's DC point alone, and a loop gain that crosses unity more than once or does not fall monotonically from 3 to 1/3 fails the measurement. At ff, 1.62 V, -40 C the margins read 90.3 and 88.9 deg.
+
+**Power-down current without the cells' junctions.** The kit's cell SPICE carries no junction areas, and the powerdown bench started in power-down. The kit cells of the sequencer and the clock generator are now listed in signoff/halec.toml with parasitics = "c", so they are simulated from their extracted layout with junction areas, and halec_seq and halec_clkgen are included by the decks instead of listed, because a listed parent hides its children's extraction. The powerdown bench wakes the macro, lets it reach ready, then drops en at 520 us and averages the supply current over the last 100 us.
