@@ -5,7 +5,8 @@ en_pulse: en filter, sequencer and clock generator cells, en-low pulses of 0.1 t
 * 0.3, 0.5, 1, 2, 3 and 5 ns two ticks apart, which the en filter must ignore,
 * and last one of 20 ns, which must clear everything. Widths are between
 * half-supply points, with 0.1 ns edges, each pulse 0.25 us after a clk_ref
-* edge. clk_ref runs at 1 MHz here. Pulses between 5 ns and the filter's
+* edge. clk_ref runs at 1 MHz here, and clk_chop at 125 kHz, because the
+* chopping phases cost most of the run's time. Pulses between 5 ns and the filter's
 * threshold are swept on the filter alone (benches/en_filter.sp), which must
 * give either no pulse or a full one long enough for every clear.
 
@@ -19,8 +20,8 @@ vclk_ref clk_ref_src 0 pwl(0 0 0.25u 0 0.2502u {0.1*vdd} 0.2504u {0.2*vdd} 0.250
 rclk_ref clk_ref_src clk_ref 1k
 vclk_chop clk_chop_src 0 pwl(0 0 0.1u 0 0.1002u {0.1*vdd} 0.1004u {0.2*vdd} 0.1006u {0.3*vdd} 0.1008u {0.4*vdd}
 + 0.1010u {0.5*vdd} 0.1012u {0.6*vdd} 0.1014u {0.7*vdd} 0.1016u {0.8*vdd} 0.1018u {0.9*vdd} 0.1020u {vdd}
-+ 1.1u {vdd} 1.1002u {0.9*vdd} 1.1004u {0.8*vdd} 1.1006u {0.7*vdd} 1.1008u {0.6*vdd} 1.1010u {0.5*vdd}
-+ 1.1012u {0.4*vdd} 1.1014u {0.3*vdd} 1.1016u {0.2*vdd} 1.1018u {0.1*vdd} 1.1020u 0 2u 0) r=0
++ 4.1u {vdd} 4.1002u {0.9*vdd} 4.1004u {0.8*vdd} 4.1006u {0.7*vdd} 4.1008u {0.6*vdd} 4.1010u {0.5*vdd}
++ 4.1012u {0.4*vdd} 4.1014u {0.3*vdd} 4.1016u {0.2*vdd} 4.1018u {0.1*vdd} 4.1020u 0 8u 0) r=0
 rclk_chop clk_chop_src clk_chop 1k
 
 * en: awake at 1 us, then the pulses

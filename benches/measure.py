@@ -327,8 +327,9 @@ def en_pulse(folder):
     """Pulses on en that clear some registers but not all.
 
     Before each en-low pulse the macro must be awake. Within PULSE_WATCH after
-    its falling edge each of bias_en, chop_en, rst_sum, ready and the clock
-    generator's run flag is marked cleared if it left its awake level at all.
+    its falling edge, or until the next pulse if that comes sooner, each of
+    bias_en, chop_en, rst_sum, ready and the clock generator's run flag is marked
+    cleared if it left its awake level at all.
     """
     names = ["en", "bias_en", "chop_en", "rst_sum", "ready", "run"]
     wave = read_wrdata(folder / "en_pulse.txt", names)
@@ -339,14 +340,16 @@ def en_pulse(folder):
     if len(rises) == 0 or len(falls) < 2:
         raise MeasureError("en does not rise and then pulse low at least twice")
     partial, cleared, ignored = 0, [], []
-    for fall in falls[falls > rises[0]]:
+    pulses = falls[falls > rises[0]]
+    for number, fall in enumerate(pulses):
         later = rises[rises > fall]
         if len(later) == 0 or later[0] > fall + PULSE_WATCH:
             raise MeasureError(f"en stays low after {fall * 1e6:.3f} us")
         width = later[0] - fall
         before = np.nonzero(time < fall - 0.1e-6)[0][-1]
-        window = (time > fall) & (time < fall + PULSE_WATCH)
-        if time[-1] < fall + PULSE_WATCH:
+        end = min(fall + PULSE_WATCH, pulses[number + 1] if number + 1 < len(pulses) else np.inf)
+        window = (time > fall) & (time < end)
+        if time[-1] < end:
             raise MeasureError(f"the record ends within {PULSE_WATCH * 1e6:g} us of the pulse at {fall * 1e6:.3f} us")
         touched = 0
         for name, high in awake.items():

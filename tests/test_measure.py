@@ -453,7 +453,7 @@ def test_main_unknown_bench():
 
 # en pulses
 
-def pulse_record(path, cleared_by, partial_at=None, restart=15e-6):
+def pulse_record(path, cleared_by, partial_at=None, restart=15e-6, stop=60e-6):
     """An en_pulse record: awake at 15 us, en-low pulses of 1 ns at 20 us and 10 ns at 40 us.
 
     Pulses whose start is in cleared_by clear every register, and the macro is awake again
@@ -461,7 +461,7 @@ def pulse_record(path, cleared_by, partial_at=None, restart=15e-6):
     """
     pulses = [(20e-6, 1e-9), (40e-6, 10e-9)]
     fine = [start + np.linspace(-1e-9, width + 20e-9, 2001) for start, width in pulses]
-    time = np.unique(np.concatenate([np.linspace(0, 60e-6, 6001)] + fine))
+    time = np.unique(np.concatenate([np.linspace(0, stop, int(stop / 1e-8) + 1)] + fine))
     en = np.where(time > 1e-6, 1.8, 0.0)
     bias_en = en.copy()
     awake = time > 15e-6
@@ -555,3 +555,13 @@ def test_en_filter_missing(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     with pytest.raises(MeasureError, match="missing"):
         measure.en_filter(tmp_path)
+
+
+def test_en_pulse_window_stops_at_next_pulse(tmp_path, monkeypatch):
+    # with a watch longer than the spacing, the second pulse's clear is not blamed on the first
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(measure, "PULSE_WATCH", 25e-6)
+    pulse_record(tmp_path / "en_pulse.txt", cleared_by=[40e-6], stop=70e-6)
+    figures = measure.en_pulse(tmp_path)
+    assert figures["partial_clears"] == 0
+    assert figures["widest_ignored_ns"] == pytest.approx(1, abs=0.1)
