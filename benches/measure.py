@@ -220,7 +220,7 @@ def supply():
 
 def closed_loop(folder):
     wave = read_wrdata(folder / "closed_loop.txt", ["vid", "vod"])
-    start, stop = 0.5e-3, 5.5e-3
+    start, stop = 0.3e-3, 5.3e-3
     centres, vid = window_means(wave["time"], wave["vid"], start, stop)
     _, vod = window_means(wave["time"], wave["vod"], start, stop)
     (in_low, phase_in_low), (in_high, phase_in_high) = tone_amplitudes(centres, vid, [100.0, 2000.0])
@@ -262,7 +262,7 @@ def wakeup(folder):
             "ready_tick": macro_tick(wave)}
 
 
-REVERSAL = 0.65e-3
+REVERSAL = 0.6e-3
 
 
 def function(folder):
