@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps gmid seq layout build test signoff pending check demo plots crossings clean
+.PHONY: all deps gmid seq layout merged build test signoff pending check demo plots crossings clean
 
 all: build
 
@@ -47,7 +47,15 @@ build/gds/halec_chop_fb.gds: layout/halec_chop.py $(LAYOUT_DEVICES)
 doc/halec_caps.png: build/gds/halec_caps.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py --caps $< $@
 
-build: gmid seq layout
+# extraction of each drawn cell, its parallel fingers merged for the benches
+DRAWN := halec_caps halec_chop_in halec_chop_fb halec_stage1 halec_stage2 halec_cmfb
+merged: $(patsubst %,build/merged/%.spice,$(DRAWN))
+
+build/merged/%.spice: build/gds/%.gds scripts/merge_fingers.py signoff/halec_core.toml
+	$(SIGNOFF) extract signoff/halec_core.toml $*
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice -o $@
+
+build: gmid seq layout merged
 
 # drawn blocks: the kit's device generators in Magic, placed and wired by gdstk
 OTA_DEVICES := layout/ota_devices.py
