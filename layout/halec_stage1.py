@@ -1,11 +1,4 @@
-"""Layout of halec_stage1: PMOS-input folded cascode with the demodulator at the folding nodes and the load chopper
-at the PMOS source drains.
-
-Rows from the bottom: lower sink devices, upper sink devices, demodulator and NMOS cascodes, PMOS cascodes and
-load chopper, PMOS sources and tail, input pair. The summing nodes meet only the pair's gates and the dummies'
-vdd in the top channel, where a vdd track runs between them, and their columns lie outermost, sump on the left
-and sumn on the right.
-"""
+"""Layout of halec_stage1: PMOS-input folded cascode with its demodulator and load chopper."""
 
 import argparse
 
@@ -15,8 +8,10 @@ from ota_floor import Floor, Part, dummy
 PORTS = ["vdd", "vss", "sump", "sumn", "o1p", "o1n", "vcmfb", "dem1", "dem1_b", "dem2", "dem2_b",
          "ib_tail", "ib_pcas", "ib_sink", "ib_ncas"]
 
-# summing nodes outermost on opposite sides; clock columns nearest the rows, so that clock tracks cross
-# no other column
+# Rows from the bottom: lower sinks, upper sinks, demodulator and NMOS cascodes, PMOS cascodes and load
+# chopper, PMOS sources and tail, input pair. The summing nodes meet only the pair's gates in the top
+# channel, with a vdd track between them, and their columns lie outermost on opposite sides. The clock
+# columns sit nearest the rows, so that no clock track crosses another column.
 LEFT = ["sump", "vss", "vdd", "ib_sink", "ib_ncas", "ib_pcas", "ib_tail", "vcmfb", "o1p", "o1n",
         "dem1", "dem2", "dem1_b", "dem2_b"]
 RIGHT = ["folda", "foldb", "tail", "sumn"]

@@ -1,9 +1,4 @@
-"""Rows of devices with metal2 channels between them and metal3 spines beside them, for the larger OTA blocks.
-
-A row's gate pads leave on one side and its diffusion stripes and guard rings on the other, each by a metal1
-escape to its net's track in the channel there. A net in more than one channel, or a port, gets a metal3 column
-in the left or the right spine. Nets that stay in one channel share track levels where their spans allow.
-"""
+"""Rows of devices joined by metal2 channels between the rows and metal3 spines beside them."""
 
 import fnmatch
 
@@ -38,6 +33,10 @@ def dummy(device, net):
 
 
 class Floor:
+    """Gate pads leave a row on one side, stripes and rings on the other, each by a metal1 escape to its net's
+    track. A net in more than one channel, or a port, gets a metal3 column in the left or right spine, and nets
+    confined to one channel share track levels where their spans allow."""
+
     def __init__(self, builder, left, right, ports, order=None, x0=0.5):
         self.b = builder
         self.left = list(left)
