@@ -23,8 +23,11 @@ PAIR_ORDER = "abbaabbaabbaabbaabba"
 CASCODE_ORDER = "abbaabba"
 TAIL_UNITS = 8
 
-# track order in the sink channel: escapes from above land above those from below at the same x
+# track orders: in the sink channel escapes from above land above those from below at the same x, and
+# o1p and o1n get mirrored neighbours
 ORDER = {1: [["fold*", "ib_sink"], ["*_mid"], ["vss"]],
+         2: [["folda"], ["o1p"], ["ib_ncas"], ["o1n"], ["foldb"]],
+         4: [["ib_tail"], ["tail"], ["vdd"], ["srcp"], ["o1p"], ["ib_pcas"], ["o1n"], ["srcn"]],
          6: [["sump"], ["vdd"], ["sumn"]]}
 
 
