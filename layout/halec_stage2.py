@@ -32,7 +32,8 @@ def build(out):
              ("p", sink), ("n", sink), ("n", sink), ("p", sink), ("diode", sink),
              ("p", sink), ("n", sink), ("n", sink), ("p", sink),
              ("dummy", sink), ("pdn", switch_n), ("pdinvn", switch_n)]
-    n_bottom_nets = ["vss", "outp", "outn", "ib_stage2", "pd_b", "o1p", "o1n", "mzp", "mzn"]
+    # mirrored about vss, so that each side sees the same neighbours
+    n_bottom_nets = ["ib_stage2", "outp", "o1p", "mzp", "vss", "mzn", "o1n", "outn", "pd_b"]
     n_top_nets = ["ib_stage2", "pd", "vss"]
     y = snap(channel_depth(n_bottom_nets) + 0.5)
     placed = row(b, [device for _, device in n_row], x_devices, y)
@@ -55,8 +56,8 @@ def build(out):
     p_row = [("pdinvp", switch_p), ("pup", switch_p)]
     p_row += [(side, driver) for side in "pnnppnnp"]
     p_row += [("pun", switch_p)]
-    p_bottom_nets = ["vdd", "outp", "outn", "o1p", "o1n", "pd_b"]
-    p_top_nets = ["o1p", "o1n", "pd_b", "pd"]
+    p_bottom_nets = ["pd_b", "outp", "o1p", "vdd", "o1n", "outn"]
+    p_top_nets = ["o1p", "pd_b", "o1n", "pd"]
     y = snap(n_top.far + 1.5 + channel_depth(p_bottom_nets))
     placed = row(b, [device for _, device in p_row], x_devices, y)
     well(b, placed)
