@@ -10,11 +10,16 @@ PORTS = ["vdd", "vss", "sump", "sumn", "o1p", "o1n", "vcmfb", "dem1", "dem1_b", 
 
 # Rows from the bottom: lower sinks, upper sinks, demodulator and NMOS cascodes, PMOS cascodes and load
 # chopper, PMOS sources and tail, input pair. The summing nodes meet only the pair's gates in the top
-# channel, with a vdd track between them, and their columns lie outermost on opposite sides. The clock
+# channel, with the dummies' track between them, and their columns lie outermost on opposite sides. The clock
 # columns sit nearest the rows, so that no clock track crosses another column.
 LEFT = ["sump", "vss", "vdd", "ib_sink", "ib_ncas", "ib_pcas", "ib_tail", "vcmfb", "o1p", "o1n",
         "dem1", "dem2", "dem1_b", "dem2_b"]
 RIGHT = ["folda", "foldb", "tail", "sumn"]
+
+# drawn units of the input pair and the NMOS cascodes; each schematic device is the parallel sum of its units
+PAIR_UNIT = {"kind": "pfet_01v8_lvt", "w": 6.5, "l": 0.5, "nf": 2}
+PAIR_BODY = "vdd"
+NCAS_UNIT = {"kind": "nfet_01v8", "w": 4, "l": 4}
 
 # sink units: a and b sides around the diode, common centroid
 SINK_ORDER = "abbaabdbaabba"
@@ -28,7 +33,7 @@ TAIL_UNITS = 8
 ORDER = {1: [["fold*", "ib_sink"], ["*_mid"], ["vss"]],
          2: [["folda"], ["o1p"], ["ib_ncas"], ["o1n"], ["foldb"]],
          4: [["ib_tail"], ["tail"], ["vdd"], ["srcp"], ["o1p"], ["ib_pcas"], ["o1n"], ["srcn"]],
-         6: [["sump"], ["vdd"], ["sumn"]]}
+         6: [["sump"], [PAIR_BODY], ["sumn"]]}
 
 
 def build(out):
@@ -38,14 +43,14 @@ def build(out):
     sink_upper = mos("nfet_01v8", 2, 14)
     sink_lower = mos("nfet_01v8", 2, 14, gate="bottom")
     ncas_diode = mos("nfet_01v8", 0.8, 16)
-    ncas = mos("nfet_01v8", 4, 4)
+    ncas = mos(**NCAS_UNIT)
     switch_n = mos("nfet_01v8", 1, 0.15)
     pcas_diode = mos("pfet_01v8", 1.2, 4, gate="bottom")
     pcas = mos("pfet_01v8", 6.25, 0.5, nf=2, gate="bottom")
     switch_p = mos("pfet_01v8", 1, 0.15, gate="bottom")
     source = mos("pfet_01v8", 1.8, 4)
     tail = mos("pfet_01v8", 3, 4)
-    pair = mos("pfet_01v8_lvt", 6.5, 0.5, nf=2)
+    pair = mos(**PAIR_UNIT)
 
     # sinks: two devices of L = 14 in series a unit, the lower row with its gates turned down
     counters = {"a": 0, "b": 0}
@@ -91,10 +96,11 @@ def build(out):
     floor.row([dummy(source, "vdd"), *sources, dummy(source, "vdd"),
                dummy(tail, "vdd"), *tails, dummy(tail, "vdd")], well="pmos")
 
-    # input pair, body at vdd
-    pairs = [Part(pair, "sump" if side == "a" else "sumn", "tail", "folda" if side == "a" else "foldb", "vdd")
+    # input pair, in the common well unless its body is the tail
+    pairs = [Part(pair, "sump" if side == "a" else "sumn", "tail", "folda" if side == "a" else "foldb", PAIR_BODY)
              for side in PAIR_ORDER]
-    floor.row([dummy(pair, "vdd"), *pairs, dummy(pair, "vdd")], well="pmos")
+    floor.row([dummy(pair, PAIR_BODY), *pairs, dummy(pair, PAIR_BODY)],
+              well="pmos" if PAIR_BODY == "vdd" else "pair")
 
     floor.build()
     b.write(out)
