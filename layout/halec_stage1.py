@@ -17,16 +17,17 @@ LEFT = ["sump", "vss", "vdd", "ib_sink", "ib_ncas", "ib_pcas", "ib_tail", "vcmfb
 RIGHT = ["folda", "foldb", "tail", "sumn"]
 
 # drawn units of the input pair and the NMOS cascodes; each schematic device is the parallel sum of its units
-PAIR_UNIT = {"kind": "pfet_01v8_lvt", "w": 6.5, "l": 0.5, "nf": 2}
-PAIR_BODY = "vdd"
-NCAS_UNIT = {"kind": "nfet_01v8", "w": 4, "l": 4}
+PAIR_UNIT = {"kind": "pfet_01v8_lvt", "w": 5, "l": 4, "nf": 2}
+PAIR_BODY = "tail"
+NCAS_UNIT = {"kind": "nfet_01v8", "w": 8, "l": 8}
 
 # sink units: a and b sides around the diode, common centroid
 SINK_ORDER = "abbaabdbaabba"
-# input pair and PMOS cascodes, interdigitated
+# input pair, PMOS sources and PMOS cascodes, interdigitated
 PAIR_ORDER = "abbaabbaabbaabbaabba"
 CASCODE_ORDER = "abbaabba"
-TAIL_UNITS = 8
+SOURCE_ORDER = "ab"
+TAIL_UNITS = 10
 
 # track orders: in the sink channel escapes from above land above those from below at the same x, and
 # o1p and o1n get mirrored neighbours
@@ -90,7 +91,7 @@ def build(out):
                Part(switch_p, "dem1_b", "pcasn", "srcn", "vdd")], well="pmos")
 
     # PMOS sources from vcmfb, and the tail with its diode in the middle
-    sources = [Part(source, "vcmfb", "vdd", "srcp" if side == "a" else "srcn", "vdd") for side in "abba"]
+    sources = [Part(source, "vcmfb", "vdd", "srcp" if side == "a" else "srcn", "vdd") for side in SOURCE_ORDER]
     tails = [Part(tail, "ib_tail", "vdd", "tail", "vdd") for _ in range(TAIL_UNITS)]
     tails.insert(TAIL_UNITS // 2, Part(tail, "ib_tail", "vdd", "ib_tail", "vdd"))
     floor.row([dummy(source, "vdd"), *sources, dummy(source, "vdd"),
