@@ -1,11 +1,4 @@
-"""Layout of halec_stage1: PMOS-input folded cascode with the demodulator at the folding nodes and the load chopper
-at the PMOS source drains.
-
-Rows from the bottom: lower sink devices, upper sink devices, demodulator and NMOS cascodes, PMOS cascodes and
-load chopper, PMOS sources and tail, input pair. The summing nodes meet only the pair's gates and the dummies'
-vdd in the top channel, where a vdd track runs between them, and their columns lie outermost, sump on the left
-and sumn on the right.
-"""
+"""Layout of halec_stage1: PMOS-input folded cascode with its demodulator and load chopper."""
 
 import argparse
 
@@ -15,22 +8,33 @@ from ota_floor import Floor, Part, dummy
 PORTS = ["vdd", "vss", "sump", "sumn", "o1p", "o1n", "vcmfb", "dem1", "dem1_b", "dem2", "dem2_b",
          "ib_tail", "ib_pcas", "ib_sink", "ib_ncas"]
 
-# summing nodes outermost on opposite sides; clock columns nearest the rows, so that clock tracks cross
-# no other column
+# Rows from the bottom: lower sinks, upper sinks, demodulator and NMOS cascodes, PMOS cascodes and load
+# chopper, PMOS sources and tail, input pair. The summing nodes meet only the pair's gates in the top
+# channel, with the dummies' track between them, and their columns lie outermost on opposite sides. The clock
+# columns sit nearest the rows, so that no clock track crosses another column.
 LEFT = ["sump", "vss", "vdd", "ib_sink", "ib_ncas", "ib_pcas", "ib_tail", "vcmfb", "o1p", "o1n",
         "dem1", "dem2", "dem1_b", "dem2_b"]
 RIGHT = ["folda", "foldb", "tail", "sumn"]
 
+# drawn units of the input pair and the NMOS cascodes; each schematic device is the parallel sum of its units
+PAIR_UNIT = {"kind": "pfet_01v8_lvt", "w": 5, "l": 4, "nf": 2}
+PAIR_BODY = "tail"
+NCAS_UNIT = {"kind": "nfet_01v8", "w": 8, "l": 8}
+
 # sink units: a and b sides around the diode, common centroid
 SINK_ORDER = "abbaabdbaabba"
-# input pair and PMOS cascodes, interdigitated
+# input pair, PMOS sources and PMOS cascodes, interdigitated
 PAIR_ORDER = "abbaabbaabbaabbaabba"
 CASCODE_ORDER = "abbaabba"
-TAIL_UNITS = 8
+SOURCE_ORDER = "ab"
+TAIL_UNITS = 10
 
-# track order in the sink channel: escapes from above land above those from below at the same x
+# track orders: in the sink channel escapes from above land above those from below at the same x, and
+# o1p and o1n get mirrored neighbours
 ORDER = {1: [["fold*", "ib_sink"], ["*_mid"], ["vss"]],
-         6: [["sump"], ["vdd"], ["sumn"]]}
+         2: [["folda"], ["o1p"], ["ib_ncas"], ["o1n"], ["foldb"]],
+         4: [["ib_tail"], ["tail"], ["vdd"], ["srcp"], ["o1p"], ["ib_pcas"], ["o1n"], ["srcn"]],
+         6: [["sump"], [PAIR_BODY], ["sumn"]]}
 
 
 def build(out):
@@ -40,14 +44,14 @@ def build(out):
     sink_upper = mos("nfet_01v8", 2, 14)
     sink_lower = mos("nfet_01v8", 2, 14, gate="bottom")
     ncas_diode = mos("nfet_01v8", 0.8, 16)
-    ncas = mos("nfet_01v8", 4, 4)
+    ncas = mos(**NCAS_UNIT)
     switch_n = mos("nfet_01v8", 1, 0.15)
     pcas_diode = mos("pfet_01v8", 1.2, 4, gate="bottom")
     pcas = mos("pfet_01v8", 6.25, 0.5, nf=2, gate="bottom")
     switch_p = mos("pfet_01v8", 1, 0.15, gate="bottom")
     source = mos("pfet_01v8", 1.8, 4)
     tail = mos("pfet_01v8", 3, 4)
-    pair = mos("pfet_01v8_lvt", 6.5, 0.5, nf=2)
+    pair = mos(**PAIR_UNIT)
 
     # sinks: two devices of L = 14 in series a unit, the lower row with its gates turned down
     counters = {"a": 0, "b": 0}
@@ -87,16 +91,17 @@ def build(out):
                Part(switch_p, "dem1_b", "pcasn", "srcn", "vdd")], well="pmos")
 
     # PMOS sources from vcmfb, and the tail with its diode in the middle
-    sources = [Part(source, "vcmfb", "vdd", "srcp" if side == "a" else "srcn", "vdd") for side in "abba"]
+    sources = [Part(source, "vcmfb", "vdd", "srcp" if side == "a" else "srcn", "vdd") for side in SOURCE_ORDER]
     tails = [Part(tail, "ib_tail", "vdd", "tail", "vdd") for _ in range(TAIL_UNITS)]
     tails.insert(TAIL_UNITS // 2, Part(tail, "ib_tail", "vdd", "ib_tail", "vdd"))
     floor.row([dummy(source, "vdd"), *sources, dummy(source, "vdd"),
                dummy(tail, "vdd"), *tails, dummy(tail, "vdd")], well="pmos")
 
-    # input pair, body at vdd
-    pairs = [Part(pair, "sump" if side == "a" else "sumn", "tail", "folda" if side == "a" else "foldb", "vdd")
+    # input pair, in the common well unless its body is the tail
+    pairs = [Part(pair, "sump" if side == "a" else "sumn", "tail", "folda" if side == "a" else "foldb", PAIR_BODY)
              for side in PAIR_ORDER]
-    floor.row([dummy(pair, "vdd"), *pairs, dummy(pair, "vdd")], well="pmos")
+    floor.row([dummy(pair, PAIR_BODY), *pairs, dummy(pair, PAIR_BODY)],
+              well="pmos" if PAIR_BODY == "vdd" else "pair")
 
     floor.build()
     b.write(out)
