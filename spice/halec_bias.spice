@@ -69,61 +69,39 @@ xo1 o0 vcm_out vcm_out o0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.1
 xo2 vcm_out o2 o2 vcm_out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xosn o2 bias_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vcm_in reference, vdd/2 less a PTAT drop
-* One unit of core current runs from the second divider's tap through rv and is sunk again, so the tap stays
-* at vdd/2 while vref sits 8.5 x V(rs) lower. Low supply and low temperature then cancel at the slow corner.
-xhsp h0 bias_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* two in series for each diode, 50 nA at tt
-xh1a h0 half h1 h0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xh1b h1 half half h0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xh2a half h2 h3 half sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xh2b h3 h2 h2 half sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhsn h2 bias_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvsrc half pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xvsnk vref nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 34 x 50 um, 8.5 x the core resistor
-xrv1 half v1 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrv2 v1 v2 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrv3 v2 v3 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrv4 v3 v4 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrv5 v4 v5 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrv6 v5 v6 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrv7 v6 v7 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrv8 v7 v8 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrv9 v8 v9 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrv10 v9 v10 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrv11 v10 v11 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrv12 v11 v12 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrv13 v12 v13 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrv14 v13 v14 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrv15 v14 v15 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrv16 v15 v16 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrv17 v16 v17 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrv18 v17 v18 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrv19 v18 v19 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrv20 v19 v20 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrv21 v20 v21 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrv22 v21 v22 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrv23 v22 v23 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrv24 v23 v24 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrv25 v24 v25 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrv26 v25 v26 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrv27 v26 v27 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrv28 v27 v28 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrv29 v28 v29 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrv30 v29 v30 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrv31 v30 v31 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrv32 v31 v32 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrv33 v32 v33 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrv34 v33 vref vss sky130_fd_pr__res_high_po w=0.35 l=50
-
-* vcm_in buffer, 0.25 uA
-* tail, one unit
-xbt bt pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* gm/ID 18, 0.125 uA a side: pair
-xbp bm vref bt bt sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbn vcm_in vcm_in bt bt sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* mirror load
-xbmd bm bm vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbmo vcm_in bm vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vcm_in from a replica of the input pair
+* vcm_in = folding-node level + a PTAT lift - the pair's Vsg, so that the tail sits a fixed
+* lift above the folding nodes at every supply and temperature, whatever the pair's threshold.
+xlsrc1 lift pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ core unit: replica and lift currents
+xlsrc2 lift pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrep lift vcm_in vcm_in lift sky130_fd_pr__pfet_01v8_lvt w=12.5 l=4 ad=3.63 as=3.63 pd=25.58 ps=25.58 $ pair density at 0.25 uA, well at its source like the pair
+xrepsnk vcm_in nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ core unit
+* folding-node replica: the NMOS cascode's density under the stage-1 cascode gate
+xfold vdd ib_ncas fold vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode density at 0.25 uA
+xfsnk1 fold nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ core unit: follower and lift currents
+xfsnk2 fold nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrd1 d1 fold vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 48 core units: 0.6 V at tt, PTAT
+xrd2 d2 d1 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrd3 d3 d2 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrd4 d4 d3 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrd5 d5 d4 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrd6 d6 d5 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrd7 d7 d6 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrd8 d8 d7 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrd9 d9 d8 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrd10 d10 d9 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrd11 d11 d10 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrd12 d12 d11 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrd13 d13 d12 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrd14 d14 d13 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrd15 d15 d14 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrd16 d16 d15 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrd17 d17 d16 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrd18 d18 d17 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrd19 d19 d18 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrd20 d20 d19 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrd21 d21 d20 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrd22 d22 d21 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrd23 d23 d22 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrd24 lift d23 vss sky130_fd_pr__res_high_po w=0.35 l=100
 .ends halec_bias
