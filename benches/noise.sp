@@ -2,7 +2,9 @@ noise: HALEC core blocks and bias with the switches held in phase 1, input-refer
 
 * ngspice has no periodic noise analysis, so the chopped circuit is estimated
 * from its static phase. The OTA noise at 50 kHz is what the demodulator
-* brings down to baseband.
+* brings down to baseband. Each device's contribution at 50 kHz and at 1 Hz is
+* written out, and benches/noise_split.py takes the devices ahead of the
+* demodulator at 50 kHz and those after it at 1 Hz.
 
 .include benches/static_core.inc
 
@@ -18,9 +20,17 @@ op
 let vod_mv = 1000 * (v(outp) - v(outn))
 echo "outputs_mv = $&vod_mv"
 alter vid acmag = 1
-noise v(outp,outn) vid lin 1 50k 50k
+noise v(outp,outn) vid lin 1 50k 50k 1
 setplot noise1
 let vn_nv = inoise_spectrum * 1e9
 echo "vn_50khz = $&vn_nv"
+
+* per-device contributions for the 1 Hz estimate
+set wr_vecnames
+set wr_singlescale
+wrdata noise_50khz.txt all
+noise v(outp,outn) vid lin 1 1 1 1
+setplot noise2
+wrdata noise_1hz.txt all
 .endc
 .end

@@ -30,6 +30,14 @@ rstage2 ib_stage2 0 1meg
 rcmfb ib_cmfb 0 1meg
 rvcm_out vcm_out 0 1g
 
+* well junctions that halec_pseudores leaves out, with the drawn areas
+* The kit has no n-well diode in its continuous models, so its p-substrate to
+* deep n-well diode stands in for the pseudo-resistors' n-well at vcm_in. The
+* p-well to deep n-well diode stopped every operating point from converging, so
+* the reset switches' isolated p-well (12 um2) is left out.
+xwell vss vcm_in sky130_fd_pr__model__parasitic__diode_ps2dn area=40 perim=26
+xdeep vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=64 perim=32
+
 * current the pseudo-resistors carry 50 mV either side of vcm_in
 eprobe probe_base 0 vcm_in 0 1
 vprobe_up probe_up probe_base dc 0.05
