@@ -51,9 +51,9 @@ doc/halec_caps.png: build/gds/halec_caps.gds layout/plot_layout.py
 DRAWN := halec_caps halec_chop_in halec_chop_fb halec_stage1 halec_stage2 halec_cmfb
 merged: $(patsubst %,build/merged/%.spice,$(DRAWN))
 
-build/merged/%.spice: build/gds/%.gds scripts/merge_fingers.py signoff/halec_core.toml
+build/merged/%.spice: build/gds/%.gds spice/%.spice scripts/merge_fingers.py signoff/halec_core.toml
 	$(SIGNOFF) extract signoff/halec_core.toml $*
-	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice -o $@
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice --schematic spice/$*.spice -o $@
 
 build: gmid seq layout merged
 

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Merges the parallel fingers of an extracted cell into one device each and drops fully shorted dummies.
+"""Merges the fingers of an extracted cell into one transistor for each of its schematic's, named as there.
 
-The fingers of a matched device share their nets, so one device of the summed width and
-as many fingers (nf), with the summed junction areas on each net, is the same circuit to
-ngspice at a fraction of the cost. Fingers of unequal width are refused. Capacitors,
-resistors and everything else pass through unchanged.
+The fingers of a transistor share their nets, so one device of the summed width and as
+many fingers (nf), with the summed junction areas on each net, is the same circuit to
+ngspice at a fraction of the cost, and noise and operating points can be read by the
+schematic's names. Fully shorted dummies are dropped. Capacitors, resistors and
+everything else pass through unchanged.
 """
 import argparse
 import re
@@ -12,7 +13,6 @@ import sys
 from pathlib import Path
 
 FET = re.compile(r"^(sky130_fd_pr__[np]fet\w*)$")
-SIZE = ("ad", "as", "pd", "ps", "w")
 
 
 class MergeError(Exception):
@@ -51,66 +51,115 @@ def parse_fet(line):
     return fields[0], fields[1], fields[2], fields[3], fields[4], fields[5], parameters
 
 
-def merge(text):
-    """The netlist with parallel fingers merged; returns (text, devices before, devices after)."""
-    out, groups, order = [], {}, []
-    before = 0
+def schematic_devices(text, cell):
+    """Transistors of one subcircuit of a schematic: [(name, drain, gate, source, body, model, w, l)]."""
+    inside, found, devices = False, False, []
     for line in join_continuations(text):
+        fields = line.split()
+        if fields[:2] and fields[0].lower() == ".subckt" and len(fields) > 1:
+            inside = fields[1] == cell
+            found |= inside
+            continue
+        if inside and fields and fields[0].lower().startswith(".ends"):
+            inside = False
+        fet = parse_fet(line.split("$")[0]) if inside else None
+        if fet:
+            name, drain, gate, source, body, model, parameters = fet
+            devices.append((name, drain, gate, source, body, model, parameters["w"], parameters["l"]))
+    if not found:
+        raise MergeError(f"no subcircuit {cell} in the schematic")
+    return devices
+
+
+def name_by_schematic(text, schematic_text):
+    """The extracted netlist with one transistor for each schematic transistor, named as there.
+
+    Fingers are matched to schematic transistors by model, length, gate, body and the
+    drain and source nets; a net that only one side names (an internal node of a series
+    stack, say) matches any net. Within a group of equal candidates the fingers are dealt
+    out until each transistor has its width, so the circuit is the same whichever of two
+    identical units a finger goes to. Fully shorted dummies are dropped.
+    """
+    lines = join_continuations(text)
+    header = next((line.split() for line in lines if line.lower().startswith(".subckt")), None)
+    if header is None:
+        raise MergeError("no .subckt in the extracted netlist")
+    cell = header[1]
+    wanted = schematic_devices(schematic_text, cell)
+    extracted = []
+    for line in lines:
         fet = parse_fet(line)
-        if fet is None:
-            if line.lower().startswith(".ends"):
-                out.extend(finish(groups, order))
-                groups, order = {}, []
-            out.append(line)
-            continue
-        before += 1
+        if fet and not (fet[1] == fet[2] == fet[3] == fet[4]):
+            extracted.append(fet)
+    nets_extracted = {net for fet in extracted for net in fet[1:5]}
+    nets_schematic = {net for device in wanted for net in device[1:5]}
+
+    def known(net, others):
+        return net if net in others else "?"
+
+    def signature(model, gate, body, drain, source, length, others):
+        ends = sorted((known(drain, others), known(source, others)))
+        return model, known(gate, others), known(body, others), tuple(ends), round(length, 4)
+
+    pool = {}
+    for fet in extracted:
         name, drain, gate, source, body, model, parameters = fet
-        if drain == gate == source == body:
+        key = signature(model, gate, body, drain, source, parameters["l"], nets_schematic)
+        pool.setdefault(key, []).append(fet)
+    out_devices = []
+    for name, drain, gate, source, body, model, width, length in wanted:
+        key = signature(model, gate, body, drain, source, length, nets_extracted)
+        fingers = pool.get(key, [])
+        taken, total = [], 0.0
+        while fingers and total < width * 0.995:
+            finger = fingers.pop(0)
+            taken.append(finger)
+            total += finger[6]["w"]
+        if not taken or abs(total - width) > 0.01 * width:
+            raise MergeError(f"{cell}: no fingers add up to {name} ({model}, w={width:g}, l={length:g})")
+        out_devices.append((name, taken))
+    leftover = [fet[0] for fingers in pool.values() for fet in fingers]
+    if leftover:
+        raise MergeError(f"{cell}: extracted transistors that match no schematic transistor: {leftover[:6]}")
+
+    out = []
+    for line in lines:
+        if parse_fet(line):
             continue
-        extra = {k: v for k, v in parameters.items() if k not in SIZE + ("l",)}
-        key = (model, gate, body, frozenset((drain, source)), parameters["l"], tuple(sorted(extra.items())))
-        if key not in groups:
-            groups[key] = {"name": name, "nets": [drain, source], "w": 0.0, "fingers": 0, "area": {},
-                           "perimeter": {}, "extra": extra}
-            order.append(key)
-        group = groups[key]
-        if group["fingers"] and abs(parameters["w"] - group["w"] / group["fingers"]) > 1e-6:
-            raise MergeError(f"{name} is {parameters['w']:g} um wide, unlike the other fingers of {group['name']}")
-        group["w"] += parameters["w"]
-        group["fingers"] += 1
-        for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
-            group["area"][net] = group["area"].get(net, 0.0) + parameters.get(area, 0.0)
-            group["perimeter"][net] = group["perimeter"].get(net, 0.0) + parameters.get(perimeter, 0.0)
-    if order:
-        raise MergeError("transistors after the last .ends")
-    after = sum(1 for line in out if parse_fet(line))
-    return "\n".join(out) + "\n", before, after
+        if line.lower().startswith(".ends"):
+            for name, taken in out_devices:
+                out.append(device_line(name, taken))
+        out.append(line)
+    return "\n".join(out) + "\n", len(extracted), len(out_devices)
 
 
-def finish(groups, order):
-    lines = []
-    for key in order:
-        model, gate, body, _, length, _ = key
-        group = groups[key]
-        drain, source = group["nets"]
-        extra = " ".join(f"{k}={v:g}" for k, v in group["extra"].items())
-        line = (f"{group['name']} {drain} {gate} {source} {body} {model} "
-                f"ad={group['area'][drain]:.6g} pd={group['perimeter'][drain]:.6g} "
-                f"as={group['area'].get(source, 0.0) if source != drain else 0.0:.6g} "
-                f"ps={group['perimeter'].get(source, 0.0) if source != drain else 0.0:.6g} "
-                f"w={group['w']:.6g} l={length:g} nf={group['fingers']}")
-        lines.append(line + (" " + extra if extra else ""))
-    return lines
+def device_line(name, fingers):
+    """One transistor from fingers that share gate and body, with their areas on each of its two nets."""
+    _, drain, gate, source, body, model, first = fingers[0]
+    area, perimeter, width = {}, {}, 0.0
+    for _, d, _, s, _, _, parameters in fingers:
+        if {d, s} != {drain, source}:
+            raise MergeError(f"{name}: fingers on different nets")
+        width += parameters["w"]
+        for net, a, p in ((d, "ad", "pd"), (s, "as", "ps")):
+            area[net] = area.get(net, 0.0) + parameters.get(a, 0.0)
+            perimeter[net] = perimeter.get(net, 0.0) + parameters.get(p, 0.0)
+    if drain == source:
+        area[source], perimeter[source] = 0.0, 0.0
+    return (f"{name} {drain} {gate} {source} {body} {model} ad={area[drain]:.6g} pd={perimeter[drain]:.6g} "
+            f"as={area.get(source, 0.0):.6g} ps={perimeter.get(source, 0.0):.6g} w={width:.6g} "
+            f"l={first['l']:g} nf={len(fingers)}")
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("extracted")
     parser.add_argument("-o", "--out", required=True)
+    parser.add_argument("--schematic", required=True, help="the cell's schematic, whose transistors name the result")
     arguments = parser.parse_args(argv)
     try:
         text = Path(arguments.extracted).read_text()
-        merged, before, after = merge(text)
+        merged, before, after = name_by_schematic(text, Path(arguments.schematic).read_text())
     except (OSError, MergeError) as error:
         print(f"merge_fingers.py: {error}", file=sys.stderr)
         return 1

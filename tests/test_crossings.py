@@ -38,7 +38,8 @@ def test_markdown_counts_misses():
 
 
 def test_crossing_config_has_the_crossings_and_every_row():
-    text = crossings.crossing_config(ROOT / "signoff/halec.toml", ROOT / "signoff/halec.limits.toml")
+    text = crossings.crossing_config(ROOT / "signoff/halec.toml", ROOT / "signoff/halec.limits.toml",
+                                     [ROOT / "signoff/halec_blocks.toml"])
     config = tomllib.loads(text)
     assert [corner["name"] for corner in config["corner"]] == ["X1", "X2", "X3", "X4", "X5"]
     x4 = config["corner"][3]
@@ -47,3 +48,5 @@ def test_crossing_config_has_the_crossings_and_every_row():
     names = {row["name"] for row in config["spec"]}
     assert {row["name"] for row in limits["spec"]} <= names
     assert not any(key in row for row in config["spec"] for key in ("corners", "at", "samples"))
+    assert "headroom" in {bench["name"] for bench in config["bench"]}
+    assert not any("layout" in cell or "extracted" in cell for cell in config.get("cell", []))
