@@ -24,7 +24,7 @@ BENCHES = {
     "startup": "halec_bias",
     "clkgen": "halec_clkgen",
     "seq_cells": "halec_seq",
-    "en_pulse": "halec_deglitch with halec_seq and halec_clkgen",
+    "en_filter": "halec_deglitch",
     "switches": "halec_chop_in, halec_chop_fb",
     "headroom": "halec_stage1, halec_stage2, halec_cmfb with halec_bias",
     "stability": "halec_stage1, halec_stage2, halec_cmfb",
