@@ -60,6 +60,11 @@ build/gds/halec_stage2.gds: layout/halec_stage2.py $(OTA_DEVICES)
 build/gds/halec_cmfb.gds: layout/halec_cmfb.py $(OTA_DEVICES)
 	cd layout && $(PYTHON) halec_cmfb.py -o ../$@
 
+layout: build/gds/halec_pseudores.gds
+
+build/gds/halec_pseudores.gds: layout/halec_pseudores.py layout/ota_floor.py $(OTA_DEVICES)
+	cd layout && $(PYTHON) halec_pseudores.py -o ../$@
+
 test:
 	$(PYTHON) -m pytest -q tests
 
