@@ -65,6 +65,15 @@ layout: build/gds/halec_pseudores.gds
 build/gds/halec_pseudores.gds: layout/halec_pseudores.py layout/ota_floor.py $(OTA_DEVICES)
 	cd layout && $(PYTHON) halec_pseudores.py -o ../$@
 
+# the assembled core: every leaf as an instance, wired by hand
+CORE_LEAVES := $(addprefix build/gds/,halec_caps.gds halec_chop_in.gds halec_chop_fb.gds halec_pseudores.gds \
+	halec_stage1.gds halec_stage2.gds halec_cmfb.gds)
+
+layout: build/gds/halec_core.gds
+
+build/gds/halec_core.gds: layout/halec_core.py $(LAYOUT_DEVICES) $(CORE_LEAVES)
+	cd layout && $(PYTHON) halec_core.py -o ../$@
+
 test:
 	$(PYTHON) -m pytest -q tests
 

@@ -44,14 +44,15 @@ def build(out):
         floor.row(parts, well=well)
     floor.build()
 
-    # A port that no device uses still gets its own labelled stub in the right spine.
+    # A port that no device uses still gets a labelled stub in the right spine, above every track, so that
+    # a wire can reach it from the right as it reaches a column: at the label's height plus 0.1 um.
     x = max(floor.column_x.values()) + 1.0
-    y = min(min(ys) for ys in floor.column_ys.values())
+    y = max(max(ys) for ys in floor.column_ys.values())
     for net in PORTS:
         if net not in used:
             b.rect("m3", x - 0.2, y - 0.4, x + 0.2, y + 0.4)
-            b.label(net, "m3", x, y)
-            x += 1.0
+            b.label(net, "m3", x, y - 0.1)
+            y += 1.0
 
     b.write(out)
     box = b.box()
