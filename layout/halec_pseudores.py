@@ -19,11 +19,12 @@ DEVICES = {
 }
 
 # Rows from the bottom, each with the net of its own n-well (None for NMOS) and its gate side. The reset
-# switches turn their gates down, so that rst_sum has the bottom channel to itself and meets no summing-node track.
+# switches lie on top with their gates up, so that rst_sum has the top channel to itself, away from the
+# summing-node wires that reach the cell from below.
 ROWS = [
-    (None, "bottom", ["xrp", "xrn"]),
     ("midp", "top", ["xpp1", "xpp2"]),
     ("midn", "top", ["xpn1", "xpn2"]),
+    (None, "top", ["xrp", "xrn"]),
 ]
 
 # summing nodes on the left, toward the array and stage 1; supplies, bias and reset on the right
@@ -47,7 +48,7 @@ def build(out):
     # A port that no device uses still gets a labelled stub in the right spine, above every track, so that
     # a wire can reach it from the right as it reaches a column: at the label's height plus 0.1 um.
     x = max(floor.column_x.values()) + 1.0
-    y = max(max(ys) for ys in floor.column_ys.values())
+    y = max(max(ys) for ys in floor.column_ys.values()) + 1.0
     for net in PORTS:
         if net not in used:
             b.rect("m3", x - 0.2, y - 0.4, x + 0.2, y + 0.4)
