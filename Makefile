@@ -44,6 +44,9 @@ build/gds/halec_chop_fb.gds: layout/halec_chop.py $(LAYOUT_DEVICES)
 doc/halec_caps.png: build/gds/halec_caps.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py --caps $< $@
 
+doc/halec_core.png: build/gds/halec_core.gds layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py --instances --width 9 $< $@
+
 build: gmid seq layout
 
 # drawn blocks: the kit's device generators in Magic, placed and wired by gdstk

@@ -25,9 +25,16 @@ PITCH = 1.2
 GAP = 2.5             # between leaf outlines, and from a leaf to a wire beside it
 EDGE = 0.5            # pins from the outline
 
-# channel under stage 1 and stage 2, lane beside stage 2, band above the choppers; listed from the bottom or the left
-CHANNEL = ["vss", "vdd", "o1p", "o1n", "vcmfb", "outp", "outn"]
-LANE = ["vss", "vdd", "vcmfb", "ib_cmfb", "vcm_out", "vcm_in", "rst_sum", "outp", "outn"]
+# Channel under stage 1 and stage 2, lane beside stage 2, band above the choppers; listed from the bottom or the
+# left. In the channel, o1p and o1n each lie between vss and vdd, so that neither couples more to vcmfb.
+CHANNEL = ["vss", "o1p", "vdd", "o1n", "vss", "vcmfb", "outp", "outn"]
+LANE = ["vcm_in", "rst_sum", "vcm_out", "ib_cmfb", "vcmfb", "vdd", "outp", "outn", "vss"]
+
+# Stage 1's demodulator clocks and vcmfb leave its left spine sideways into a lane of their own. Taken straight
+# down, their columns ran beside those of o1p and o1n for 30 um and gave dem1 2.7 fF to o1n and 0.2 fF to o1p.
+# The line that leaves highest lies leftmost, so that no line crosses another's stub; vcmfb keeps a spare pitch
+# from the clocks.
+STAGE1_SIDEWAYS = ["dem1", "dem2", "dem1_b", "dem2_b"]
 BAND = ["vss", "vdd", "outp", "outn", "phi1", "phi2", "phi1_b", "phi2_b"]
 
 # leaf ports on each core net, where the names differ
@@ -130,18 +137,17 @@ def build():
         pins[net] = (x, y)
 
     # channel lines and the row of stage 1
-    channel_y = {net: 1.0 + index * PITCH for index, net in enumerate(CHANNEL)}
-    row_base = channel_y[CHANNEL[-1]] + LINE / 2 + 1.0
+    channel_y = {}
+    for index, net in enumerate(CHANNEL):
+        channel_y.setdefault(net, []).append(1.0 + index * PITCH)
+    row_base = 1.0 + (len(CHANNEL) - 1) * PITCH + LINE / 2 + 1.0
     caps_leaf = leaves["halec_caps"]
-    sump_bus = caps_leaf.ports["sump"][2]
-    left = EDGE + 0.5
-
-    # The array's sump bus drops to stage 1's sump column 1 um inside the bus's left end, so stage 1 is placed
-    # under that point.
-    stack_x = left - caps_leaf.bbox.x0 + sump_bus.x0 + 1.0
     stage1_leaf = leaves["halec_stage1"]
-    stage1_x = stack_x - stage1_leaf.ports["sump"][1][0]
-    stage1 = Placed(top, stage1_leaf, stage1_x, row_base - stage1_leaf.bbox.y0)
+    left = EDGE + 0.5
+    clocks = sorted(STAGE1_SIDEWAYS, key=lambda net: -stage1_leaf.ports[net][1][1])
+    left_lane = ["vcmfb", None] + clocks
+    left_x = {net: left + LINE / 2 + index * PITCH for index, net in enumerate(left_lane) if net}
+    stage1 = Placed(top, stage1_leaf, *at(stage1_leaf, left + len(left_lane) * PITCH + GAP, row_base))
 
     # summing nodes: sumn runs along the top of stage 1 on metal3, under the array's buses
     sumn_y = stage1.bbox.y1 + 1.0
@@ -150,6 +156,9 @@ def build():
     _, (_, sumn_bus_y), sumn_shape = caps.port("sumn")
     stage1_sump = stage1.port("sump")[1]
     stage1_sumn = stage1.port("sumn")[1]
+    stack_x = stage1_sump[0]
+    if not sump_shape.x0 + 1.0 <= stack_x <= sump_shape.x1 - 1.0:
+        raise RuntimeError("stage 1's sump column is not under the array's sump bus")
 
     wires.v(MET3, stack_x, stage1_sump[1], sump_y, width=0.4)
     wires.metal5_drop(stack_x, sump_y)
@@ -248,28 +257,45 @@ def build():
 
     # channel: stage 1 and stage 2 ports down to their lines, or to pins on the bottom edge
     channel_ends = {net: [] for net in CHANNEL}
-    bottom_pins = {stage1: ["vss", "vdd", "ib_sink", "ib_ncas", "ib_pcas", "ib_tail", "dem1", "dem2", "dem1_b",
-                            "dem2_b"],
+    bottom_pins = {stage1: ["vss", "vdd", "ib_sink", "ib_ncas", "ib_pcas", "ib_tail"],
                    stage2: ["pd", "ib_stage2"]}
     for stage in (stage1, stage2):
-        for net in ("vss", "vdd", "o1p", "o1n", "vcmfb", "outp", "outn"):
+        for net in ("vss", "vdd", "o1p", "o1n", "outp", "outn"):
             if net not in stage.leaf.ports:
                 continue
             x, y = stage.track(net)
-            wires.v(MET3, x, y, channel_y[net], width=0.4)
-            wires.via(VIA2, x, channel_y[net], along="x")
+            wires.v(MET3, x, y, min(channel_y[net]), width=0.4)
+            for line_y in channel_y[net]:
+                wires.via(VIA2, x, line_y, along="x")
             channel_ends[net].append(x)
         for net in bottom_pins[stage]:
             x, y = stage.track(net)
             wires.v(MET3, x, y, EDGE, width=0.4)
             pin(net, MET3, x, EDGE)
 
+    for net in left_lane:
+        if not net:
+            continue
+        x, y = stage1.track(net)
+        wires.h(MET2, y, x, left_x[net], width=0.32)
+        wires.via(VIA2, x, y, along="x")
+        wires.via(VIA2, left_x[net], y, along="x")
+        if net == "vcmfb":
+            wires.v(MET3, left_x[net], y, min(channel_y[net]))
+            for line_y in channel_y[net]:
+                wires.via(VIA2, left_x[net], line_y, along="x")
+            channel_ends[net].append(left_x[net])
+        else:
+            wires.v(MET3, left_x[net], y, EDGE)
+            pin(net, MET3, left_x[net], EDGE)
+
     # lane: vertical metal3, joined to the channel, the band and the stubs from the CMFB and the pseudo-resistors
     lane_ends = {net: [] for net in LANE}
     for net in ("vss", "vdd", "vcmfb", "outp", "outn"):
-        wires.via(VIA2, lane_x[net], channel_y[net], along="x")
+        for line_y in channel_y[net]:
+            wires.via(VIA2, lane_x[net], line_y, along="x")
         channel_ends[net].append(lane_x[net])
-        lane_ends[net].append(channel_y[net])
+        lane_ends[net].extend(channel_y[net])
     for net in ("vss", "vdd", "outp", "outn"):
         lane_ends[net].append(band_y[net])
     for net in ("outp", "outn", "ib_cmfb", "vcm_out", "vcm_in", "rst_sum"):
@@ -287,7 +313,8 @@ def build():
     for net, ys in lane_ends.items():
         wires.v(MET3, lane_x[net], min(ys), max(ys))
     for net, xs in channel_ends.items():
-        wires.h(MET2, channel_y[net], min(xs), max(xs))
+        for line_y in channel_y[net]:
+            wires.h(MET2, line_y, min(xs), max(xs))
 
     return top, leaves, pins
 

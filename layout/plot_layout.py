@@ -29,6 +29,8 @@ def main():
     parser.add_argument("png")
     parser.add_argument("--width", type=float, default=7.0, help="figure width in inches")
     parser.add_argument("--caps", action="store_true", help="mark the units of halec_caps")
+    parser.add_argument("--instances", action="store_true",
+                        help="outline and name the top cell's instances instead of labelling the ports")
     args = parser.parse_args()
 
     library = gdstk.read_gds(args.gds)
@@ -51,7 +53,15 @@ def main():
         for (x, y), name in halec_caps.unit_map().items():
             axes.annotate(name, (x, y), fontsize=7 if len(name) == 1 else 8, ha="center", va="center",
                           color=colours[name], weight="bold" if name.startswith("F") else "normal")
-    for text in flat.labels:
+    if args.instances:
+        for reference in top.references:
+            (rx0, ry0), (rx1, ry1) = reference.bounding_box()
+            axes.add_patch(plt.Rectangle((rx0, ry0), rx1 - rx0, ry1 - ry0, fill=False, edgecolor="black",
+                                         linewidth=0.8, linestyle="--"))
+            axes.annotate(reference.cell.name.removeprefix("halec_"), ((rx0 + rx1) / 2, (ry0 + ry1) / 2),
+                          fontsize=11, ha="center", va="center", weight="bold",
+                          bbox=dict(facecolor="white", alpha=0.7, edgecolor="none"))
+    for text in [] if args.instances else flat.labels:
         if text.texttype == 5:
             axes.annotate(text.text, text.origin, fontsize=6, ha="center", va="center",
                           rotation=90 if text.text.startswith("cfb") else 0)
