@@ -41,9 +41,11 @@ BAND = ["vss", "vdd", "outp", "outn", "phi1", "phi2", "phi1_b", "phi2_b"]
 CHOP_IN_NETS = {"cina": "cin_n", "cinb": "cin_p"}
 CHOP_FB_NETS = {"cfba": "cfb_p", "cfbb": "cfb_n"}
 
-# The OTA cells label each port 0.1 um under the lowest track of its column; a wire that leaves a column
-# sideways runs at that track's height, where no other net's metal2 lies between the column and the spine's edge.
+# The OTA cells label each port 0.1 um under the lowest track of its column, and end the column 0.4 um past
+# its highest track. A wire that leaves a column sideways runs at one of its tracks' heights, where no other
+# net's metal2 lies between the column and the spine's edge.
 TRACK_ABOVE_LABEL = 0.1
+COLUMN_PAST_TRACK = 0.4
 
 
 class Leaf:
@@ -90,10 +92,11 @@ class Placed:
         metal, origin, shape = self.leaf.ports[name]
         return metal, self.point(*origin), self.box(shape)
 
-    def track(self, name):
-        """Point of an OTA-style port column at its lowest track."""
-        _, (x, y), _ = self.port(name)
-        return x, y + TRACK_ABOVE_LABEL
+    def track(self, name, highest=False):
+        """Point of an OTA-style port column at its lowest track, or at its highest."""
+        _, (x, y), shape = self.leaf.ports[name]
+        y = shape.y1 - COLUMN_PAST_TRACK if highest else y + TRACK_ABOVE_LABEL
+        return self.point(x, y)
 
 
 def at(leaf, left, bottom, turns=0, mirror=False):
@@ -302,10 +305,11 @@ def build():
         edge = top_edge - EDGE if net in ("outp", "outn") else EDGE
         lane_ends[net].append(edge)
         pin(net, MET3, lane_x[net], edge)
+    # vcm_in leaves the pseudo-resistors at its highest track, away from the sumn wire under them
     for leaf, nets in ((cmfb, ("vss", "vdd", "outp", "outn", "vcm_out", "vcmfb", "ib_cmfb")),
                        (pseudo, ("vss", "vdd", "vcm_in", "rst_sum"))):
         for net in nets:
-            x, y = leaf.track(net)
+            x, y = leaf.track(net, highest=leaf is pseudo and net == "vcm_in")
             wires.h(MET2, y, x, lane_x[net], width=0.32)
             wires.via(VIA2, x, y, along="x")
             wires.via(VIA2, lane_x[net], y, along="x")
