@@ -24,6 +24,7 @@ LINE = 0.5
 PITCH = 1.2
 GAP = 2.5             # between leaf outlines, and from a leaf to a wire beside it
 EDGE = 0.5            # pins from the outline
+CHOP_IN_LEFT = 30.0   # input chopper from the array's left edge
 
 # Channel under stage 1 and stage 2, lane beside stage 2, band above the choppers; listed from the bottom or the
 # left. In the channel, o1p and o1n each lie between vss and vdd, so that neither couples more to vcmfb.
@@ -168,7 +169,7 @@ def build():
     rect(top, MET5, stack_x - 0.8, sump_shape.y0, stack_x + 0.8, sump_shape.y1)
     pin("sump", MET5, stack_x, sump_y)
 
-    # sumn leaves its bus through metal3 under the sump bus, 1 um inside the bus's right end
+    # sumn leaves its bus through metal3 under the sump bus, near the bus's right end
     drop_x = sumn_shape.x1 - 0.8
     wires.via(VIA3, drop_x, sumn_bus_y)
     wires.v(MET3, drop_x, sumn_bus_y, sumn_y)
@@ -201,11 +202,11 @@ def build():
     _, (cfbn_x, _), _ = caps.port("cfbn_bot")
     chopper_bottom = caps.bbox.y1 + GAP
     fb_leaf = leaves["halec_chop_fb"]
-    origin = at(fb_leaf, 0, chopper_bottom, turns=-1)
-    probe = Placed(gdstk.Cell("probe"), fb_leaf, 0, origin[1], turns=-1)
-    chop_fb = Placed(top, fb_leaf, cfbp_x - probe.port("cfba")[1][0], origin[1], turns=-1)
+    fb_x, fb_y = at(fb_leaf, 0, chopper_bottom, turns=-1)
+    cfba_x = Placed(gdstk.Cell("probe"), fb_leaf, fb_x, fb_y, turns=-1).port("cfba")[1][0]
+    chop_fb = Placed(top, fb_leaf, fb_x + cfbp_x - cfba_x, fb_y, turns=-1)
     in_leaf = leaves["halec_chop_in"]
-    chop_in = Placed(top, in_leaf, *at(in_leaf, caps.bbox.x0 + 30.0, chopper_bottom, turns=-1), turns=-1)
+    chop_in = Placed(top, in_leaf, *at(in_leaf, caps.bbox.x0 + CHOP_IN_LEFT, chopper_bottom, turns=-1), turns=-1)
 
     # Cfb bottom plates: cfba straight down onto cfbp_bot; cfbb jogs right onto cfbn_bot
     cfba_x = chop_fb.port("cfba")[1][0]
