@@ -1,49 +1,147 @@
-"""Layout of halec_pseudores: back-to-back PMOS pseudo-resistors from each summing node to vcm_in, and the reset switches."""
+"""Layout of halec_pseudores: back-to-back PMOS pseudo-resistors from each summing node to vcm_in, and the reset
+switches in an isolated p-well."""
 
 import argparse
+import tempfile
+from pathlib import Path
 
-from ota_devices import Builder, mos
+import gdstk
+
+import devices
+from ota_devices import ESCAPE, Builder, Device, Rect, mos, snap, well
 from ota_floor import Floor, Part
 
 PORTS = ["vdd", "vss", "sump", "sumn", "vcm_in", "rst_sum"]
 
-# Devices as in spice/halec_pseudores.spice: name, kind, w, l, drain, gate, source, body. A redrawn
-# circuit changes this table and the rows below.
+# Devices as in spice/halec_pseudores.spice: name, kind, w, l, drain, gate, source, body. A redrawn circuit
+# changes this table and the rows below.
 DEVICES = {
-    "xpp1": ("pfet_01v8", 0.42, 8, "sump", "midp", "midp", "midp"),
-    "xpp2": ("pfet_01v8", 0.42, 8, "vcm_in", "midp", "midp", "midp"),
-    "xpn1": ("pfet_01v8", 0.42, 8, "sumn", "midn", "midn", "midn"),
-    "xpn2": ("pfet_01v8", 0.42, 8, "vcm_in", "midn", "midn", "midn"),
-    "xrp": ("nfet_01v8", 0.42, 0.5, "sump", "rst_sum", "vcm_in", "vss"),
-    "xrn": ("nfet_01v8", 0.42, 0.5, "sumn", "rst_sum", "vcm_in", "vss"),
+    "xpp1": ("pfet_01v8_lvt", 1, 2, "sump", "midp", "midp", "vcm_in"),
+    "xpp2": ("pfet_01v8_lvt", 1, 2, "vcm_in", "midp", "midp", "vcm_in"),
+    "xpn1": ("pfet_01v8_lvt", 1, 2, "sumn", "midn", "midn", "vcm_in"),
+    "xpn2": ("pfet_01v8_lvt", 1, 2, "vcm_in", "midn", "midn", "vcm_in"),
+    "xrp": ("nfet_01v8", 0.42, 0.5, "sump", "rst_sum", "vcm_in", "vcm_in"),
+    "xrn": ("nfet_01v8", 0.42, 0.5, "sumn", "rst_sum", "vcm_in", "vcm_in"),
 }
 
-# Rows from the bottom, each with the net of its own n-well (None for NMOS) and its gate side. The reset
-# switches lie on top with their gates up, so that rst_sum has the top channel to itself, away from the
-# summing-node wires that reach the cell from below.
+# Rows from the bottom, each a list of groups left to right: devices that share one n-well (named by its net),
+# or devices in an isolated p-well ("isolated"). Gates are up and source, drain and body down.
 ROWS = [
-    ("midp", "top", ["xpp1", "xpp2"]),
-    ("midn", "top", ["xpn1", "xpn2"]),
-    (None, "top", ["xrp", "xrn"]),
+    [("vcm_in", ["xpp1", "xpp2", "xpn2", "xpn1"]), ("isolated", ["xrp", "xrn"])],
 ]
 
-# summing nodes on the left, toward the array and stage 1; supplies, bias and reset on the right
-LEFT = ["sump", "sumn"]
-RIGHT = ["midp", "midn", "vcm_in", "vss", "vdd", "rst_sum"]
+# Summing nodes and the pseudo-resistors' middle nodes on the left, toward the array and stage 1; supplies,
+# bias and reset on the right. The gate tracks of midp and midn then run left and rst_sum's runs right, so
+# that the reset edge does not couple into one middle node more than the other.
+LEFT = ["sump", "midp", "midn", "sumn"]
+RIGHT = ["vcm_in", "vss", "vdd", "rst_sum"]
+
+# isolated p-well: clearance from the devices to the ring's inner edge, the ring's reach into the deep n-well,
+# and the deep n-well's distance to any other n-well
+CLEAR = 0.5
+RING_INSIDE = 1.03
+DNWELL_TO_NWELL = 4.5
+GAP = 0.6
+
+
+def deep_nwell(width, height):
+    """The kit's deep n-well of width x height from (0, 0), with its n-well ring and n-tap ring in li."""
+    name = f"halec_gen_dnwell_w{width:g}_h{height:g}".replace(".", "p")
+    path = devices.CACHE / f"{name}.gds"
+    if not path.exists():
+        devices.CACHE.mkdir(parents=True, exist_ok=True)
+        with tempfile.TemporaryDirectory() as work:
+            tcl = Path(work) / "draw.tcl"
+            tcl.write_text(f"load {name}\nbox 0um 0um {width}um {height}um\nsky130::deep_nwell_draw\n"
+                           f"gds write {path}\nquit -noprompt\n")
+            result = devices._run_magic(str(tcl), work)
+        if not path.exists():
+            raise RuntimeError(f"Magic drew no {name}:\n{result.stdout}\n{result.stderr}")
+    return next(cell for cell in gdstk.read_gds(str(path)).cells if cell.name == name)
+
+
+class Isolated:
+    """NMOS devices side by side in one isolated p-well, a deep n-well whose ring is tied to vdd.
+
+    Terminals keep their own nets: g (gate pads, up), sd (diffusion stripes), b (guard-ring sides, the p-well)
+    and t (the ring's tap), all down.
+    """
+
+    def __init__(self, names):
+        cell = gdstk.Cell("halec_pseudores_isolated")
+        terminals = {"g": [], "sd": [], "b": [], "t": []}
+        self.nets = {key: [] for key in terminals}
+        boxes = []
+        x = 0.0
+        for name in names:
+            kind, w, l, drain, gate, source, body = DEVICES[name]
+            device = mos(kind, w, l)
+            dx, dy = snap(x - device.box.x0), snap(-device.box.y0)
+            cell.add(gdstk.Reference(device.cell, (dx, dy)))
+            for key in ("g", "sd", "b"):
+                terminals[key] += [r.moved(dx, dy) for r in device.terminals[key]]
+            self.nets["g"] += [gate] * len(device.terminals["g"])
+            self.nets["sd"] += [source if index % 2 == 0 else drain for index in range(len(device.terminals["sd"]))]
+            self.nets["b"] += [body] * len(device.terminals["b"])
+            boxes.append(device.box.moved(dx, dy))
+            x = boxes[-1].x1 + GAP
+
+        margin = CLEAR + RING_INSIDE
+        x0, y0 = snap(min(b.x0 for b in boxes) - margin), snap(min(b.y0 for b in boxes) - margin)
+        width = snap(max(max(b.x1 for b in boxes) + margin - x0, 3.0))
+        height = snap(max(max(b.y1 for b in boxes) + margin - y0, 3.0))
+        cell.add(gdstk.Reference(deep_nwell(width, height), (x0, y0)))
+
+        # The ring's tap is an li line 0.03 um outside the deep n-well's edge; one mcon on its bottom side,
+        # left of the devices, ties it to vdd.
+        tx, ty = snap(x0 + 0.45), snap(y0 - 0.03)
+        devices.rect(cell, devices.LI, tx - 0.165, ty - 0.165, tx + 0.165, ty + 0.165)
+        devices.rect(cell, devices.MCON, tx - 0.085, ty - 0.085, tx + 0.085, ty + 0.085)
+        devices.rect(cell, devices.MET1, tx - 0.185, ty - 0.185, tx + 0.185, ty + 0.185)
+        terminals["t"].append(Rect(tx - 0.185, ty - 0.185, tx + 0.185, ty + 0.185))
+        self.nets["t"].append("vdd")
+
+        # The outline reaches far enough left that an n-well on that side keeps its distance from the deep n-well.
+        self.device = Device(cell.name, cell, terminals)
+        box = self.device.box
+        self.device.box = Rect(box.x0 - DNWELL_TO_NWELL, box.y0, box.x1, box.y1)
+
+    def terminals(self, placed):
+        for key, nets in self.nets.items():
+            side = "up" if key == "g" else "down"
+            for rect, net in zip(placed[key], nets):
+                yield rect, net, side, 0.3 if key == "g" else ESCAPE
 
 
 def build(out):
     b = Builder("halec_pseudores")
     used = {net for kind, w, l, *nets in DEVICES.values() for net in nets}
+    if any(well_net == "isolated" for groups in ROWS for well_net, names in groups):
+        used.add("vdd")
     floor = Floor(b, LEFT, [net for net in RIGHT if net in used], [net for net in PORTS if net in used])
-    for well, gate, names in ROWS:
+    isolated = []
+    wells = []
+    for groups in ROWS:
         parts = []
-        for name in names:
-            kind, w, l, drain, gate_net, source, body = DEVICES[name]
-            device = mos(kind, w, l, gate=gate)
-            parts.append(Part(device, gate_net, source, drain, body))
-        floor.row(parts, well=well)
+        for well_net, names in groups:
+            if well_net == "isolated":
+                isolated.append(Isolated(names))
+                parts.append(isolated[-1])
+                continue
+            members = []
+            for name in names:
+                kind, w, l, drain, gate, source, body = DEVICES[name]
+                members.append(Part(mos(kind, w, l), gate, source, drain, body))
+            wells.append(members)
+            parts += members
+        floor.row(parts)
     floor.build()
+
+    placed = {id(part): where for row in floor.rows for part, where in row["placed"]}
+    for members in wells:
+        well(b, [placed[id(part)] for part in members])
+    for group in isolated:
+        b.library.add(*group.device.cell.dependencies(True))
 
     # A port that no device uses still gets a labelled stub in the right spine, above every track, so that
     # a wire can reach it from the right as it reaches a column: at the label's height plus 0.1 um.
@@ -53,7 +151,7 @@ def build(out):
         if net not in used:
             b.rect("m3", x - 0.2, y - 0.4, x + 0.2, y + 0.4)
             b.label(net, "m3", x, y - 0.1)
-            y += 1.0
+            y += 1.2
 
     b.write(out)
     box = b.box()
