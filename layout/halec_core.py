@@ -1,11 +1,4 @@
-"""halec_core: the seven leaf cells placed as instances and wired by hand.
-
-The capacitor array sits on top of stage 1, so that the summing nodes pass straight from the array's buses into
-the input pair's tracks, with the pseudo-resistors in the corner between them. The choppers and their clock lines
-lie above the array, the CMFB beside it, and stage 2 to the right of a vertical lane that carries the outputs, the
-supplies and the CMFB's nets. A channel under stage 1 and stage 2 joins their ports, and bias, control and supply
-pins leave at the bottom edge.
-"""
+"""halec_core: the seven leaf cells placed as instances and wired by hand."""
 
 import argparse
 import math
