@@ -47,8 +47,11 @@ build/gds/halec_chop_fb.gds: layout/halec_chop.py $(LAYOUT_DEVICES)
 doc/halec_caps.png: build/gds/halec_caps.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py --caps $< $@
 
+doc/halec_core.png: build/gds/halec_core.gds layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py --instances --width 9 $< $@
+
 # extraction of each drawn cell, its parallel fingers merged for the benches
-DRAWN := halec_caps halec_chop_in halec_chop_fb halec_stage1 halec_stage2 halec_cmfb
+DRAWN := halec_caps halec_chop_in halec_chop_fb halec_pseudores halec_stage1 halec_stage2 halec_cmfb
 merged: $(patsubst %,build/merged/%.spice,$(DRAWN))
 
 build/merged/%.spice: build/gds/%.gds spice/%.spice scripts/merge_fingers.py signoff/halec_core.toml
@@ -70,6 +73,20 @@ build/gds/halec_stage2.gds: layout/halec_stage2.py $(OTA_DEVICES)
 
 build/gds/halec_cmfb.gds: layout/halec_cmfb.py $(OTA_DEVICES)
 	cd layout && $(PYTHON) halec_cmfb.py -o ../$@
+
+layout: build/gds/halec_pseudores.gds
+
+build/gds/halec_pseudores.gds: layout/halec_pseudores.py layout/ota_floor.py $(OTA_DEVICES)
+	cd layout && $(PYTHON) halec_pseudores.py -o ../$@
+
+# the assembled core: every leaf as an instance, wired by hand
+CORE_LEAVES := $(addprefix build/gds/,halec_caps.gds halec_chop_in.gds halec_chop_fb.gds halec_pseudores.gds \
+	halec_stage1.gds halec_stage2.gds halec_cmfb.gds)
+
+layout: build/gds/halec_core.gds
+
+build/gds/halec_core.gds: layout/halec_core.py $(LAYOUT_DEVICES) $(CORE_LEAVES)
+	cd layout && $(PYTHON) halec_core.py -o ../$@
 
 test:
 	$(PYTHON) -m pytest -q tests
