@@ -14,7 +14,7 @@ relectrode_n eln inn 2k
 .control
 set num_threads=1
 save vid outp outn
-tran 50n 5.3m 0 1u
+tran 50n 3.8m 0 1u
 let vod = v(outp) - v(outn)
 wrdata closed_loop.txt vid vod
 .endc

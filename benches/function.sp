@@ -2,15 +2,15 @@ function: HALEC macro from power-down, electrode voltage reversed after ready
 
 .include benches/macro.inc
 
-* en rises at 20 us, electrode offset of 10 mV reversed at 0.6 ms
+* en rises at 20 us, electrode offset of 10 mV reversed at 0.58 ms
 ven en_src 0 pwl(0 0 20u 0 20.0002u {0.1*vdd} 20.0004u {0.2*vdd} 20.0006u {0.3*vdd} 20.0008u {0.4*vdd}
 + 20.0010u {0.5*vdd} 20.0012u {0.6*vdd} 20.0014u {0.7*vdd} 20.0016u {0.8*vdd} 20.0018u {0.9*vdd} 20.0020u {vdd})
-voffset vid 0 pwl(0 10m 0.6m 10m 0.601m -10m)
+voffset vid 0 pwl(0 10m 0.58m 10m 0.581m -10m)
 
 .control
 set num_threads=1
 save en clk_ref ready vid outp outn
-tran 50n 0.85m 0 1u
+tran 50n 0.8m 0 1u
 let vod = v(outp) - v(outn)
 wrdata function.txt en clk_ref ready vid vod
 .endc

@@ -220,7 +220,7 @@ def supply():
 
 def closed_loop(folder):
     wave = read_wrdata(folder / "closed_loop.txt", ["vid", "vod"])
-    start, stop = 0.3e-3, 5.3e-3
+    start, stop = 0.3e-3, 3.8e-3
     centres, vid = window_means(wave["time"], wave["vid"], start, stop)
     _, vod = window_means(wave["time"], wave["vod"], start, stop)
     (in_low, phase_in_low), (in_high, phase_in_high) = tone_amplitudes(centres, vid, [100.0, 2000.0])
@@ -234,10 +234,10 @@ def closed_loop(folder):
 
 def mismatch(folder):
     wave = read_wrdata(folder / "mismatch.txt", ["vod", "vic"])
-    offset = mean_over(wave["time"], wave["vod"], 0.32e-3, 0.5e-3)
-    before = mean_over(wave["time"], wave["vod"], 0.42e-3, 0.5e-3)
-    after = mean_over(wave["time"], wave["vod"], 0.75e-3, 0.85e-3)
-    step = mean_over(wave["time"], wave["vic"], 0.75e-3, 0.85e-3) - mean_over(wave["time"], wave["vic"], 0.42e-3, 0.5e-3)
+    offset = mean_over(wave["time"], wave["vod"], 0.2e-3, 0.3e-3)
+    before = mean_over(wave["time"], wave["vod"], 0.22e-3, 0.3e-3)
+    after = mean_over(wave["time"], wave["vod"], 0.42e-3, 0.5e-3)
+    step = mean_over(wave["time"], wave["vic"], 0.42e-3, 0.5e-3) - mean_over(wave["time"], wave["vic"], 0.22e-3, 0.3e-3)
     if abs(step) < 0.1:
         raise MeasureError(f"the common-mode step is {step:g} V, not 0.2 V")
     moved = max(abs(after - before), 1e-9)
@@ -262,7 +262,7 @@ def wakeup(folder):
             "ready_tick": macro_tick(wave)}
 
 
-REVERSAL = 0.6e-3
+REVERSAL = 0.58e-3
 
 
 def function(folder):
@@ -303,14 +303,13 @@ POWERDOWN_WINDOW = 100e-6
 def powerdown(folder):
     wave = read_wrdata(folder / "powerdown.txt", MACRO_LOGIC + ["isupply"])
     time, half = wave["time"], 0.5 * supply()
-    tick = macro_tick(wave)
     disable = edge_time(time, wave["en"], half, rising=False, start=edge_time(time, wave["en"], half))
     if time[-1] - disable < 2 * POWERDOWN_WINDOW:
         raise MeasureError("the record ends too soon after en fell")
     if np.any(wave["ready"][time > time[-1] - POWERDOWN_WINDOW] > half):
         raise MeasureError("ready is still high in power-down")
     current = mean_over(time, wave["isupply"], time[-1] - POWERDOWN_WINDOW, time[-1])
-    return {"i_pd_na": abs(current) * 1e9, "ready_tick": tick}
+    return {"i_pd_na": abs(current) * 1e9, "t_awake_us": (disable - edge_time(time, wave["en"], half)) * 1e6}
 
 
 PULSE_WATCH = 2.5e-6

@@ -10,7 +10,7 @@ voffset vid 0 10m
 .control
 set num_threads=1
 save en clk_ref ready outp outn
-tran 50n 0.75m 0 1u
+tran 50n 0.65m 0 1u
 let vod = v(outp) - v(outn)
 wrdata wakeup.txt en clk_ref ready vod
 .endc

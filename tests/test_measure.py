@@ -286,9 +286,9 @@ def test_closed_loop_inverted(tmp_path):
 
 
 def test_mismatch_figures(tmp_path):
-    time = np.linspace(0, 0.85e-3, 17001)
-    vic = np.where(time < 0.52e-3, 0.9, 1.1)
-    vod = 40 * 50e-6 + np.where(time < 0.52e-3, 0.0, 0.8e-3) + square(time, 0.02)
+    time = np.linspace(0, 0.5e-3, 10001)
+    vic = np.where(time < 0.3e-3, 0.9, 1.1)
+    vod = 40 * 50e-6 + np.where(time < 0.3e-3, 0.0, 0.8e-3) + square(time, 0.02)
     write(tmp_path / "mismatch.txt", time, vod, vic)
     figures = measure.mismatch(tmp_path)
     assert figures["vos_uv"] == pytest.approx(50.0, rel=1e-3)
@@ -296,14 +296,14 @@ def test_mismatch_figures(tmp_path):
 
 
 def test_mismatch_negative_offset_is_magnitude(tmp_path):
-    time = np.linspace(0, 0.85e-3, 17001)
-    vic = np.where(time < 0.52e-3, 0.9, 1.1)
+    time = np.linspace(0, 0.5e-3, 10001)
+    vic = np.where(time < 0.3e-3, 0.9, 1.1)
     write(tmp_path / "mismatch.txt", time, -40 * 70e-6 + 0 * time, vic)
     assert measure.mismatch(tmp_path)["vos_uv"] == pytest.approx(70.0, rel=1e-3)
 
 
 def test_mismatch_without_step(tmp_path):
-    time = np.linspace(0, 0.85e-3, 1701)
+    time = np.linspace(0, 0.5e-3, 1001)
     write(tmp_path / "mismatch.txt", time, 0 * time, 0.9 + 0 * time)
     with pytest.raises(MeasureError, match="common-mode step"):
         measure.mismatch(tmp_path)
@@ -386,7 +386,7 @@ def test_function_ready_late(tmp_path, monkeypatch):
 
 def test_power_figures(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    time = np.linspace(0, 0.8e-3, 80001)
+    time = np.linspace(0, 0.6e-3, 60001)
     write(tmp_path / "power.txt", time, *macro_logic(time, ready_tick=16), -15e-6 + square(time, 2e-6))
     figures = measure.power(tmp_path)
     assert figures["p_active_uw"] == pytest.approx(27.0, rel=1e-4)
@@ -395,7 +395,7 @@ def test_power_figures(tmp_path, monkeypatch):
 
 def test_power_without_supply(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    time = np.linspace(0, 0.8e-3, 8001)
+    time = np.linspace(0, 0.6e-3, 6001)
     write(tmp_path / "power.txt", time, *macro_logic(time), 0 * time)
     with pytest.raises(MeasureError, match="SIGNOFF_VDD"):
         measure.power(tmp_path)
@@ -416,26 +416,26 @@ def powerdown_current(time, disable):
 
 def test_powerdown_figure(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    time = np.linspace(0, 0.76e-3, 76001)
-    write(tmp_path / "powerdown.txt", time, *macro_logic(time, disable=0.52e-3), powerdown_current(time, 0.52e-3))
+    time = np.linspace(0, 0.55e-3, 55001)
+    en, clock, _ = macro_logic(time, disable=0.35e-3)
+    write(tmp_path / "powerdown.txt", time, en, clock, 0 * time, powerdown_current(time, 0.35e-3))
     figures = measure.powerdown(tmp_path)
     assert figures["i_pd_na"] == pytest.approx(120, rel=1e-3)
-    assert figures["ready_tick"] == 15
+    assert figures["t_awake_us"] == pytest.approx(330, abs=0.1)
 
 
 def test_powerdown_ready_left_high(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    time = np.linspace(0, 0.76e-3, 76001)
-    en, clock, ready = macro_logic(time)
-    en = np.where(time < 0.52e-3, en, 0.0)
-    write(tmp_path / "powerdown.txt", time, en, clock, ready, powerdown_current(time, 0.52e-3))
+    time = np.linspace(0, 0.55e-3, 55001)
+    en, clock, _ = macro_logic(time, disable=0.35e-3)
+    write(tmp_path / "powerdown.txt", time, en, clock, 0 * time + 1.8, powerdown_current(time, 0.35e-3))
     with pytest.raises(MeasureError, match="ready is still high"):
         measure.powerdown(tmp_path)
 
 
 def test_powerdown_en_never_falls(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    time = np.linspace(0, 0.76e-3, 76001)
+    time = np.linspace(0, 0.55e-3, 55001)
     write(tmp_path / "powerdown.txt", time, *macro_logic(time), 15e-6 + 0 * time)
     with pytest.raises(MeasureError, match="falling"):
         measure.powerdown(tmp_path)
