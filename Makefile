@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps gmid seq layout merged build test signoff pending check demo plots crossings clean
+.PHONY: all deps gmid seq layout merged kitcells build test signoff pending check demo plots crossings clean
 
 all: build
 
@@ -58,7 +58,16 @@ build/merged/%.spice: build/gds/%.gds spice/%.spice scripts/merge_fingers.py sig
 	$(SIGNOFF) extract signoff/halec_core.toml $*
 	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice --schematic spice/$*.spice -o $@
 
-build: gmid seq layout merged
+# the kit cells of the sequencer and the clock generator, extracted with their junctions
+KIT_CELLS := a21oi_1 a41oi_1 and2_0 and2_1 and2b_1 and3_1 buf_2 clkinv_1 conb_1 dfrtn_1 inv_1 inv_4 \
+	nand2_1 nand3_1 nor2_1 nor2b_1 o41a_1 xnor2_1
+kitcells: $(patsubst %,build/kitcells/sky130_fd_sc_hd__%.spice,$(KIT_CELLS))
+
+build/kitcells/%.spice: scripts/merge_fingers.py signoff/halec_blocks.toml
+	$(SIGNOFF) extract signoff/halec_blocks.toml $*
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice --parallel -o $@
+
+build: gmid seq layout merged kitcells
 
 # drawn blocks: the kit's device generators in Magic, placed and wired by gdstk
 OTA_DEVICES := layout/ota_devices.py

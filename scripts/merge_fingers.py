@@ -133,6 +133,33 @@ def name_by_schematic(text, schematic_text):
     return "\n".join(out) + "\n", len(extracted), len(out_devices)
 
 
+def merge_parallel(text):
+    """The extracted netlist with every set of parallel fingers (same nets, length and width) as one device."""
+    lines = join_continuations(text)
+    groups, before = {}, 0
+    for line in lines:
+        fet = parse_fet(line)
+        if not fet:
+            continue
+        before += 1
+        name, drain, gate, source, body, model, parameters = fet
+        if drain == gate == source == body:
+            continue
+        key = (model, gate, body, frozenset((drain, source)), parameters["l"], parameters["w"])
+        groups.setdefault(key, []).append(fet)
+    out = []
+    for line in lines:
+        if parse_fet(line):
+            continue
+        if line.lower().startswith(".ends"):
+            out.extend(device_line(fingers[0][0], fingers) for fingers in groups.values())
+            groups = {}
+        out.append(line)
+    if groups:
+        raise MergeError("transistors after the last .ends")
+    return "\n".join(out) + "\n", before, sum(1 for line in out if parse_fet(line))
+
+
 def device_line(name, fingers):
     """One transistor from fingers that share gate and body, with their areas on each of its two nets."""
     _, drain, gate, source, body, model, first = fingers[0]
@@ -155,11 +182,16 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("extracted")
     parser.add_argument("-o", "--out", required=True)
-    parser.add_argument("--schematic", required=True, help="the cell's schematic, whose transistors name the result")
+    how = parser.add_mutually_exclusive_group(required=True)
+    how.add_argument("--schematic", help="the cell's schematic, whose transistors name the result")
+    how.add_argument("--parallel", action="store_true", help="merge parallel fingers of equal width only")
     arguments = parser.parse_args(argv)
     try:
         text = Path(arguments.extracted).read_text()
-        merged, before, after = name_by_schematic(text, Path(arguments.schematic).read_text())
+        if arguments.parallel:
+            merged, before, after = merge_parallel(text)
+        else:
+            merged, before, after = name_by_schematic(text, Path(arguments.schematic).read_text())
     except (OSError, MergeError) as error:
         print(f"merge_fingers.py: {error}", file=sys.stderr)
         return 1

@@ -17,7 +17,14 @@ def used_kit_cells():
 
 def listed_extracted():
     config = tomllib.loads((ROOT / "signoff/halec.toml").read_text())
-    return {cell["name"] for cell in config.get("cell", []) if cell.get("parasitics") == "c"}
+    return {cell["name"] for cell in config.get("cell", [])
+            if cell.get("extracted") == f"build/kitcells/{cell['name']}.spice"}
+
+
+def test_every_kit_cell_can_be_extracted():
+    # make extracts the kit cells through the schematic configuration
+    config = tomllib.loads((ROOT / "signoff/halec_blocks.toml").read_text())
+    assert used_kit_cells() <= {cell["name"] for cell in config.get("cell", [])}
 
 
 def test_every_kit_cell_is_extracted():
