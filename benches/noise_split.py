@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Input noise at 1 Hz of the chopped HALEC core, estimated from the static noise bench.
+"""Input noise at 1 Hz of the chopped HALEC core, an estimate from the static noise bench.
 
 The chopper moves the noise of every device ahead of the demodulator (input pair,
-NMOS sinks, PMOS sources, and whatever sits on the summing nodes) to 50 kHz, so
+tail, NMOS sinks, PMOS sources, and what sits on the summing nodes) to 50 kHz, so
 those devices are taken at 50 kHz. Every device after the demodulator keeps its
-baseband noise and is taken at 1 Hz. Both come from ngspice's per-device output
-noise, referred to the input by the bench's own gain at each frequency.
+baseband noise: its thermal part is taken at 5 kHz and its flicker part is carried
+from 5 kHz down to 1 Hz along the slope it shows between 5 and 20 kHz. Every
+density is referred to the input by the bench's own gain at its frequency.
 """
 import math
 import os
@@ -13,8 +14,11 @@ import re
 import sys
 from pathlib import Path
 
-# instance paths ahead of the demodulator: pair, tail, sinks and their diode,
-# PMOS sources, and the summing-node pseudo-resistors and reset switches
+CHOP = 50e3
+LOW, HIGH = 5e3, 20e3
+TARGET = 1.0
+
+# instance paths ahead of the demodulator
 CHOPPED = [
     r"xstage1\.xmin[pn]$",
     r"xstage1\.xmtail",
@@ -22,15 +26,15 @@ CHOPPED = [
     r"xstage1\.xmsrc",
     r"xpseudo\.",
 ]
-REQUIRED = [r"xstage1\.xmin[pn]$", r"xstage1\.xmsink", r"xstage1\.xmsrc"]
+REQUIRED = [r"xstage1\.xmin[pn]$", r"xstage1\.xmsink", r"xstage1\.xmsrc", r"xstage1\.xmncas"]
 
 
 class NoiseError(Exception):
     pass
 
 
-def read_noise(path):
-    """Vectors of one wrdata file written with wr_vecnames and wr_singlescale, one frequency."""
+def read_noise(path, frequency):
+    """Vectors of one wrdata file written with wr_vecnames and wr_singlescale at one frequency."""
     path = Path(path)
     if not path.exists():
         raise NoiseError(f"{path} is missing")
@@ -42,70 +46,76 @@ def read_noise(path):
     except ValueError as error:
         raise NoiseError(f"{path}: {error}") from None
     vectors = dict(zip(lines[0], values))
-    for name in ("inoise_spectrum", "onoise_spectrum"):
+    for name in ("frequency", "inoise_spectrum", "onoise_spectrum"):
         if name not in vectors:
             raise NoiseError(f"{path}: no {name}")
+    if not math.isclose(vectors["frequency"], frequency, rel_tol=1e-6):
+        raise NoiseError(f"{path}: taken at {vectors['frequency']} Hz, not {frequency} Hz")
     return vectors
 
 
 def devices(vectors):
-    """Output noise density of each device, by instance path, without its components."""
+    """Input-referred density of each device (V/rtHz): total and flicker part, by instance path."""
+    scale = vectors["onoise_spectrum"] / vectors["inoise_spectrum"]
+    if not scale > 0 or math.isinf(scale):
+        raise NoiseError(f"gain from the input to the output is {scale}")
     names = {name for name in vectors if name.startswith("onoise.") and name != "onoise_spectrum"}
-    totals = {}
+    out = {}
     for name in names:
-        parent = name.rsplit(".", 1)[0]
-        if parent in names:
+        if name.rsplit(".", 1)[0] in names:
             continue
         path = re.sub(r"^onoise\.[a-z]+\.", "", name)
         path = re.sub(r"\.msky130_fd_pr__\w+$", "", path)
-        totals[path] = vectors[name]
-    return totals
-
-
-def gain(vectors):
-    value = vectors["onoise_spectrum"] / vectors["inoise_spectrum"]
-    if not value > 0 or math.isinf(value):
-        raise NoiseError(f"gain from the input to the output is {value}")
-    return value
+        flicker = vectors.get(name + ".1overf", 0.0)
+        if not 0 <= flicker <= vectors[name] * (1 + 1e-9):
+            raise NoiseError(f"{path}: flicker part {flicker} against a total of {vectors[name]}")
+        out[path] = (vectors[name] / scale, flicker / scale)
+    return out
 
 
 def chopped(path):
     return any(re.match(pattern, path) for pattern in CHOPPED)
 
 
-def split(at_chop, at_one_hz):
-    """Input-referred densities (V/rtHz): the estimate, and the two groups."""
-    high, low = devices(at_chop), devices(at_one_hz)
-    if not high or set(high) != set(low):
-        raise NoiseError("the two noise runs list different devices")
+def at_one_hz(low, high):
+    """Density at 1 Hz from the total and flicker parts at 5 and 20 kHz."""
+    total, flicker = low
+    thermal = math.sqrt(max(total ** 2 - flicker ** 2, 0.0))
+    if flicker == 0:
+        return thermal
+    if not high[1] > 0:
+        raise NoiseError("a flicker part vanishes between 5 and 20 kHz")
+    slope = math.log(flicker / high[1]) / math.log(HIGH / LOW)
+    return math.hypot(thermal, flicker * (LOW / TARGET) ** slope)
+
+
+def split(at_chop, at_low, at_high):
+    """Input-referred densities (V/rtHz): the estimate, the chopped group, the group after the demodulator,
+    and the devices after the demodulator at 1 Hz."""
+    chop, low, high = devices(at_chop), devices(at_low), devices(at_high)
+    if not chop or set(chop) != set(low) or set(low) != set(high):
+        raise NoiseError("the noise runs list different devices")
     for pattern in REQUIRED:
-        if not any(re.match(pattern, path) for path in high):
+        if not any(re.match(pattern, path) for path in chop):
             raise NoiseError(f"no device matches {pattern}")
-    high_gain, low_gain = gain(at_chop), gain(at_one_hz)
-    ahead = sum((high[path] / high_gain) ** 2 for path in high if chopped(path))
-    after = sum((low[path] / low_gain) ** 2 for path in low if not chopped(path))
-    return math.sqrt(ahead + after), math.sqrt(ahead), math.sqrt(after)
-
-
-def largest(vectors, count=6):
-    """The largest input-referred contributors after the demodulator, in V/rtHz."""
-    scale = gain(vectors)
-    ranked = sorted(((path, value) for path, value in devices(vectors).items() if not chopped(path)),
-                    key=lambda item: -item[1])
-    return [(path, value / scale) for path, value in ranked[:count]]
+    ahead = math.sqrt(sum(chop[path][0] ** 2 for path in chop if chopped(path)))
+    after_devices = {path: at_one_hz(low[path], high[path]) for path in low if not chopped(path)}
+    after = math.sqrt(sum(value ** 2 for value in after_devices.values()))
+    return math.hypot(ahead, after), ahead, after, after_devices
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        at_chop, at_one_hz = read_noise(folder / "noise_50khz.txt"), read_noise(folder / "noise_1hz.txt")
-        total, ahead, after = split(at_chop, at_one_hz)
+        total, ahead, after, after_devices = split(read_noise(folder / "noise_50khz.txt", CHOP),
+                                                   read_noise(folder / "noise_5khz.txt", LOW),
+                                                   read_noise(folder / "noise_20khz.txt", HIGH))
     except NoiseError as error:
         print(f"noise_split: {error}", file=sys.stderr)
         return 1
     print(f"devices ahead of the demodulator at 50 kHz: {ahead * 1e9:.2f} nV/rtHz")
     print(f"devices after the demodulator at 1 Hz: {after * 1e9:.2f} nV/rtHz")
-    for path, value in largest(at_one_hz):
+    for path, value in sorted(after_devices.items(), key=lambda item: -item[1])[:6]:
         print(f"  {path}: {value * 1e9:.2f} nV/rtHz at 1 Hz")
     print(f"vn_1hz = {total * 1e9:.4g}")
     return 0
