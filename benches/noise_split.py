@@ -4,8 +4,11 @@
 The chopper moves the noise of every device ahead of the demodulator (input pair,
 tail, NMOS sinks, PMOS sources, and what sits on the summing nodes) to 50 kHz, so
 those devices are taken at 50 kHz. Every device after the demodulator keeps its
-baseband noise: its thermal part is taken at 5 kHz and its flicker part is carried
-from 5 kHz down to 1 Hz along the slope it shows between 5 and 20 kHz. Every
+baseband noise: its thermal part is taken at 5 kHz and its input-referred flicker
+part is carried from 5 kHz down to 1 Hz along the slope it shows between 5 and
+20 kHz. That holds for a device whose path to the input is flat there, like the
+NMOS cascodes, and is optimistic for the second stage, whose input-referred path
+keeps falling with frequency only down to the first stage's own pole. Every
 density is referred to the input by the bench's own gain at its frequency.
 """
 import math
