@@ -56,10 +56,11 @@ clean:
 
 # offset and CMRR over 100 mismatch seeds, outside CI: hundreds of CPU-minutes
 SEEDS ?= 100
+JOBS ?= 2
 .PHONY: offset100
 offset100: doc/offset_100seeds.md
 
 doc/offset_100seeds.md: scripts/offset_table.py build/gmid/gmid_tt.csv build/spice/halec_seq.spice
-	$(SIGNOFF) sim $(CONFIG) mismatch --corner tt --samples $(SEEDS)
+	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) mismatch --corner tt --samples $(SEEDS)
 	$(PYTHON) scripts/offset_table.py build/signoff/halec.sim.mismatch/spec/mismatch -o $@ \
 		--command "signoff sim $(CONFIG) mismatch --corner tt --samples $(SEEDS)"

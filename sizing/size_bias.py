@@ -15,8 +15,8 @@ DEVICES = [
     ("xm3/xm4 PMOS mirror unit", "pfet_01v8", 4.0, 15, UNIT, 4.0),
     ("xtail/xpcas NMOS outputs (2 units)", "nfet_01v8", 4.0, 20, 2 * UNIT, 4.0),
     ("xsink..xcmfb PMOS outputs (2 units)", "pfet_01v8", 4.0, 15, 2 * UNIT, 8.0),
-    ("xbp/xbn vcm_in buffer pair", "pfet_01v8_lvt", 1.0, 18, UNIT / 2, 4.0),
-    ("xbmd/xbmo buffer mirror load", "nfet_01v8", 4.0, 22, UNIT / 2, 2.0),
+    ("xrep replica of the input pair", "pfet_01v8_lvt", 4.0, 16, UNIT, 12.5),
+    ("xfold replica of the NMOS cascode", "nfet_01v8", 8.0, 22, UNIT, 8.0),
 ]
 
 
@@ -40,7 +40,8 @@ def main():
     resistance = n_slope * thermal * math.log(ratio) / UNIT
     print(f"\ncore resistor: {resistance / 1e3:.0f} kOhm for {UNIT * 1e6:.2f} uA "
           f"(drawn 4 x 50 um of res_high_po, w = 0.35 um; about 200 kOhm by simulation)")
-    print(f"vcm_in drop: 8.5 x the core resistor, {8.5 * resistance * UNIT:.2f} V below vdd/2 at tt")
+    print(f"vcm_in lift: 12 x the core resistor (24 x 100 um), {12 * resistance * UNIT:.2f} V above the folding "
+          f"nodes at tt, PTAT; vcm_in = folding-node level + lift - Vsg of the pair")
 
 
 if __name__ == "__main__":
