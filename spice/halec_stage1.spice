@@ -62,8 +62,8 @@ xmncasp o1p ib_ncas ncasp vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 p
 xmncasn o1n ib_ncas ncasn vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/ID 22, 0.5 uA, 128 um2: offset and flicker
 
 * PMOS sources, one unit a side, mirrored from the CMFB
-xmsrcp1 srcp vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ gm/ID 10, 0.5 uA: noise, the rest of the current goes to the pair
-xmsrcn1 srcn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ gm/ID 10, 0.5 uA: noise, the rest of the current goes to the pair
+xmsrcp1 srcp vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ gm/ID 10, 0.5 uA: noise, one unit so that the pair gets the current
+xmsrcn1 srcn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ gm/ID 10, 0.5 uA: noise, one unit so that the pair gets the current
 
 * load chopper, phase 1 straight
 xmchop1p srcp dem1_b pcasp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum: charge injection
