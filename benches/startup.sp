@@ -1,6 +1,7 @@
 startup: beta-multiplier bias from the enable edge, after a short power-down and on a supply ramp
 
 * enable edge at 10 us, 1 us power-down at 100 us
+* ib_ncas is loaded like the stage-1 cascode gate diode, because vcm_in follows it
 vdda vdda 0 {vdd}
 vena ena_src 0 pwl(0 0 10u 0 10.005u {vdd} 100u {vdd} 100.005u 0 101u 0 101.005u {vdd})
 rena ena_src ena 1k
@@ -9,7 +10,8 @@ vama vdda ta_load 0
 xlta ta ta ta_load vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlpa pa pa vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlsa sa sa 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlna na na 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlna na na na_mid 0 sky130_fd_pr__nfet_01v8 w=0.8 l=16 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xlnab na_mid na 0 0 sky130_fd_pr__nfet_01v8 w=0.8 l=16 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xl2a s2a s2a 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlca ca ca 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cvia vcmia 0 16.4p
@@ -24,7 +26,8 @@ vamb vddb tb_load 0
 xltb tb tb tb_load vddb sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlpb pb pb vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlsb sb sb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlnb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlnb nb nb nb_mid 0 sky130_fd_pr__nfet_01v8 w=0.8 l=16 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xlnbb nb_mid nb 0 0 sky130_fd_pr__nfet_01v8 w=0.8 l=16 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xl2b s2b s2b 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlcb cb cb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cvib vcmib 0 16.4p
