@@ -48,7 +48,16 @@ meas tran ibias avg i(vdda) from=90u to=99u
 meas tran ioff avg i(vdda) from=5u to=9.5u
 meas tran vcmfin avg v(vcmia) from=90u to=99u
 
-* last time outside 5 % of the settled current, for each case
+* last time outside 5 % of the operating current, for each case
+* The operating current is the largest of the three settled ones, so a case
+* that stays off never counts as settled and reads the whole window.
+let iop = abs(ifin1)
+if abs(ifin2) > iop
+  let iop = abs(ifin2)
+end
+if abs(ifin3) > iop
+  let iop = abs(ifin3)
+end
 let ia = i(vama)
 let ib = i(vamb)
 let vc = v(vcmia)
@@ -62,7 +71,7 @@ while k < n
   let t = time[k]
   if t > 10u
     if t < 99u
-      if abs(ia[k] - ifin1) > 0.05 * abs(ifin1)
+      if abs(abs(ia[k]) - iop) > 0.05 * iop
         let last1 = t
       end
       if abs(vc[k] - vcmfin) > 1m
@@ -72,13 +81,13 @@ while k < n
   end
   if t > 101u
     if t < 199u
-      if abs(ia[k] - ifin2) > 0.05 * abs(ifin2)
+      if abs(abs(ia[k]) - iop) > 0.05 * iop
         let last2 = t
       end
     end
   end
   if t < 199u
-    if abs(ib[k] - ifin3) > 0.05 * abs(ifin3)
+    if abs(abs(ib[k]) - iop) > 0.05 * iop
       let last3 = t
     end
   end
