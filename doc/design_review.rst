@@ -72,3 +72,73 @@ The plan was reviewed by reading, before any circuit existed, against the specif
      - minor
      - Cm of about 24 pF a side.
      - bandwidth row (6.66, 4.98, 8.54 kHz)
+
+Review of the first cut
+-----------------------
+
+The first transistor-level cut was reviewed again by reading its netlists and benches and by short simulations outside CI. The cases below were found there, and two more come from a second reading of the plan (P1 and P2). The figures in the last column are from the runs named in the README's results table unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The NMOS cascodes sit after the demodulator and see the L = 0.5 um pair's own conductance, so their mismatch returns as offset (39 uV sigma over 30 seeds).
+     - blocks the offset row in production
+     - Pair at L = 4 um in its own well at the tail, cascodes of 16/8 um, g_fold/gm1 from 0.044 to 0.0067 at tt (0.0060 to 0.0077 over the corners and two crossings, headroom bench, schematic).
+     - offset row (10 seeds in CI), the make target offset100 and doc/offset_100seeds.md (run on six seeds only, so 4 sigma from 100 seeds is still open)
+   * - R14
+     - The same cascodes bring their flicker noise back into the band, which the 50 kHz row cannot see.
+     - defeats the chopper
+     - As R13.
+     - own row noise_1hz (estimate from per-device .noise, benches/noise_split.py). Met on the schematic (44.5, 41.4, 47.8 nV/rtHz); not met on the extracted core, where the bias block's share cannot be split by path, so the row stands on the open list.
+   * - R15
+     - A reset switch's junction leaks to the substrate at 85 C, and the pseudo-resistor cannot carry it, so the summing nodes drift by 0.2 V in seconds.
+     - fails hot, seconds after wake-up
+     - Pseudo-resistors in a well at vcm_in, reset switches in an isolated p-well at vcm_in, so every junction on a summing node faces vcm_in. The pseudo-resistors carry 28 to 1367 times the first cut's 0.28 pA leak at 85 C.
+     - own row summing_node_balance (sumbal bench, gmin 1e-16, at 85 C, every corner)
+   * - R16
+     - vcm_in from vdd/2 less a PTAT drop falls to 0.33 V at hot, low supply, and the pair leaves saturation with the -0.2 V step.
+     - blocks rows at hot, low supply
+     - vcm_in is the folding-node level from a replica follower, plus a PTAT lift, less a replica of the pair's Vsg.
+     - headroom row on the real bias with both step directions (schematic configuration signoff/halec_blocks.toml), crossings X1 and X2 in doc/crossings.md
+   * - R17
+     - The loop gain above 1 kHz was numerical noise at cold corners, and the margin routine took the last crossing.
+     - a figure that is not true
+     - Middlebrook's double injection with zero-volt probes; a loop gain that crosses unity more than once or does not fall monotonically from 3 to 1/3 fails the measurement (tests in tests/test_measure.py).
+     - pm_differential and pm_common_mode at every corner; 90.3 and 88.9 deg at ff, 1.62 V, -40 C (schematic, before the new first stage)
+   * - R18
+     - Trapezoidal integration and PULSE sources lost the sequencer's state at some clk_ref edges.
+     - a false failure, logic that cannot be trusted
+     - Gear integration in every bench, clock and enable sources as PWL with 0.2 ns corners along each edge (benches/clocks.inc), measure.py accepts equal times and refuses time that goes back.
+     - own rows ready_tick_wakeup, ready_tick_function and ready_tick_power (15 at every corner run) and wakeup_fast_cold (ff, 1.98 V, -40 C)
+   * - R19
+     - The kit's cell SPICE has no junction areas, and the powerdown bench never left power-down.
+     - a figure that is not true
+     - The kit cells of the sequencer and the clock generator are simulated from their extracted layout; the powerdown bench wakes the macro, drops en once the output has settled, and averages the last 100 us.
+     - powerdown_current at 85 C, every corner
+   * - R20
+     - A newcomer met a missing PDK_ROOT default, a make check without pytest, no tool versions, a demo that overwrote a committed plot, redefined kit cells and failed gmin stepping.
+     - friction
+     - PDK_ROOT default in the Makefile, make check installs its packages, tool versions in the README, the demo plot in build/ (make plots refreshes doc/), kit cells listed once, so each is defined once.
+     - a fresh-clone run of .ci/run with an empty home folder. The gmin-stepping notes were not chased bench by bench.
+   * - R21
+     - An en-low pulse of 0.15 to 0.4 ns cleared some registers and not others, with ready left high.
+     - ready high over a corrupted output
+     - halec_deglitch, an RC filter of about 8 ns into a Schmitt trigger, ahead of every clear: a pulse gives no clear or a full-swing one of at least 4.8 ns.
+     - own rows en_partial_clears (0.1 to 5 ns and 20 ns on the filter, sequencer and clock generator cells) and en_filter_runts (0.1 to 40 ns on the filter)
+   * - P1
+     - When en falls, the first-stage outputs float and the Miller capacitors pull them down, so the second stage conducts into the output pull-downs.
+     - blocks powerdown_current
+     - Already in the first cut: PMOS clamps pull o1p and o1n to vdd in power-down. The powerdown bench now makes the transition from active operation.
+     - powerdown_current at 85 C, every corner; the drawn stage's own row stage2_powerdown_clamp in signoff/halec_core.toml
+   * - P2
+     - The crossing runs of the plan left out fast, hot and low supply.
+     - a corner no run covers
+     - X1 (ff, 1.62 V, 85 C) is among the crossings.
+     - make crossings and doc/crossings.md
