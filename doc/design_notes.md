@@ -42,4 +42,28 @@ Each design failure met while building HALEC, with its cause and the fix taken. 
 
 **Loop gain that was numerical noise.** The first stability bench broke each loop with a 1e12 H inductor and a 1 F capacitor. At cold corners the common-mode loop gain above 1 kHz was noise and the margin routine took the last crossing of many. The loop gains are now taken by Middlebrook's double injection with zero-volt probes, which leaves the circuit's DC point alone, and a loop gain that crosses unity more than once or does not fall monotonically from 3 to 1/3 fails the measurement. At ff, 1.62 V, -40 C the margins read 90.3 and 88.9 deg.
 
-**Power-down current without the cells' junctions.** The kit's cell SPICE carries no junction areas, and the powerdown bench started in power-down. The kit cells of the sequencer and the clock generator are now listed in signoff/halec.toml with parasitics = "c", so they are simulated from their extracted layout with junction areas, and halec_seq and halec_clkgen are included by the decks instead of listed, because a listed parent hides its children's extraction. The powerdown bench wakes the macro, lets it reach ready, then drops en at 520 us and averages the supply current over the last 100 us.
+**Power-down current without the cells' junctions.** The kit's cell SPICE carries no junction areas, and the powerdown bench started in power-down. The kit cells of the sequencer and the clock generator are now simulated from their extracted layout with junction areas (make extracts them and merges an inv_4's parallel fingers), and halec_seq and halec_clkgen are included by the decks instead of listed, because a listed parent hides its children's extraction. The seq_cells bench read 3.44 nA at fast, 85 C with the kit's SPICE and 3.48 nA with the extracted cells, far below the Liberty files' figure. The powerdown bench wakes the macro, drops en at 350 us once the output has settled, and averages the supply current over the last 100 us.
+
+**Start-up time of a bias that never started.** With the kick clamp's gate on the wrong enable (the planted fault), the beta multiplier stayed at 2 pA after the enable edge, yet the startup bench read 0.02 us: each case was timed against its own final current. Every case is now timed against the operating current, the largest of the three final currents, so a bias that stays off reads the whole window (199 us).
+
+## Layout
+
+**Extracted fingers slowed every run.** Magic extracts each finger and dummy of a matched device as a transistor of its own: the drawn first stage had 128 against the schematic's 56, and closed_loop at tt did not finish within signoff's 40 minutes. scripts/merge_fingers.py merges each schematic transistor's fingers into one device of the summed width with nf, named as in the schematic, and drops the fully shorted dummies. Merging into one device without nf moved the bandwidth from 6.4 to 4.8 kHz, because the model then saw one wide device instead of narrow fingers. With nf the phase margins, bandwidth and noise came out identical to the unmerged extraction, and closed_loop at tt took 34 CPU-minutes for 5.3 ms.
+
+**Operating points reach only the schematic.** signoff rewrites a probe of a transistor inside a drawn cell into a flat name, so the headroom bench, which reads every stacked device's Vds and Vdsat, failed on the extracted cells. It runs in signoff/halec_blocks.toml, a schematic configuration with the same corners.
+
+**Generator MIM strip raised the gain.** Each generated MIM unit carries a metal4 strip to its bottom plate 0.7 um from the next unit's top plate, which put 0.84 fF onto each Cin and none onto Cfb, and Cin/Cfb came out 0.8 % high. The array keeps the generator's capm, via3 and top plate, joins the plates as metal3 sheets, widens the Cfb plates to see the same neighbours, and takes the summing-node metal5 out between two dummy rows. The error is now 0.13 % at tt.
+
+**Summing-node and clock coupling in the wiring.** The first stage-1 cut had 14 fF between sump and sumn from neighbouring tracks and columns, and the first core assembly put dem1 beside o1n (2.75 fF against 0.23 fF to o1p), vcmfb beside o1p (3.5 fF) and rst_sum beside sumn (0.98 fF). A guard track between the summing nodes, mirrored track orders, a lane of its own for the clocks and vcmfb, and the reset switches turned to face away from the summing nodes bring each of these to 0.02 to 1.5 fF.
+
+**Design rules met while drawing.** The generators' gate pads are below metal1's minimum area (met1.6), lone via pads below metal3's (met3.6), two wide metal3 plates sat 0.3 um apart (met3.3d), and two via1 cuts of one net landed within 0.13 um of each other (via.1a_b). Each was mended in the scripts. A deep n-well ring left unconnected still passed LVS, because a well is no device terminal, and was found only as a floating node in the extracted netlist.
+
+## First stage, summing nodes and vcm_in
+
+**Offset and flicker after the demodulator.** The NMOS cascodes saw the L = 0.5 um pair's own conductance, g_fold/gm1 of 0.044. The pair is now L = 4 um in its own well at the tail, and the cascodes 16/8 um, which gives 0.0060 to 0.0077 over the corners and the two hot crossings (headroom bench, schematic). The longer pair at 2 uA gave gm1 of 34 uS and 54.5 nV/rtHz at 50 kHz, so 1 uA moved from the PMOS sources into the tail, which restored gm1 to 41 uS and 45.9 nV/rtHz.
+
+**vcm_in sink in triode at slow.** With the pair's body at vdd, the replica put vcm_in at 0.05 V at slow and its sink had -2 mV of margin. The pair and its replica each sit in a well at their own source, which raises vcm_in to 0.17 V at slow (margin 90 mV).
+
+**Kit diodes that broke the operating point.** The kit's pw2dn diode stopped every operating point of the sumbal bench from converging, and the ps2dn diodes made the stability bench's AC matrix singular (pm_cm read 12.5 deg). The well diodes are carried by the sumbal bench only, and a failed operating point there fails the run (optran 1 1 1 0 0 0) instead of falling back to a transient.
+
+**The static bench cannot be read at 1 Hz.** The pseudo-resistors and the DC-path resistors shunt the summing nodes at 1 Hz, which gave 1907 nV/rtHz at fast. The devices after the demodulator are taken at 5 and 20 kHz and their flicker slope is carried down to 1 Hz.
