@@ -13,9 +13,13 @@ relectrode_n eln inn 2k
 
 .control
 set num_threads=1
-save vid outp outn
-tran 50n 3.8m 0 1u
+* The clock generator is the only logic here, and measure.py counts its
+* phase-1 edges, so a lost state fails the run. Trapezoidal integration takes
+* about a quarter fewer steps than gear on this chopped core.
+option method=trap
+save vid outp outn phi1
+tran 50n 2.85m 0 1u
 let vod = v(outp) - v(outn)
-wrdata closed_loop.txt vid vod
+wrdata closed_loop.txt vid vod phi1
 .endc
 .end

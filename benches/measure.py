@@ -218,9 +218,22 @@ def supply():
         raise MeasureError("SIGNOFF_VDD is not set to a number") from None
 
 
+def chopping(time, phase, start, stop):
+    """Fails unless phase 1 rose once in every chopper period between start and stop."""
+    half = 0.5 * float(np.max(phase))
+    rises = crossings(time, phase, half, rising=True)
+    rises = rises[(rises >= start) & (rises < stop)]
+    expected = (stop - start) / CHOP_PERIOD
+    gaps = np.diff(rises)
+    if abs(len(rises) - expected) > 1 or (len(gaps) and np.max(gaps) > 1.5 * CHOP_PERIOD):
+        raise MeasureError(f"phase 1 rose {len(rises)} times between {start * 1e3:g} and {stop * 1e3:g} ms, "
+                           f"not once a chopper period ({expected:.0f})")
+
+
 def closed_loop(folder):
-    wave = read_wrdata(folder / "closed_loop.txt", ["vid", "vod"])
-    start, stop = 0.3e-3, 3.8e-3
+    wave = read_wrdata(folder / "closed_loop.txt", ["vid", "vod", "phi1"])
+    start, stop = 0.35e-3, 2.85e-3
+    chopping(wave["time"], wave["phi1"], start, stop)
     centres, vid = window_means(wave["time"], wave["vid"], start, stop)
     _, vod = window_means(wave["time"], wave["vod"], start, stop)
     (in_low, phase_in_low), (in_high, phase_in_high) = tone_amplitudes(centres, vid, [100.0, 2000.0])
@@ -233,11 +246,12 @@ def closed_loop(folder):
 
 
 def mismatch(folder):
-    wave = read_wrdata(folder / "mismatch.txt", ["vod", "vic"])
-    offset = mean_over(wave["time"], wave["vod"], 0.2e-3, 0.3e-3)
-    before = mean_over(wave["time"], wave["vod"], 0.22e-3, 0.3e-3)
-    after = mean_over(wave["time"], wave["vod"], 0.42e-3, 0.5e-3)
-    step = mean_over(wave["time"], wave["vic"], 0.42e-3, 0.5e-3) - mean_over(wave["time"], wave["vic"], 0.22e-3, 0.3e-3)
+    wave = read_wrdata(folder / "mismatch.txt", ["vod", "vic", "phi1"])
+    chopping(wave["time"], wave["phi1"], 0.36e-3, 0.76e-3)
+    offset = mean_over(wave["time"], wave["vod"], 0.36e-3, 0.46e-3)
+    before = mean_over(wave["time"], wave["vod"], 0.38e-3, 0.46e-3)
+    after = mean_over(wave["time"], wave["vod"], 0.66e-3, 0.76e-3)
+    step = mean_over(wave["time"], wave["vic"], 0.66e-3, 0.76e-3) - mean_over(wave["time"], wave["vic"], 0.38e-3, 0.46e-3)
     if abs(step) < 0.1:
         raise MeasureError(f"the common-mode step is {step:g} V, not 0.2 V")
     moved = max(abs(after - before), 1e-9)
@@ -293,7 +307,7 @@ def stability(folder):
 def power(folder):
     wave = read_wrdata(folder / "power.txt", MACRO_LOGIC + ["isupply"])
     vdd = supply()
-    current = mean_over(wave["time"], wave["isupply"], wave["time"][-1] - 0.2e-3, wave["time"][-1])
+    current = mean_over(wave["time"], wave["isupply"], wave["time"][-1] - 0.1e-3, wave["time"][-1])
     return {"p_active_uw": abs(current) * vdd * 1e6, "i_active_ua": abs(current) * 1e6, "ready_tick": macro_tick(wave)}
 
 

@@ -10,7 +10,7 @@ voffset vid 0 10m
 .control
 set num_threads=1
 save en clk_ref ready vsupply#branch
-tran 50n 0.6m 0 1u
+tran 50n 0.5m 0 1u
 wrdata power.txt en clk_ref ready i(vsupply)
 .endc
 .end

@@ -14,7 +14,7 @@ voffset vid 0 10m
 .control
 set num_threads=1
 save en clk_ref ready vsupply#branch
-tran 50n 0.55m 0 1u
+tran 50n 0.56m 0 1u
 wrdata powerdown.txt en clk_ref ready i(vsupply)
 .endc
 .end

@@ -17,6 +17,12 @@ def square(time, amplitude=1.0):
     return amplitude * np.where((time % PERIOD) < PERIOD / 2, 1.0, -1.0)
 
 
+def phase1(time, stop_at=None):
+    """The chopper's phase 1, high in the first half of every period, stopped low after stop_at."""
+    phase = np.where((time % PERIOD) < PERIOD / 2, 1.8, 0.0)
+    return phase if stop_at is None else np.where(time < stop_at, phase, 0.0)
+
+
 def write(path, time, *columns):
     """An ngspice wrdata file: time and value, repeated for each column."""
     rows = [" ".join(f"{t:.12e} {column[k]:.12e}" for column in columns) for k, t in enumerate(time)]
@@ -271,7 +277,7 @@ def test_closed_loop_figures(tmp_path):
     for frequency in (100, 2000):
         response = gain / (1 + 1j * frequency / corner)
         vod += 1e-3 * abs(response) * np.sin(2 * np.pi * frequency * time + np.angle(response))
-    write(tmp_path / "closed_loop.txt", time, vid, vod + 0.01 + square(time, 0.05))
+    write(tmp_path / "closed_loop.txt", time, vid, vod + 0.01 + square(time, 0.05), phase1(time))
     figures = measure.closed_loop(tmp_path)
     assert figures["gain_100hz"] == pytest.approx(gain / math.sqrt(1 + (100 / corner) ** 2), rel=1e-3)
     assert figures["bw_hz"] == pytest.approx(corner, rel=0.02)
@@ -280,31 +286,49 @@ def test_closed_loop_figures(tmp_path):
 def test_closed_loop_inverted(tmp_path):
     time = np.linspace(0, 5.6e-3, 20001)
     vid = 1e-3 * np.sin(2 * np.pi * 100 * time) + 1e-3 * np.sin(2 * np.pi * 2000 * time)
-    write(tmp_path / "closed_loop.txt", time, vid, -40 * vid)
+    write(tmp_path / "closed_loop.txt", time, vid, -40 * vid, phase1(time))
     with pytest.raises(MeasureError, match="inverted"):
         measure.closed_loop(tmp_path)
 
 
 def test_mismatch_figures(tmp_path):
-    time = np.linspace(0, 0.5e-3, 10001)
-    vic = np.where(time < 0.3e-3, 0.9, 1.1)
-    vod = 40 * 50e-6 + np.where(time < 0.3e-3, 0.0, 0.8e-3) + square(time, 0.02)
-    write(tmp_path / "mismatch.txt", time, vod, vic)
+    time = np.linspace(0, 0.76e-3, 15201)
+    vic = np.where(time < 0.465e-3, 0.9, 1.1)
+    # ripple edges half a sample off the grid, so that the trapezoids see them evenly
+    vod = 40 * 50e-6 + np.where(time < 0.465e-3, 0.0, 0.8e-3) + square(time - 0.025e-6, 0.02)
+    write(tmp_path / "mismatch.txt", time, vod, vic, phase1(time))
     figures = measure.mismatch(tmp_path)
     assert figures["vos_uv"] == pytest.approx(50.0, rel=1e-3)
     assert figures["cmrr_50hz_db"] == pytest.approx(20 * math.log10(40 * 0.2 / 0.8e-3), abs=0.01)
 
 
 def test_mismatch_negative_offset_is_magnitude(tmp_path):
-    time = np.linspace(0, 0.5e-3, 10001)
-    vic = np.where(time < 0.3e-3, 0.9, 1.1)
-    write(tmp_path / "mismatch.txt", time, -40 * 70e-6 + 0 * time, vic)
+    time = np.linspace(0, 0.76e-3, 15201)
+    vic = np.where(time < 0.46e-3, 0.9, 1.1)
+    write(tmp_path / "mismatch.txt", time, -40 * 70e-6 + 0 * time, vic, phase1(time))
     assert measure.mismatch(tmp_path)["vos_uv"] == pytest.approx(70.0, rel=1e-3)
 
 
+def test_mismatch_chopper_stopped(tmp_path):
+    time = np.linspace(0, 0.76e-3, 15201)
+    vic = np.where(time < 0.46e-3, 0.9, 1.1)
+    write(tmp_path / "mismatch.txt", time, 0 * time, vic, phase1(time, stop_at=0.6e-3))
+    with pytest.raises(MeasureError, match="phase 1 rose"):
+        measure.mismatch(tmp_path)
+
+
+def test_chopping_counts_both_ways():
+    time = np.linspace(0, 1e-3, 100001)
+    measure.chopping(time, phase1(time), 0.2e-3, 0.8e-3)
+    # a doubled clock is refused as well as a stopped one
+    fast = np.where((time % (PERIOD / 2)) < PERIOD / 4, 1.8, 0.0)
+    with pytest.raises(MeasureError):
+        measure.chopping(time, fast, 0.2e-3, 0.8e-3)
+
+
 def test_mismatch_without_step(tmp_path):
-    time = np.linspace(0, 0.5e-3, 1001)
-    write(tmp_path / "mismatch.txt", time, 0 * time, 0.9 + 0 * time)
+    time = np.linspace(0, 0.76e-3, 15201)
+    write(tmp_path / "mismatch.txt", time, 0 * time, 0.9 + 0 * time, phase1(time))
     with pytest.raises(MeasureError, match="common-mode step"):
         measure.mismatch(tmp_path)
 
@@ -386,11 +410,11 @@ def test_function_ready_late(tmp_path, monkeypatch):
 
 def test_power_figures(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    time = np.linspace(0, 0.6e-3, 60001)
-    write(tmp_path / "power.txt", time, *macro_logic(time, ready_tick=16), -15e-6 + square(time, 2e-6))
+    time = np.linspace(0, 0.5e-3, 50001)
+    write(tmp_path / "power.txt", time, *macro_logic(time, ready_tick=14), -15e-6 + square(time, 2e-6))
     figures = measure.power(tmp_path)
     assert figures["p_active_uw"] == pytest.approx(27.0, rel=1e-4)
-    assert figures["ready_tick"] == 16
+    assert figures["ready_tick"] == 14
 
 
 def test_power_without_supply(tmp_path, monkeypatch):
@@ -416,7 +440,7 @@ def powerdown_current(time, disable):
 
 def test_powerdown_figure(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    time = np.linspace(0, 0.55e-3, 55001)
+    time = np.linspace(0, 0.56e-3, 56001)
     en, clock, _ = macro_logic(time, disable=0.35e-3)
     write(tmp_path / "powerdown.txt", time, en, clock, 0 * time, powerdown_current(time, 0.35e-3))
     figures = measure.powerdown(tmp_path)
@@ -426,10 +450,20 @@ def test_powerdown_figure(tmp_path, monkeypatch):
 
 def test_powerdown_ready_left_high(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    time = np.linspace(0, 0.55e-3, 55001)
+    time = np.linspace(0, 0.56e-3, 56001)
     en, clock, _ = macro_logic(time, disable=0.35e-3)
     write(tmp_path / "powerdown.txt", time, en, clock, 0 * time + 1.8, powerdown_current(time, 0.35e-3))
     with pytest.raises(MeasureError, match="ready is still high"):
+        measure.powerdown(tmp_path)
+
+
+def test_powerdown_record_too_short(tmp_path, monkeypatch):
+    # the bench's own timing less 10 us: en falls 190 us before the end
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    time = np.linspace(0, 0.54e-3, 54001)
+    en, clock, _ = macro_logic(time, disable=0.35e-3)
+    write(tmp_path / "powerdown.txt", time, en, clock, 0 * time, powerdown_current(time, 0.35e-3))
+    with pytest.raises(MeasureError, match="too soon"):
         measure.powerdown(tmp_path)
 
 
