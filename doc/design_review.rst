@@ -1,7 +1,7 @@
 HALEC plan review
 =================
 
-The plan was reviewed by reading, before any circuit existed, against the specification alone. Each row below is a fault that the review could show with a worked case, the fix taken into the plan, and the bench or run that now covers it. The figures in the last column come from the CI run of commit 4c1444e (`signoff run signoff/halec.toml`), on the schematic, in the order tt, slow, fast.
+The plan was reviewed by reading, before any circuit existed, against the specification alone. Each row below is a fault that the review could show with a worked case, the fix taken into the plan, and the bench or run that now covers it. The figures in the last column of this first table come from the CI run of commit 4c1444e (`signoff run signoff/halec.toml`), on the first cut's schematic, in the order tt, slow, fast. The README gives the figures of the current design.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +66,7 @@ The plan was reviewed by reading, before any circuit existed, against the specif
      - A true 50 Hz CMRR and long model runs would take about 265 CPU-minutes.
      - misses the CI aim
      - A settled common-mode step stands for 50 Hz, short model runs, faults on short benches.
-     - CI time: 26.5 minutes on 8 cores, 179 CPU-minutes, at reltol 1e-4
+     - CI time: 28.1 minutes on 8 cores and 146 CPU-minutes for make check, run of commit 78da6fc (README)
    * - R12
      - Bias and MIM spread put the fast-corner bandwidth near 12 kHz.
      - minor
@@ -115,7 +115,7 @@ The first transistor-level cut was reviewed again by reading its netlists and be
    * - R18
      - Trapezoidal integration and PULSE sources lost the sequencer's state at some clk_ref edges.
      - a false failure, logic that cannot be trusted
-     - Gear integration in every bench, clock and enable sources as PWL with 0.2 ns corners along each edge (benches/clocks.inc), measure.py accepts equal times and refuses time that goes back.
+     - Gear integration in every bench that holds the sequencer and in the logic block benches, clock and enable sources as PWL with 0.2 ns corners along each edge (benches/clocks.inc), measure.py accepts equal times and refuses time that goes back. closed_loop and mismatch, which hold only the clock generator, integrate with trap for CI time and fail unless phase 1 rises once a chopper period through their window.
      - own rows ready_tick_wakeup, ready_tick_function and ready_tick_power (15 at every corner run) and wakeup_fast_cold (ff, 1.98 V, -40 C)
    * - R19
      - The kit's cell SPICE has no junction areas, and the powerdown bench never left power-down.

@@ -2,10 +2,10 @@
 
 HALEC is a chopper-stabilized, capacitively coupled instrumentation amplifier for the ECG and EMG front end of a SKY130 microcontroller. It amplifies the electrode voltage by 40 (8 pF input capacitors over 200 fF feedback capacitors, all cap_mim_m3_1), runs from one 1.62 to 1.98 V supply over -40 to 85 C, and has a power-down pin (en) with a wake-up time fixed by a count of the 32.768 kHz reference clock.
 
-The electrode voltage is chopped at 50 kHz ahead of the input capacitors, demodulated at the low-impedance folding nodes of a PMOS-input folded cascode, and chopped again ahead of the feedback capacitors. The Miller second stage integrates what the demodulator leaves at 50 kHz, so the input pair's offset and flicker noise stay out of the signal band. A small sequencer brings the macro up in a fixed order: bias on, summing nodes held with both phases of every input and feedback switch closed, chopping started, ready raised.
+The electrode voltage is chopped at 50 kHz ahead of the input capacitors, demodulated at the low-impedance folding nodes of a PMOS-input folded cascode, and chopped again ahead of the feedback capacitors. The Miller second stage integrates what the demodulator leaves at 50 kHz, so the input pair's offset and flicker noise stay out of the signal band. A small sequencer brings the macro up in a fixed order: bias on, summing nodes held with both phases of every input and feedback switch closed, chopping started, ready raised. An RC filter and a Schmitt trigger on en make sure that a glitch on the pin clears every register or none.
 
 ```
-            electrode model                      halec_core
+            electrode model                      halec_core (drawn)
  inp --2k--+                 +--------+  sump  +-------------------------+
            |  halec_chop_in  | Cin x2 |--------| halec_stage1: PMOS      |      +--------------+
  inn --2k--+  (lvt TG)       | 40 u.  |  sumn  | folded cascode, demod.  |----->| halec_stage2 |---+--> outp
@@ -14,43 +14,51 @@ The electrode voltage is chopped at 50 kHz ahead of the input capacitors, demodu
                          to vcm_in    |                 ^ halec_cmfb: resistive average, one pair <-|
                                       +---- Cfb x2 (1 unit) <--- halec_chop_fb (lvt TG) <-----------+
  clk_chop --> halec_clkgen (non-overlap, gated, reset mode) --> phases to every chopper
- clk_ref, en --> halec_seq --> bias_en, rst_sum, chop_en, ready
- halec_bias (beta multiplier, gated start-up) --> bias currents, vcm_in, vcm_out
+ en --> halec_deglitch --> halec_seq (clk_ref) --> bias_en, rst_sum, chop_en, ready
+ halec_bias (beta multiplier, gated start-up, vcm_in from a replica of the pair) --> bias currents, vcm_in, vcm_out
 ```
 
 ## Results
 
-Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). The power-down current is taken at 85 C at every corner. The core is not drawn yet, so no figure comes from an extracted layout and none from a model.
+Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). The power-down current and the summing-node balance are taken at 85 C at every corner.
 
-All figures come from `signoff run signoff/halec.toml` in the CI runs of commits 4c1444e and 59da005, which gave the same values, and are schematic simulations. Limits are the specification's, except the rows marked as the project's own.
+All figures below come from `make check` in a run of `.ci/run` on a fresh clone of commit 78da6fc with an empty home folder (`signoff run` on signoff/halec.toml, signoff/halec_blocks.toml and signoff/halec_core.toml). Every bench of signoff/halec.toml simulates the seven drawn cells of the core from their extracted layout (Magic, capacitance only) and the undrawn blocks (bias, clock generator, en filter, sequencer) from their schematics, so signoff reports these rows as met on the schematic. The headroom row reads each transistor's operating point, which signoff reaches only in a schematic, so it runs in signoff/halec_blocks.toml on the schematic alone. No figure comes from a model, which is not built yet. Limits are the specification's, except the rows marked as the project's own.
 
 | Row | Figure | tt | slow | fast | Limit | Unit |
 |---|---|---|---|---|---|---|
-| gain_100hz | closed_loop.gain_100hz | 39.86 | 39.79 | 39.86 | 39.2 to 40.8 | V/V |
-| bandwidth | closed_loop.bw_hz | 6656 | 4980 | 8539 | at least 2000 | Hz |
-| noise_50khz | noise.vn_50khz (estimate, switches static) | 38.6 | 39.5 | 38.2 | at most 60 | nV/rtHz |
-| offset | mismatch.vos_uv, 10 samples | 0.33 to 40.3 | - | - | at most 100 | uV |
-| wakeup | wakeup.t_wake_us | 246 | 284 | 222 | at most 500 | us |
-| power_active | power.p_active_uw | 30.5 | - | - | at most 50 | uW |
-| powerdown_current | powerdown.i_pd_na, at 85 C | 1.2 | 0.75 | 6.8 | at most 500 | nA |
-| cmrr_50hz (stretch) | mismatch.cmrr_50hz_db, 10 samples | 91.2 to 120.5 | - | - | at least 80 | dB |
-| function_typical | function.gain_vv | 39.88 | - | - | 39.2 to 40.8 | V/V |
-| wake_output | wakeup.vout_final_mv | 398.8 | 398.3 | 398.8 | 392 to 408 | mV |
-| pm_differential | stability.pm_dm_deg | 90.4 | 90.4 | 90.5 | at least 60 | deg |
-| pm_common_mode | stability.pm_cm_deg | 90.1 | 90.1 | 90.7 | at least 60 | deg |
-| bias_startup | startup.t_start_us | 13.0 | 14.9 | 11.7 | at most 50 | us |
-| headroom_margin (own) | headroom.margin_mv | 106 | 65 | 103 | at least 50 | mV |
+| gain_100hz | closed_loop.gain_100hz | 39.87 | 39.72 | 39.91 | 39.2 to 40.8 | V/V |
+| bandwidth | closed_loop.bw_hz | 5268 | 4391 | 6475 | at least 2000 | Hz |
+| noise_50khz | noise.vn_50khz (estimate, switches static) | 47.4 | 44.4 | 50.0 | at most 60 | nV/rtHz |
+| offset | mismatch.vos_uv, 10 samples | 0.33 to 5.52 | - | - | at most 100 | uV |
+| wakeup | wakeup.t_wake_us | 275 | 303.5 | 249 | at most 500 | us |
+| power_active | power.p_active_uw | 30.8 | - | - | at most 50 | uW |
+| powerdown_current | powerdown.i_pd_na, at 85 C | 24.9 | 15.7 | 119 | at most 500 | nA |
+| cmrr_50hz (stretch) | mismatch.cmrr_50hz_db, 10 samples | 111.0 to 143.2 | - | - | at least 80 | dB |
+| function_typical | function.gain_vv | 39.67 | - | - | 39.2 to 40.8 | V/V |
+| wake_output | wakeup.vout_final_mv | 398.9 | 397.9 | 399.2 | 392 to 408 | mV |
+| pm_differential | stability.pm_dm_deg | 90.4 | 90.4 | 91.9 | at least 60 | deg |
+| pm_common_mode | stability.pm_cm_deg | 90.2 | 90.2 | 90.5 | at least 60 | deg |
+| bias_startup | startup.t_start_us | 13.1 | 14.9 | 11.8 | at most 50 | us |
+| noise_1hz (own, open) | noise.vn_1hz (estimate) | 167 | 43.8 | 55.8 | at most 60 | nV/rtHz |
+| summing_node_balance (own) | sumbal.balance_mv, at 85 C | 2e-7 | 5e-6 | 8e-8 | at most 50 | mV |
+| headroom_margin (own, schematic) | headroom.margin_mv | 142 | 89.8 | 165 | at least 50 | mV |
+| wakeup_fast_cold (own) | wakeup.t_wake_us, fast at -40 C | - | - | 245.5 | at most 500 | us |
+| ready_tick_wakeup, _function, _power (own) | ready's clk_ref tick | 15 | 15 | 15 | exactly 15 | |
+| en_partial_clears (own) | en_pulse.partial_clears | 0 | 0 | 0 | 0 | |
+| en_filter_runts (own) | en_filter.runts | 0 | 0 | 0 | 0 | |
 | input_switch_ron (own) | switches.ron_in_kohm | 0.63 | 2.07 | 0.44 | at most 3 | kOhm |
 | feedback_switch_ron (own) | switches.ron_fb_kohm | 4.3 | 16.5 | 2.8 | at most 30 | kOhm |
-| clock_nonoverlap (own) | clkgen.nonoverlap_ns | 9.7 | 17.9 | 6.2 | at least 2 | ns |
+| clock_nonoverlap (own) | clkgen.nonoverlap_ns | 9.9 | 18.5 | 6.4 | at least 2 | ns |
 | clock_modes (own) | clkgen.mode_errors | 0 | 0 | 0 | 0 | |
 | sequence_order (own) | seq_cells.order_errors | 0 | 0 | 0 | 0 | |
 
-The rows model_gain, logic_bench, logic_reset, flow_violations, flow_setup_slack and flow_hold_slack have no bench yet and stand in signoff/pending, with the parts of the specification still to be built (the drawn core, the model, the sequencer's own checks and the datasheet). The verdict of that run is SIGNOFF OPEN, and the planted fault (the feedback chopper's phases swapped) is caught by pm_differential.
+The drawn core's own rows in signoff/halec_core.toml (same run, extracted cells): capacitor array 20,972 um2 (at most 23,000), assembled core 116,100 um2 (at most 121,000), Cin/Cfb of the extracted array 0.12 to 0.15 % above 40 (at most 0.5 %), second stage 40,206 um2 (at most 45,000), CMFB averaging string 1.99 to 2.33 MOhm (1.5 to 3), second-stage power-down clamps 1.0 (at least 0.99). DRC has no error in KLayout or Magic on any of the eight cells, LVS matches on all eight, and both planted layout faults are caught. The verdicts of the run are SIGNOFF OPEN for halec (every failed row is on signoff/pending), SIGNOFF PASS for halec_blocks and SIGNOFF PASS for halec_core. The planted circuit fault (the start-up kick's clamp on the wrong enable) is caught by bias_startup.
 
-The power-down figures come from the kit's SPICE models of the standard cells, which carry no junction areas, so they leave out junction leakage. The Liberty files give about 18 nA for each of the sequencer's nine flip-flops at ff, 100 C, 1.95 V, about 160 nA in all, which still fits the 500 nA limit.
+The noise figures are estimates from .noise with the switches held static in phase 1, because ngspice has no periodic noise analysis. noise_1hz takes the devices ahead of the demodulator at 50 kHz and the others at 1 Hz. It is met on the schematic (44.5, 41.4 and 47.8 nV/rtHz at tt, slow and fast, in the circuit's own runs) and at slow and fast on the extracted core, but not at tt, where the bias block's flicker dominates and the per-device estimate cannot tell the share that the chopper moves to 50 kHz from the share after the demodulator. It stands on the open list. The 50 Hz CMRR is taken from a settled 0.2 V common-mode step, which stands for 50 Hz because 50 Hz lies between the pseudo-resistor corner and the bandwidth.
 
-The noise figure is an estimate from .noise with the switches held static in phase 1, because ngspice has no periodic noise analysis. The 50 Hz CMRR is taken from a settled 0.2 V common-mode step, which stands for 50 Hz because 50 Hz lies between the pseudo-resistor corner and the bandwidth.
+The power-down current is taken after a settled active period, 210 us after en falls, with the kit cells of the sequencer and the clock generator simulated from their extracted layout, junctions included.
+
+Outside CI, doc/crossings.md holds each block's shortest bench at the crossing corners X1 to X5 and doc/offset_100seeds.md the offset and CMRR over more mismatch seeds (see those files for the runs and the seed count).
 
 ## Ports
 
@@ -59,55 +67,79 @@ The noise figure is an estimate from .noise with the switches held static in pha
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | analog in | electrodes, common mode 0.5 V to vdd - 0.5 V |
 | outp, outn | analog out | differential output around vdd/2, load 5 pF each, held at vss in power-down |
-| en | digital in | power-down, active low, asynchronous, weak pull-down inside, must be low while vdd ramps |
+| en | digital in | power-down, active low, asynchronous, weak pull-down inside, must be low while vdd ramps; a pulse shorter than the en filter's threshold (7 to 16 ns over the corners) is ignored |
 | clk_chop | digital in | 50 kHz chopper clock, 50 % duty |
 | clk_ref | digital in | 32.768 kHz reference clock |
 | ready | digital out | raised at tick 15 of clk_ref after en rises |
+
+## Layout
+
+The core is drawn cell by cell with gdstk scripts in layout/, from devices that Magic's generators of the kit draw, with the wiring drawn by hand: the capacitor array (82 units of 200 fF in a common-centroid array with a ring of dummies), both choppers, the pseudo-resistors with their reset switches in an isolated p-well, the first stage, the second stage with its Miller capacitors and the CMFB. layout/halec_core.py places the seven cells and wires them into halec_core, 534 x 215 um (0.115 mm2). The GDS is built from source by `make layout` and never committed. doc/halec_core.png shows the assembly, and doc/halec_caps.png, doc/halec_stage1.png, doc/halec_stage2.png and doc/halec_cmfb.png the cells.
+
+signoff/halec_core.toml checks every drawn cell and the assembly: DRC in KLayout and Magic, LVS in netgen, extraction, and own rows on the drawn cells alone (areas, the array's Cin/Cfb ratio, the switches' on-resistance, the CMFB's averaging resistance, the second stage's power-down clamps). Two layout faults are planted there: a via missing under a row of Cin units and the feedback chopper drawn with its phases swapped, both caught by LVS.
+
+The benches of signoff/halec.toml simulate each drawn cell's extraction. Magic extracts every finger and dummy as a transistor of its own, so `make merged` merges each schematic transistor's fingers into one device with nf, named as in the schematic, and keeps every extracted capacitance (scripts/merge_fingers.py). The wiring between the cells, which the assembly's LVS and extraction cover, is not simulated: it adds 26 fF between outp and outn and about 6 fF from sumn to ground. halec_bias, halec_clkgen, halec_deglitch and halec_seq are not drawn and are simulated from their schematics, with the kit cells of the sequencer and the clock generator taken from their extracted layout so that their junctions leak in power-down.
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
 | spice/ | one hand-written subcircuit a block (halec_*.spice), halec_core and the top, halec |
+| layout/ | gdstk scripts of the drawn cells and the assembled core, and the plot of a cell |
 | rtl/ | the sequencer in SystemVerilog |
-| synth/, scripts/ | synthesis of the sequencer to sky130_fd_sc_hd cells and its SPICE netlister |
+| synth/, scripts/ | synthesis of the sequencer and its SPICE netlister, the finger merge of extracted cells, the crossing runs and the offset table |
 | sizing/ | the gm/ID sweep (tables are built in build/gmid, not committed) and the sizing scripts of each block |
-| benches/ | ngspice decks, one a bench, and benches/measure.py, which takes the figures from their waveforms |
-| signoff/ | halec.toml (benches, cells, faults), the locked limits, and pending, the list of what is still open |
-| tests/ | pytest tests of the measurements and the netlister, their inputs in tests/cases, and the planted faults in tests/faults |
-| doc/ | the plan review table, design notes and plots |
+| benches/ | ngspice decks, one a bench, and the Python measurements that take the figures from their waveforms |
+| signoff/ | halec.toml (the locked rows, on the drawn cells' extraction), halec_core.toml (the drawn core), halec_blocks.toml (the headroom row, which reads transistors' operating points and so runs on the schematic), the locked limits, and pending, the list of what is still open |
+| tests/ | pytest tests of the measurements and scripts, their inputs in tests/cases, and the planted faults in tests/faults |
+| doc/ | the review table, design notes, the crossing and offset tables, and plots |
 
 ## Running it
 
-The project needs the SKY130 PDK under $PDK_ROOT, ngspice, yosys, make, patch, Python 3 with NumPy, pytest and Matplotlib, and `signoff`, the project's sign-off command. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
+The project runs on the machine image of this workplace, which carries the tools below. `make deps` installs the Python packages from PyPI.
 
-On a fresh machine, the main job (the whole macro, with the sequencer as the kit's transistors, waking from power-down and amplifying both electrode polarities at tt, plotted to doc/function_tt.png) is:
+| Tool | Version used | From |
+|---|---|---|
+| ngspice | 45 | machine image, /usr/local/bin |
+| Yosys | 0.69 | machine image, /usr/local/bin |
+| Magic | 8.3.629 | machine image, /usr/local/bin |
+| Netgen | 1.5.321 | machine image, /usr/local/bin |
+| KLayout | 0.30.8 | machine image, /usr/local/bin |
+| SKY130 PDK (sky130A) | as installed | machine image, $PDK_ROOT (default /opt/pdk) |
+| signoff | 1.6c | machine image, /opt/signoff |
+| Python | 3.11 | machine image |
+| NumPy, pytest, Matplotlib, gdstk | 2.4.6, 9.2.0, 3.11.2, 1.0.2 | PyPI, `make deps` |
 
-```
-make deps demo
-```
+`signoff` is the project's sign-off command. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
 
-The tests, as CI runs them (build from source, `signoff run signoff/halec.toml`, the open list, and pytest):
+The tests, as CI runs them (packages, build from source, `signoff run` on every configuration in signoff/, the open list, and pytest):
 
 ```
 make check
 ```
 
+The main job on a fresh machine (the whole macro, with the sequencer as the kit's transistors, waking from power-down and amplifying both electrode polarities at tt, plotted to build/function_tt.png) is `make deps demo`. `make plots` refreshes the committed plots in doc/. Outside CI, `make crossings` runs each block's shortest bench at the crossing corners into doc/crossings.md, and `make offset100` runs the mismatch bench on 100 seeds into doc/offset_100seeds.md (`SEEDS` and `JOBS` set the count and the parallel runs).
+
 While designing, one bench at one corner is `signoff sim signoff/halec.toml BENCH --corner tt`.
 
 ## CPU time
 
-Each ngspice run is one thread, and every bench runs at reltol = 1e-4. The minutes below are those of the CI run of commit 4c1444e on 8 cores, where the whole `.ci/run` took 26.5 minutes (179 CPU-minutes). The run of commit 59da005 took 25.1 minutes.
+Each ngspice run is one thread at reltol = 1e-4. Every bench integrates with gear, except closed_loop and mismatch, which hold only the clock generator's logic, check that it chops through their whole window, and take half the time with trapezoidal integration. In the run of commit 78da6fc on 8 cores, `make check` took 28.1 minutes and 146 CPU-minutes (145.1 user, 0.9 system), so a 2-core machine needs about 75 minutes. The minutes a run below are wall times of each run in that run, one run a core.
 
-| Bench | Runs | CPU minutes a run |
+| Bench | Runs | Minutes a run |
 |---|---|---|
-| closed_loop | 3 corners | 21 to 23 |
-| wakeup | 3 corners | 11 to 12 |
-| function | tt | 14 |
-| power | tt | 8.7 |
-| mismatch | 10 samples at tt | 4.8 to 5.0 |
-| seq_cells | 3 corners | 0.9 to 1.0 |
-| clkgen | 3 corners | 0.7 to 0.8 |
-| powerdown | 3 corners at 85 C | 0.5 |
-| startup | 3 corners | 0.1 to 0.3 |
-| stability, noise, headroom, switches | 3 corners each | under 0.1 |
+| function | tt | 11.7 |
+| closed_loop | 3 corners | 9.2 to 9.8 |
+| wakeup | 3 corners and fast at -40 C | 9.2 to 9.8 |
+| power | tt | 7.2 |
+| powerdown | 3 corners at 85 C | 5.5 to 5.9 |
+| mismatch | 10 samples at tt | 2.2 to 2.8 |
+| en_pulse | 3 corners | 2.4 to 2.6 |
+| seq_cells | 3 corners | 0.9 to 1.1 |
+| clkgen | 3 corners | 0.4 to 0.5 |
+| stability, noise, startup, switches, sumbal, en_filter, headroom | 3 corners each | 0.1 or less |
+| signoff/halec_core.toml: DRC, LVS, extraction, rows, two faults | once | about 2 |
+
+## Open items
+
+signoff/pending lists what is still open: the real-number model and its agreement row, the sequencer's self-checking bench, reset test and OpenROAD flow with their rows, the faults that go with them, the datasheet, and the noise_1hz row at tt. The wiring between the drawn cells is drawn and checked but not simulated, and the offset was not run on 100 seeds (doc/offset_100seeds.md says how many).

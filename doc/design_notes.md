@@ -67,3 +67,9 @@ Each design failure met while building HALEC, with its cause and the fix taken. 
 **Kit diodes that broke the operating point.** The kit's pw2dn diode stopped every operating point of the sumbal bench from converging, and the ps2dn diodes made the stability bench's AC matrix singular (pm_cm read 12.5 deg). The well diodes are carried by the sumbal bench only, and a failed operating point there fails the run (optran 1 1 1 0 0 0) instead of falling back to a transient.
 
 **The static bench cannot be read at 1 Hz.** The pseudo-resistors and the DC-path resistors shunt the summing nodes at 1 Hz, which gave 1907 nV/rtHz at fast. The devices after the demodulator are taken at 5 and 20 kHz and their flicker slope is carried down to 1 Hz.
+
+## CI time
+
+**A whole run over the CPU budget.** With gear integration, the drawn cells' extraction, the fast-cold wakeup row and a powerdown bench that first wakes the macro, the first full run took 240 CPU-minutes, over the 200 that a 2-core machine allows. The records were shortened to what the measurements need: closed_loop fits its two tones over 2.5 ms (a synthetic test with 0.1 mV of drift gives 2e-4 of gain error there), wakeup ends at 0.65 ms, power at 0.5 ms, function at 0.8 ms, and powerdown drops en at 350 us once the output has settled. closed_loop and mismatch hold the clock generator's logic but no sequencer, and trapezoidal integration halves their time against gear; both now count phase 1's rising edges over their window and fail unless there is exactly one a chopper period, so a lost state in the clock generator cannot pass. The next run took 146 CPU-minutes.
+
+**An offset read during the reset transient.** Shortened to 0.5 ms, the mismatch bench read the offset from 0.2 to 0.3 ms, while the output was still settling from the reset release at 100 us (2.5 mV input-referred at 110 us, 4 uV at 290 us): the ten samples gave up to 91 uV and the CMRR 71 dB. The offset is now read from 0.36 to 0.46 ms and the common-mode step comes after it, which gives 0.3 to 5.5 uV and 111 to 143 dB.
