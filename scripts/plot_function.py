@@ -18,7 +18,7 @@ def main():
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    wave = measure.read_wrdata(args.run / "function.txt", ["ready", "vid", "vod"])
+    wave = measure.read_wrdata(args.run / "function.txt", measure.MACRO_LOGIC + ["vid", "vod"])
     time_us = wave["time"] * 1e6
     grid, mean = measure.trailing_mean(wave["time"], wave["vod"])
 
@@ -33,7 +33,7 @@ def main():
     lower.set_ylabel("ready (V)")
     lower.set_xlabel("time (us)")
     lower.grid(alpha=0.3)
-    figure.suptitle("HALEC waking from power-down at tt, schematic (function bench)", fontsize=10)
+    figure.suptitle("HALEC waking from power-down at tt, drawn core cells extracted, other blocks schematic", fontsize=10)
     figure.tight_layout()
     args.png.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.png, dpi=110)
