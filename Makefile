@@ -139,7 +139,8 @@ JOBS ?= 2
 .PHONY: offset100
 offset100: doc/offset_100seeds.md
 
-doc/offset_100seeds.md: scripts/offset_table.py build/gmid/gmid_tt.csv build/spice/halec_seq.spice
+# the mismatch bench simulates the drawn cells' extraction and the kit cells that build makes
+doc/offset_100seeds.md: scripts/offset_table.py | build
 	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) mismatch --corner tt --samples $(SEEDS)
 	$(PYTHON) scripts/offset_table.py build/signoff/halec.sim.mismatch/spec/mismatch -o $@ \
 		--command "signoff sim $(CONFIG) mismatch --corner tt --samples $(SEEDS)"

@@ -139,9 +139,7 @@ def ready_tick(time, enable, clock, ready, vdd):
     half = 0.5 * vdd
     start = edge_time(time, enable, half)
     raised = edge_time(time, ready, half, start=start)
-    above = clock > half
-    k = np.nonzero(~above[:-1] & above[1:])[0]
-    rises = time[k] + (half - clock[k]) * (time[k + 1] - time[k]) / (clock[k + 1] - clock[k])
+    rises = crossings(time, clock, half, rising=True)
     return int(np.count_nonzero((rises > start) & (rises <= raised)))
 
 
@@ -317,13 +315,14 @@ POWERDOWN_WINDOW = 100e-6
 def powerdown(folder):
     wave = read_wrdata(folder / "powerdown.txt", MACRO_LOGIC + ["isupply"])
     time, half = wave["time"], 0.5 * supply()
-    disable = edge_time(time, wave["en"], half, rising=False, start=edge_time(time, wave["en"], half))
+    enable = edge_time(time, wave["en"], half)
+    disable = edge_time(time, wave["en"], half, rising=False, start=enable)
     if time[-1] - disable < 2 * POWERDOWN_WINDOW:
         raise MeasureError("the record ends too soon after en fell")
     if np.any(wave["ready"][time > time[-1] - POWERDOWN_WINDOW] > half):
         raise MeasureError("ready is still high in power-down")
     current = mean_over(time, wave["isupply"], time[-1] - POWERDOWN_WINDOW, time[-1])
-    return {"i_pd_na": abs(current) * 1e9, "t_awake_us": (disable - edge_time(time, wave["en"], half)) * 1e6}
+    return {"i_pd_na": abs(current) * 1e9, "t_awake_us": (disable - enable) * 1e6}
 
 
 PULSE_WATCH = 2.5e-6
@@ -334,6 +333,15 @@ def crossings(time, value, level, rising):
     above = value > level
     k = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
     return time[k] + (level - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k])
+
+
+def en_low_pulses(time, en, half):
+    """Falling and rising edges of en, the falls only after en first rose; fails without two pulses."""
+    falls = crossings(time, en, half, rising=False)
+    rises = crossings(time, en, half, rising=True)
+    if len(rises) == 0 or len(falls) < 2:
+        raise MeasureError("en does not rise and then pulse low at least twice")
+    return falls[falls > rises[0]], rises
 
 
 def en_pulse(folder):
@@ -348,12 +356,8 @@ def en_pulse(folder):
     wave = read_wrdata(folder / "en_pulse.txt", names)
     time, half = wave["time"], 0.5 * supply()
     awake = {"bias_en": True, "chop_en": True, "rst_sum": False, "ready": True, "run": True}
-    falls = crossings(time, wave["en"], half, rising=False)
-    rises = crossings(time, wave["en"], half, rising=True)
-    if len(rises) == 0 or len(falls) < 2:
-        raise MeasureError("en does not rise and then pulse low at least twice")
+    pulses, rises = en_low_pulses(time, wave["en"], half)
     partial, cleared, ignored = 0, [], []
-    pulses = falls[falls > rises[0]]
     for number, fall in enumerate(pulses):
         later = rises[rises > fall]
         if len(later) == 0 or later[0] > fall + PULSE_WATCH:
@@ -395,14 +399,11 @@ def en_filter(folder):
     """Pulses on en that give a runt on en_clean: neither none nor a full-swing pulse of SHORTEST_CLEAR or more."""
     wave = read_wrdata(folder / "en_filter.txt", ["en", "en_clean"])
     time, vdd = wave["time"], supply()
-    falls = crossings(time, wave["en"], 0.5 * vdd, rising=False)
-    rises = crossings(time, wave["en"], 0.5 * vdd, rising=True)
-    if len(rises) == 0 or len(falls) < 2:
-        raise MeasureError("en does not rise and then pulse low at least twice")
+    pulses, rises = en_low_pulses(time, wave["en"], 0.5 * vdd)
     out_falls = crossings(time, wave["en_clean"], 0.5 * vdd, rising=False)
     out_rises = crossings(time, wave["en_clean"], 0.5 * vdd, rising=True)
     runts, outputs, ignored, passed = 0, [], [], []
-    for fall in falls[falls > rises[0]]:
+    for fall in pulses:
         width = rises[rises > fall][0] - fall if np.any(rises > fall) else None
         if width is None or time[-1] < fall + width + FILTER_WATCH:
             raise MeasureError(f"the record ends within the pulse at {fall * 1e6:.3f} us")
