@@ -12,6 +12,16 @@ noise: HALEC core blocks and bias with the switches held in phase 1, input-refer
 
 .include benches/static_core.inc
 
+* bias, split by where its noise enters
+* vcm_in reaches the core only at the summing nodes, through the pseudo-resistors
+* and the junctions of their wells, so its noise enters ahead of the demodulator
+* and the chopper moves it to 50 kHz. A second bias block drives vcm_in alone,
+* which lets benches/noise_split.py take its devices at 50 kHz and those of the
+* first block, which feeds every other line, at 1 Hz.
+xbias vdd vss bias_en bias_en_b vcm_in_unused vcm_out ib_tail ib_pcas ib_sink ib_ncas ib_stage2 ib_cmfb halec_bias
+xbias_cm vdd vss bias_en bias_en_b_cm vcm_in vcm_out_cm ib_tail_cm ib_pcas_cm ib_sink_cm ib_ncas_cm
++ ib_stage2_cm ib_cmfb_cm halec_bias
+
 * outputs straight into chop_fb and the CMFB
 vfeed_p outp feed_p 0
 vfeed_n outn feed_n 0

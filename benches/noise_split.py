@@ -2,8 +2,8 @@
 """Input noise at 1 Hz of the chopped HALEC core, an estimate from the static noise bench.
 
 The chopper moves the noise of every device ahead of the demodulator (input pair,
-tail, NMOS sinks, PMOS sources, and what sits on the summing nodes) to 50 kHz, so
-those devices are taken at 50 kHz. Every device after the demodulator keeps its
+tail, NMOS sinks, PMOS sources, what sits on the summing nodes, and the bias block
+that the bench gives vcm_in alone) to 50 kHz, so those devices are taken at 50 kHz. Every device after the demodulator keeps its
 baseband noise: its thermal part is taken at 5 kHz and its input-referred flicker
 part is carried from 5 kHz down to 1 Hz along the slope it shows between 5 and
 20 kHz. That holds for a device whose path to the input is flat there, like the
@@ -28,6 +28,7 @@ CHOPPED = [
     r"xstage1\.xmsink",
     r"xstage1\.xmsrc",
     r"xpseudo\.",
+    r"xbias_cm\.",
 ]
 REQUIRED = [r"xstage1\.xmin[pn]$", r"xstage1\.xmsink", r"xstage1\.xmsrc", r"xstage1\.xmncas"]
 

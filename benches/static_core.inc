@@ -24,8 +24,7 @@ eelectrode_n eln ecm vid 0 -0.5
 relectrode_p elp inp 2k
 relectrode_n eln inn 2k
 
-* bias and core blocks
-xbias vdd vss bias_en bias_en_b vcm_in vcm_out ib_tail ib_pcas ib_sink ib_ncas ib_stage2 ib_cmfb halec_bias
+* core blocks; each bench adds the bias
 xchop_in vdd vss inp inn cin_n cin_p phi1 phi1_b phi2 phi2_b halec_chop_in
 xcaps cin_p cin_n sump sumn cfb_p cfb_n halec_caps
 xpseudo vdd vss sump sumn vcm_in rst_sum halec_pseudores

@@ -98,3 +98,19 @@ def test_zero_gain_fails():
     chop["onoise_spectrum"] = 0.0
     with pytest.raises(NoiseError, match="gain"):
         noise_split.split(chop, low, high)
+
+
+def test_vcm_in_bias_taken_at_50khz_and_main_bias_at_1hz():
+    vcm_bias = "onoise.m.xbias_cm.xrepsnk.msky130_fd_pr__nfet_01v8"
+    main_bias = "onoise.m.xbias.xm3.msky130_fd_pr__pfet_01v8"
+    chop, low, high = three_runs()
+    for vectors, value in ((chop, 2e-7), (low, 9e-3), (high, 9e-3)):
+        vectors[vcm_bias] = value
+        vectors[vcm_bias + ".1overf"] = 0.0
+    for vectors, total, flicker in ((chop, 7e-3, 0.0), (low, 4e-7, 4e-7), (high, 2e-7, 2e-7)):
+        vectors[main_bias] = total
+        vectors[main_bias + ".1overf"] = flicker
+    total, ahead, after, after_devices = noise_split.split(chop, low, high)
+    assert ahead == pytest.approx(math.hypot(5e-8, 2e-8))
+    assert set(after_devices) == {"xstage1.xmncasp", "xbias.xm3"}
+    assert after_devices["xbias.xm3"] == pytest.approx(4e-7 / 20 * math.sqrt(5000))

@@ -68,6 +68,8 @@ Each design failure met while building HALEC, with its cause and the fix taken. 
 
 **The static bench cannot be read at 1 Hz.** The pseudo-resistors and the DC-path resistors shunt the summing nodes at 1 Hz, which gave 1907 nV/rtHz at fast. The devices after the demodulator are taken at 5 and 20 kHz and their flicker slope is carried down to 1 Hz.
 
+**Bias flicker through vcm_in counted at 1 Hz.** On the extracted core at tt the 1 Hz estimate read 167 nV/rtHz, led by the bias block's mirror diode (103 nV/rtHz) and the vcm_in replica's sink (93 nV/rtHz). vcm_in reaches the core only at the summing nodes, through the pseudo-resistors and the junctions of their wells, where the layout's small asymmetry turns its common-mode noise into a differential one. That is ahead of the demodulator, so the chopper moves it to 50 kHz, but the estimate took every bias device at 1 Hz. The noise bench now gives vcm_in a bias block of its own, whose devices noise_split.py takes at 50 kHz, and the first block feeds every other line and is taken at 1 Hz. The estimate reads 46.8, 43.5 and 55.9 nV/rtHz at tt, slow and fast (signoff sim, noise bench, extracted core). The second block's mirror also counts at 50 kHz, which raises noise_50khz from 47.4, 44.4 and 50.0 to 47.7, 45.0 and 54.4 nV/rtHz.
+
 ## CI time
 
 **A whole run over the CPU budget.** With gear integration, the drawn cells' extraction, the fast-cold wakeup row and a powerdown bench that first wakes the macro, the first full run took 240 CPU-minutes, over the 200 that a 2-core machine allows. The records were shortened to what the measurements need: closed_loop fits its two tones over 2.5 ms (a synthetic test with 0.1 mV of drift gives 2e-4 of gain error there), wakeup ends at 0.65 ms, power at 0.5 ms, function at 0.8 ms, and powerdown drops en at 350 us once the output has settled. closed_loop and mismatch hold the clock generator's logic but no sequencer, and trapezoidal integration halves their time against gear; both now count phase 1's rising edges over their window and fail unless there is exactly one a chopper period, so a lost state in the clock generator cannot pass. The next run took 146 CPU-minutes.
