@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps gmid seq layout merged kitcells build test signoff pending check demo plots crossings clean
+.PHONY: all deps gmid seq layout merged kitcells build test signoff pending check demo plots crossings clean logic flow
 
 all: build
 
@@ -99,6 +99,17 @@ build/gds/halec_core.gds: layout/halec_core.py $(LAYOUT_DEVICES) $(CORE_LEAVES)
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# sequencer: reset test and self-checking bench in Icarus
+logic:
+	$(PYTHON) benches/logic.py --work build/logic
+
+# sequencer through the stock OpenROAD flow, run outside the repository
+export FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK ?= $(or $(TMPDIR),/tmp)/halec_flow
+
+flow:
+	$(PYTHON) flow/run_flow.py --work $(FLOW_WORK)
 
 signoff: build
 	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
