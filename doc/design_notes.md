@@ -73,3 +73,7 @@ Each design failure met while building HALEC, with its cause and the fix taken. 
 **A whole run over the CPU budget.** With gear integration, the drawn cells' extraction, the fast-cold wakeup row and a powerdown bench that first wakes the macro, the first full run took 240 CPU-minutes, over the 200 that a 2-core machine allows. The records were shortened to what the measurements need: closed_loop fits its two tones over 2.5 ms (a synthetic test with 0.1 mV of drift gives 2e-4 of gain error there), wakeup ends at 0.65 ms, power at 0.5 ms, function at 0.8 ms, and powerdown drops en at 350 us once the output has settled. closed_loop and mismatch hold the clock generator's logic but no sequencer, and trapezoidal integration halves their time against gear; both now count phase 1's rising edges over their window and fail unless there is exactly one a chopper period, so a lost state in the clock generator cannot pass. The next run took 146 CPU-minutes.
 
 **An offset read during the reset transient.** Shortened to 0.5 ms, the mismatch bench read the offset from 0.2 to 0.3 ms, while the output was still settling from the reset release at 100 us (2.5 mV input-referred at 110 us, 4 uV at 290 us): the ten samples gave up to 91 uV and the CMRR 71 dB. The offset is now read from 0.36 to 0.46 ms and the common-mode step comes after it, which gives 0.3 to 5.5 uV and 111 to 143 dB.
+
+## Sequencer layout
+
+**Timing-driven placement stopped on ready's load.** With the 5 pF that the benches hang on ready, the stock flow's timing-driven global placement stopped with RSZ-2008 while rebuffering the ready net. flow/config.mk turns timing-driven placement off (GPL_TIMING_DRIVEN = 0). At a 30.5 us period it had nothing to gain, and the flow's repair_design still buffers ready after placement.
