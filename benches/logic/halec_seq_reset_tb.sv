@@ -31,7 +31,7 @@ module halec_seq_reset_tb;
         return {$isunknown(bias_en[c]), $isunknown(rst_sum[c]), $isunknown(chop_en[c]), $isunknown(ready[c])};
     endfunction
 
-    task automatic sample(real at_ns);
+    task automatic sample();
         for (int c = 0; c < CASES; c++) begin
             logic [3:0] now = unknown_outputs(c);
             if (now & ~seen[c]) begin
@@ -52,10 +52,10 @@ module halec_seq_reset_tb;
 
         // outputs sampled right after the fall and then once a quarter tick
         #1;
-        sample($realtime);
+        sample();
         repeat (16) begin
             #(TICK_NS / 4);
-            sample($realtime);
+            sample();
         end
 
         for (int c = 0; c < CASES; c++) unknowns += $countones(seen[c]);
