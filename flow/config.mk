@@ -7,7 +7,7 @@ export VERILOG_FILES = $(HALEC_ROOT)/rtl/halec_seq.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(HALEC_ROOT)/flow/halec_seq.sdc
 
-# timing corners, after the macro's slow and fast corners
+# the kit's Liberty nearest the macro's slow (ss, 1.62 V, -40 C) and fast (ff, 1.98 V, 85 C) corners
 KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
@@ -15,7 +15,8 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_100C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # floorplan
-# A die of a few dozen cells is smaller than the platform's power-strap pitch, so the die is set by hand.
+# The core is set by hand to 60 um, which holds two of the platform's met4 and met5 power straps (27 um pitch)
+# each way around the 420 um2 of cells.
 export DIE_AREA = 0 0 80 80
 export CORE_AREA = 10 10 70 70
 export PLACE_DENSITY = 0.4
