@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps gmid seq layout merged kitcells build test signoff pending check demo plots crossings clean
+.PHONY: all deps gmid seq layout merged kitcells build test signoff pending check demo plots crossings model clean
 
 all: build
 
@@ -121,6 +121,11 @@ demo: build
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 	$(PYTHON) scripts/plot_function.py build/signoff/halec.sim.function/spec/function/tt build/function_tt.png
 	@echo "plot: build/function_tt.png"
+
+# the real-number model at typical: its parameters from the block runs, then its own figures
+model: merged kitcells
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+	cp build/signoff/halec.sim.model/spec/model/tt/halec_params.txt model/params_tt.txt
 
 # the committed plots, from the demo run and the drawn cells
 plots: demo doc/halec_caps.png
