@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps gmid seq layout merged kitcells build test signoff pending check demo plots crossings model clean
+.PHONY: all deps gmid seq layout merged kitcells build test signoff pending check demo plots crossings model model-params clean
 
 all: build
 
@@ -122,8 +122,12 @@ demo: build
 	$(PYTHON) scripts/plot_function.py build/signoff/halec.sim.function/spec/function/tt build/function_tt.png
 	@echo "plot: build/function_tt.png"
 
-# the real-number model at typical: its parameters from the block runs, then its own figures
-model: merged kitcells
+# the real-number model alone, on the committed parameters of tt
+model:
+	$(PYTHON) benches/model.py --alone model/params_tt.txt build/model
+
+# the model's parameters at tt from the model bench's block runs, into model/params_tt.txt
+model-params: merged kitcells
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 	cp build/signoff/halec.sim.model/spec/model/tt/halec_params.txt model/params_tt.txt
 

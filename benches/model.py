@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Parameters of the HALEC real-number model from block runs at one corner, the model's own figures,
-and its gain against the chopped transistors."""
+"""HALEC model bench: the model's parameters from block runs at one corner, its own figures and its gain error."""
 import math
 import os
 import re
@@ -102,10 +101,9 @@ def one_pole(frequency, gain, loop):
     DC gain is |A| at the lowest frequency, which must lie below the OTA's dominant pole.
     """
     magnitude, loop_magnitude = np.abs(gain), np.abs(loop)
-    if magnitude[0] < 1.001 * magnitude[1] and magnitude[0] > 0.999 * magnitude[1]:
-        a_dc = float(magnitude[0])
-    else:
+    if abs(magnitude[0] / magnitude[1] - 1) > 1e-3:
         raise MeasureError(f"the OTA gain still changes at {frequency[0]:g} Hz, below its dominant pole")
+    a_dc = float(magnitude[0])
     falls = np.nonzero((loop_magnitude[:-1] >= 1) & (loop_magnitude[1:] < 1))[0]
     if len(falls) == 0:
         raise MeasureError("the loop gain never falls through unity")
@@ -303,7 +301,30 @@ def transistor_gain(folder, header, netlist):
     return reversal_gain(wave, TRANSISTOR_WINDOWS)
 
 
+def alone(parameters, folder):
+    """The model on a committed parameter file, with no transistor run."""
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        waves = run_model(folder, parameters.resolve())
+        gain, _, _ = reversal_gain(waves["gain"], MODEL_WINDOWS)
+        _, bandwidth = tone_bandwidth(waves["tones"])
+        wake, final = wake_time(waves["wake"])
+    except MeasureError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    print(f"gain_vv = {gain:.5f}")
+    print(f"bw_hz = {bandwidth:.1f}")
+    print(f"t_wake_us = {wake * 1e6:.2f}")
+    print(f"vout_final_mv = {final * 1e3:.2f}")
+    return 0
+
+
 def main():
+    if len(sys.argv) == 4 and sys.argv[1] == "--alone":
+        return alone(Path(sys.argv[2]), Path(sys.argv[3]))
+    if len(sys.argv) != 1:
+        print("usage: benches/model.py (under signoff), or benches/model.py --alone PARAMETERS FOLDER", file=sys.stderr)
+        return 2
     try:
         folder, header, netlist, corner, vdd = environment()
         parameters = {"vdd": vdd, "seed": NOISE_SEED}

@@ -144,21 +144,22 @@ module halec_model #(
         return $sqrt(-2.0 * $ln(uniform())) * $cos(2.0 * 3.141592653589793 * uniform());
     endfunction
 
-    // Bias start-up, cleared at once by bias_en. Every rising edge schedules a check t_bias later, and
-    // a check counts only if bias_en has stayed high since the latest edge.
+    // Bias start-up, cleared at once by bias_en. Every rising edge starts a check t_bias later, which
+    // counts only if bias_en has stayed high since the latest edge.
     realtime bias_edge;
-    logic    bias_check = 1'b0;
 
     always @(bias_en) begin
         bias_on = 1'b0;
         if (bias_en === 1'b1) begin
             bias_edge = $realtime;
-            bias_check <= #(t_bias * 1e9) ~bias_check;
+            fork
+                begin
+                    #(t_bias * 1e9);
+                    if (bias_en === 1'b1 && $realtime - bias_edge >= t_bias * 1e9 - 1e-3) bias_on = 1'b1;
+                end
+            join_none
         end
     end
-
-    always @(bias_check)
-        if (bias_en === 1'b1 && $realtime - bias_edge >= t_bias * 1e9 - 1e-3) bias_on = 1'b1;
 
     // The clock generator starts chopping at the first clk_chop rising edge after rst_sum has fallen,
     // and the loop moves only from then on.
@@ -179,6 +180,15 @@ module halec_model #(
             else         state = 0.0;
         end
     end
+
+    // input common-mode range
+    bit common_mode_warned = 1'b0;
+
+    always @(vin_cm or ready)
+        if (ready === 1'b1 && !common_mode_warned && (vin_cm < 0.5 || vin_cm > vdd - 0.5)) begin
+            $warning("halec_model: input common mode %.3f V is outside 0.5 V to vdd - 0.5 V", vin_cm);
+            common_mode_warned = 1'b1;
+        end
 
     // outputs at vss until the bias is on, clipped at the rails
     assign vout_cm   = bias_on ? vdd / 2.0 : 0.0;

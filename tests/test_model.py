@@ -48,6 +48,27 @@ def test_printed_missing_or_garbled_fails(text):
         model.printed(text, ["vn_50khz"])
 
 
+def test_run_ngspice_error_fails(tmp_path):
+    deck = tmp_path / "bad.sp"
+    deck.write_text("bad deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x = nosuchvector * 2\n.endc\n.end\n")
+    with pytest.raises(MeasureError):
+        model.run_ngspice(deck, tmp_path)
+
+
+def test_run_model_without_icarus_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model.shutil, "which", lambda tool: None)
+    with pytest.raises(MeasureError):
+        model.run_model(tmp_path, CASES / "model_params_good.txt")
+
+
+def test_bench_outside_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setattr(sys, "argv", ["model.py"])
+    assert model.main() == 1
+    assert "not set" in capsys.readouterr().err
+
+
 # parameters
 
 def test_capacitors_subtract_cross_coupling():

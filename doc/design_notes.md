@@ -73,3 +73,15 @@ Each design failure met while building HALEC, with its cause and the fix taken. 
 **A whole run over the CPU budget.** With gear integration, the drawn cells' extraction, the fast-cold wakeup row and a powerdown bench that first wakes the macro, the first full run took 240 CPU-minutes, over the 200 that a 2-core machine allows. The records were shortened to what the measurements need: closed_loop fits its two tones over 2.5 ms (a synthetic test with 0.1 mV of drift gives 2e-4 of gain error there), wakeup ends at 0.65 ms, power at 0.5 ms, function at 0.8 ms, and powerdown drops en at 350 us once the output has settled. closed_loop and mismatch hold the clock generator's logic but no sequencer, and trapezoidal integration halves their time against gear; both now count phase 1's rising edges over their window and fail unless there is exactly one a chopper period, so a lost state in the clock generator cannot pass. The next run took 146 CPU-minutes.
 
 **An offset read during the reset transient.** Shortened to 0.5 ms, the mismatch bench read the offset from 0.2 to 0.3 ms, while the output was still settling from the reset release at 100 us (2.5 mV input-referred at 110 us, 4 uV at 290 us): the ten samples gave up to 91 uV and the CMRR 71 dB. The offset is now read from 0.36 to 0.46 ms and the common-mode step comes after it, which gives 0.3 to 5.5 uV and 111 to 143 dB.
+
+## Real-number model
+
+The model (model/halec_model.sv) treats the chopped loop at baseband as a capacitive-feedback amplifier around a one-pole OTA, with Cin and Cfb from an .ac of the extracted array, the rest of the summing-node capacitance from the feedback factor of the static core's loop gain, and the OTA's DC gain and unity-gain frequency from its own .ac. The model bench (benches/model.py) compares its gain with a chopped transient of the extracted core whose DC electrode voltage is reversed once. In `signoff sim signoff/halec.toml model` the model reads 40.05, 40.05 and 40.06 V/V against 39.89, 39.79 and 39.92 V/V on the transistors (tt, slow, fast), so the model stands 0.42, 0.65 and 0.35 % high, within the 1 % of the model_gain row. The static model holds no loss of the chopped input, such as the switches' settling and the chopper's dead time, and both are largest at slow, where the difference is largest too.
+
+**Icarus case on strings.** A `case` on a string variable with string labels made Icarus 13 compare vectors of different widths (VVP error "%cmp/u operand width mismatch"), and no label ever matched, so the parameter reader assigned nothing. The reader now finds each name's index in a list and the bench's stimulus is chosen by if and else.
+
+**Bandwidth of a noisy model from a short record.** Fitting the 100 Hz and 2 kHz tones over 2 ms, a fifth of the 100 Hz period, read the model's gain at 100 Hz as 38.7 and its bandwidth as 7.7 kHz, because the fit's offset and slope terms take up the noise. The model's record now holds one whole 100 Hz period (1 to 11 ms), which costs about a second in Icarus, and reads 5287 Hz against the 5285 Hz of its own equations at tt.
+
+**Input taken across the reversal.** The period mean of the electrode voltage in the window that ends at the reversal interpolated across the step between the last two samples, which put 3e-4 of error on the gain of a synthetic record. The input is held in each window, so its median is taken instead.
+
+**A Cin unit off one summing node only.** The differential gain is the mean of the two sides' Cin/Cfb, so one unit missing from one side would move it by 1.25 % (about 39.56 V/V at tt, from the capacitor ratio), inside the 2 % of the row. A unit left open in the layout alone is also refused by LVS, so `signoff extract` writes no netlist to simulate. The planted fault (tests/faults/cin_unit_open.patch) therefore takes one unit off each summing node, in the layout and the schematic alike, and the model gain falls to 39.07 V/V at tt (38.91 V/V on the transistors).
