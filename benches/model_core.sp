@@ -1,9 +1,11 @@
-model_core: HALEC core blocks held static in phase 1, open-loop gain, loop gain and input noise for the model
+model_core: HALEC core blocks held static in phase 1 and the capacitor array, parameters of the model
 
 * The model's amplifier is the OTA seen between the summing nodes and the outputs, A(f), and
 * its feedback factor is taken from the differential loop gain by Middlebrook's double
-* injection ahead of chop_fb, as in the stability bench. The noise is the static-phase
-* estimate at the chopper frequency, which the demodulator brings down to baseband.
+* injection ahead of chop_fb, as in the stability bench. The demodulator sits inside the
+* first stage, so the chopped loop's gain at baseband is the static OTA's own baseband gain,
+* and A(f) is read from 1 mHz up. The noise is the static-phase estimate at the chopper
+* frequency, which the demodulator brings down to baseband.
 
 .include benches/static_core.inc
 

@@ -181,6 +181,11 @@ module halec_model #(
         end
     end
 
+    // halec_seq has no power-on reset, so a bench whose en starts low leaves every register unknown
+    always @(posedge en)
+        if (^{rst_sum, chop_en, ready} === 1'bx)
+            $warning("halec_model: en rose with the sequencer uncleared; drive en from 1 or x to 0 first");
+
     // input common-mode range
     bit common_mode_warned = 1'b0;
 
