@@ -79,3 +79,15 @@ Each design failure met while building HALEC, with its cause and the fix taken. 
 ## Sequencer layout
 
 **Timing-driven placement stopped on ready's load.** With the 5 pF that the benches hang on ready, the stock flow's timing-driven global placement stopped with RSZ-2008 while rebuffering the ready net. flow/config.mk turns timing-driven placement off (GPL_TIMING_DRIVEN = 0). At a 30.5 us period it had nothing to gain, and the flow's repair_design still buffers ready after placement.
+
+## Real-number model
+
+The model (model/halec_model.sv) treats the chopped loop at baseband as a capacitive-feedback amplifier around a one-pole OTA, with Cin and Cfb from an .ac of the extracted array, the rest of the summing-node capacitance from the feedback factor of the static core's loop gain, and the OTA's DC gain and unity-gain frequency from its own .ac. The model bench (benches/model.py) compares its gain with a chopped transient of the extracted core whose DC electrode voltage is reversed once. In `signoff sim signoff/halec.toml model` the model reads 40.05, 40.05 and 40.06 V/V against 39.89, 39.79 and 39.92 V/V on the transistors (tt, slow, fast), so the model stands 0.42, 0.65 and 0.35 % high, within the 1 % of the model_gain row. The static model holds no loss of the chopped input, such as the switches' settling and the chopper's dead time, and both are largest at slow, where the difference is largest too.
+
+**Icarus case on strings.** A `case` on a string variable with string labels made Icarus 13 compare vectors of different widths (VVP error "%cmp/u operand width mismatch"), and no label ever matched, so the parameter reader assigned nothing. The reader now finds each name's index in a list and the bench's stimulus is chosen by if and else.
+
+**Bandwidth of a noisy model from a short record.** Fitting the 100 Hz and 2 kHz tones over 2 ms, a fifth of the 100 Hz period, read the model's gain at 100 Hz as 38.7 and its bandwidth as 7.7 kHz, because the fit's offset and slope terms take up the noise. The model's record now holds one whole 100 Hz period (1 to 11 ms), which costs about a second in Icarus, and reads 5287 Hz against the 5285 Hz of its own equations at tt.
+
+**Input taken across the reversal.** The period mean of the electrode voltage in the window that ends at the reversal interpolated across the step between the last two samples, which put 3e-4 of error on the gain of a synthetic record. The input is held in each window, so its median is taken instead.
+
+**A Cin unit off one summing node only.** The differential gain is the mean of the two sides' Cin/Cfb, so one unit missing from one side would move it by 1.25 % (about 39.56 V/V at tt, from the capacitor ratio), inside the 2 % of the row. A unit left open in the layout alone is also refused by LVS, so `signoff extract` writes no netlist to simulate. The planted fault (tests/faults/cin_unit_open.patch) therefore takes one unit off each summing node, in the layout and the schematic alike, and the model gain falls to 39.07 V/V at tt (38.91 V/V on the transistors).
