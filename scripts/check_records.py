@@ -1,0 +1,191 @@
+#!/usr/bin/env python3
+"""Checks of an ECG-like record played through the real-number model: gain against 40, clipping, wake-up."""
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from ecg_records import RecordError, read_record  # noqa: E402
+
+NOMINAL_GAIN = 40.0
+USE_DELAY_S = 500e-6
+READY_TICK = 15
+CLK_REF_HZ = 32768.0
+STEP_S = 10e-6
+NOISE_SIGMAS = 6.0
+EDGE_GUARD_S = 1e-6
+
+
+class CheckError(Exception):
+    pass
+
+
+@dataclass
+class ModelFigures:
+    gain: float
+    bandwidth_hz: float
+    swing_v: float
+    offset_v: float
+    noise_v_rthz: float
+    ripple_v: float
+    wake_error: float
+
+    @property
+    def tau_s(self):
+        return 1.0 / (2 * math.pi * self.bandwidth_hz)
+
+
+def read_csv(path, columns):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split(",") != columns:
+        raise CheckError(f"{path}: header is not {','.join(columns)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split(",")
+        try:
+            if len(words) != len(columns):
+                raise ValueError
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise CheckError(f"{path}:{number}: cannot read {line!r}") from None
+    if not rows:
+        raise CheckError(f"{path}: no rows")
+    table = numpy.array(rows)
+    if numpy.any(numpy.diff(table[:, 0]) < 0):
+        raise CheckError(f"{path}: time goes back")
+    return {name: table[:, index] for index, name in enumerate(columns)}
+
+
+def read_output(prefix):
+    """Rows and en/ready edges that model/records_tb.sv wrote; an x or z on en or ready fails the read."""
+    samples = read_csv(f"{prefix}.samples.csv", ["time_s", "vin_diff_v", "vin_cm_v", "en", "ready", "vout_diff_v",
+                                                 "vout_cm_v"])
+    events = read_csv(f"{prefix}.events.csv", ["time_s", "en", "ready"])
+    return samples, events
+
+
+def edges(events, signal, rising):
+    level = events[signal]
+    before = numpy.concatenate((level[:1], level[:-1]))
+    return events["time_s"][(level == rising) & (before != rising)]
+
+
+def ready_tick(en_rise_s, ready_rise_s):
+    """clk_ref rising edge after the enable edge on which ready rose; the testbench's clk_ref rises at (2k+1)/2 periods."""
+    half = 0.5 / CLK_REF_HZ
+    first = math.floor((en_rise_s - half) / (2 * half)) + 1
+    return round((ready_rise_s - half) / (2 * half)) - first + 1
+
+
+def slope_bound(time, record):
+    """Largest slope of the played record over the two sample intervals that hold each time."""
+    rate = record["rate_hz"]
+    slopes = numpy.abs(numpy.diff(record["vin_v"])) * rate
+    index = numpy.clip((time * rate).astype(int), 0, len(slopes) - 1)
+    return numpy.maximum(slopes[index], slopes[numpy.clip(index - 1, 0, len(slopes) - 1)])
+
+
+def error_bound(time, vin, record, model, since_use_s):
+    """Allowed |vout - 40 vin| at each row.
+
+    The terms are the gain's distance from 40, the lag of a first-order loop of the model's bandwidth behind
+    a ramp (plus the testbench's 10 us update step), the model's offset, six sigma of its band-limited noise,
+    its ripple at the sampling instant, and what is left of the wake-up error, decaying with the loop's time
+    constant from the first used row.
+    """
+    noise = model.noise_v_rthz * math.sqrt(math.pi / 2 * model.bandwidth_hz)
+    return (abs(model.gain - NOMINAL_GAIN) * numpy.abs(vin)
+            + NOMINAL_GAIN * slope_bound(time, record) * (model.tau_s + STEP_S)
+            + NOMINAL_GAIN * (abs(model.offset_v) + NOISE_SIGMAS * noise)
+            + model.ripple_v
+            + model.wake_error * NOMINAL_GAIN * numpy.abs(vin) * numpy.exp(-numpy.clip(since_use_s, 0.0, None) / model.tau_s))
+
+
+def check(record, samples, events, model):
+    """Figures of every burst and the verdict of the record."""
+    problems = []
+    bursts = record["bursts"]
+    if events["en"][0] != 0.0 or events["ready"][0] != 0.0:
+        raise CheckError("en or ready not low after the clear at the start")
+    en_rises, en_falls = edges(events, "en", 1.0), edges(events, "en", 0.0)
+    ready_rises = edges(events, "ready", 1.0)
+    if len(en_rises) != len(bursts):
+        raise CheckError(f"{len(en_rises)} en bursts in the output against {len(bursts)} in the record")
+    for (start, stop, _), rise, fall in zip(bursts, en_rises, en_falls):
+        if abs(rise - start) > 1e-8 or abs(fall - stop) > 1e-8:
+            raise CheckError(f"en burst {rise:.6f} to {fall:.6f} s against {start:.6f} to {stop:.6f} s in the record")
+    duration = (len(record["vin_v"]) - 1) / record["rate_hz"]
+    if samples["time_s"][-1] < duration - 2e-3:
+        raise CheckError(f"output ends at {samples['time_s'][-1]:.3f} s, record at {duration:.3f} s")
+
+    time, vin, vout = samples["time_s"], samples["vin_diff_v"], samples["vout_diff_v"]
+    clipped = numpy.abs(vout) >= model.swing_v
+    results = []
+    for index, (rise, fall) in enumerate(zip(en_rises, en_falls)):
+        ready = ready_rises[(ready_rises > rise) & (ready_rises < fall)]
+        burst = {"burst": index + 1, "offset_mv": bursts[index][2], "seconds": fall - rise}
+        if not len(ready):
+            problems.append(f"burst {index + 1}: ready never rose")
+            burst.update(wake_us=math.nan, tick=None, rows=0, worst_error_mv=math.nan, bound_mv=math.nan,
+                         ratio=math.inf, gain=math.nan, peak_mv=math.nan, clipped=0)
+            results.append(burst)
+            continue
+        burst["wake_us"] = (ready[0] - rise) * 1e6
+        burst["tick"] = ready_tick(rise, ready[0])
+        if burst["tick"] != READY_TICK:
+            problems.append(f"burst {index + 1}: ready rose on clk_ref tick {burst['tick']}, not {READY_TICK}")
+        if ready[0] > rise + USE_DELAY_S:
+            problems.append(f"burst {index + 1}: ready rose {burst['wake_us']:.1f} us after en, after the data "
+                            f"is used at {USE_DELAY_S * 1e6:.0f} us")
+
+        used = (time >= rise + USE_DELAY_S) & (time < fall - EDGE_GUARD_S)
+        if not numpy.any(used):
+            raise CheckError(f"burst {index + 1}: no output row between {rise + USE_DELAY_S:.6f} and {fall:.6f} s")
+        not_ready = used & (samples["ready"] != 1.0)
+        if numpy.any(not_ready):
+            problems.append(f"burst {index + 1}: ready low at {numpy.count_nonzero(not_ready)} used rows, first at "
+                            f"{time[not_ready][0]:.6f} s")
+        judged = used & ~clipped
+        error = vout - NOMINAL_GAIN * vin
+        bound = error_bound(time, vin, record, model, time - (rise + USE_DELAY_S))
+        ratio = numpy.abs(error[judged]) / bound[judged]
+        worst = int(numpy.argmax(ratio))
+        burst.update(rows=int(numpy.count_nonzero(used)), clipped=int(numpy.count_nonzero(used & clipped)),
+                     worst_error_mv=1e3 * error[judged][worst], bound_mv=1e3 * bound[judged][worst],
+                     ratio=float(ratio[worst]), peak_mv=1e3 * float(numpy.max(numpy.abs(vout[used]))),
+                     gain=float(numpy.dot(vout[judged], vin[judged]) / numpy.dot(vin[judged], vin[judged])))
+        if burst["ratio"] > 1.0:
+            problems.append(f"burst {index + 1}: error {burst['worst_error_mv']:.3f} mV over its bound "
+                            f"{burst['bound_mv']:.3f} mV at {time[judged][worst]:.6f} s")
+        if burst["clipped"]:
+            problems.append(f"burst {index + 1}: {burst['clipped']} rows at or beyond the output swing of "
+                            f"{model.swing_v * 1e3:.0f} mV")
+        results.append(burst)
+
+    # power-down: en low away from its edges, outputs held at vss
+    active = numpy.zeros_like(time, dtype=bool)
+    for rise, fall in zip(en_rises, en_falls):
+        active |= (time > rise - EDGE_GUARD_S) & (time < fall + EDGE_GUARD_S)
+    asleep = ~active
+    if numpy.any(samples["en"][asleep] != 0.0):
+        raise CheckError("en high in an output row outside every burst")
+    awake_in_power_down = asleep & ((numpy.abs(vout) > 1e-9) | (samples["ready"] != 0.0))
+    if numpy.any(awake_in_power_down):
+        problems.append(f"{numpy.count_nonzero(awake_in_power_down)} power-down rows with an output or ready, first "
+                        f"at {time[awake_in_power_down][0]:.6f} s")
+    return results, problems
+
+
+def check_files(record_path, prefix, model):
+    try:
+        record = read_record(record_path)
+    except RecordError as error:
+        raise CheckError(str(error)) from None
+    samples, events = read_output(prefix)
+    return check(record, samples, events, model)
