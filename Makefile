@@ -7,7 +7,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps gmid seq layout merged kitcells build test signoff pending check demo plots crossings clean
+.PHONY: all deps gmid seq layout merged kitcells build test signoff pending check demo plots crossings clean \
+	records static_plots offset_plot datasheet
 
 all: build
 
@@ -122,9 +123,30 @@ demo: build
 	$(PYTHON) scripts/plot_function.py build/signoff/halec.sim.function/spec/function/tt build/function_tt.png
 	@echo "plot: build/function_tt.png"
 
-# the committed plots, from the demo run and the drawn cells
-plots: demo doc/halec_caps.png
+# the committed plots, from the demo run, the drawn cells, the static sweep and the mismatch run
+plots: demo doc/halec_caps.png static_plots offset_plot
 	cp build/function_tt.png doc/function_tt.png
+
+# gain and input noise of the static core at tt, outside CI: its own configuration on signoff/halec.toml's cells
+STATIC_RUN := build/signoff/halec_plots.sim.static_sweep/spec/static_sweep/tt
+static_plots: build
+	$(SIGNOFF) sim benches/plots/halec_plots.toml static_sweep --corner tt
+	$(PYTHON) scripts/plot_static.py $(STATIC_RUN) doc/static_gain.png doc/input_noise.png --caption \
+		"signoff sim benches/plots/halec_plots.toml static_sweep --corner tt: drawn core cells extracted, halec_bias schematic"
+
+# offset histogram of the mismatch run that make offset100 leaves in build/
+MISMATCH_RUN ?= build/signoff/halec.sim.mismatch/spec/mismatch
+MISMATCH_CAPTION ?= signoff sim $(CONFIG) mismatch --corner tt --samples $(SEEDS): drawn core cells extracted, other blocks schematic
+offset_plot:
+	@test -d $(MISMATCH_RUN) || { echo "no mismatch run in $(MISMATCH_RUN): run make offset100 first"; exit 1; }
+	$(PYTHON) scripts/plot_offset.py $(MISMATCH_RUN) doc/offset_histogram.png --caption "$(MISMATCH_CAPTION)"
+
+# ECG-like records through the real-number model, outside CI: about 6 CPU-minutes a 12 s record
+MODEL_PARAMS ?= model/params_tt.txt
+RECORDS := $(addprefix tests/cases/,ecg_resting.csv ecg_exercise.csv ecg_reversed.csv ecg_short.csv)
+records:
+	$(PYTHON) scripts/run_records.py $(RECORDS) --params $(MODEL_PARAMS) --report doc/ecg_records.md \
+		--plot doc/ecg_record.png --command "make records MODEL_PARAMS=$(MODEL_PARAMS)"
 
 # each block's shortest bench at the crossing corners X1 to X5, outside CI; failures are recorded too
 crossings: build

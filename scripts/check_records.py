@@ -154,12 +154,16 @@ def check(record, samples, events, model):
         judged = used & ~clipped
         error = vout - NOMINAL_GAIN * vin
         bound = error_bound(time, vin, record, model, time - (rise + USE_DELAY_S))
-        ratio = numpy.abs(error[judged]) / bound[judged]
-        worst = int(numpy.argmax(ratio))
         burst.update(rows=int(numpy.count_nonzero(used)), clipped=int(numpy.count_nonzero(used & clipped)),
-                     worst_error_mv=1e3 * error[judged][worst], bound_mv=1e3 * bound[judged][worst],
-                     ratio=float(ratio[worst]), peak_mv=1e3 * float(numpy.max(numpy.abs(vout[used]))),
-                     gain=float(numpy.dot(vout[judged], vin[judged]) / numpy.dot(vin[judged], vin[judged])))
+                     peak_mv=1e3 * float(numpy.max(numpy.abs(vout[used]))))
+        if not numpy.any(judged):
+            burst.update(worst_error_mv=math.nan, bound_mv=math.nan, ratio=math.nan, gain=math.nan)
+        else:
+            ratio = numpy.abs(error[judged]) / bound[judged]
+            worst = int(numpy.argmax(ratio))
+            burst.update(worst_error_mv=1e3 * error[judged][worst], bound_mv=1e3 * bound[judged][worst],
+                         ratio=float(ratio[worst]),
+                         gain=float(numpy.dot(vout[judged], vin[judged]) / numpy.dot(vin[judged], vin[judged])))
         if burst["ratio"] > 1.0:
             problems.append(f"burst {index + 1}: error {burst['worst_error_mv']:.3f} mV over its bound "
                             f"{burst['bound_mv']:.3f} mV at {time[judged][worst]:.6f} s")
