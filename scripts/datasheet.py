@@ -1,0 +1,420 @@
+#!/usr/bin/env python3
+"""HALEC datasheet in Markdown from a CI run's signoff figures, the model's rows and the ECG-like records."""
+import argparse
+import csv
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
+CIN_F = 8e-12
+CFB_F = 200e-15
+F_CHOP_HZ = 50e3
+F_REF_HZ = 32768.0
+TICK_US = 1e6 / F_REF_HZ
+
+# Which netlist each bench of signoff/halec.toml simulates. signoff marks a row "schematic" whenever any block of
+# its bench is still a schematic, so the benches that simulate the seven drawn cells' extraction are listed here.
+CORE_EXTRACTED = "extracted core, other blocks schematic"
+SCHEMATIC = "schematic"
+BENCH_NETLIST = {
+    "closed_loop": CORE_EXTRACTED, "mismatch": CORE_EXTRACTED, "function": CORE_EXTRACTED,
+    "wakeup": CORE_EXTRACTED, "power": CORE_EXTRACTED, "powerdown": CORE_EXTRACTED, "noise": CORE_EXTRACTED,
+    "stability": CORE_EXTRACTED, "sumbal": "extracted pseudo-resistors", "switches": "extracted switches",
+    "startup": SCHEMATIC, "clkgen": SCHEMATIC, "seq_cells": SCHEMATIC, "en_pulse": SCHEMATIC,
+    "en_filter": SCHEMATIC, "model": "model",
+}
+ROW_BENCH = {
+    "gain_100hz": "closed_loop", "bandwidth": "closed_loop", "noise_50khz": "noise", "noise_1hz": "noise",
+    "offset": "mismatch", "cmrr_50hz": "mismatch", "wakeup": "wakeup", "wake_output": "wakeup",
+    "wakeup_fast_cold": "wakeup", "ready_tick_wakeup": "wakeup", "ready_tick_function": "function",
+    "ready_tick_power": "power", "power_active": "power", "powerdown_current": "powerdown",
+    "function_typical": "function", "pm_differential": "stability", "pm_common_mode": "stability",
+    "bias_startup": "startup", "summing_node_balance": "sumbal", "input_switch_ron": "switches",
+    "feedback_switch_ron": "switches", "clock_nonoverlap": "clkgen", "clock_modes": "clkgen",
+    "sequence_order": "seq_cells", "en_partial_clears": "en_pulse", "en_filter_runts": "en_filter",
+}
+
+# electrical characteristics: row, parameter, conditions, decimals
+CHARACTERISTICS = [
+    ("gain_100hz", "Closed-loop gain", "100 Hz, 2 kOhm electrodes", 2),
+    ("bandwidth", "-3 dB bandwidth", "", 0),
+    ("noise_50khz", "Input noise density", "chopped floor, .noise estimate with the switches static", 1),
+    ("noise_1hz", "Input noise density at 1 Hz", ".noise estimate, devices after the demodulator at 1 Hz", 1),
+    ("offset", "Input offset, magnitude", "no trim, mismatch seeds at tt", 2),
+    ("cmrr_50hz", "CMRR at 50 Hz", "mismatch seeds at tt, 0.2 V common-mode step", 1),
+    ("wakeup", "Wake-up time", "en rising to output within 1 % (4 mV of 400 mV)", 1),
+    ("wake_output", "Output for 10 mV at the electrodes", "settled", 1),
+    ("power_active", "Active power", "1.8 V, 27 C", 1),
+    ("powerdown_current", "Power-down supply current", "85 C, clocks running", 1),
+    ("pm_differential", "Phase margin, differential loop", "switches static", 1),
+    ("pm_common_mode", "Phase margin, common-mode loop", "switches static", 1),
+    ("bias_startup", "Bias start-up", "after en rises or vdd ramps", 1),
+]
+REQUIRED = [row for row, *_ in CHARACTERISTICS] + ["ready_tick_wakeup", "input_switch_ron"]
+COLUMNS = ["row", "where", "value", "unit", "netlist"]
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def read_values(path):
+    """Rows of values.csv as {row: [(where, value, unit)]}; a missing file, column or number fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing")
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != COLUMNS:
+            raise DatasheetError(f"{path}: header {header} is not {','.join(COLUMNS)}")
+        rows = {}
+        for number, fields in enumerate(reader, start=2):
+            if len(fields) != len(COLUMNS) or not fields[0] or not fields[1]:
+                raise DatasheetError(f"{path}:{number}: garbled line {fields}")
+            try:
+                value = float(fields[2])
+            except ValueError:
+                raise DatasheetError(f"{path}:{number}: {fields[2]!r} is not a number") from None
+            if not math.isfinite(value):
+                raise DatasheetError(f"{path}:{number}: {fields[2]!r} is not finite")
+            rows.setdefault(fields[0], []).append((fields[1], value, fields[3]))
+    if not rows:
+        raise DatasheetError(f"{path}: no rows")
+    return rows
+
+
+def source_of(row):
+    if row.startswith("model_"):
+        return "model"
+    if row not in ROW_BENCH:
+        raise DatasheetError(f"row {row} has no bench in the datasheet's netlist table")
+    return BENCH_NETLIST[ROW_BENCH[row]]
+
+
+def spread(entries):
+    """Least, typical (tt) and greatest value over the corners or samples, with the unit."""
+    values = [value for _, value, _ in entries]
+    typical = [value for where, value, _ in entries if where.split()[0] == "tt"]
+    if len({unit for _, _, unit in entries}) != 1:
+        raise DatasheetError(f"mixed units in {entries}")
+    typical_value = typical[0] if len(typical) == 1 else None
+    return min(values), typical_value, max(values), entries[0][2]
+
+
+def number(value, decimals):
+    return "-" if value is None else f"{value:.{decimals}f}"
+
+
+def characteristics_table(rows, run):
+    lines = ["| Parameter | Conditions | Min | Typ | Max | Unit | Source |", "|---|---|---|---|---|---|---|"]
+    for row, parameter, conditions, decimals in CHARACTERISTICS:
+        entries = rows[row]
+        least, typical, greatest, unit = spread(entries)
+        wheres = {where.split()[0] for where, _, _ in entries}
+        samples = sum("sample" in where for where, _, _ in entries)
+        if samples:
+            conditions = f"{conditions}, {samples} seeds"
+            typical = sum(value for _, value, _ in entries) / len(entries)
+        elif wheres == {"tt"}:
+            least = greatest = None
+        lines.append(f"| {parameter} | {conditions} | {number(least, decimals)} | {number(typical, decimals)} | "
+                     f"{number(greatest, decimals)} | {unit} | {source_of(row)}, {run} |")
+    return lines
+
+
+def model_table(rows, run):
+    model_rows = sorted(row for row in rows if row.startswith("model_"))
+    lines = ["| Row | Where | Value | Unit |", "|---|---|---|---|"]
+    for row in model_rows:
+        for where, value, unit in rows[row]:
+            lines.append(f"| {row} | {where} | {value:.4g} | {unit} |")
+    return model_rows, lines
+
+
+def sequencer_ticks(path=ROOT / "rtl" / "halec_seq.sv"):
+    text = Path(path).read_text()
+    ticks = {}
+    for name in ("CHOP_TICK", "RELEASE_TICK", "READY_TICK"):
+        match = re.search(rf"parameter int {name}\s*=\s*(\d+)", text)
+        if not match:
+            raise DatasheetError(f"{path}: no {name}")
+        ticks[name] = int(match.group(1))
+    return ticks
+
+
+def chopper_spikes(function_run):
+    """Spike at the clk_chop edges and the ripple between them, from the function bench's waveform at tt.
+
+    The five chopper periods before the bench reverses the electrode voltage at 580 us are folded on the
+    clk_chop period (rising edges at 5 us + k 20 us in benches/clocks.inc), and each point is taken against
+    its period's mean.
+    """
+    wave = measure.read_wrdata(Path(function_run) / "function.txt", measure.MACRO_LOGIC + ["vid", "vod"])
+    if wave["time"][-1] < 580e-6:
+        raise DatasheetError(f"{function_run}: the function waveform ends before 580 us")
+    step = 0.02e-6
+    phase = numpy.arange(0, 20e-6, step)
+    starts = 465e-6 + 20e-6 * numpy.arange(5)
+    folded = numpy.array([numpy.interp(start + phase, wave["time"], wave["vod"]) for start in starts])
+    deviation = (folded - folded.mean(axis=1, keepdims=True)).mean(axis=0) * 1e3
+    since_edge = phase % 10e-6
+    near = since_edge < 3e-6
+    ripple = numpy.max(numpy.abs(deviation[~near]))
+    outside = numpy.abs(deviation) > 1.5 * ripple
+    recovery = since_edge[outside].max() if numpy.any(outside) else 0.0
+    return {"spike_mv": float(numpy.max(numpy.abs(deviation[near]))), "ripple_mv": float(ripple),
+            "recovery_us": float(recovery * 1e6), "mean_mv": float(folded.mean() * 1e3)}
+
+
+def records_summary(path):
+    """Verdicts of doc/ecg_records.md's results table."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing")
+    text = path.read_text()
+    command = re.search(r"generated by `([^`]+)` with the model's parameter file (\S+)\.", text)
+    results = [line.split("|") for line in text.splitlines() if re.match(r"\| ecg_\w+ \|", line)]
+    if not command or not results:
+        raise DatasheetError(f"{path}: no command or no results table")
+    verdicts = [fields[-2].strip() for fields in results]
+    if any(verdict not in ("pass", "FAIL") for verdict in verdicts):
+        raise DatasheetError(f"{path}: garbled verdicts {verdicts}")
+    return {"command": command.group(1), "params": command.group(2).rstrip("."), "records": len(results),
+            "passed": verdicts.count("pass"), "names": [fields[1].strip() for fields in results]}
+
+
+def datasheet(rows, run, csv_path, spikes, records, with_model):
+    missing = [row for row in REQUIRED if row not in rows]
+    if with_model and not any(row.startswith("model_") for row in rows):
+        missing.append("model_*")
+    if missing:
+        raise DatasheetError(f"{csv_path}: no row {', '.join(missing)}")
+    for row in rows:
+        source_of(row)
+
+    ticks = sequencer_ticks()
+    least, typical, greatest, _ = spread(rows["wakeup"])
+    gain_least, _, gain_greatest, _ = spread(rows["gain_100hz"])
+    ron_least, _, ron_greatest, _ = spread(rows["input_switch_ron"])
+    pd_least, pd_typical, pd_greatest, _ = spread(rows["powerdown_current"])
+    rin = 1.0 / (2 * F_CHOP_HZ * CIN_F)
+    shown = str(csv_path)
+    if "build/signoff/" in shown:
+        shown = "build/signoff/" + shown.split("build/signoff/", 1)[1]
+    _, noise_typical, _, _ = spread(rows["noise_1hz"])
+    model_rows, model_lines = model_table(rows, run)
+
+    text = [
+        "# HALEC datasheet (generated by scripts/datasheet.py)",
+        "",
+        f"This datasheet is generated by `scripts/datasheet.py` from the signoff figures of {run} ({shown})"
+        + (f", the real-number model's rows of that run and the ECG-like records of {records['command']}."
+           if records else ".") + " Do not edit it by hand. Every figure names its source: the model, the "
+        "schematic, or the extracted layout of the drawn core cells (halec_caps, halec_chop_in, halec_chop_fb, "
+        "halec_pseudores, halec_stage1, halec_stage2, halec_cmfb, Magic, capacitance only) simulated with the "
+        "schematics of the undrawn blocks (halec_bias, halec_clkgen, halec_deglitch, halec_seq from the kit's "
+        "cells). The wiring between the drawn cells is not simulated.",
+        "",
+        "## Description",
+        "",
+        "HALEC is a chopper-stabilized, capacitively coupled instrumentation amplifier for ECG and EMG electrodes, "
+        "a hard macro for SKY130. It amplifies the differential electrode voltage by 40, set by 8 pF input "
+        "capacitors over 200 fF feedback capacitors. The input is chopped at 50 kHz ahead of the input "
+        "capacitors, demodulated at the folding nodes of a PMOS-input folded cascode and chopped again ahead of "
+        "the feedback capacitors, so the amplifier's offset and flicker noise stay out of the signal band. The "
+        "electrode's half-cell offset is amplified like the signal. en powers the macro down, and a sequencer "
+        "clocked by clk_ref brings it up in a fixed number of ticks and raises ready.",
+        "",
+        "## Ports",
+        "",
+        "| Port | Direction | Function |",
+        "|---|---|---|",
+        "| vdd, vss | supply | 1.62 to 1.98 V |",
+        "| inp, inn | analog in | electrodes |",
+        "| outp, outn | analog out | differential output around vdd/2, held at vss in power-down |",
+        "| en | digital in | power-down when low, asynchronous, weak pull-down inside |",
+        "| clk_chop | digital in | chopper clock |",
+        "| clk_ref | digital in | reference clock of the sequencer |",
+        "| ready | digital out | output valid |",
+        "",
+        "## Operating conditions",
+        "",
+        "| Parameter | Min | Typ | Max | Unit |",
+        "|---|---|---|---|---|",
+        "| Supply vdd | 1.62 | 1.8 | 1.98 | V |",
+        "| Temperature | -40 | 27 | 85 | C |",
+        "| Input common mode | 0.5 | vdd/2 | vdd - 0.5 | V |",
+        "| Common-mode change after ready | -0.2 | | 0.2 | V |",
+        "| Differential electrode offset | -15 | | 15 | mV |",
+        "| Electrode source resistance, each | | 2 | | kOhm |",
+        "| Load on each output, to vss | | 5 | | pF |",
+        "| clk_chop frequency, 50 % duty | | 50 | | kHz |",
+        "| clk_ref frequency | | 32.768 | | kHz |",
+        "",
+        "The corners behind every Min and Max below are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high "
+        "resistance and capacitance) and fast (ff, 1.98 V, 85 C, low resistance and capacitance). The "
+        "power-down current is taken at 85 C at every corner. Typ is the tt figure, or the mean of the "
+        "mismatch seeds.",
+        "",
+        "## Electrical characteristics",
+        "",
+    ]
+    text += characteristics_table(rows, run)
+    text += [
+        "",
+        "ngspice has no periodic noise analysis, so both noise figures are estimates from .noise with the "
+        "switches held static in phase 1. The 50 kHz figure stands for the chopped floor, because the "
+        "demodulator brings the amplifier's noise at the chopper frequency down to baseband. "
+        f"The 1 Hz estimate is {noise_typical:.1f} nV/rtHz at tt"
+        + (", above the specification's 60 nV/rtHz, and stands on the open list. " if noise_typical > 60 else ". ") +
+        "doc/input_noise.png shows the static circuit's density against frequency, and doc/static_gain.png its "
+        "closed-loop gain, from `make static_plots` on the extracted core cells with halec_bias as schematic. "
+        "doc/offset_histogram.png shows the offset over the seeds of a mismatch run (the run is named in its "
+        "title).",
+        "",
+    ]
+    if model_rows:
+        text += ["### Real-number model", "",
+                 f"The model (model/halec_model.sv) takes its parameters from block runs at each corner of {run}, "
+                 "and these rows compare it with the transistors.", ""] + model_lines + [""]
+    else:
+        text += ["### Real-number model", "", f"{run} has no model rows, so no figure here comes from the model.",
+                 ""]
+
+    text += [
+        "## Input impedance",
+        "",
+        f"The input chopper swaps the electrode sides of the two input capacitors at every clk_chop edge, while "
+        f"the loop holds the summing nodes still. Each swap moves a charge of Cin times the differential input "
+        f"voltage through the electrodes, twice a chopper period, so the electrodes see a mean current of "
+        f"2 f_chop Cin vin_diff. The differential input resistance is therefore about "
+        f"1 / (2 f_chop Cin) = 1 / (2 x 50 kHz x 8 pF) = {rin / 1e6:.2f} MOhm. It loads the electrode "
+        f"resistance like a divider: with 2 kOhm on each side the gain falls by 4 kOhm / {rin / 1e6:.2f} MOhm, "
+        f"or {4e3 / rin * 100:.2f} %, which the gain figures above already hold ({gain_least:.2f} to "
+        f"{gain_greatest:.2f} V/V). An electrode of 100 kOhm on each side would lower the gain by about "
+        f"{200e3 / (rin + 200e3) * 100:.0f} %. A 10 mV electrode offset draws {2 * F_CHOP_HZ * CIN_F * 10e-3 * 1e9:.0f} nA "
+        f"on average. The input switches' on-resistance is {ron_least:.2f} to {ron_greatest:.2f} kOhm over the "
+        f"corners ({source_of('input_switch_ron')}, {run}). The common-mode input impedance is capacitive, "
+        "because a common-mode voltage moves no charge when the sides are swapped.",
+        "",
+        "## Output spikes and sampling",
+        "",
+    ]
+    if spikes:
+        text += [
+            f"Every clk_chop edge switches the feedback chopper and puts a short spike on the differential "
+            f"output. In the function bench at tt ({CORE_EXTRACTED}, {run}), with {spikes['mean_mv']:.0f} mV at "
+            f"the output, the spike reaches {spikes['spike_mv']:.2f} mV from the chopper period's mean and falls "
+            f"back within {spikes['recovery_us']:.1f} us into the ripple of +/-{spikes['ripple_mv']:.2f} mV that "
+            f"the Miller stage leaves between the edges. An ADC should sample at least 3 us after either clk_chop "
+            f"edge, for example 15 us after a rising edge as the record testbench does, or average over whole "
+            f"chopper periods, which also removes the ripple. The model carries no spikes and no ripple.",
+            "",
+        ]
+    else:
+        text += [f"{run} holds no function waveform, so the spikes are not measured here.", ""]
+
+    text += [
+        "## Wake-up and power-down",
+        "",
+        f"en low clears the sequencer at once, turns the bias off, opens every chopper switch, closes the "
+        f"summing-node reset and pulls both outputs to vss. When en rises the bias starts at once, and the "
+        f"sequencer counts rising edges of clk_ref (one tick is {TICK_US:.2f} us) from the first one after en:",
+        "",
+        "| Tick | Event |",
+        "|---|---|",
+        "| 0 | en rises, bias_en follows, the bias starts |",
+        "| 1, 2 | en is synchronised into the clk_ref domain |",
+        f"| {ticks['CHOP_TICK']} | chop_en rises, both phases of every input and feedback switch close with the "
+        "summing nodes still held |",
+        f"| {ticks['RELEASE_TICK']} | rst_sum falls, chopping starts at the next clk_chop edge and the output "
+        "settles |",
+        f"| {ticks['READY_TICK']} | ready rises |",
+        "",
+        f"ready therefore rises {(ticks['READY_TICK'] - 1) * TICK_US:.1f} to {ticks['READY_TICK'] * TICK_US:.1f} "
+        f"us after en, depending on where en falls within a tick (tick {ticks['READY_TICK']} in every "
+        f"whole-macro bench, {source_of('ready_tick_wakeup')}, {run}). The output is within 1 % of its final value "
+        f"{least:.1f} to {greatest:.1f} us after en ({source_of('wakeup')}, {run}), ahead of ready. Data may be "
+        f"used from ready on, or 500 us after en without reading ready. The power-down current is "
+        f"{pd_least:.1f} to {pd_greatest:.1f} nA at 85 C with both clocks running.",
+        "",
+        "## Application notes",
+        "",
+        "- en must be low while vdd ramps. The sequencer has no power-on reset of its own, and the weak pull-down "
+        "holds a floating en low. A low pulse on en shorter than the en filter's threshold (7 to 16 ns over the "
+        "corners) is ignored, and any longer one clears the whole sequencer.",
+        "- clk_chop must run at 50 kHz with 50 % duty whenever ready is wanted, because chopping starts only at a "
+        "clk_chop edge. clk_ref must run from en's rising edge until ready. Both clocks may keep running in "
+        "power-down, where they are gated at their first gate.",
+        "- The electrodes must not be driven while vdd is off. The input switches' junctions then conduct, "
+        "and tens of uA pass from the electrodes into the unpowered supply.",
+        "- The electrode offset must stay within +/-15 mV. It is amplified by 40 with the signal, and 15 mV "
+        "puts the outputs 600 mV apart. A larger offset needs the DC servo that is not part of this macro.",
+        "- A common-mode step of more than 0.2 V after ready moves the summing nodes, and only the "
+        "pseudo-resistors bring them back, over seconds. Keep the electrodes' common mode within 0.2 V of its "
+        "value at wake-up, or take en low and high again.",
+        "",
+    ]
+    if records:
+        text += [
+            "## ECG-like records",
+            "",
+            f"{records['records']} ECG-like records ({', '.join(records['names'])}) were played through the "
+            f"model by `{records['command']}` with {records['params']}, each with power-down between bursts of "
+            f"en, electrode offsets up to 15 mV and a 50 Hz common-mode interferer. {records['passed']} of "
+            f"{records['records']} met every check (output against 40 times the input within the bound that "
+            f"the model's gain and bandwidth give, no clipping, ready before the data is used). doc/ecg_records.md "
+            f"holds the results and doc/ecg_record.png a record (model).",
+            "",
+        ]
+    else:
+        text += ["## ECG-like records", "", "No ECG-like record was played through the model for this datasheet.",
+                 ""]
+
+    text += [
+        "## Plots",
+        "",
+        "| Plot | Source |",
+        "|---|---|",
+        "| doc/static_gain.png | closed-loop gain against frequency, switches static, extracted core cells |",
+        "| doc/input_noise.png | input noise density against frequency, .noise estimate, extracted core cells |",
+        "| doc/offset_histogram.png | offset over mismatch seeds, extracted core cells |",
+        "| doc/function_tt.png | wake-up and electrode polarity reversal at tt, extracted core cells |",
+        "| doc/ecg_record.png | an ECG-like record through the model |",
+        "| doc/halec_core.png | layout of the drawn core |",
+        "",
+    ]
+    return "\n".join(text)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="name of the CI run, for example 'CI run of commit 78da6fc'")
+    parser.add_argument("values", type=Path, help="the run's build/signoff/halec/spec/values.csv")
+    parser.add_argument("-o", "--output", type=Path, default=ROOT / "doc" / "datasheet.md")
+    parser.add_argument("--records", type=Path, help="doc/ecg_records.md of the model's records")
+    parser.add_argument("--without-model", action="store_true", help="the run has no model rows yet")
+    args = parser.parse_args(argv)
+    try:
+        rows = read_values(args.values)
+        function_run = args.values.parent / "function" / "tt"
+        spikes = chopper_spikes(function_run) if function_run.is_dir() else None
+        records = records_summary(args.records) if args.records else None
+        text = datasheet(rows, args.run, args.values, spikes, records, not args.without_model)
+    except (DatasheetError, measure.MeasureError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    args.output.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
