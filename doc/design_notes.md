@@ -73,3 +73,9 @@ Each design failure met while building HALEC, with its cause and the fix taken. 
 **A whole run over the CPU budget.** With gear integration, the drawn cells' extraction, the fast-cold wakeup row and a powerdown bench that first wakes the macro, the first full run took 240 CPU-minutes, over the 200 that a 2-core machine allows. The records were shortened to what the measurements need: closed_loop fits its two tones over 2.5 ms (a synthetic test with 0.1 mV of drift gives 2e-4 of gain error there), wakeup ends at 0.65 ms, power at 0.5 ms, function at 0.8 ms, and powerdown drops en at 350 us once the output has settled. closed_loop and mismatch hold the clock generator's logic but no sequencer, and trapezoidal integration halves their time against gear; both now count phase 1's rising edges over their window and fail unless there is exactly one a chopper period, so a lost state in the clock generator cannot pass. The next run took 146 CPU-minutes.
 
 **An offset read during the reset transient.** Shortened to 0.5 ms, the mismatch bench read the offset from 0.2 to 0.3 ms, while the output was still settling from the reset release at 100 us (2.5 mV input-referred at 110 us, 4 uV at 290 us): the ten samples gave up to 91 uV and the CMRR 71 dB. The offset is now read from 0.36 to 0.46 ms and the common-mode step comes after it, which gives 0.3 to 5.5 uV and 111 to 143 dB.
+
+## Plots and records
+
+**A .meas that cannot read a noise sweep.** The first static_sweep deck took the 50 kHz density from its .noise sweep with meas, and ngspice answered that meas is limited to tran, dc, sp and ac analyses and left the figure empty. The deck now runs a one-point .noise at 50 kHz after the sweep, as the noise bench does, and the plot script reads the sweep from its wrdata file.
+
+**Record length in CI.** The model steps its loop every 500 ns, so Icarus takes about 23 CPU-seconds for each simulated second of a record. The CI record (tests/cases/ecg_short.csv) is 1.5 s with two bursts, which keeps its pytest test under a minute, and the 10 to 12 s records run only in make records.
