@@ -28,7 +28,8 @@ BENCH_NETLIST = {
     "wakeup": CORE_EXTRACTED, "power": CORE_EXTRACTED, "powerdown": CORE_EXTRACTED, "noise": CORE_EXTRACTED,
     "stability": CORE_EXTRACTED, "sumbal": "extracted pseudo-resistors", "switches": "extracted switches",
     "startup": SCHEMATIC, "clkgen": SCHEMATIC, "seq_cells": SCHEMATIC, "en_pulse": SCHEMATIC,
-    "en_filter": SCHEMATIC, "model": "model",
+    "en_filter": SCHEMATIC, "model": "model", "logic": "sequencer RTL in Icarus",
+    "flow": "sequencer layout from the OpenROAD flow",
 }
 ROW_BENCH = {
     "gain_100hz": "closed_loop", "bandwidth": "closed_loop", "noise_50khz": "noise", "noise_1hz": "noise",
@@ -39,6 +40,8 @@ ROW_BENCH = {
     "bias_startup": "startup", "summing_node_balance": "sumbal", "input_switch_ron": "switches",
     "feedback_switch_ron": "switches", "clock_nonoverlap": "clkgen", "clock_modes": "clkgen",
     "sequence_order": "seq_cells", "en_partial_clears": "en_pulse", "en_filter_runts": "en_filter",
+    "logic_bench": "logic", "logic_reset": "logic", "flow_violations": "flow", "flow_setup_slack": "flow",
+    "flow_hold_slack": "flow",
 }
 
 # electrical characteristics: row, parameter, conditions, decimals
