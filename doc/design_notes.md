@@ -91,3 +91,9 @@ The model (model/halec_model.sv) treats the chopped loop at baseband as a capaci
 **Input taken across the reversal.** The period mean of the electrode voltage in the window that ends at the reversal interpolated across the step between the last two samples, which put 3e-4 of error on the gain of a synthetic record. The input is held in each window, so its median is taken instead.
 
 **A Cin unit off one summing node only.** The differential gain is the mean of the two sides' Cin/Cfb, so one unit missing from one side would move it by 1.25 % (about 39.56 V/V at tt, from the capacitor ratio), inside the 2 % of the row. A unit left open in the layout alone is also refused by LVS, so `signoff extract` writes no netlist to simulate. The planted fault (tests/faults/cin_unit_open.patch) therefore takes one unit off each summing node, in the layout and the schematic alike, and the model gain falls to 39.07 V/V at tt (38.91 V/V on the transistors).
+
+## Plots and records
+
+**A .meas that cannot read a noise sweep.** The first static_sweep deck took the 50 kHz density from its .noise sweep with meas, and ngspice answered that meas is limited to tran, dc, sp and ac analyses and left the figure empty. The deck now runs a one-point .noise at 50 kHz after the sweep, as the noise bench does, and the plot script reads the sweep from its wrdata file.
+
+**Record length in CI.** The model steps its loop every 500 ns, so Icarus takes about 23 CPU-seconds for each simulated second of a record. The CI record (tests/cases/ecg_short.csv) is 1.5 s with two bursts, which keeps its pytest test under a minute, and the 10 to 12 s records run only in make records.
