@@ -301,14 +301,20 @@ def transistor_gain(folder, header, netlist):
     return reversal_gain(wave, TRANSISTOR_WINDOWS)
 
 
+def model_figures(folder, parameter_file):
+    """Gain, bandwidth, wake-up time and final output of the model on one parameter file."""
+    waves = run_model(folder, parameter_file)
+    gain, _, _ = reversal_gain(waves["gain"], MODEL_WINDOWS)
+    _, bandwidth = tone_bandwidth(waves["tones"])
+    wake, final = wake_time(waves["wake"])
+    return gain, bandwidth, wake, final
+
+
 def alone(parameters, folder):
     """The model on a committed parameter file, with no transistor run."""
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        waves = run_model(folder, parameters.resolve())
-        gain, _, _ = reversal_gain(waves["gain"], MODEL_WINDOWS)
-        _, bandwidth = tone_bandwidth(waves["tones"])
-        wake, final = wake_time(waves["wake"])
+        gain, bandwidth, wake, final = model_figures(folder, parameters.resolve())
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -336,10 +342,7 @@ def main():
         parameter_file = folder / "halec_params.txt"
         write_parameters(parameter_file, parameters,
                          f"benches/model.py at corner {corner} (signoff sim signoff/halec.toml model --corner {corner})")
-        waves = run_model(folder, parameter_file)
-        gain_model, _, _ = reversal_gain(waves["gain"], MODEL_WINDOWS)
-        _, bandwidth = tone_bandwidth(waves["tones"])
-        wake, final = wake_time(waves["wake"])
+        gain_model, bandwidth, wake, final = model_figures(folder, parameter_file)
         error = gain_error_pct(gain_model, gain_transistors)
     except MeasureError as error_text:
         print(f"model: {error_text}", file=sys.stderr)
