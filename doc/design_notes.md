@@ -68,7 +68,7 @@ Each design failure met while building HALEC, with its cause and the fix taken. 
 
 **The static bench cannot be read at 1 Hz.** The pseudo-resistors and the DC-path resistors shunt the summing nodes at 1 Hz, which gave 1907 nV/rtHz at fast. The devices after the demodulator are taken at 5 and 20 kHz and their flicker slope is carried down to 1 Hz.
 
-**Bias flicker through vcm_in counted at 1 Hz.** On the extracted core at tt the 1 Hz estimate read 167 nV/rtHz, led by the bias block's mirror diode (103 nV/rtHz) and the vcm_in replica's sink (93 nV/rtHz). vcm_in reaches the core only at the summing nodes, through the pseudo-resistors and the junctions of their wells, where the layout's small asymmetry turns its common-mode noise into a differential one. That is ahead of the demodulator, so the chopper moves it to 50 kHz, but the estimate took every bias device at 1 Hz. The noise bench now gives vcm_in a bias block of its own, whose devices noise_split.py takes at 50 kHz, and the first block feeds every other line and is taken at 1 Hz. The estimate reads 46.8, 43.5 and 55.9 nV/rtHz at tt, slow and fast (signoff sim, noise bench, extracted core). The second block's mirror also counts at 50 kHz, which raises noise_50khz from 47.4, 44.4 and 50.0 to 47.7, 45.0 and 54.4 nV/rtHz.
+**Bias flicker through vcm_in counted at 1 Hz.** On the extracted core at tt the 1 Hz estimate read 167 nV/rtHz, led by the bias block's mirror diode (103 nV/rtHz) and the vcm_in replica's sink (93 nV/rtHz). vcm_in reaches the core only at the summing nodes, through the pseudo-resistors and the junctions of their wells, where the layout's small asymmetry turns its common-mode noise into a differential one. That is ahead of the demodulator, so the chopper moves it to 50 kHz, but the estimate took every bias device at 1 Hz. The noise bench now gives vcm_in a bias block of its own, whose devices noise_split.py takes at 50 kHz, and the first block feeds every other line and is taken at 1 Hz. The estimate reads 46.8, 43.5 and 55.9 nV/rtHz at tt, slow and fast (signoff sim, noise bench, extracted core). The second block's mirror also counts at 50 kHz, which raises noise_50khz from 47.4, 44.4 and 50.0 to 47.7, 45.0 and 54.4 nV/rtHz. At the crossings the margin is thin: 59.8 nV/rtHz at 1 Hz at X1 and 59.5 nV/rtHz at 50 kHz at X5 (doc/crossings.md, schematic), against 49.2 and 54.9 with one bias block. vcm_in's own noise at 50 kHz is now the largest single share there, and a low-pass between the replica and the pseudo-resistors' wells would remove it.
 
 ## CI time
 
