@@ -19,10 +19,10 @@ A record also fails when ready is not high by 500 us after en rises (the wake-up
 
 | Record | Length | Bursts | Electrode offsets | ready tick | Wake-up | Gain (fit) | Worst error | Its bound | Error over bound | Peak output | Clipped rows | CPU | Verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ecg_resting | 12.0 s | 3 | +15.0, -0.5, -4.4 mV | 15 | 440.1 us | 40.048 to 40.058 V/V | +1.274 mV | 1.774 mV | 0.72 | 652 mV | 0 | 4.7 min | pass |
-| ecg_exercise | 12.0 s | 4 | -15.0, +3.0, +6.3, +1.1 mV | 15 | 452.1 us | 40.044 to 40.049 V/V | -1.422 mV | 1.855 mV | 0.77 | 618 mV | 0 | 5.2 min | pass |
-| ecg_reversed | 10.0 s | 3 | +3.0, +14.0, -11.5 mV | 15 | 455.3 us | 40.046 to 40.050 V/V | -1.286 mV | 1.671 mV | 0.77 | 578 mV | 0 | 4.0 min | pass |
-| ecg_short | 1.5 s | 2 | +14.9, +10.0 mV | 15 | 452.9 us | 40.049 to 40.049 V/V | +1.222 mV | 1.779 mV | 0.69 | 645 mV | 0 | 0.7 min | pass |
+| ecg_resting | 12.0 s | 3 | +15.0, -0.5, -4.4 mV | 15 | 440.1 us | 40.048 to 40.058 V/V | +1.274 mV | 1.774 mV | 0.72 | 652 mV | 0 | 5.0 min | pass |
+| ecg_exercise | 12.0 s | 4 | -15.0, +3.0, +6.3, +1.1 mV | 15 | 452.1 us | 40.044 to 40.049 V/V | -1.422 mV | 1.855 mV | 0.77 | 618 mV | 0 | 5.8 min | pass |
+| ecg_reversed | 10.0 s | 3 | +3.0, +14.0, -11.5 mV | 15 | 455.3 us | 40.046 to 40.050 V/V | -1.286 mV | 1.671 mV | 0.77 | 578 mV | 0 | 4.3 min | pass |
+| ecg_short | 1.5 s | 2 | +14.9, +10.0 mV | 15 | 452.9 us | 40.049 to 40.049 V/V | +1.222 mV | 1.779 mV | 0.69 | 645 mV | 0 | 0.6 min | pass |
 
 ## Failures
 
