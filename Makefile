@@ -190,7 +190,7 @@ doc/offset_100seeds.md: scripts/offset_table.py | build
 # the datasheet from a named CI run's figures, the model's rows and the records, for example
 # make datasheet RUN="CI run of commit 78da6fc" VALUES=/path/to/clone/build/signoff/halec/spec/values.csv
 VALUES ?= build/signoff/halec/spec/values.csv
-DATASHEET_FLAGS ?= --records doc/ecg_records.md
+DATASHEET_FLAGS ?= --records doc/ecg_records.md --offsets doc/offset_100seeds.md
 datasheet:
 	@test -n "$(RUN)" || { echo "name the run: make datasheet RUN=\"CI run of commit ...\""; exit 1; }
 	$(PYTHON) scripts/datasheet.py "$(RUN)" $(VALUES) $(DATASHEET_FLAGS) -o doc/datasheet.md
