@@ -22,43 +22,54 @@ The electrode voltage is chopped at 50 kHz ahead of the input capacitors, demodu
 
 Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). The power-down current and the summing-node balance are taken at 85 C at every corner.
 
-All figures below come from `make check` in a run of `.ci/run` on a fresh clone of commit 78da6fc with an empty home folder (`signoff run` on signoff/halec.toml, signoff/halec_blocks.toml and signoff/halec_core.toml). Every bench of signoff/halec.toml simulates the seven drawn cells of the core from their extracted layout (Magic, capacitance only) and the undrawn blocks (bias, clock generator, en filter, sequencer) from their schematics, so signoff reports these rows as met on the schematic. The headroom row reads each transistor's operating point, which signoff reaches only in a schematic, so it runs in signoff/halec_blocks.toml on the schematic alone. No figure comes from a model, which is not built yet. Limits are the specification's, except the rows marked as the project's own.
+All figures below come from `make check` in a run of `.ci/run` on a fresh clone of commit @RUN@ with an empty home folder (`signoff run` on signoff/halec.toml, signoff/halec_blocks.toml and signoff/halec_core.toml). Every bench of signoff/halec.toml simulates the seven drawn cells of the core from their extracted layout (Magic, capacitance only) and the undrawn blocks (bias, clock generator, en filter, sequencer) from their schematics, so signoff reports these rows as met on the schematic. The headroom row reads each transistor's operating point, which signoff reaches only in a schematic, so it runs in signoff/halec_blocks.toml on the schematic alone. The model column holds the real-number model's own figure for the same row at tt, slow and fast, with parameters from block runs of the transistors at that corner (model bench of the same run). Limits are the specification's, except the rows marked as the project's own.
 
-| Row | Figure | tt | slow | fast | Limit | Unit |
-|---|---|---|---|---|---|---|
-| gain_100hz | closed_loop.gain_100hz | 39.87 | 39.72 | 39.91 | 39.2 to 40.8 | V/V |
-| bandwidth | closed_loop.bw_hz | 5268 | 4391 | 6475 | at least 2000 | Hz |
-| noise_50khz | noise.vn_50khz (estimate, switches static) | 47.4 | 44.4 | 50.0 | at most 60 | nV/rtHz |
-| offset | mismatch.vos_uv, 10 samples | 0.33 to 5.52 | - | - | at most 100 | uV |
-| wakeup | wakeup.t_wake_us | 275 | 303.5 | 249 | at most 500 | us |
-| power_active | power.p_active_uw | 30.8 | - | - | at most 50 | uW |
-| powerdown_current | powerdown.i_pd_na, at 85 C | 24.9 | 15.7 | 119 | at most 500 | nA |
-| cmrr_50hz (stretch) | mismatch.cmrr_50hz_db, 10 samples | 111.0 to 143.2 | - | - | at least 80 | dB |
-| function_typical | function.gain_vv | 39.67 | - | - | 39.2 to 40.8 | V/V |
-| wake_output | wakeup.vout_final_mv | 398.9 | 397.9 | 399.2 | 392 to 408 | mV |
-| pm_differential | stability.pm_dm_deg | 90.4 | 90.4 | 91.9 | at least 60 | deg |
-| pm_common_mode | stability.pm_cm_deg | 90.2 | 90.2 | 90.5 | at least 60 | deg |
-| bias_startup | startup.t_start_us | 13.1 | 14.9 | 11.8 | at most 50 | us |
-| noise_1hz (own, open) | noise.vn_1hz (estimate) | 167 | 43.8 | 55.8 | at most 60 | nV/rtHz |
-| summing_node_balance (own) | sumbal.balance_mv, at 85 C | 2e-7 | 5e-6 | 8e-8 | at most 50 | mV |
-| headroom_margin (own, schematic) | headroom.margin_mv | 142 | 89.8 | 165 | at least 50 | mV |
-| wakeup_fast_cold (own) | wakeup.t_wake_us, fast at -40 C | - | - | 245.5 | at most 500 | us |
-| ready_tick_wakeup, _function, _power (own) | ready's clk_ref tick | 15 | 15 | 15 | exactly 15 | |
-| en_partial_clears (own) | en_pulse.partial_clears | 0 | 0 | 0 | 0 | |
-| en_filter_runts (own) | en_filter.runts | 0 | 0 | 0 | 0 | |
-| input_switch_ron (own) | switches.ron_in_kohm | 0.63 | 2.07 | 0.44 | at most 3 | kOhm |
-| feedback_switch_ron (own) | switches.ron_fb_kohm | 4.3 | 16.5 | 2.8 | at most 30 | kOhm |
-| clock_nonoverlap (own) | clkgen.nonoverlap_ns | 9.9 | 18.5 | 6.4 | at least 2 | ns |
-| clock_modes (own) | clkgen.mode_errors | 0 | 0 | 0 | 0 | |
-| sequence_order (own) | seq_cells.order_errors | 0 | 0 | 0 | 0 | |
+| Row | Figure | tt | slow | fast | Model (tt, slow, fast) | Limit | Unit |
+|---|---|---|---|---|---|---|---|
+| gain_100hz | closed_loop.gain_100hz | 39.87 | 39.72 | 39.91 | 40.05, 40.05, 40.06 | 39.2 to 40.8 | V/V |
+| bandwidth | closed_loop.bw_hz | 5268 | 4391 | 6475 | 5287, 4334, 6513 | at least 2000 | Hz |
+| noise_50khz | noise.vn_50khz (estimate, switches static) | 47.7 | 45.0 | 54.4 | - | at most 60 | nV/rtHz |
+| offset | mismatch.vos_uv, 10 samples | 0.33 to 5.52 | - | - | - | at most 100 | uV |
+| wakeup | wakeup.t_wake_us | 275 | 303.5 | 249 | 276.1, 305.1, 251.1 | at most 500 | us |
+| power_active | power.p_active_uw | 30.8 | - | - | - | at most 50 | uW |
+| powerdown_current | powerdown.i_pd_na, at 85 C | 24.9 | 15.7 | 119 | - | at most 500 | nA |
+| cmrr_50hz (stretch) | mismatch.cmrr_50hz_db, 10 samples | 111.0 to 143.2 | - | - | - | at least 80 | dB |
+| function_typical | function.gain_vv | 39.67 | - | - | - | 39.2 to 40.8 | V/V |
+| wake_output | wakeup.vout_final_mv | 398.9 | 397.9 | 399.2 | - | 392 to 408 | mV |
+| pm_differential | stability.pm_dm_deg | 90.4 | 90.4 | 91.9 | - | at least 60 | deg |
+| pm_common_mode | stability.pm_cm_deg | 90.2 | 90.2 | 90.5 | - | at least 60 | deg |
+| bias_startup | startup.t_start_us | 13.1 | 14.9 | 11.8 | - | at most 50 | us |
+| model_gain | model.gain_error_pct, model against a chopped transient of the transistors | 0.41 | 0.65 | 0.35 | - | at most 1 | % |
+| logic_bench | logic.bench_failures, sequencer bench around the model | 0 | - | - | - | 0 | |
+| logic_reset | logic.reset_unknowns, Icarus | 0 | - | - | - | 0 | |
+| flow_violations | flow.route_violations, sequencer through the stock OpenROAD flow | 0 | - | - | - | 0 | |
+| flow_setup_slack | flow.setup_slack_ns, slow and fast Liberty, 5 % derate | 12203.3 | - | - | - | at least 0 | ns |
+| flow_hold_slack | flow.hold_slack_ns, slow and fast Liberty, 5 % derate | 0.113 | - | - | - | at least 0 | ns |
+| model_own_gain, model_bandwidth, model_wakeup (own) | model.gain_vv, model.bw_hz, model.t_wake_us | | | | in the model column | as gain_100hz, bandwidth, wakeup | |
+| noise_1hz (own) | noise.vn_1hz (estimate) | 46.8 | 43.5 | 55.9 | - | at most 60 | nV/rtHz |
+| summing_node_balance (own) | sumbal.balance_mv, at 85 C | 2e-7 | 5e-6 | 8e-8 | - | at most 50 | mV |
+| headroom_margin (own, schematic) | headroom.margin_mv | 142 | 89.8 | 165 | - | at least 50 | mV |
+| wakeup_fast_cold (own) | wakeup.t_wake_us, fast at -40 C | - | - | 245.5 | - | at most 500 | us |
+| ready_tick_wakeup, _function, _power (own) | ready's clk_ref tick | 15 | 15 | 15 | - | exactly 15 | |
+| en_partial_clears (own) | en_pulse.partial_clears | 0 | 0 | 0 | - | 0 | |
+| en_filter_runts (own) | en_filter.runts | 0 | 0 | 0 | - | 0 | |
+| input_switch_ron (own) | switches.ron_in_kohm | 0.63 | 2.07 | 0.44 | - | at most 3 | kOhm |
+| feedback_switch_ron (own) | switches.ron_fb_kohm | 4.3 | 16.5 | 2.8 | - | at most 30 | kOhm |
+| clock_nonoverlap (own) | clkgen.nonoverlap_ns | 9.9 | 18.5 | 6.4 | - | at least 2 | ns |
+| clock_modes (own) | clkgen.mode_errors | 0 | 0 | 0 | - | 0 | |
+| sequence_order (own) | seq_cells.order_errors | 0 | 0 | 0 | - | 0 | |
 
-The drawn core's own rows in signoff/halec_core.toml (same run, extracted cells): capacitor array 20,972 um2 (at most 23,000), assembled core 116,100 um2 (at most 121,000), Cin/Cfb of the extracted array 0.12 to 0.15 % above 40 (at most 0.5 %), second stage 40,206 um2 (at most 45,000), CMFB averaging string 1.99 to 2.33 MOhm (1.5 to 3), second-stage power-down clamps 1.0 (at least 0.99). DRC has no error in KLayout or Magic on any of the eight cells, LVS matches on all eight, and both planted layout faults are caught. The verdicts of the run are SIGNOFF OPEN for halec (every failed row is on signoff/pending), SIGNOFF PASS for halec_blocks and SIGNOFF PASS for halec_core. The planted circuit fault (the start-up kick's clamp on the wrong enable) is caught by bias_startup.
+The drawn core's own rows in signoff/halec_core.toml (same run, extracted cells): capacitor array 20,972 um2 (at most 23,000), assembled core 116,100 um2 (at most 121,000), Cin/Cfb of the extracted array 0.12 to 0.15 % above 40 (at most 0.5 %), second stage 40,206 um2 (at most 45,000), CMFB averaging string 1.99 to 2.33 MOhm (1.5 to 3), second-stage power-down clamps 1.0 (at least 0.99). DRC has no error in KLayout or Magic on any of the eight cells and LVS matches on all eight. The verdict of the run is SIGNOFF PASS for each of halec, halec_blocks and halec_core.
 
-The noise figures are estimates from .noise with the switches held static in phase 1, because ngspice has no periodic noise analysis. noise_1hz takes the devices ahead of the demodulator at 50 kHz and the others at 1 Hz. It is met on the schematic (44.5, 41.4 and 47.8 nV/rtHz at tt, slow and fast, in the circuit's own runs) and at slow and fast on the extracted core, but not at tt, where the bias block's flicker dominates and the per-device estimate cannot tell the share that the chopper moves to 50 kHz from the share after the demodulator. It stands on the open list. The 50 Hz CMRR is taken from a settled 0.2 V common-mode step, which stands for 50 Hz because 50 Hz lies between the pseudo-resistor corner and the bandwidth.
+Five faults are planted, each a patch applied to a copy, and every one is caught in the run: the start-up kick's clamp on the wrong enable (bias_startup, 190 to 199 us), one Cin unit left off each summing node in the layout and the schematic alike, which passes LVS and moves the model's own gain to 39.06 to 39.08 V/V (model_own_gain), ready decoded from chop_en's tick ahead of the reset release (logic_bench, 51 failed checks), and in the layout a via missing under a row of Cin units and the feedback chopper drawn with its phases swapped (both by LVS, in signoff/halec_core.toml).
+
+The noise figures are estimates from .noise with the switches held static in phase 1, because ngspice has no periodic noise analysis. noise_1hz takes the devices ahead of the demodulator at 50 kHz and the others at 1 Hz. vcm_in reaches the core only at the summing nodes, ahead of the demodulator, so the noise bench gives it a bias block of its own whose devices count at 50 kHz, and a second block feeds every other line and counts at 1 Hz. Both blocks' mirrors count at 50 kHz, which makes noise_50khz a little pessimistic. The 50 Hz CMRR is taken from a settled 0.2 V common-mode step, which stands for 50 Hz because 50 Hz lies between the pseudo-resistor corner and the bandwidth.
 
 The power-down current is taken after a settled active period, 210 us after en falls, with the kit cells of the sequencer and the clock generator simulated from their extracted layout, junctions included.
 
-Outside CI, doc/crossings.md holds each block's shortest bench at the crossing corners X1 to X5 on the schematic, every entry met, and doc/offset_100seeds.md the offset and CMRR over 20 mismatch seeds (4 sigma of the offset 12.4 uV). Both files are generated and name their runs.
+The model agrees with the transistors within 0.35 to 0.65 %, the model reading high. It holds no loss of the chopped input, such as the switches' settling and the chopper's dead time, and both are largest at slow. The sequencer's flow runs the stock OpenROAD flow's own synthesis of rtl/halec_seq.sv, so the routed block is not the very netlist that the SPICE benches simulate (synth/halec_seq.tcl), though both come from the same RTL.
+
+Outside CI, doc/crossings.md holds each block's shortest bench at the crossing corners X1 to X5 on the schematic, every entry met (the thinnest are noise_1hz at X1, 59.8 nV/rtHz, and noise_50khz at X5, 59.5 nV/rtHz, against 60), doc/offset_100seeds.md the offset and CMRR over 100 mismatch seeds at tt (mean 2.99 uV, worst 10.25 uV, 4 sigma 15.0 uV from the seeds' RMS, CMRR 106.8 to 159.7 dB), and doc/ecg_records.md four ECG-like records of 1.5 to 12 s played through the model, every one passing its checks. All three files are generated and name their runs. doc/datasheet.md is the datasheet, generated by scripts/datasheet.py from the figures of the run above.
 
 ## Ports
 
@@ -87,12 +98,14 @@ The benches of signoff/halec.toml simulate each drawn cell's extraction. Magic e
 | spice/ | one hand-written subcircuit a block (halec_*.spice), halec_core and the top, halec |
 | layout/ | gdstk scripts of the drawn cells and the assembled core, and the plot of a cell |
 | rtl/ | the sequencer in SystemVerilog |
-| synth/, scripts/ | synthesis of the sequencer and its SPICE netlister, the finger merge of extracted cells, the crossing runs and the offset table |
+| model/ | the real-number model of the macro (halec_model.sv), its parameters at tt (generated by `make model-params`) and the testbench that plays ECG-like records into it |
+| flow/ | the sequencer's configuration, constraints and run script for the stock OpenROAD flow on sky130hd |
+| synth/, scripts/ | synthesis of the sequencer and its SPICE netlister, the finger merge of extracted cells, the crossing runs, the offset table, the ECG-like record generator and checker, the plots and the datasheet generator |
 | sizing/ | the gm/ID sweep (tables are built in build/gmid, not committed) and the sizing scripts of each block |
-| benches/ | ngspice decks, one a bench, and the Python measurements that take the figures from their waveforms |
+| benches/ | ngspice decks, one a bench, the Python measurements that take the figures from their waveforms, the model bench (model.py), the sequencer bench and reset test in Icarus (logic.py, logic/), and the plot configuration of the datasheet (plots/) |
 | signoff/ | halec.toml (the locked rows, on the drawn cells' extraction), halec_core.toml (the drawn core), halec_blocks.toml (the headroom row, which reads transistors' operating points and so runs on the schematic), the locked limits, and pending, the list of what is still open |
-| tests/ | pytest tests of the measurements and scripts, their inputs in tests/cases, and the planted faults in tests/faults |
-| doc/ | the review table, design notes, the crossing and offset tables, and plots |
+| tests/ | pytest tests of the measurements and scripts, their inputs in tests/cases (the ECG-like records among them), and the planted faults in tests/faults |
+| doc/ | the datasheet, the review table, design notes, the crossing, offset and record tables, and plots |
 
 ## Running it
 
@@ -105,6 +118,8 @@ The project runs on the machine image of this workplace, which carries the tools
 | Magic | 8.3.629 | machine image, /usr/local/bin |
 | Netgen | 1.5.321 | machine image, /usr/local/bin |
 | KLayout | 0.30.8 | machine image, /usr/local/bin |
+| Icarus Verilog | 13.0 | machine image, /usr/local/bin |
+| OpenROAD, OpenROAD-flow-scripts | 26Q2, as installed | machine image, /usr/local/bin and $FLOW_HOME (default /opt/orfs/flow) |
 | SKY130 PDK (sky130A) | as installed | machine image, $PDK_ROOT (default /opt/pdk) |
 | signoff | 1.6c | machine image, /opt/signoff |
 | Python | 3.11 | machine image |
@@ -119,6 +134,8 @@ make check
 ```
 
 The main job on a fresh machine (the whole macro, with the sequencer as the kit's transistors, waking from power-down and amplifying both electrode polarities at tt, plotted to build/function_tt.png) is `make deps demo`. `make plots` refreshes the committed plots in doc/. Outside CI, `make crossings` runs each block's shortest bench at the crossing corners into doc/crossings.md, and `make offset100` runs the mismatch bench on 100 seeds into doc/offset_100seeds.md (`SEEDS` and `JOBS` set the count and the parallel runs).
+
+The model alone on its committed parameters at tt is `make model`, and `make model-params` makes those parameters again from the model bench. `make logic` and `make flow` run the sequencer's bench, reset test and flow outside signoff. Outside CI, `make records` plays the ECG-like records of tests/cases through the model into doc/ecg_records.md and doc/ecg_record.png, `make static_plots` and `make offset_plot` draw the datasheet's gain, noise and offset plots (part of `make plots`), and `make datasheet RUN="CI run of commit ..."` writes doc/datasheet.md from a run's build/signoff/halec/spec/values.csv.
 
 While designing, one bench at one corner is `signoff sim signoff/halec.toml BENCH --corner tt`.
 
