@@ -22,7 +22,7 @@ The electrode voltage is chopped at 50 kHz ahead of the input capacitors, demodu
 
 Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). The power-down current and the summing-node balance are taken at 85 C at every corner.
 
-All figures below come from `make check` in a run of `.ci/run` on a fresh clone of commit @RUN@ with an empty home folder (`signoff run` on signoff/halec.toml, signoff/halec_blocks.toml and signoff/halec_core.toml). Every bench of signoff/halec.toml simulates the seven drawn cells of the core from their extracted layout (Magic, capacitance only) and the undrawn blocks (bias, clock generator, en filter, sequencer) from their schematics, so signoff reports these rows as met on the schematic. The headroom row reads each transistor's operating point, which signoff reaches only in a schematic, so it runs in signoff/halec_blocks.toml on the schematic alone. The model column holds the real-number model's own figure for the same row at tt, slow and fast, with parameters from block runs of the transistors at that corner (model bench of the same run). Limits are the specification's, except the rows marked as the project's own.
+All figures below come from `make check` in a run of `.ci/run` on a fresh clone of commit 5b46161 with an empty home folder (`signoff run` on signoff/halec.toml, signoff/halec_blocks.toml and signoff/halec_core.toml). Every bench of signoff/halec.toml simulates the seven drawn cells of the core from their extracted layout (Magic, capacitance only) and the undrawn blocks (bias, clock generator, en filter, sequencer) from their schematics, so signoff reports these rows as met on the schematic. The headroom row reads each transistor's operating point, which signoff reaches only in a schematic, so it runs in signoff/halec_blocks.toml on the schematic alone. The model column holds the real-number model's own figure for the same row at tt, slow and fast, with parameters from block runs of the transistors at that corner (model bench of the same run). Limits are the specification's, except the rows marked as the project's own.
 
 | Row | Figure | tt | slow | fast | Model (tt, slow, fast) | Limit | Unit |
 |---|---|---|---|---|---|---|---|
@@ -159,4 +159,9 @@ Each ngspice run is one thread at reltol = 1e-4. Every bench integrates with gea
 
 ## Open items
 
-signoff/pending lists what is still open: the real-number model and its agreement row, the sequencer's self-checking bench, reset test and OpenROAD flow with their rows, the faults that go with them, the datasheet, and the noise_1hz row at tt. The wiring between the drawn cells is drawn and checked but not simulated, and the offset was not run on 100 seeds (doc/offset_100seeds.md says how many).
+signoff/pending is empty: every row of the specification and every own row is met at every corner, and every part is built. What the benches do not yet show:
+
+- The wiring between the drawn cells is drawn and checked (DRC, LVS, extraction of the assembled core) but not simulated: the benches join the cells' own extractions. The bias block, the clock generator, the en filter and the sequencer are not drawn, and are simulated from their schematics.
+- Both noise rows are estimates from .noise with the switches static. At the crossing corners the margin is under 1 nV/rtHz (doc/crossings.md), led by vcm_in's own noise at 50 kHz; a low-pass between the vcm_in replica and the pseudo-resistors' wells would remove it.
+- The model reads 0.35 to 0.65 % above the transistors, and carries no chopper spikes, ripple or output swing limit (it clips at the supply).
+- The routed sequencer comes from the stock flow's own synthesis, not from the netlist that the SPICE benches simulate.

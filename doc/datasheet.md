@@ -54,7 +54,7 @@ The corners behind every Min and Max below are tt (1.8 V, 27 C), slow (ss, 1.62 
 
 ngspice has no periodic noise analysis, so both noise figures are estimates from .noise with the switches held static in phase 1. The 50 kHz figure stands for the chopped floor, because the demodulator brings the amplifier's noise at the chopper frequency down to baseband. The 1 Hz estimate is 46.8 nV/rtHz at tt. doc/input_noise.png shows the static circuit's density against frequency, and doc/static_gain.png its closed-loop gain, from `make static_plots` on the extracted core cells with halec_bias as schematic. doc/offset_histogram.png shows the offset over the seeds of a mismatch run (the run is named in its title).
 
-Outside CI, `signoff sim signoff/halec.toml mismatch --corner tt --samples 20` ran 20 mismatch seeds at tt (extracted core, other blocks schematic, doc/offset_100seeds.md): the offset's magnitude has a mean of 2.55 uV and a worst seed of 6.20 uV, 4 sigma is 12.4 uV, and the worst CMRR is 111.0 dB.
+Outside CI, `signoff sim signoff/halec.toml mismatch --corner tt --samples 100` ran 100 mismatch seeds at tt (extracted core, other blocks schematic, doc/offset_100seeds.md): the offset's magnitude has a mean of 2.99 uV and a worst seed of 10.25 uV, 4 sigma is 15.0 uV, and the worst CMRR is 106.8 dB.
 
 ### Real-number model
 
