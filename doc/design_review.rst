@@ -61,12 +61,12 @@ The plan was reviewed by reading, before any circuit existed, against the specif
      - A supply ramp with en high leaves the flip-flops at random.
      - misbehaviour no row sees
      - en must be low while vdd ramps, with a weak pull-down in the macro.
-     - startup bench with a supply ramp and bias_en high (13.0, 14.9, 11.7 us, the ramp case is the worst). The sequencer's reset test in Icarus drives en from unknown and from 1 to 0, with clk_ref running and stopped: reset_unknowns 0 (logic bench, CI run of commit 5b46161).
+     - startup bench with a supply ramp and bias_en high (13.0, 14.9, 11.7 us, the ramp case is the worst). The sequencer's reset test in Icarus drives en from unknown and from 1 to 0, with clk_ref running and stopped: reset_unknowns 0 (logic bench, CI run of commit 70a5678).
    * - R11
      - A true 50 Hz CMRR and long model runs would take about 265 CPU-minutes.
      - misses the CI aim
      - A settled common-mode step stands for 50 Hz, short model runs, faults on short benches.
-     - CI time: 28.1 minutes on 8 cores and 146 CPU-minutes for make check, run of commit 78da6fc (README)
+     - CI time: 37.6 minutes on 8 cores and 185 CPU-minutes for make check, with the model bench at three corners (1.5 to 2.1 minutes a run), the flow (2.0) and three planted faults in signoff/halec.toml, run of commit 70a5678 (README)
    * - R12
      - Bias and MIM spread put the fast-corner bandwidth near 12 kHz.
      - minor
@@ -96,7 +96,7 @@ The first transistor-level cut was reviewed again by reading its netlists and be
      - The same cascodes bring their flicker noise back into the band, which the 50 kHz row cannot see.
      - defeats the chopper
      - As R13.
-     - own row noise_1hz (estimate from per-device .noise, benches/noise_split.py, with vcm_in's bias block taken at 50 kHz because vcm_in enters at the summing nodes). Met on the extracted core at every corner (46.8, 43.5, 55.9 nV/rtHz, CI run of commit 5b46161) and at the crossings (59.8 nV/rtHz at X1 the highest, doc/crossings.md, schematic).
+     - own row noise_1hz (estimate from per-device .noise, benches/noise_split.py, with vcm_in's bias block taken at 50 kHz because vcm_in enters at the summing nodes). Met on the extracted core at every corner (46.8, 43.5, 55.9 nV/rtHz, CI run of commit 70a5678) and at the crossings (59.8 nV/rtHz at X1 the highest, doc/crossings.md, schematic).
    * - R15
      - A reset switch's junction leaks to the substrate at 85 C, and the pseudo-resistor cannot carry it, so the summing nodes drift by 0.2 V in seconds.
      - fails hot, seconds after wake-up

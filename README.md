@@ -22,7 +22,7 @@ The electrode voltage is chopped at 50 kHz ahead of the input capacitors, demodu
 
 Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). The power-down current and the summing-node balance are taken at 85 C at every corner.
 
-All figures below come from `make check` in a run of `.ci/run` on a fresh clone of commit 5b46161 with an empty home folder (`signoff run` on signoff/halec.toml, signoff/halec_blocks.toml and signoff/halec_core.toml). Every bench of signoff/halec.toml simulates the seven drawn cells of the core from their extracted layout (Magic, capacitance only) and the undrawn blocks (bias, clock generator, en filter, sequencer) from their schematics, so signoff reports these rows as met on the schematic. The headroom row reads each transistor's operating point, which signoff reaches only in a schematic, so it runs in signoff/halec_blocks.toml on the schematic alone. The model column holds the real-number model's own figure for the same row at tt, slow and fast, with parameters from block runs of the transistors at that corner (model bench of the same run). Limits are the specification's, except the rows marked as the project's own.
+All figures below come from `make check` in a run of `.ci/run` on a fresh clone of commit 70a5678 with an empty home folder (`signoff run` on signoff/halec.toml, signoff/halec_blocks.toml and signoff/halec_core.toml). Every bench of signoff/halec.toml simulates the seven drawn cells of the core from their extracted layout (Magic, capacitance only) and the undrawn blocks (bias, clock generator, en filter, sequencer) from their schematics, so signoff reports these rows as met on the schematic. The headroom row reads each transistor's operating point, which signoff reaches only in a schematic, so it runs in signoff/halec_blocks.toml on the schematic alone. The model column holds the real-number model's own figure for the same row at tt, slow and fast, with parameters from block runs of the transistors at that corner (model bench of the same run). Limits are the specification's, except the rows marked as the project's own.
 
 | Row | Figure | tt | slow | fast | Model (tt, slow, fast) | Limit | Unit |
 |---|---|---|---|---|---|---|---|
@@ -141,21 +141,26 @@ While designing, one bench at one corner is `signoff sim signoff/halec.toml BENC
 
 ## CPU time
 
-Each ngspice run is one thread at reltol = 1e-4. Every bench integrates with gear, except closed_loop and mismatch, which hold only the clock generator's logic, check that it chops through their whole window, and take half the time with trapezoidal integration. In the run of commit 78da6fc on 8 cores, `make check` took 28.1 minutes and 146 CPU-minutes (145.1 user, 0.9 system), so a 2-core machine needs about 75 minutes. The minutes a run below are wall times of each run in that run, one run a core.
+Each ngspice run is one thread at reltol = 1e-4. Every bench integrates with gear, except closed_loop and mismatch, which hold only the clock generator's logic, check that it chops through their whole window, and take half the time with trapezoidal integration. In the run of commit 70a5678 on 8 cores, `make check` took 37.6 minutes and 185 CPU-minutes (183.7 user, 1.6 system), so a 2-core machine needs about 95 minutes. The minutes a run below are wall times of each run in that run, one run a core.
 
 | Bench | Runs | Minutes a run |
 |---|---|---|
-| function | tt | 11.7 |
-| closed_loop | 3 corners | 9.2 to 9.8 |
-| wakeup | 3 corners and fast at -40 C | 9.2 to 9.8 |
-| power | tt | 7.2 |
-| powerdown | 3 corners at 85 C | 5.5 to 5.9 |
-| mismatch | 10 samples at tt | 2.2 to 2.8 |
-| en_pulse | 3 corners | 2.4 to 2.6 |
-| seq_cells | 3 corners | 0.9 to 1.1 |
-| clkgen | 3 corners | 0.4 to 0.5 |
-| stability, noise, startup, switches, sumbal, en_filter, headroom | 3 corners each | 0.1 or less |
-| signoff/halec_core.toml: DRC, LVS, extraction, rows, two faults | once | about 2 |
+| closed_loop | 3 corners | 12.2 to 13.7 |
+| function | tt | 12.1 |
+| wakeup | 3 corners and fast at -40 C | 8.9 to 11.9 |
+| power | tt | 8.7 |
+| powerdown | 3 corners at 85 C | 5.7 to 7.4 |
+| mismatch | 10 samples at tt | 2.8 to 3.1 |
+| en_pulse | 3 corners | 2.3 |
+| model (block runs, chopped transient, model in Icarus) | 3 corners | 1.5 to 2.1 |
+| flow (stock OpenROAD flow on the sequencer) | once | 2.0 |
+| seq_cells | 3 corners | 1.1 |
+| clkgen | 3 corners | 0.5 |
+| stability, noise, startup, switches, sumbal, en_filter, headroom, logic | 3 corners each, logic once | 0.2 or less |
+| faults of signoff/halec.toml (startup at 3 corners, the capacitor array extracted again and the model at 3 corners, logic) | once | 3.8 in all |
+| signoff/halec_core.toml: DRC, LVS, extraction, rows, two faults | once | about 2.3 |
+
+The same benches took 10 to 20 % less in the run of commit 78da6fc (closed_loop 9.2 to 9.8, wakeup 9.2 to 9.8 minutes a run), and the decks and cells of those benches have not changed since, so we put the difference down to the machine.
 
 ## Open items
 
