@@ -66,7 +66,7 @@ The plan was reviewed by reading, before any circuit existed, against the specif
      - A true 50 Hz CMRR and long model runs would take about 265 CPU-minutes.
      - misses the CI aim
      - A settled common-mode step stands for 50 Hz, short model runs, faults on short benches.
-     - CI time: 37.6 minutes on 8 cores and 185 CPU-minutes for make check, with the model bench at three corners (1.5 to 2.1 minutes a run), the flow (2.0) and three planted faults in signoff/halec.toml, run of commit 70a5678 (README)
+     - CI time: 37.6 minutes on 8 cores and 185 CPU-minutes for make check, with the model bench at three corners (1.5 to 2.1 minutes a run), the flow (2.0) and three planted faults in signoff/halec.toml, run of commit 70a5678; a second run on 2f4a291 took 203.7 CPU-minutes, just over the budget (README)
    * - R12
      - Bias and MIM spread put the fast-corner bandwidth near 12 kHz.
      - minor

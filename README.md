@@ -160,7 +160,7 @@ Each ngspice run is one thread at reltol = 1e-4. Every bench integrates with gea
 | faults of signoff/halec.toml (startup at 3 corners, the capacitor array extracted again and the model at 3 corners, logic) | once | 3.8 in all |
 | signoff/halec_core.toml: DRC, LVS, extraction, rows, two faults | once | about 2.3 |
 
-The same benches took 10 to 20 % less in the run of commit 78da6fc (closed_loop 9.2 to 9.8, wakeup 9.2 to 9.8 minutes a run), and the decks and cells of those benches have not changed since, so we put the difference down to the machine.
+The same benches took 10 to 20 % less in the run of commit 78da6fc (closed_loop 9.2 to 9.8, wakeup 9.2 to 9.8 minutes a run), and the decks and cells of those benches have not changed since, so we put the difference down to the machine. A second run of `.ci/run` on commit 2f4a291, which changes only documents against 70a5678, gave the same figures and verdicts but took 203.7 CPU-minutes (201.9 user, 1.8 system) and 42.9 minutes wall, just over the 200 CPU-minutes that a 2-core machine allows within its 120 minutes with margin; closed_loop, wakeup and function are the runs to shorten next.
 
 ## Open items
 
