@@ -122,6 +122,46 @@ def settling_time(time, value, final, tolerance, start=0.0):
     return float(time[last + 1] - start)
 
 
+def settled_level(time, value, start, stop, period=CHOP_PERIOD):
+    """Level that a one-pole settling tends to: fitted to the period means between start and stop.
+
+    Returns (level, time constant in s). A flat record gives its mean and a time constant of zero.
+    """
+    centres, means = window_means(time, value, start, stop, period)
+    if len(means) < 5:
+        raise MeasureError(f"{len(means)} periods are too few to fit a settling")
+    spread = np.ptp(means)
+    if spread <= 1e-6 * max(np.max(np.abs(means)), 1e-3):
+        return float(np.mean(means)), 0.0
+    elapsed = centres - centres[0]
+    taus = np.geomspace(period / 10, 10 * (centres[-1] - centres[0]), 600)
+
+    def fit(tau):
+        basis = np.column_stack([np.ones_like(elapsed), np.exp(-elapsed / tau)])
+        solution, residual, _, _ = np.linalg.lstsq(basis, means, rcond=None)
+        return solution[0], float(residual[0]) if len(residual) else 0.0
+
+    residuals = [fit(tau)[1] for tau in taus]
+    best = int(np.argmin(residuals))
+    if best in (0, len(taus) - 1):
+        raise MeasureError(f"no settling fits the window (best time constant {taus[best]:g} s at the end of the search)")
+
+    # golden-section refinement between the neighbours of the best grid point
+    low, high = math.log(taus[best - 1]), math.log(taus[best + 1])
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if fit(math.exp(left))[1] < fit(math.exp(right))[1]:
+            high = right
+        else:
+            low = left
+    tau = math.exp((low + high) / 2)
+    level, residual = fit(tau)
+    if math.sqrt(residual / len(means)) > 1e-3 * spread + 1e-9:
+        raise MeasureError(f"the period means depart from one settling by {math.sqrt(residual / len(means)):g} V rms")
+    return float(level), tau
+
+
 def edge_time(time, value, level, rising=True, start=0.0):
     """First crossing of level in the given sense after start, linearly interpolated."""
     mask = time >= start
@@ -284,12 +324,16 @@ def function(folder):
     if ready + 5 * CHOP_PERIOD > REVERSAL:
         raise MeasureError(f"ready rose at {ready * 1e6:.0f} us, too late to measure before the reversal")
     positive = [mean_over(time, wave[name], ready, ready + 5 * CHOP_PERIOD) for name in ("vod", "vid")]
-    negative = [mean_over(time, wave[name], time[-1] - 5 * CHOP_PERIOD, time[-1]) for name in ("vod", "vid")]
-    swing = positive[1] - negative[1]
+
+    # The record ends about seven time constants after the reversal, so the negative
+    # level is fitted rather than read from the last periods, which still lag it.
+    negative_vod, tau = settled_level(time, wave["vod"], REVERSAL + 2 * CHOP_PERIOD, time[-1])
+    negative_vid = mean_over(time, wave["vid"], REVERSAL + 2 * CHOP_PERIOD, time[-1])
+    swing = positive[1] - negative_vid
     if abs(swing) < 1e-3:
         raise MeasureError("the electrode voltage was not reversed")
-    return {"gain_vv": (positive[0] - negative[0]) / swing, "t_ready_us": ready * 1e6, "ready_tick": macro_tick(wave),
-            "vout_pos_mv": positive[0] * 1e3, "vout_neg_mv": negative[0] * 1e3}
+    return {"gain_vv": (positive[0] - negative_vod) / swing, "t_ready_us": ready * 1e6, "ready_tick": macro_tick(wave),
+            "vout_pos_mv": positive[0] * 1e3, "vout_neg_mv": negative_vod * 1e3, "tau_reversal_us": tau * 1e6}
 
 
 def stability(folder):

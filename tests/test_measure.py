@@ -398,6 +398,62 @@ def test_function_figures(tmp_path, monkeypatch):
     assert figures["ready_tick"] == 15
 
 
+def settling_record(level, start_level, tau, stop=0.2e-3, ripple=0.02):
+    """A one-pole settling from start_level to level with a chopper-rate ripple."""
+    time = np.linspace(0, stop, int(round(stop / 25e-9)) + 1)
+    value = level + (start_level - level) * np.exp(-time / tau)
+    return time, value + ripple * np.sin(2 * np.pi * time / PERIOD)
+
+
+@pytest.mark.parametrize("level, tau", [(-0.4, 30e-6), (0.4, 45e-6), (-0.396, 60e-6)])
+def test_settled_level_fits_unsettled_end(level, tau):
+    time, value = settling_record(level, -level, tau)
+    # the last periods alone still lag the level
+    assert abs(measure.mean_over(time, value, time[-1] - 5 * PERIOD, time[-1]) - level) > 1e-3
+    fitted, fitted_tau = measure.settled_level(time, value, 2 * PERIOD, 0.2e-3)
+    assert fitted == pytest.approx(level, abs=2e-6)
+    assert fitted_tau == pytest.approx(tau, rel=1e-3)
+
+
+def test_settled_level_flat():
+    time, value = settling_record(0.3, 0.3, 30e-6)
+    assert measure.settled_level(time, value, 0.0, 0.2e-3) == pytest.approx((0.3, 0.0), abs=1e-9)
+
+
+def test_settled_level_too_slow():
+    time, value = settling_record(0.4, -0.4, 2e-3)
+    with pytest.raises(MeasureError, match="no settling fits"):
+        measure.settled_level(time, value, 0.0, 0.2e-3)
+
+
+def test_settled_level_two_slopes():
+    time, value = settling_record(0.4, -0.4, 20e-6)
+    value = value + 0.05 * np.sin(2 * np.pi * time / 0.12e-3)
+    with pytest.raises(MeasureError, match="depart from one settling"):
+        measure.settled_level(time, value, 0.0, 0.2e-3)
+
+
+def test_settled_level_too_few_periods():
+    time, value = settling_record(0.4, -0.4, 20e-6)
+    with pytest.raises(MeasureError, match="too few"):
+        measure.settled_level(time, value, 0.0, 4 * PERIOD)
+
+
+def test_function_reads_settled_level(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    time = np.linspace(0, 0.8e-3, 32001)
+    en, clock, ready = macro_logic(time)
+    vid = np.where(time < measure.REVERSAL, 10e-3, -10e-3)
+    tau = 30e-6
+    after = time >= measure.REVERSAL
+    vod = np.where(after, -0.4 + 0.8 * np.exp(-(time - measure.REVERSAL) / tau), 0.4)
+    write(tmp_path / "function.txt", time, en, clock, ready, vid, vod + square(time, 0.02))
+    figures = measure.function(tmp_path)
+    # the last five periods alone would read about 39.79
+    assert figures["gain_vv"] == pytest.approx(40.0, rel=1e-4)
+    assert figures["tau_reversal_us"] == pytest.approx(30, rel=1e-2)
+
+
 def test_function_ready_late(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     time = np.linspace(0, 1.2e-3, 2401)
