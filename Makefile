@@ -70,23 +70,21 @@ build/kitcells/%.spice: scripts/merge_fingers.py signoff/halec_blocks.toml
 
 build: gmid seq layout merged kitcells
 
-# drawn blocks: the kit's device generators in Magic, placed and wired by gdstk
-OTA_DEVICES := layout/ota_devices.py
-
+# drawn blocks of the OTA: rows of devices joined by channels and spines
 layout: build/gds/halec_stage1.gds build/gds/halec_stage2.gds build/gds/halec_cmfb.gds
 
-build/gds/halec_stage1.gds: layout/halec_stage1.py layout/ota_floor.py $(OTA_DEVICES)
+build/gds/halec_stage1.gds: layout/halec_stage1.py layout/ota_floor.py $(LAYOUT_DEVICES)
 	cd layout && $(PYTHON) halec_stage1.py -o ../$@
 
-build/gds/halec_stage2.gds: layout/halec_stage2.py $(OTA_DEVICES)
+build/gds/halec_stage2.gds: layout/halec_stage2.py $(LAYOUT_DEVICES)
 	cd layout && $(PYTHON) halec_stage2.py -o ../$@
 
-build/gds/halec_cmfb.gds: layout/halec_cmfb.py $(OTA_DEVICES)
+build/gds/halec_cmfb.gds: layout/halec_cmfb.py $(LAYOUT_DEVICES)
 	cd layout && $(PYTHON) halec_cmfb.py -o ../$@
 
 layout: build/gds/halec_pseudores.gds
 
-build/gds/halec_pseudores.gds: layout/halec_pseudores.py layout/ota_floor.py $(OTA_DEVICES)
+build/gds/halec_pseudores.gds: layout/halec_pseudores.py layout/ota_floor.py $(LAYOUT_DEVICES)
 	cd layout && $(PYTHON) halec_pseudores.py -o ../$@
 
 # the assembled core: every leaf as an instance, wired by hand

@@ -86,7 +86,7 @@ def unit_map():
 
 
 def build():
-    unit = dev.mim(UNIT, UNIT)
+    unit = dev.mim_unit(UNIT, UNIT)
     top = gdstk.Cell("halec_caps")
     xs = columns()
     ys = {row: (row + 1) * ROW_PITCH for row in range(-1, ROWS + 1)}
@@ -177,7 +177,7 @@ def build():
             y_exit = y + ROW_PITCH / 2
             for column in members:
                 patch = placed[row, column]["top"]
-                via_array(top, VIA4, patch.cx - 2.0, y - 0.7, patch.cx + 2.0, y + 0.7)
+                via_array(top, VIA4, patch.xc - 2.0, y - 0.7, patch.xc + 2.0, y + 0.7)
             if side == "left":
                 inner = placed[row, max(members)]["top"].x1
                 outer_patch = placed[row, 0]["top"].x0

@@ -30,26 +30,26 @@ CLEAR = 0.8          # from a device's guard ring to the first bus
 
 def build(name):
     spec = CHOPPERS[name]
-    nfet = dev.mosfet("nfet_01v8_lvt", *spec["nfet"], guard_metal="bottom")
-    pfet = dev.mosfet("pfet_01v8_lvt", *spec["pfet"], guard_metal="top")
+    nfet = dev.mos_single("nfet_01v8_lvt", *spec["nfet"], guard_metal="bottom")
+    pfet = dev.mos_single("pfet_01v8_lvt", *spec["pfet"], guard_metal="top")
     top = gdstk.Cell(name)
     signals = spec["signals"]
     count = len(spec["gates"])
     xs = [column * COLUMN_PITCH for column in range(count)]
 
     # rows: NMOS, the signal buses, PMOS
-    band_bottom = nfet.bbox.y1 + CLEAR
+    band_bottom = nfet.box.y1 + CLEAR
     bus_y = {net: band_bottom + BUS / 2 + index * BUS_PITCH for index, net in enumerate(signals)}
     band_top = band_bottom + (len(signals) - 1) * BUS_PITCH + BUS
-    pfet_y = band_top + CLEAR - pfet.bbox.y0
+    pfet_y = band_top + CLEAR - pfet.box.y0
     nmos = [nfet.place(top, x, 0.0) for x in xs]
     pmos = [pfet.place(top, x, pfet_y) for x in xs]
 
     # clock buses below the NMOS and above the PMOS
     n_clocks = sorted({gate[2] for gate in spec["gates"]})
     p_clocks = sorted({gate[3] for gate in spec["gates"]})
-    clock_y = {net: nfet.bbox.y0 - CLEAR - BUS / 2 - index * BUS_PITCH for index, net in enumerate(n_clocks)}
-    clock_y.update({net: pfet_y + pfet.bbox.y1 + CLEAR + BUS / 2 + index * BUS_PITCH
+    clock_y = {net: nfet.box.y0 - CLEAR - BUS / 2 - index * BUS_PITCH for index, net in enumerate(n_clocks)}
+    clock_y.update({net: pfet_y + pfet.box.y1 + CLEAR + BUS / 2 + index * BUS_PITCH
                     for index, net in enumerate(p_clocks)})
 
     x_left = xs[0] - COLUMN_PITCH / 2
@@ -59,14 +59,14 @@ def build(name):
         label(top, MET3, net, x_left + 0.3, y)
 
     # one nwell over every PMOS
-    wells = [dev.Rect(p["bbox"].x0, p["bbox"].y0, p["bbox"].x1, p["bbox"].y1) for p in pmos]
+    wells = [p["box"] for p in pmos]
     rect(top, NWELL, wells[0].x0, wells[0].y0, wells[-1].x1, wells[-1].y1)
 
     # supply rails through the guard-ring metal
     for devices, net in ((nmos, "vss"), (pmos, "vdd")):
         guard = devices[0]["guard"]
         rect(top, MET1, devices[0]["guard"].x0, guard.y0, devices[-1]["guard"].x1, guard.y1)
-        label(top, MET1, net, guard.cx, guard.cy)
+        label(top, MET1, net, guard.xc, guard.yc)
 
     for (source_net, drain_net, n_gate, p_gate), n, p in zip(spec["gates"], nmos, pmos):
         # sources and drains: via1 at the strip end nearest the buses, metal2 to the bus
@@ -75,12 +75,12 @@ def build(name):
             for terminal, net in (("source", source_net), ("drain", drain_net)):
                 strip = terminals[terminal]
                 y_via = strip.y1 - 0.16 if toward > 0 else strip.y0 + 0.16
-                cut(top, VIA1, strip.cx, y_via)
+                cut(top, VIA1, strip.xc, y_via)
                 y_bus = bus_y[net]
-                rect(top, MET2, strip.cx - LINE / 2, min(y_via, y_bus) - 0.1,
-                     strip.cx + LINE / 2, max(y_via, y_bus) + 0.1)
+                rect(top, MET2, strip.xc - LINE / 2, min(y_via, y_bus) - 0.1,
+                     strip.xc + LINE / 2, max(y_via, y_bus) + 0.1)
                 if toward > 0:
-                    cut(top, VIA2, strip.cx, y_bus)
+                    cut(top, VIA2, strip.xc, y_bus)
 
         # The generator's gate pads are under the metal1 minimum area (met1.6), so both are lengthened.
         for terminals, toward in ((n, 1), (p, -1)):
@@ -97,11 +97,11 @@ def build(name):
                 y0, y1 = pad.y0, pad.y0 + 0.32
             rect(top, MET1, pad.x0, y0, pad.x1, y1)
             y_via = (y0 + y1) / 2
-            cut(top, VIA1, pad.cx, y_via)
+            cut(top, VIA1, pad.xc, y_via)
             y_bus = clock_y[net]
-            rect(top, MET2, pad.cx - LINE / 2, min(y_via, y_bus) - 0.1,
-                 pad.cx + LINE / 2, max(y_via, y_bus) + 0.1)
-            cut(top, VIA2, pad.cx, y_bus)
+            rect(top, MET2, pad.xc - LINE / 2, min(y_via, y_bus) - 0.1,
+                 pad.xc + LINE / 2, max(y_via, y_bus) + 0.1)
+            cut(top, VIA2, pad.xc, y_bus)
 
     return top
 

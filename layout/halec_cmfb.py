@@ -2,7 +2,7 @@
 
 import argparse
 
-from ota_devices import (Builder, Channel, Columns, channel_depth, mos, res_high_po, row, snap, well, wire_mos)
+from devices import (Builder, Channel, Columns, channel_depth, mos, res_high_po, row, snap, well, wire_mos)
 
 PORTS = ["vdd", "vss", "outp", "outn", "vcm_out", "vcmfb", "ib_cmfb"]
 SPINE = ["vss", "vdd", "ib_cmfb", "ptail", "ctail", "vcmfb", "dsense", "dref", "avg", "vcm_out", "outp", "outn"]

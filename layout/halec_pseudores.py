@@ -2,13 +2,10 @@
 switches in an isolated p-well."""
 
 import argparse
-import tempfile
-from pathlib import Path
 
 import gdstk
 
-import devices
-from ota_devices import ESCAPE, Builder, Device, Rect, mos, snap, well
+from devices import ESCAPE, LI, MCON, MET1, Builder, Device, Rect, magic_cell, mos, rect, snap, well
 from ota_floor import Floor, Part
 
 PORTS = ["vdd", "vss", "sump", "sumn", "vcm_in", "rst_sum"]
@@ -47,17 +44,7 @@ GAP = 0.6
 def deep_nwell(width, height):
     """The kit's deep n-well of width x height from (0, 0), with its n-well ring and n-tap ring in li."""
     name = f"halec_gen_dnwell_w{width:g}_h{height:g}".replace(".", "p")
-    path = devices.CACHE / f"{name}.gds"
-    if not path.exists():
-        devices.CACHE.mkdir(parents=True, exist_ok=True)
-        with tempfile.TemporaryDirectory() as work:
-            tcl = Path(work) / "draw.tcl"
-            tcl.write_text(f"load {name}\nbox 0um 0um {width}um {height}um\nsky130::deep_nwell_draw\n"
-                           f"gds write {path}\nquit -noprompt\n")
-            result = devices._run_magic(str(tcl), work)
-        if not path.exists():
-            raise RuntimeError(f"Magic drew no {name}:\n{result.stdout}\n{result.stderr}")
-    return next(cell for cell in gdstk.read_gds(str(path)).cells if cell.name == name)
+    return magic_cell(name, f"box 0um 0um {width}um {height}um\nsky130::deep_nwell_draw")
 
 
 class Isolated:
@@ -95,9 +82,9 @@ class Isolated:
         # The ring's tap is an li line 0.03 um outside the deep n-well's edge; one mcon on its bottom side,
         # left of the devices, ties it to vdd.
         tx, ty = snap(x0 + 0.45), snap(y0 - 0.03)
-        devices.rect(cell, devices.LI, tx - 0.165, ty - 0.165, tx + 0.165, ty + 0.165)
-        devices.rect(cell, devices.MCON, tx - 0.085, ty - 0.085, tx + 0.085, ty + 0.085)
-        devices.rect(cell, devices.MET1, tx - 0.185, ty - 0.185, tx + 0.185, ty + 0.185)
+        rect(cell, LI, tx - 0.165, ty - 0.165, tx + 0.165, ty + 0.165)
+        rect(cell, MCON, tx - 0.085, ty - 0.085, tx + 0.085, ty + 0.085)
+        rect(cell, MET1, tx - 0.185, ty - 0.185, tx + 0.185, ty + 0.185)
         terminals["t"].append(Rect(tx - 0.185, ty - 0.185, tx + 0.185, ty + 0.185))
         self.nets["t"].append("vdd")
 
@@ -119,14 +106,12 @@ def build(out):
     if any(well_net == "isolated" for groups in ROWS for well_net, names in groups):
         used.add("vdd")
     floor = Floor(b, LEFT, [net for net in RIGHT if net in used], [net for net in PORTS if net in used])
-    isolated = []
     wells = []
     for groups in ROWS:
         parts = []
         for well_net, names in groups:
             if well_net == "isolated":
-                isolated.append(Isolated(names))
-                parts.append(isolated[-1])
+                parts.append(Isolated(names))
                 continue
             members = []
             for name in names:
@@ -140,8 +125,6 @@ def build(out):
     placed = {id(part): where for row in floor.rows for part, where in row["placed"]}
     for members in wells:
         well(b, [placed[id(part)] for part in members])
-    for group in isolated:
-        b.library.add(*group.device.cell.dependencies(True))
 
     # A port that no device uses still gets a labelled stub in the right spine, above every track, so that
     # a wire can reach it from the right as it reaches a column: at the label's height plus 0.1 um.

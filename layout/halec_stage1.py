@@ -2,7 +2,7 @@
 
 import argparse
 
-from ota_devices import Builder, mos
+from devices import Builder, mos
 from ota_floor import Floor, Part, dummy
 
 PORTS = ["vdd", "vss", "sump", "sumn", "o1p", "o1n", "vcmfb", "dem1", "dem1_b", "dem2", "dem2_b",

@@ -2,7 +2,7 @@
 
 import argparse
 
-from ota_devices import (COLUMN, Builder, Channel, Columns, channel_depth, mim, mos, res_high_po, row, snap, well)
+from devices import (COLUMN, Builder, Channel, Columns, channel_depth, mim, mos, res_high_po, row, snap, well)
 
 PORTS = ["vdd", "vss", "o1p", "o1n", "outp", "outn", "pd", "ib_stage2"]
 

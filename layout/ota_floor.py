@@ -2,7 +2,7 @@
 
 import fnmatch
 
-from ota_devices import (COLUMN, COLUMN_PITCH, ESCAPE, TRACK, TRACK_PITCH, Rect, snap)
+from devices import (COLUMN, COLUMN_PITCH, ESCAPE, TRACK, TRACK_PITCH, Rect, snap)
 
 MARGIN = 0.7
 M1_SPACE = 0.14

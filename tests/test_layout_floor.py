@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "layout"))
 
-from ota_devices import Builder, Device, Rect  # noqa: E402
+from devices import Builder, Device, Rect  # noqa: E402
 from ota_floor import Floor, Part  # noqa: E402
 
 
