@@ -1,0 +1,105 @@
+"""Layout of halec_bias: the beta multiplier with its gated start-up, the current outputs and the vcm references."""
+
+import argparse
+
+from devices import Builder, mos
+from floor_parts import ports_to_edge, res_string, string_part
+from ota_floor import Floor, Part, dummy
+
+PORTS = ["vdd", "vss", "bias_en", "bias_en_b", "vcm_in", "vcm_out", "ib_tail", "ib_pcas", "ib_sink", "ib_ncas",
+         "ib_stage2", "ib_cmfb"]
+
+# Devices as in spice/halec_bias.spice: kind, w, l, nf, drain, gate, source, body
+NMOS_UNIT = ("nfet_01v8", 2, 4, 1)
+PMOS_UNIT = ("pfet_01v8", 4, 4, 1)
+DEVICES = {
+    "xm1": (*NMOS_UNIT, "nb", "nb", "vss", "vss"),
+    **{f"xm2{k}": (*NMOS_UNIT, "pb", "nb", "rs", "vss") for k in "abcd"},
+    "xtail1": (*NMOS_UNIT, "ib_tail", "nb", "vss", "vss"),
+    "xtail2": (*NMOS_UNIT, "ib_tail", "nb", "vss", "vss"),
+    "xpcas1": (*NMOS_UNIT, "ib_pcas", "nb", "vss", "vss"),
+    "xpcas2": (*NMOS_UNIT, "ib_pcas", "nb", "vss", "vss"),
+    "xfsnk1": (*NMOS_UNIT, "fold", "nb", "vss", "vss"),
+    "xfsnk2": (*NMOS_UNIT, "fold", "nb", "vss", "vss"),
+    "xrepsnk": (*NMOS_UNIT, "vcm_in", "nb", "vss", "vss"),
+    "xm3": (*PMOS_UNIT, "pb", "pb", "vdd", "vdd"),
+    "xm4": (*PMOS_UNIT, "nb", "pb", "vdd", "vdd"),
+    **{f"x{name}{k}": (*PMOS_UNIT, f"ib_{port}", "pb", "vdd", "vdd")
+       for name, port in (("sink", "sink"), ("ncas", "ncas"), ("st2", "stage2"), ("cmfb", "cmfb")) for k in "12"},
+    "xlsrc1": (*PMOS_UNIT, "lift", "pb", "vdd", "vdd"),
+    "xlsrc2": (*PMOS_UNIT, "lift", "pb", "vdd", "vdd"),
+    "xinvp": ("pfet_01v8", 1, 0.5, 1, "bias_en_b", "bias_en", "vdd", "vdd"),
+    "xinvn": ("nfet_01v8", 0.5, 0.5, 1, "bias_en_b", "bias_en", "vss", "vss"),
+    "xcp": ("pfet_01v8", 0.42, 0.5, 1, "pb", "bias_en", "vdd", "vdd"),
+    "xcn": ("nfet_01v8", 0.42, 0.5, 1, "nb", "bias_en_b", "vss", "vss"),
+    **{f"xpu{k}": ("pfet_01v8", 0.42, 20, 1, "kick" if k == 1 else f"pu{k - 1}", "bias_en_b",
+                   "vdd" if k == 10 else f"pu{k}", "vdd") for k in range(1, 11)},
+    "xsn": ("nfet_01v8", 8, 4, 1, "kick", "nb", "vss", "vss"),
+    "xck": ("nfet_01v8", 0.42, 0.5, 1, "kick", "bias_en_b", "vss", "vss"),
+    "xinj": ("nfet_01v8", 0.42, 1, 1, "pb", "kick", "vss", "vss"),
+    "xosp": ("pfet_01v8", 1, 0.15, 1, "o0", "bias_en_b", "vdd", "vdd"),
+    "xo1": ("pfet_01v8_lvt", 0.42, 16, 1, "o0", "vcm_out", "vcm_out", "o0"),
+    "xo2": ("pfet_01v8_lvt", 0.42, 16, 1, "vcm_out", "o2", "o2", "vcm_out"),
+    "xosn": ("nfet_01v8", 1, 0.15, 1, "o2", "bias_en", "vss", "vss"),
+    "xrep": ("pfet_01v8_lvt", 6.25, 4, 2, "lift", "vcm_in", "vcm_in", "lift"),
+    "xfold": ("nfet_01v8", 8, 8, 1, "vdd", "ib_ncas", "fold", "vss"),
+}
+
+# Rows from the bottom. The beta multiplier's unit sits between its K = 4 units, and every NMOS unit of the
+# mirror shares the row, symmetric about it, with a dummy at each end; the PMOS mirror row likewise. The
+# replica and the vcm_out diodes each have a well of their own, tied to their sources.
+# Gates leave every row upward and the rest downward, so a channel meets the gates of the row below and the
+# stripes of the row above. The rows are ordered so that at most one net (nb, bias_en_b) comes from both sides
+# of a channel, because escapes of two such nets at the same x would cross.
+NMOS_MIRROR = ["xrepsnk", "xtail1", "xpcas1", "xfsnk1", "xm2a", "xm2b", "xm1", "xm2c", "xm2d", "xfsnk2", "xpcas2",
+               "xtail2"]
+PMOS_MIRROR = ["xsink1", "xncas1", "xst21", "xcmfb1", "xlsrc1", "xm3", "xm4", "xlsrc2", "xcmfb2", "xst22", "xncas2",
+               "xsink2"]
+NMOS_SWITCHES = ["xsn", "xck", "xcn", "xinvn", "xosn"]
+STARTUP = [[f"xpu{k}" for k in range(1, 6)], [f"xpu{k}" for k in range(6, 11)]]
+PMOS_SWITCHES = ["xcp", "xinvp", "xosp"]
+OWN_WELLS = ["xo1", "xo2", "xrep"]
+NMOS_OTHER = ["xinj", "xfold"]
+
+# resistor strings: 4 x 50 um from rs, and the PTAT lift of 24 x 100 um drawn as 48 stripes of 50 um
+STRIPE_LENGTH = 50
+BETA_STRIPES = 4
+LIFT_STRIPES = 48
+
+LEFT = ["vss", "vdd", "bias_en", "bias_en_b", "vcm_in", "vcm_out", "ib_tail", "ib_pcas", "ib_sink", "ib_ncas",
+        "ib_stage2", "ib_cmfb"]
+RIGHT = ["nb", "pb", "rs", "kick", "pu5", "o0", "o2", "lift", "fold"]
+
+
+def part(name):
+    kind, w, l, nf, drain, gate, source, body = DEVICES[name]
+    return Part(mos(kind, w, l, nf=nf), gate, source, drain, body)
+
+
+def build(out):
+    b = Builder("halec_bias")
+    floor = Floor(b, LEFT, RIGHT, PORTS)
+
+    nmos_unit, pmos_unit = mos(*NMOS_UNIT[:3]), mos(*PMOS_UNIT[:3])
+    floor.row([dummy(nmos_unit, "vss"), *map(part, NMOS_MIRROR), dummy(nmos_unit, "vss")])
+    floor.row([dummy(pmos_unit, "vdd"), *map(part, PMOS_MIRROR), dummy(pmos_unit, "vdd")], well="mirror")
+    floor.row(list(map(part, NMOS_SWITCHES)))
+    for index, names in enumerate(STARTUP):
+        floor.row(list(map(part, names)), well=f"startup{index}")
+    floor.row(list(map(part, PMOS_SWITCHES)), well="switches")
+    floor.row(list(map(part, OWN_WELLS)), gap=1.5)
+    floor.row(list(map(part, NMOS_OTHER)))
+    floor.row([string_part(res_string("0p35", STRIPE_LENGTH, BETA_STRIPES), "rs", "vss", "vss"),
+               string_part(res_string("0p35", STRIPE_LENGTH, LIFT_STRIPES), "fold", "lift", "vss")], gap=1.0)
+    floor.build()
+
+    ports_to_edge(b, floor, PORTS)
+    b.write(out)
+    box = b.box()
+    print(f"halec_bias: {box.width:.1f} x {box.height:.1f} um")
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("-o", "--out", default="build/gds/halec_bias.gds")
+    build(parser.parse_args().out)
