@@ -52,12 +52,20 @@ doc/halec_core.png: build/gds/halec_core.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py --instances --width 9 $< $@
 
 # extraction of each drawn cell, its parallel fingers merged for the benches
-DRAWN := halec_caps halec_chop_in halec_chop_fb halec_pseudores halec_stage1 halec_stage2 halec_cmfb
+DRAWN := halec_caps halec_chop_in halec_chop_fb halec_pseudores halec_stage1 halec_stage2 halec_cmfb \
+	halec_bias halec_deglitch halec_clkgen
 merged: $(patsubst %,build/merged/%.spice,$(DRAWN))
 
 build/merged/%.spice: build/gds/%.gds spice/%.spice scripts/merge_fingers.py signoff/halec_core.toml
 	$(SIGNOFF) extract signoff/halec_core.toml $*
 	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice --schematic spice/$*.spice -o $@
+
+# The clock generator's extraction holds the kit cells' own transistors, which its schematic does not name, so
+# only its parallel fingers are merged.
+build/merged/halec_clkgen.spice: build/gds/halec_clkgen.gds spice/halec_clkgen.spice scripts/merge_fingers.py \
+		signoff/halec_core.toml
+	$(SIGNOFF) extract signoff/halec_core.toml halec_clkgen
+	$(PYTHON) scripts/merge_fingers.py build/extracted/halec_clkgen.spice --parallel -o $@
 
 # the kit cells of the sequencer and the clock generator, extracted with their junctions
 KIT_CELLS := a21oi_1 a41oi_1 and2_0 and2_1 and2b_1 and3_1 buf_2 clkinv_1 conb_1 dfrtn_1 inv_1 inv_4 \
@@ -86,6 +94,19 @@ layout: build/gds/halec_pseudores.gds
 
 build/gds/halec_pseudores.gds: layout/halec_pseudores.py layout/ota_floor.py $(LAYOUT_DEVICES)
 	cd layout && $(PYTHON) halec_pseudores.py -o ../$@
+
+# blocks beside the core: bias, en filter and clock generator
+FLOOR := layout/ota_floor.py layout/floor_parts.py
+layout: build/gds/halec_bias.gds build/gds/halec_deglitch.gds build/gds/halec_clkgen.gds
+
+build/gds/halec_bias.gds: layout/halec_bias.py $(FLOOR) $(LAYOUT_DEVICES)
+	cd layout && $(PYTHON) halec_bias.py -o ../$@
+
+build/gds/halec_deglitch.gds: layout/halec_deglitch.py $(FLOOR) $(LAYOUT_DEVICES)
+	cd layout && $(PYTHON) halec_deglitch.py -o ../$@
+
+build/gds/halec_clkgen.gds: layout/halec_clkgen.py $(LAYOUT_DEVICES)
+	cd layout && $(PYTHON) halec_clkgen.py -o ../$@
 
 # the assembled core: every leaf as an instance, wired by hand
 CORE_LEAVES := $(addprefix build/gds/,halec_caps.gds halec_chop_in.gds halec_chop_fb.gds halec_pseudores.gds \

@@ -89,7 +89,7 @@ The core is drawn cell by cell with gdstk scripts in layout/, from devices that 
 
 signoff/halec_core.toml checks every drawn cell and the assembly: DRC in KLayout and Magic, LVS in netgen, extraction, and own rows on the drawn cells alone (areas, the array's Cin/Cfb ratio, the switches' on-resistance, the CMFB's averaging resistance, the second stage's power-down clamps). Two layout faults are planted there: a via missing under a row of Cin units and the feedback chopper drawn with its phases swapped, both caught by LVS.
 
-The benches of signoff/halec.toml simulate each drawn cell's extraction. Magic extracts every finger and dummy as a transistor of its own, so `make merged` merges each schematic transistor's fingers into one device with nf, named as in the schematic, and keeps every extracted capacitance (scripts/merge_fingers.py). The wiring between the cells, which the assembly's LVS and extraction cover, is not simulated: it adds 26 fF between outp and outn and about 6 fF from sumn to ground. halec_bias, halec_clkgen, halec_deglitch and halec_seq are not drawn and are simulated from their schematics, with the kit cells of the sequencer and the clock generator taken from their extracted layout so that their junctions leak in power-down.
+The benches of signoff/halec.toml simulate each drawn cell's extraction. Magic extracts every finger and dummy as a transistor of its own, so `make merged` merges each schematic transistor's fingers into one device with nf, named as in the schematic, and keeps every extracted capacitance (scripts/merge_fingers.py). The wiring between the cells, which the assembly's LVS and extraction cover, is not simulated: it adds 26 fF between outp and outn and about 6 fF from sumn to ground. halec_bias, halec_deglitch and halec_clkgen are drawn as cells of their own (layout/halec_bias.py, layout/halec_deglitch.py, layout/halec_clkgen.py) and checked in signoff/halec_core.toml, each with an area row, and `make merged` merges their extraction too. The benches still simulate them, and halec_seq, from their schematics, with the kit cells of the sequencer and the clock generator taken from their extracted layout so that their junctions leak in power-down. Their layout keys in signoff/halec.toml come with the integration of the macro.
 
 ## Layout of the repository
 
@@ -166,7 +166,7 @@ The same benches took 10 to 20 % less in the run of commit 78da6fc (closed_loop 
 
 signoff/pending is empty: every row of the specification and every own row is met at every corner, and every part is built. What the benches do not yet show:
 
-- The wiring between the drawn cells is drawn and checked (DRC, LVS, extraction of the assembled core) but not simulated: the benches join the cells' own extractions. The bias block, the clock generator, the en filter and the sequencer are not drawn, and are simulated from their schematics.
+- The wiring between the drawn cells is drawn and checked (DRC, LVS, extraction of the assembled core) but not simulated: the benches join the cells' own extractions. The bias block, the clock generator and the en filter are drawn and checked but, like the sequencer, simulated from their schematics.
 - Both noise rows are estimates from .noise with the switches static. At the crossing corners the margin is under 1 nV/rtHz (doc/crossings.md), led by vcm_in's own noise at 50 kHz; a low-pass between the vcm_in replica and the pseudo-resistors' wells would remove it.
 - The model reads 0.35 to 0.65 % above the transistors, and carries no chopper spikes, ripple or output swing limit (it clips at the supply).
 - The routed sequencer comes from the stock flow's own synthesis, not from the netlist that the SPICE benches simulate.

@@ -76,6 +76,26 @@ Each design failure met while building HALEC, with its cause and the fix taken. 
 
 **An offset read during the reset transient.** Shortened to 0.5 ms, the mismatch bench read the offset from 0.2 to 0.3 ms, while the output was still settling from the reset release at 100 us (2.5 mV input-referred at 110 us, 4 uV at 290 us): the ten samples gave up to 91 uV and the CMRR 71 dB. The offset is now read from 0.36 to 0.46 ms and the common-mode step comes after it, which gives 0.3 to 5.5 uV and 111 to 143 dB.
 
+## Bias, en filter and clock generator layout
+
+halec_bias and halec_deglitch are drawn on the same row floor as the OTA cells (layout/ota_floor.py): rows of generated devices, gates escaping upward and stripes and rings downward to metal2 tracks, and metal3 spines on both sides. In the bias, the beta multiplier's unit sits between its four K units in the NMOS mirror row, and every other NMOS and PMOS unit of the mirrors shares its row, symmetric about the middle, with a dummy at each end. The replica and the two vcm_out diodes each have a well of their own, tied to their sources as in the schematic. Every poly string is one serpentine (layout/floor_parts.py) with a dummy stripe at each end tied to the guard ring. The lift string is drawn as 48 stripes of 50 um and the en filter's resistor as 8 stripes of 25 um. LVS merges series resistors, so both compare with the schematic's 24 x 100 um and 200 um, and no schematic was changed. Every port column is run down to the block's lower edge and labelled there on metal3.
+
+halec_clkgen is one row of the kit's cells from their GDS, with a tapvpwrvgnd_1 before every sixth cell and at both ends, and metal1 rails and one n-well drawn along the whole row. The delay devices stand to the right of the row and the two MIM delay capacitors above the channel. Each pin gets an mcon and a via1 stacked on one metal1 pad, chosen on the pin's li1 clear of the rails, and a metal2 riser up to its net's metal3 track. Risers keep 0.4 um apart, so a riser never passes another pin's pad, and a cell is moved one site right when its pins do not fit beside the previous cell's. Ports have tracks of their own that reach the left edge, where they are labelled. The supplies reach the channel through the taps' rails.
+
+| Cell | Outline (um) | Ports |
+|---|---|---|
+| halec_bias | 135.6 x 148.7 | metal3, lower edge |
+| halec_deglitch | 26.6 x 49.3 | metal3, lower edge |
+| halec_clkgen | 126.7 x 25.2 | metal3, left edge |
+
+**Escapes crossing in the bias channels.** The first row order put nb and vss in one channel from both sides, and an escape of each met at the same x (m1 spacing, refused by the floor's own check). A channel sees the gates of the row below and the stripes of the row above, so the rows are now ordered so that at most one net of a channel (nb or bias_en_b) comes from both sides.
+
+**Kit cells whose pins leave no room.** Taking each pin's widest li1 rectangle left nand2_1's and nand3_1's output too close to an input, and the script moved the cell right without end. The access points now try every rectangle of every pin, and a cell that still does not fit after four sites stops the script.
+
+**Notches on the clock generator's tracks.** Via2 pads 0.33 um square on 0.3 um tracks left 0.24 um notches between neighbouring vias of one net (m3.2), and the metal3 island under each capacitor's top-plate drop was below metal3's minimum area (m3.6). The tracks are now 0.34 um wide and the island 0.5 um square.
+
+**The clock generator's merged netlist.** scripts/merge_fingers.py names the merged devices after the schematic's transistors, and the clock generator's extraction also holds the kit cells' own transistors, which its schematic does not list. Its extraction is merged with --parallel instead, so the delay devices keep the extracted names.
+
 ## Sequencer layout
 
 **Timing-driven placement stopped on ready's load.** With the 5 pF that the benches hang on ready, the stock flow's timing-driven global placement stopped with RSZ-2008 while rebuffering the ready net. flow/config.mk turns timing-driven placement off (GPL_TIMING_DRIVEN = 0). At a 30.5 us period it had nothing to gain, and the flow's repair_design still buffers ready after placement.
