@@ -44,7 +44,7 @@ def res_string(width, l, count):
     for pads, side in ((top, ring[1]), (bottom, ring[1])):
         rect(cell, MET1, pads[-1].x0, pads[-1].y0, side.x1, pads[-1].y1)
 
-    first, last = string_ends(count)
+    _, last = string_ends(count)
     ends = [bottom[1], (top if last == "top" else bottom)[count]]
     return Device(name, cell, {"ends": ends, "b": ring})
 
