@@ -76,7 +76,7 @@ let gpair = @m.xstage1.xminp.msky130_fd_pr__pfet_01v8_lvt[gds]
 let gtop = @m.xstage1.xmsinka1t.msky130_fd_pr__nfet_01v8[gds]
 let gbottom = @m.xstage1.xmsinka1b.msky130_fd_pr__nfet_01v8[gds]
 let gmtop = @m.xstage1.xmsinka1t.msky130_fd_pr__nfet_01v8[gm] + @m.xstage1.xmsinka1t.msky130_fd_pr__nfet_01v8[gmbs]
-let gsink = 6 * gtop * gbottom / (gmtop + gtop + gbottom)
+let gsink = 4 * gtop * gbottom / (gmtop + gtop + gbottom)
 let gfold_ratio = (gpair + gsink) / gm1
 let gm1_us = gm1 * 1e6
 let gpair_us = gpair * 1e6

@@ -29,6 +29,7 @@ CHOPPED = [
     r"xstage1\.xmsrc",
     r"xpseudo\.",
     r"xbias_cm\.",
+    r"xcm_",
 ]
 REQUIRED = [r"xstage1\.xmin[pn]$", r"xstage1\.xmsink", r"xstage1\.xmsrc", r"xstage1\.xmncas"]
 

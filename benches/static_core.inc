@@ -32,17 +32,6 @@ xstage1 vdd vss sump sumn o1p o1n vcmfb dem1 dem1_b dem2 dem2_b ib_tail ib_pcas 
 xstage2 vdd vss o1p o1n outp outn bias_en_b ib_stage2 halec_stage2
 xcmfb vdd vss sense_p sense_n vcm_out vcmfb ib_cmfb halec_cmfb
 xchop_fb vdd vss feed_p feed_n cfb_p cfb_n phi1 phi1_b phi2 phi2_b halec_chop_fb
-* estimated wire loads, as in halec_core
-cwire_sump sump vss 25f
-cwire_sumn sumn vss 25f
-cwire_cinp cin_p vss 40f
-cwire_cinn cin_n vss 40f
-cwire_cfbp cfb_p vss 10f
-cwire_cfbn cfb_n vss 10f
-cwire_outp outp vss 60f
-cwire_outn outn vss 60f
-cwire_o1p o1p vss 20f
-cwire_o1n o1n vss 20f
 
 * ADC sampling capacitors
 cload_p outp 0 5p

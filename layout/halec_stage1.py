@@ -21,13 +21,14 @@ PAIR_UNIT = {"kind": "pfet_01v8_lvt", "w": 5, "l": 4, "nf": 2}
 PAIR_BODY = "tail"
 NCAS_UNIT = {"kind": "nfet_01v8", "w": 8, "l": 8}
 
-# sink units: a and b sides around the diode, common centroid
-SINK_ORDER = "abbaabdbaabba"
+# sink units: a and b sides around the reference, common centroid; the reference is four devices in series,
+# two columns of the rows, and the row ends carry short dummies to keep stage 1 as wide as its pair row
+SINK_ORDER = "abbaddabba"
 # input pair, PMOS sources and PMOS cascodes, interdigitated
 PAIR_ORDER = "abbaabbaabbaabbaabba"
 CASCODE_ORDER = "abbaabba"
 SOURCE_ORDER = "ab"
-TAIL_UNITS = 10
+TAIL_UNITS = 14
 
 # track orders: in the sink channel escapes from above land above those from below at the same x, and
 # o1p and o1n get mirrored neighbours
@@ -41,31 +42,39 @@ def build(out):
     b = Builder("halec_stage1")
     floor = Floor(b, LEFT, RIGHT, PORTS, order=ORDER)
 
-    sink_upper = mos("nfet_01v8", 2, 14)
-    sink_lower = mos("nfet_01v8", 2, 14, gate="bottom")
-    ncas_diode = mos("nfet_01v8", 0.8, 16)
+    sink_upper = mos("nfet_01v8", 2.8, 20)
+    sink_lower = mos("nfet_01v8", 2.8, 20, gate="bottom")
+    sink_end = mos("nfet_01v8", 2.8, 4)
+    sink_end_lower = mos("nfet_01v8", 2.8, 4, gate="bottom")
+    ncas_diode = mos("nfet_01v8", 0.66, 16)
     ncas = mos(**NCAS_UNIT)
     switch_n = mos("nfet_01v8", 1, 0.15)
     pcas_diode = mos("pfet_01v8", 1.2, 4, gate="bottom")
     pcas = mos("pfet_01v8", 6.25, 0.5, nf=2, gate="bottom")
     switch_p = mos("pfet_01v8", 1, 0.15, gate="bottom")
     source = mos("pfet_01v8", 1.8, 4)
-    tail = mos("pfet_01v8", 3, 4)
+    tail = mos("pfet_01v8", 4.5, 4)
     pair = mos(**PAIR_UNIT)
 
-    # sinks: two devices of L = 14 in series a unit, the lower row with its gates turned down
+    # sinks: two devices of L = 20 in series a unit, the lower row with its gates turned down
     counters = {"a": 0, "b": 0}
-    lower, upper = [dummy(sink_lower, "vss")], [dummy(sink_upper, "vss")]
+    # reference chain from vss up: lower and upper of the first column, then of the second; at each shared
+    # stripe the net that enters from above sits on the higher track
+    reference = iter([("sinkd3_mid", "vss", "sinkd3_mid", "sinkd2_mid"),
+                      ("sinkd1_mid", "sinkd2_mid", "sinkd1_mid", "ib_sink")])
+    lower, upper = [dummy(sink_end_lower, "vss")], [dummy(sink_end, "vss")]
     for side in SINK_ORDER:
         if side == "d":
-            middle, drain = "sinkd_mid", "ib_sink"
-        else:
-            counters[side] += 1
-            middle, drain = f"sink{side}{counters[side]}_mid", f"fold{side}"
+            lower_drain, lower_source, upper_drain, upper_source = next(reference)
+            lower.append(Part(sink_lower, "ib_sink", lower_source, lower_drain, "vss"))
+            upper.append(Part(sink_upper, "ib_sink", upper_source, upper_drain, "vss"))
+            continue
+        counters[side] += 1
+        middle = f"sink{side}{counters[side]}_mid"
         lower.append(Part(sink_lower, "ib_sink", "vss", middle, "vss"))
-        upper.append(Part(sink_upper, "ib_sink", middle, drain, "vss"))
-    lower.append(dummy(sink_lower, "vss"))
-    upper.append(dummy(sink_upper, "vss"))
+        upper.append(Part(sink_upper, "ib_sink", middle, f"fold{side}", "vss"))
+    lower.append(dummy(sink_end_lower, "vss"))
+    upper.append(dummy(sink_end, "vss"))
     floor.row(lower)
     floor.row(upper)
 

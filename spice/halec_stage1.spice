@@ -2,52 +2,53 @@
 
 .subckt halec_stage1 vdd vss sump sumn o1p o1n vcmfb dem1 dem1_b dem2 dem2_b ib_tail ib_pcas ib_sink ib_ncas
 
-* tail reference and tail of 5 uA, 0.5 uA units
-xmtaild ib_tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm/ID 12: headroom at slow
-xmtail1 tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmtail2 tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmtail3 tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmtail4 tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmtail5 tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmtail6 tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmtail7 tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmtail8 tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmtail9 tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmtail10 tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* tail reference and tail of 7 uA, 0.5 uA units
+xmtaild ib_tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ gm/ID 13.5: tail kept 50 mV clear at ss, 1.62 V, 85 C
+xmtail1 tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 14 units: 3.5 uA a side, so gm1 keeps the noise under 51 nV/rtHz at the hot, high-sheet corners
+xmtail2 tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xmtail3 tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xmtail4 tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xmtail5 tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xmtail6 tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xmtail7 tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xmtail8 tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xmtail9 tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xmtail10 tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xmtail11 tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xmtail12 tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xmtail13 tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xmtail14 tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * input pair, in its own n-well at the tail like its replica in halec_bias
-xminp folda sump tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58 $ L = 4: g_fold/gm1 under 0.01; gm/ID 16, 2.5 uA: noise
-xminn foldb sumn tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58 $ L = 4: g_fold/gm1 under 0.01; gm/ID 16, 2.5 uA: noise
+xminp folda sump tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58 $ L = 4: g_fold/gm1 under 0.01; gm/ID 15, 3.5 uA: noise
+xminn foldb sumn tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58 $ L = 4: g_fold/gm1 under 0.01; gm/ID 15, 3.5 uA: noise
 
-* sink reference and sinks, 0.5 uA units
-* Each unit is two devices of L = 14 in series, because the models end at L = 20
-* and a sink needs 300 um2 of gate at a gm/ID of 8.
-xmsinkdt ib_sink ib_sink sinkd_mid vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 8: noise; 336 um2 a sink: flicker
-xmsinkdb sinkd_mid ib_sink vss vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsinka1t folda ib_sink sinka1_mid vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsinka1b sinka1_mid ib_sink vss vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsinka2t folda ib_sink sinka2_mid vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsinka2b sinka2_mid ib_sink vss vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsinka3t folda ib_sink sinka3_mid vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsinka3b sinka3_mid ib_sink vss vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsinka4t folda ib_sink sinka4_mid vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsinka4b sinka4_mid ib_sink vss vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsinka5t folda ib_sink sinka5_mid vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsinka5b sinka5_mid ib_sink vss vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsinka6t folda ib_sink sinka6_mid vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsinka6b sinka6_mid ib_sink vss vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsinkb1t foldb ib_sink sinkb1_mid vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsinkb1b sinkb1_mid ib_sink vss vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsinkb2t foldb ib_sink sinkb2_mid vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsinkb2b sinkb2_mid ib_sink vss vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsinkb3t foldb ib_sink sinkb3_mid vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsinkb3b sinkb3_mid ib_sink vss vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsinkb4t foldb ib_sink sinkb4_mid vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsinkb4b sinkb4_mid ib_sink vss vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsinkb5t foldb ib_sink sinkb5_mid vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsinkb5b sinkb5_mid ib_sink vss vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsinkb6t foldb ib_sink sinkb6_mid vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsinkb6b sinkb6_mid ib_sink vss vss sky130_fd_pr__nfet_01v8 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sink reference of 0.5 uA and sinks of 1 uA units, 4 a side
+* Each unit is two devices of L = 20 in series, because the models end at L = 20.
+* The low gm/ID keeps the sinks' thermal noise below the pair's, and the 40 um
+* of length keeps g_fold/gm1 under 0.01 at the higher current density. The
+* reference is four such devices in series rather than a narrower pair, because
+* a 1.4 um device's threshold differs from a 2.8 um one's and upset the 1:2 ratio.
+xmsinkd1 ib_sink ib_sink sinkd1_mid vss sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 4 x 20 long: half a unit's W/L with its width
+xmsinkd2 sinkd1_mid ib_sink sinkd2_mid vss sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmsinkd3 sinkd2_mid ib_sink sinkd3_mid vss sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmsinkd4 sinkd3_mid ib_sink vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmsinka1t folda ib_sink sinka1_mid vss sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ gm/ID 5.5: noise; 112 um2 a unit, 448 um2 a sink: flicker
+xmsinka1b sinka1_mid ib_sink vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmsinka2t folda ib_sink sinka2_mid vss sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmsinka2b sinka2_mid ib_sink vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmsinka3t folda ib_sink sinka3_mid vss sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmsinka3b sinka3_mid ib_sink vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmsinka4t folda ib_sink sinka4_mid vss sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmsinka4b sinka4_mid ib_sink vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmsinkb1t foldb ib_sink sinkb1_mid vss sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmsinkb1b sinkb1_mid ib_sink vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmsinkb2t foldb ib_sink sinkb2_mid vss sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmsinkb2b sinkb2_mid ib_sink vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmsinkb3t foldb ib_sink sinkb3_mid vss sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmsinkb3b sinkb3_mid ib_sink vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmsinkb4t foldb ib_sink sinkb4_mid vss sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmsinkb4b sinkb4_mid ib_sink vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
 * demodulator, phase 1 straight
 xmdem1a folda dem1 ncasn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum: charge injection
@@ -56,8 +57,8 @@ xmdem2a folda dem2 ncasp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xmdem2b foldb dem2 ncasn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NMOS cascodes and their gate reference
-xmncasbdt ib_ncas ib_ncas ncasb_mid vss sky130_fd_pr__nfet_01v8 w=0.8 l=16 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 2 x 16 long, gm/ID 4.6: folding nodes near 0.3 V
-xmncasbdb ncasb_mid ib_ncas vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=16 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xmncasbdt ib_ncas ib_ncas ncasb_mid vss sky130_fd_pr__nfet_01v8 w=0.66 l=16 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ 2 x 16 long, gm/ID 4.2: folding nodes high enough for the sinks, low enough for the tail
+xmncasbdb ncasb_mid ib_ncas vss vss sky130_fd_pr__nfet_01v8 w=0.66 l=16 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
 xmncasp o1p ib_ncas ncasp vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/ID 22, 0.5 uA, 128 um2: offset and flicker
 xmncasn o1n ib_ncas ncasn vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/ID 22, 0.5 uA, 128 um2: offset and flicker
 
