@@ -168,7 +168,7 @@ records:
 	$(PYTHON) scripts/run_records.py $(RECORDS) --params $(MODEL_PARAMS) --report doc/ecg_records.md \
 		--plot doc/ecg_record.png --command "make records MODEL_PARAMS=$(MODEL_PARAMS)"
 
-# each block's shortest bench at the crossing corners X1 to X5, outside CI; failures are recorded too
+# each block's shortest bench at the crossing corners X1 to X6, outside CI; failures are recorded too
 crossings: build
 	$(PYTHON) scripts/crossings.py --out doc/crossings.md
 

@@ -2,13 +2,13 @@ noise: HALEC core blocks and bias with the switches held in phase 1, input-refer
 
 * ngspice has no periodic noise analysis, so the chopped circuit is estimated
 * from its static phase. The OTA noise at 50 kHz is what the demodulator
-* brings down to baseband. Each device's contribution is written out at 50 kHz,
-* 5 kHz and 20 kHz, and benches/noise_split.py takes the devices ahead of the
-* demodulator at 50 kHz and those after it at 1 Hz. The static bench is not
-* run at 1 Hz itself: there the pseudo-resistors and the DC-path resistors
-* shunt the summing nodes, which the chopped circuit never sees, so the flicker
-* of each device after the demodulator is carried down from 5 kHz along the
-* slope it shows between 5 and 20 kHz.
+* brings down to baseband. Each device's contribution is written out at 50 kHz
+* and at 1 Hz, and benches/noise_split.py takes the devices ahead of the
+* demodulator at 50 kHz and those after it at 1 Hz. For the 1 Hz run the DC-path
+* resistors of static_core.inc are raised a thousandfold and the links to the
+* pseudo-resistors are opened: at 1 Hz both would shunt the summing nodes (25 GOhm
+* and, at 85 C, less against 20 GOhm of Cin), which the chopped circuit never sees,
+* because its summing nodes carry that noise at 50 kHz.
 
 .include benches/static_core.inc
 
@@ -48,11 +48,17 @@ echo "vn_50khz = $&vn_nv"
 set wr_vecnames
 set wr_singlescale
 wrdata noise_50khz.txt all
-noise v(outp,outn) vid lin 1 5k 5k 1
+alter rdc_in_p = 25e12
+alter rdc_in_n = 25e12
+alter rdc_fb_p = 1e15
+alter rdc_fb_n = 1e15
+alter lpseudo_p = 1e15
+alter lpseudo_n = 1e15
+op
+let vod_1hz_mv = 1000 * (v(outp) - v(outn))
+echo "outputs_1hz_mv = $&vod_1hz_mv"
+noise v(outp,outn) vid lin 1 1 1 1
 setplot noise2
-wrdata noise_5khz.txt all
-noise v(outp,outn) vid lin 1 20k 20k 1
-setplot noise3
-wrdata noise_20khz.txt all
+wrdata noise_1hz.txt all
 .endc
 .end

@@ -3,13 +3,11 @@
 
 The chopper moves the noise of every device ahead of the demodulator (input pair,
 tail, NMOS sinks, PMOS sources, what sits on the summing nodes, and the bias block
-that the bench gives vcm_in alone) to 50 kHz, so those devices are taken at 50 kHz. Every device after the demodulator keeps its
-baseband noise: its thermal part is taken at 5 kHz and its input-referred flicker
-part is carried from 5 kHz down to 1 Hz along the slope it shows between 5 and
-20 kHz. That holds for a device whose path to the input is flat there, like the
-NMOS cascodes, and is optimistic for the second stage, whose input-referred path
-keeps falling with frequency only down to the first stage's own pole. Every
-density is referred to the input by the bench's own gain at its frequency.
+that the bench gives vcm_in alone) to 50 kHz, so those devices are taken from the
+bench's 50 kHz run. Every device after the demodulator keeps its baseband noise and
+is taken from the bench's own run at 1 Hz, in which the DC-path resistors no longer
+shunt the summing nodes. Every density is referred to the input by the bench's gain
+at its own frequency.
 """
 import math
 import os
@@ -18,7 +16,6 @@ import sys
 from pathlib import Path
 
 CHOP = 50e3
-LOW, HIGH = 5e3, 20e3
 TARGET = 1.0
 
 # instance paths ahead of the demodulator
@@ -82,29 +79,17 @@ def chopped(path):
     return any(re.match(pattern, path) for pattern in CHOPPED)
 
 
-def at_one_hz(low, high):
-    """Density at 1 Hz from the total and flicker parts at 5 and 20 kHz."""
-    total, flicker = low
-    thermal = math.sqrt(max(total ** 2 - flicker ** 2, 0.0))
-    if flicker == 0:
-        return thermal
-    if not high[1] > 0:
-        raise NoiseError("a flicker part vanishes between 5 and 20 kHz")
-    slope = math.log(flicker / high[1]) / math.log(HIGH / LOW)
-    return math.hypot(thermal, flicker * (LOW / TARGET) ** slope)
-
-
-def split(at_chop, at_low, at_high):
+def split(at_chop, at_target):
     """Input-referred densities (V/rtHz): the estimate, the chopped group, the group after the demodulator,
     and the devices after the demodulator at 1 Hz."""
-    chop, low, high = devices(at_chop), devices(at_low), devices(at_high)
-    if not chop or set(chop) != set(low) or set(low) != set(high):
+    chop, target = devices(at_chop), devices(at_target)
+    if not chop or set(chop) != set(target):
         raise NoiseError("the noise runs list different devices")
     for pattern in REQUIRED:
         if not any(re.match(pattern, path) for path in chop):
             raise NoiseError(f"no device matches {pattern}")
     ahead = math.sqrt(sum(chop[path][0] ** 2 for path in chop if chopped(path)))
-    after_devices = {path: at_one_hz(low[path], high[path]) for path in low if not chopped(path)}
+    after_devices = {path: target[path][0] for path in target if not chopped(path)}
     after = math.sqrt(sum(value ** 2 for value in after_devices.values()))
     return math.hypot(ahead, after), ahead, after, after_devices
 
@@ -113,8 +98,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         total, ahead, after, after_devices = split(read_noise(folder / "noise_50khz.txt", CHOP),
-                                                   read_noise(folder / "noise_5khz.txt", LOW),
-                                                   read_noise(folder / "noise_20khz.txt", HIGH))
+                                                   read_noise(folder / "noise_1hz.txt", TARGET))
     except NoiseError as error:
         print(f"noise_split: {error}", file=sys.stderr)
         return 1

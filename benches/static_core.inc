@@ -27,7 +27,11 @@ relectrode_n eln inn 2k
 * core blocks; each bench adds the bias
 xchop_in vdd vss inp inn cin_n cin_p phi1 phi1_b phi2 phi2_b halec_chop_in
 xcaps cin_p cin_n sump sumn cfb_p cfb_n halec_caps
-xpseudo vdd vss sump sumn vcm_in rst_sum halec_pseudores
+xpseudo vdd vss pseudo_sump pseudo_sumn vcm_in rst_sum halec_pseudores
+* links to the pseudo-resistors, a short here; the noise bench opens them for its
+* 1 Hz run, where the pseudo-resistors would shunt the summing nodes at 85 C
+lpseudo_p sump pseudo_sump 1n
+lpseudo_n sumn pseudo_sumn 1n
 xstage1 vdd vss sump sumn o1p o1n vcmfb dem1 dem1_b dem2 dem2_b ib_tail ib_pcas ib_sink ib_ncas halec_stage1
 xstage2 vdd vss o1p o1n outp outn bias_en_b ib_stage2 halec_stage2
 xcmfb vdd vss sense_p sense_n vcm_out vcmfb ib_cmfb halec_cmfb

@@ -29,39 +29,48 @@ def write(path, vectors):
     path.write_text(" ".join(vectors) + "\n" + " ".join(f"{value:.12e}" for value in vectors.values()) + "\n")
 
 
-def three_runs(cascode_low=(3e-7, 3e-7), cascode_high=(1.5e-7, 1.5e-7)):
+def two_runs(cascode=(3e-7, 2.5e-7)):
     chopped = {PAIR: (4e-7, 1e-7), SINK: (3e-7, 0.0), SOURCE: (0.0, 0.0), CASCODE: (5e-5, 0.0)}
-    low = {PAIR: (9e-3, 9e-3), SINK: (9e-3, 0.0), SOURCE: (9e-3, 0.0), CASCODE: cascode_low}
-    high = {PAIR: (9e-3, 9e-3), SINK: (9e-3, 0.0), SOURCE: (9e-3, 0.0), CASCODE: cascode_high}
-    return run(50e3, 10.0, chopped), run(5e3, 20.0, low), run(20e3, 20.0, high)
+    target = {PAIR: (9e-3, 9e-3), SINK: (9e-3, 0.0), SOURCE: (9e-3, 0.0), CASCODE: cascode}
+    return run(50e3, 10.0, chopped), run(1.0, 20.0, target)
 
 
-def test_chopped_at_50khz_and_cascode_carried_to_1hz():
-    total, ahead, after, _ = noise_split.split(*three_runs())
+def test_chopped_at_50khz_and_cascode_at_1hz():
+    total, ahead, after, _ = noise_split.split(*two_runs())
     assert ahead == pytest.approx(5e-8)
-    # flicker halves from 5 to 20 kHz, a slope of 1/2, so 1 Hz is sqrt(5000) times 5 kHz
-    assert after == pytest.approx(3e-7 / 20 * math.sqrt(5000))
-    assert total == pytest.approx(math.hypot(5e-8, 3e-7 / 20 * math.sqrt(5000)))
+    assert after == pytest.approx(3e-7 / 20)
+    assert total == pytest.approx(math.hypot(5e-8, 1.5e-8))
 
 
-def test_thermal_part_is_not_carried_down():
-    _, _, after, _ = noise_split.split(*three_runs((5e-7, 3e-7), (math.hypot(4e-7, 1.5e-7), 1.5e-7)))
-    assert after == pytest.approx(math.hypot(4e-7 / 20, 3e-7 / 20 * math.sqrt(5000)))
+def test_each_run_referred_by_its_own_gain():
+    chop, target = two_runs()
+    target["onoise_spectrum"] *= 2
+    _, ahead, after, _ = noise_split.split(chop, target)
+    assert ahead == pytest.approx(5e-8)
+    assert after == pytest.approx(3e-7 / 40)
 
 
 def test_groups_are_not_swapped():
-    # the cascode's 50 kHz value and the pair's low-frequency values are huge and must be ignored
-    total, _, _, _ = noise_split.split(*three_runs())
-    assert total < 2e-6
+    # the cascode's 50 kHz value and the pair's 1 Hz values are huge and must be ignored
+    total, _, _, _ = noise_split.split(*two_runs())
+    assert total < 1e-7
 
 
 def test_largest_device_after_the_demodulator_named():
-    _, _, _, after_devices = noise_split.split(*three_runs())
+    _, _, _, after_devices = noise_split.split(*two_runs())
     assert list(after_devices) == ["xstage1.xmncasp"]
 
 
+def test_runs_with_different_devices_fail():
+    chop, target = two_runs()
+    for name in [name for name in target if name.startswith(SOURCE)]:
+        del target[name]
+    with pytest.raises(NoiseError, match="different devices"):
+        noise_split.split(chop, target)
+
+
 def test_files_round_trip(tmp_path):
-    chop, low, high = three_runs()
+    chop, _ = two_runs()
     write(tmp_path / "c.txt", chop)
     assert noise_split.read_noise(tmp_path / "c.txt", 50e3)[PAIR] == pytest.approx(4e-7)
 
@@ -78,39 +87,41 @@ def test_garbled_file(tmp_path):
 
 
 def test_wrong_frequency(tmp_path):
-    chop, _, _ = three_runs()
+    chop, _ = two_runs()
     write(tmp_path / "c.txt", chop)
-    with pytest.raises(NoiseError, match="not 5000"):
-        noise_split.read_noise(tmp_path / "c.txt", 5e3)
+    with pytest.raises(NoiseError, match="not 1"):
+        noise_split.read_noise(tmp_path / "c.txt", 1.0)
 
 
 def test_missing_pair_fails():
-    chop, low, high = three_runs()
-    for vectors in (chop, low, high):
+    chop, target = two_runs()
+    for vectors in (chop, target):
         for name in [name for name in vectors if name.startswith(PAIR)]:
             del vectors[name]
     with pytest.raises(NoiseError, match="xmin"):
-        noise_split.split(chop, low, high)
+        noise_split.split(chop, target)
 
 
 def test_zero_gain_fails():
-    chop, low, high = three_runs()
+    chop, target = two_runs()
     chop["onoise_spectrum"] = 0.0
     with pytest.raises(NoiseError, match="gain"):
-        noise_split.split(chop, low, high)
+        noise_split.split(chop, target)
 
 
 def test_vcm_in_bias_taken_at_50khz_and_main_bias_at_1hz():
     vcm_bias = "onoise.m.xbias_cm.xrepsnk.msky130_fd_pr__nfet_01v8"
+    vcm_load = "onoise.m.xcm_ncasbdt.msky130_fd_pr__nfet_01v8"
     main_bias = "onoise.m.xbias.xm3.msky130_fd_pr__pfet_01v8"
-    chop, low, high = three_runs()
-    for vectors, value in ((chop, 2e-7), (low, 9e-3), (high, 9e-3)):
-        vectors[vcm_bias] = value
-        vectors[vcm_bias + ".1overf"] = 0.0
-    for vectors, total, flicker in ((chop, 7e-3, 0.0), (low, 4e-7, 4e-7), (high, 2e-7, 2e-7)):
+    chop, target = two_runs()
+    for name in (vcm_bias, vcm_load):
+        for vectors, value in ((chop, 2e-7), (target, 9e-3)):
+            vectors[name] = value
+            vectors[name + ".1overf"] = 0.0
+    for vectors, total, flicker in ((chop, 7e-3, 0.0), (target, 4e-7, 4e-7)):
         vectors[main_bias] = total
         vectors[main_bias + ".1overf"] = flicker
-    total, ahead, after, after_devices = noise_split.split(chop, low, high)
-    assert ahead == pytest.approx(math.hypot(5e-8, 2e-8))
+    total, ahead, after, after_devices = noise_split.split(chop, target)
+    assert ahead == pytest.approx(math.sqrt(5e-8 ** 2 + 2 * 2e-8 ** 2))
     assert set(after_devices) == {"xstage1.xmncasp", "xbias.xm3"}
-    assert after_devices["xbias.xm3"] == pytest.approx(4e-7 / 20 * math.sqrt(5000))
+    assert after_devices["xbias.xm3"] == pytest.approx(4e-7 / 20)
