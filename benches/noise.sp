@@ -5,7 +5,7 @@ noise: HALEC core blocks and bias with the switches held in phase 1, input-refer
 * brings down to baseband. Each device's contribution is written out at 50 kHz
 * and at 1 Hz, and benches/noise_split.py takes the devices ahead of the
 * demodulator at 50 kHz and those after it at 1 Hz. For the 1 Hz run the DC-path
-* resistors of static_core.inc are raised a thousandfold and the links to the
+* resistors of static_core.inc are raised a hundredfold and the links to the
 * pseudo-resistors are opened: at 1 Hz both would shunt the summing nodes (25 GOhm
 * and, at 85 C, less against 20 GOhm of Cin), which the chopped circuit never sees,
 * because its summing nodes carry that noise at 50 kHz.
@@ -48,10 +48,10 @@ echo "vn_50khz = $&vn_nv"
 set wr_vecnames
 set wr_singlescale
 wrdata noise_50khz.txt all
-alter rdc_in_p = 25e12
-alter rdc_in_n = 25e12
-alter rdc_fb_p = 1e15
-alter rdc_fb_n = 1e15
+alter rdc_in_p = 2.5e12
+alter rdc_in_n = 2.5e12
+alter rdc_fb_p = 100e12
+alter rdc_fb_n = 100e12
 alter lpseudo_p = 1e15
 alter lpseudo_n = 1e15
 op
