@@ -10,11 +10,12 @@ TABLE_LENGTHS = (0.15, 0.35, 0.5, 1.0, 2.0, 4.0, 8.0, 16.0)
 # name, device, L (um), target gm/ID at tt, drawn W (um), current per instance (A), instances, reason
 # Composite devices (two in series, one gate) are listed with their total length.
 DEVICES = [
-    ("stage1 tail unit", "pfet_01v8", 4.0, 12, 3.0, 0.5e-6, 11, "10 units of tail, 1 diode: headroom at slow"),
-    ("stage1 input pair", "pfet_01v8_lvt", 4.0, 16, 100.0, 2.5e-6, 2, "L = 4 for g_fold/gm1 under 0.01, gm1 for noise"),
-    ("stage1 sink unit (2 x 14)", "nfet_01v8", 28.0, 8, 2.0, 0.5e-6, 13, "6 units a side, 1 diode: 336 um2 a sink"),
+    ("stage1 tail unit", "pfet_01v8", 4.0, 13.5, 4.5, 0.5e-6, 15, "14 units of tail, 1 diode: headroom at ss, 85 C"),
+    ("stage1 input pair", "pfet_01v8_lvt", 4.0, 15, 100.0, 3.5e-6, 2, "L = 4 for g_fold/gm1 under 0.01, gm1 for noise"),
+    ("stage1 sink unit (2 x 20)", "nfet_01v8", 40.0, 5.5, 2.8, 1.0e-6, 8, "4 units a side: sink noise below the pair's"),
+    ("stage1 sink reference (4 x 20)", "nfet_01v8", 80.0, 5.5, 2.8, 0.5e-6, 1, "half a unit's W/L at its width"),
     ("stage1 NMOS cascode", "nfet_01v8", 8.0, 20, 16.0, 0.5e-6, 2, "128 um2 for offset and flicker, low Vdsat"),
-    ("stage1 NMOS cascode bias (2 x 16)", "nfet_01v8", 32.0, None, 0.8, 0.5e-6, 1, "folding nodes near 0.3 V"),
+    ("stage1 NMOS cascode bias (2 x 16)", "nfet_01v8", 32.0, None, 0.66, 0.5e-6, 1, "folding nodes above the sinks' Vdsat"),
     ("stage1 PMOS source unit", "pfet_01v8", 4.0, 10, 1.8, 0.5e-6, 2, "1 unit a side: noise, current moved to the pair"),
     ("stage1 PMOS cascode", "pfet_01v8", 0.5, None, 50.0, 0.5e-6, 2, "weak inversion: low Vsg"),
     ("stage1 PMOS cascode bias", "pfet_01v8", 4.0, None, 1.2, 0.5e-6, 1, "sources kept 0.25 V from vdd"),
@@ -51,15 +52,15 @@ def at_density(device, length, current_per_um, corner):
     return {"vgs": pick(0), "gm_id": pick(2), "vdsat": pick(6)}
 
 
-def fold_ratio(corner, sink_units=6, sink_current=0.5e-6):
-    """g_fold / gm1 from the tables: the pair's gds and the sinks' (one L = 28 device a unit) over gm1."""
-    pair = at_density("pfet_01v8_lvt", 4.0, 2.5e-6 / 100.0, corner)
+def fold_ratio(corner, sink_units=4, sink_current=1.0e-6):
+    """g_fold / gm1 from the tables: the pair's gds and the sinks' (one L = 40 device a unit) over gm1."""
+    pair = at_density("pfet_01v8_lvt", 4.0, 3.5e-6 / 100.0, corner)
     base = gmid.table(corner)[("pfet_01v8_lvt", 4.0)]
-    gm1 = pair["gm_id"] * 2.5e-6
+    gm1 = pair["gm_id"] * 3.5e-6
     gm_gds = float(np.interp(pair["gm_id"], base[::-1, 2], base[::-1, 3]))
-    sink = at_density("nfet_01v8", 28.0, sink_current / 2.0, corner)
+    sink = at_density("nfet_01v8", 40.0, sink_current / 2.8, corner)
     sink_table = gmid.table(corner)[("nfet_01v8", 16.0)]
-    sink_gm_gds = float(np.interp(sink["gm_id"], sink_table[::-1, 2], sink_table[::-1, 3])) * 28.0 / 16.0
+    sink_gm_gds = float(np.interp(sink["gm_id"], sink_table[::-1, 2], sink_table[::-1, 3])) * 40.0 / 16.0
     return (gm1 / gm_gds + sink_units * sink["gm_id"] * sink_current / sink_gm_gds) / gm1
 
 
