@@ -70,6 +70,8 @@ Each design failure met while building HALEC, with its cause and the fix taken. 
 
 **Noise above 60 nV/rtHz at the hot, fast, high-sheet crossings.** On the extracted cells the noise bench read 64.7 nV/rtHz at X6 (ff, 1.62 V, 85 C, passives high) and 60.9 at X5 (ff, 1.98 V, 85 C, passives high). Part of it was the bench: the second bias block, which drives vcm_in alone, had its NMOS cascode gate output left open, so that line rose to vdd and lifted vcm_in by 0.3 to 0.7 V (1.24 V at X6 instead of 0.82 V). The tail then sat near triode and the pair carried 2.1 uA instead of 2.4 uA. The noise bench now loads that output with a copy of the stage-1 cascode reference diode, which alone gave 58.6 nV/rtHz at X6. The rest was the circuit, in which the sinks gave 45 % of the noise power and the pair 37 %. The tail now carries 7 uA (3.5 uA a side), and the sinks are 1 uA units of two 2.8/20 devices in series at a gm/ID of 5.5, so their thermal noise falls below the pair's and the 40 um length keeps g_fold/gm1 at 0.0085 to 0.0092 over tt, slow and fast. The higher sink Vdsat needed the folding nodes higher and the tail lower: the cascode reference diode was narrowed to 0.66 um and the tail units widened to 4.5 um, which leaves at least 52 mV of headroom at every corner and crossing. noise_50khz now reads 38.7, 35.7, 41.5, 46.3 and 47.8 nV/rtHz at tt, slow, fast, X5 and X6, and the power bench reads 35.2 uW at tt (signoff sim, extracted cells, halec_bias schematic), against 30.8 uW before.
 
+**Tail short of headroom at X1.** After the rework the crossing table's headroom bench reads 31.4 mV at X1 (ff, 1.62 V, 85 C, passives low, schematic): with the summing nodes 0.2 V above vcm_in the tail is the device that runs short. Low-sheet passives raise the bias current and the folding-node lift there, so vcm_in sits at 0.92 V. This entry is still unmet; the narrower cascode reference that lifts the folding nodes for the sinks at X6 is what costs the tail its room, and a lift that tracks the sinks' Vdsat rather than the reference diode would serve both.
+
 **A sink reference of half the width.** The first cut of the 1 uA sink units kept the 0.5 uA reference as one 1.4 um wide unit. The kit's threshold depends on width, so the 1:2 ratio was lost, the sinks outran the pair and the headroom bench read -278 mV at slow. The reference is now four 2.8/20 devices in series, half a unit's W/L at the units' width.
 
 **The 1 Hz estimate extrapolated.** noise_split.py used to carry each post-demodulator device's 5 kHz flicker down to 1 Hz along its 5 to 20 kHz slope, which the path sets, not the device. The noise bench now runs its own .noise at 1 Hz after raising the DC-path resistors a hundredfold and opening the links to the pseudo-resistors (1 nH, raised to 1e15 H). Both would otherwise shunt the summing nodes at 1 Hz: with the resistors raised but the pseudo-resistors still in place, the NMOS cascodes read 2452 nV/rtHz each at X6. A thousandfold rise stopped the operating point from converging at tt. noise_1hz reads 42.9, 38.4, 48.7, 50.1 and 52.3 nV/rtHz at tt, slow, fast, X5 and X6, led by the NMOS cascodes (about 19 nV/rtHz each at X6).
