@@ -2,7 +2,6 @@
 * The deck that includes this drives inp and inn through the electrodes.
 
 .include spice/halec_core.spice
-.include spice/halec_clkgen.spice
 
 * supply
 vsupply vdd 0 {vdd}

@@ -23,7 +23,6 @@ vrst rst_src 0 pwl( 0 {vdd} 61.7u {vdd} 61.7005u {0.9*vdd} 61.7010u {0.8*vdd} 61
 + 150.4035u {0.3*vdd} 150.4040u {0.2*vdd} 150.4045u {0.1*vdd} 150.4050u 0)
 rrst rst_src rst_sum 1k
 
-.include spice/halec_clkgen.spice
 xdut vdd 0 clk_chop chop_en rst_sum phi1 phi1_b phi2 phi2_b dem1 dem1_b dem2 dem2_b halec_clkgen
 
 * chopper gates and wire on the phase lines, demodulator gates on the others
