@@ -31,6 +31,16 @@ build/seq/halec_seq.json: rtl/halec_seq.sv synth/halec_seq.tcl
 build/spice/halec_seq.spice: build/seq/halec_seq.json scripts/seq_to_spice.py
 	$(PYTHON) scripts/seq_to_spice.py $< -o $@
 
+# the same netlist placed and routed by the stock OpenROAD flow, run outside the repository
+export FLOW_HOME ?= /opt/orfs/flow
+SEQ_LAYOUT_WORK ?= $(or $(TMPDIR),/tmp)/halec_seq_layout
+FLOW_FILES := $(addprefix flow/,config.mk halec_seq.sdc dont_touch.tcl halec_seq_pins.tcl corner_slack.tcl run_flow.py)
+
+layout: build/gds/halec_seq.gds
+
+build/gds/halec_seq.gds: build/seq/halec_seq.json $(FLOW_FILES)
+	$(PYTHON) flow/run_flow.py --work $(SEQ_LAYOUT_WORK) --gds $@
+
 # drawn cells of the core: device cells from Magic's generators, wiring by gdstk
 LAYOUT_DEVICES := layout/devices.py
 layout: build/gds/halec_caps.gds build/gds/halec_chop_in.gds build/gds/halec_chop_fb.gds
@@ -106,7 +116,6 @@ logic:
 	$(PYTHON) benches/logic.py --work build/logic
 
 # sequencer through the stock OpenROAD flow, run outside the repository
-export FLOW_HOME ?= /opt/orfs/flow
 FLOW_WORK ?= $(or $(TMPDIR),/tmp)/halec_flow
 
 flow:

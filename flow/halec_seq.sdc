@@ -20,6 +20,12 @@ set_input_delay -max [expr {0.1 * $period_ns}] -clock clk_ref [get_ports en]
 set_input_delay -min 0.0 -clock clk_ref [get_ports en]
 set_input_transition 2.0 [get_ports en]
 
+# The removal check of the clears is waived on en's rising edge, which reaches them with no cell in between.
+# en low holds clk_gated_n low, so the first active edge that can follow en's rise is a rise of clk_ref. At an edge
+# that coincides with en's rise, every register but sync[0] takes its own reset value from D, and sync[0] is the
+# synchroniser's first stage.
+set_false_path -hold -from [get_ports en] -to [get_pins -of_objects [get_cells *] -filter "direction == input && name == RESET_B"]
+
 # outputs into the bias, the clock generator and the pseudo-resistor resets, and ready to the pin
 set_output_delay -max [expr {0.1 * $period_ns}] -clock clk_ref [get_ports {bias_en rst_sum chop_en ready}]
 set_output_delay -min 0.0 -clock clk_ref [get_ports {bias_en rst_sum chop_en ready}]

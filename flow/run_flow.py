@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """halec_seq through the stock OpenROAD flow on sky130hd; prints the worst figures over its slow and fast corners."""
 import argparse
+import collections
 import os
 import re
 import resource
@@ -11,11 +12,20 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
+NETLIST = ROOT / "build" / "seq" / "halec_seq.v"
 DESIGN = "halec_seq"
 PLATFORM = "sky130hd"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 AGREEMENT_NS = 0.01
+
+# cells that the flow adds for the layout alone: no function, no transistor
+PHYSICAL_ONLY = re.compile(r"sky130_fd_sc_hd__(fill|tapvpwrvgnd)_\d+$")
+# schematic port names of the flow's supply nets
+SUPPLY_LABELS = {"VDD": "vdd", "VSS": "vss", "VPWR": "vdd", "VGND": "vss"}
+# metal1 to metal5: pin shapes (datatype 16) and the drawn metal (20) that Magic connects
+METALS = range(68, 73)
+PIN, DRAWN = 16, 20
 
 
 class FlowError(Exception):
@@ -103,6 +113,110 @@ def figures(reports, logs):
             "hold_slack_ns": worst["hold"]}
 
 
+# netlist kept
+def read_netlist(text):
+    """Ports and {instance: (cell, {pin: net})} of a flat structural Verilog module, nets joined by assigns."""
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", text, flags=re.S)
+    identifier = r"(?:\\\S+|[A-Za-z_][\w$]*(?:\s*\[\d+\])?)"
+    body = re.search(r"\bmodule\s+\w+\s*\((.*?)\)\s*;(.*?)\bendmodule\b", text, re.S)
+    if not body:
+        raise FlowError("no module in the netlist")
+    ports = {name.strip() for name in body[1].split(",") if name.strip()}
+    statements = [statement.strip() for statement in body[2].split(";") if statement.strip()]
+
+    joined = {}
+
+    def root(net):
+        while joined.get(net, net) != net:
+            net = joined[net]
+        return net
+
+    def name(net):
+        return re.sub(r"\s+", "", net.strip().lstrip("\\"))
+
+    instances = {}
+    for statement in statements:
+        keyword = statement.split()[0]
+        if keyword in ("input", "output", "inout", "wire"):
+            continue
+        if keyword == "assign":
+            match = re.fullmatch(rf"assign\s+({identifier})\s*=\s*({identifier})", statement)
+            if not match:
+                raise FlowError(f"unparsed assign in the netlist: {statement!r}")
+            joined[root(name(match[1]))] = root(name(match[2]))
+            continue
+        match = re.fullmatch(rf"(\w+)\s+({identifier})\s*\((.*)\)", statement, re.S)
+        if not match:
+            raise FlowError(f"unparsed statement in the netlist: {statement[:60]!r}")
+        connection = r"\.(\w+)\s*\(([^()]*)\)"
+        if not re.fullmatch(rf"\s*(?:{connection}\s*(?:,\s*{connection}\s*)*)?", match[3]):
+            raise FlowError(f"unparsed connections of {name(match[2])} in the netlist")
+        pins = {}
+        for pin, net in re.findall(connection, match[3]):
+            if net.strip():
+                pins[pin] = name(net)
+        instances[name(match[2])] = (match[1], pins)
+    if not instances:
+        raise FlowError("no instance in the netlist")
+    return ports, {instance: (cell, {pin: root(net) for pin, net in pins.items()})
+                   for instance, (cell, pins) in instances.items()}
+
+
+def connectivity(ports, instances):
+    """Each functional instance's pins, each named by the port and pins on its net, so net names do not count."""
+    members = collections.defaultdict(set)
+    for instance, (cell, pins) in instances.items():
+        if PHYSICAL_ONLY.match(cell):
+            continue
+        for pin, net in pins.items():
+            members[net].add(f"{instance}.{pin}")
+    for port in ports:
+        members[port].add(f"port {port}")
+    return {instance: (cell, {pin: frozenset(members[net]) for pin, net in pins.items()})
+            for instance, (cell, pins) in instances.items() if not PHYSICAL_ONLY.match(cell)}
+
+
+def netlist_changes(reference_text, final_text):
+    """What the flow changed in the netlist: added, removed or resized instances and moved pins."""
+    reference = connectivity(*read_netlist(reference_text))
+    final = connectivity(*read_netlist(final_text))
+    changes = [f"added {name} ({final[name][0]})" for name in sorted(set(final) - set(reference))]
+    changes += [f"removed {name} ({reference[name][0]})" for name in sorted(set(reference) - set(final))]
+    for name in sorted(set(reference) & set(final)):
+        (cell, pins), (final_cell, final_pins) = reference[name], final[name]
+        if cell != final_cell:
+            changes.append(f"{name} changed from {cell} to {final_cell}")
+        elif pins != final_pins:
+            changes.append(f"{name} ({cell}) has other connections")
+    return changes
+
+
+# routed layout
+def write_gds(source, target):
+    """The routed GDS with its supply labels renamed to the schematic's ports, and metal drawn under every pin."""
+    import gdstk
+
+    library = gdstk.read_gds(str(source))
+    tops = [cell for cell in library.top_level() if cell.name == DESIGN]
+    if not tops:
+        raise FlowError(f"no top cell {DESIGN} in {source}")
+    renamed = 0
+    for text in tops[0].labels:
+        if text.text in SUPPLY_LABELS:
+            text.text = SUPPLY_LABELS[text.text]
+            renamed += 1
+    if not renamed:
+        raise FlowError(f"no supply label in {source}")
+
+    # The flow's pin shapes reach past the ends of the routed wires (a port of the left edge starts at x = 0,
+    # its wire at 0.46 um), and Magic reads a label there as a net of its own.
+    for polygon in list(tops[0].polygons):
+        if polygon.layer in METALS and polygon.datatype == PIN:
+            tops[0].add(gdstk.Polygon(polygon.points, layer=polygon.layer, datatype=DRAWN))
+    target.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(target))
+
+
 def run_flow(work, cores):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
@@ -110,6 +224,8 @@ def run_flow(work, cores):
     for tool in ("make", "openroad", "yosys"):
         if shutil.which(tool) is None:
             raise FlowError(f"missing tool: {tool}")
+    if not NETLIST.is_file():
+        raise FlowError(f"no netlist {NETLIST}: make seq writes it")
 
     for folder in ("results", "logs", "reports", "objects"):
         shutil.rmtree(work / folder / PLATFORM / DESIGN, ignore_errors=True)
@@ -130,13 +246,20 @@ def main(argv):
                         help="run folder, outside the repository")
     parser.add_argument("--cores", type=int, default=2)
     parser.add_argument("--reports-only", action="store_true", help="read the reports of an earlier run")
+    parser.add_argument("--gds", type=Path, help="where to write the routed GDS")
     args = parser.parse_args(argv)
     work = args.work.resolve()
+    results = work / "results" / PLATFORM / DESIGN / "base"
 
     try:
         if not args.reports_only:
             run_flow(work, args.cores)
         found = figures(work / "reports" / PLATFORM / DESIGN / "base", work / "logs" / PLATFORM / DESIGN / "base")
+        changes = netlist_changes(read_report(NETLIST), read_report(results / "6_final.v"))
+        if changes:
+            raise FlowError(f"the flow changed the netlist of make seq: {'; '.join(changes[:5])}")
+        if args.gds:
+            write_gds(results / "6_final.gds", args.gds)
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1

@@ -92,3 +92,60 @@ def test_all_figures_from_one_run(tmp_path):
 def test_flow_without_its_home_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nokit"))
     assert run_flow.main(["--work", str(tmp_path / "run")]) == 1
+
+
+# netlist kept
+def test_same_netlist_has_no_change():
+    assert run_flow.netlist_changes(text("netlist_seq.v"), text("netlist_final_same.v")) == []
+
+
+def test_resized_cell_is_a_change():
+    assert run_flow.netlist_changes(text("netlist_seq.v"), text("netlist_final_resized.v")) == [
+        "_3_ changed from sky130_fd_sc_hd__buf_2 to sky130_fd_sc_hd__buf_4"]
+
+
+def test_clock_buffer_is_a_change():
+    changes = run_flow.netlist_changes(text("netlist_seq.v"), text("netlist_final_buffered.v"))
+    assert changes == ["added clkbuf_0 (sky130_fd_sc_hd__clkbuf_1)", "_1_ (sky130_fd_sc_hd__nor2b_1) has other connections",
+                       "_2_ (sky130_fd_sc_hd__dfrtn_1) has other connections"]
+
+
+def test_garbled_netlist_fails():
+    with pytest.raises(FlowError, match="unparsed"):
+        run_flow.netlist_changes(text("netlist_seq.v"), text("netlist_final_garbled.v"))
+
+
+def test_netlist_without_module_fails():
+    with pytest.raises(FlowError, match="no module"):
+        run_flow.read_netlist("wire a;\n")
+
+
+# routed layout
+def routed_library(path, top="halec_seq", supply="VDD"):
+    gdstk = pytest.importorskip("gdstk")
+    library = gdstk.Library()
+    cell = library.new_cell(top)
+    cell.add(gdstk.rectangle((0, 30.1), (0.8, 30.4), layer=70, datatype=16))
+    cell.add(gdstk.Label(supply, (40, 38), layer=72, texttype=5))
+    library.write_gds(str(path))
+    return gdstk
+
+
+def test_gds_gets_schematic_supply_names_and_metal_under_pins(tmp_path):
+    gdstk = routed_library(tmp_path / "6_final.gds")
+    run_flow.write_gds(tmp_path / "6_final.gds", tmp_path / "out" / "halec_seq.gds")
+    cell = gdstk.read_gds(str(tmp_path / "out" / "halec_seq.gds")).top_level()[0]
+    assert [label.text for label in cell.labels] == ["vdd"]
+    assert sorted((polygon.layer, polygon.datatype) for polygon in cell.polygons) == [(70, 16), (70, 20)]
+
+
+def test_gds_without_the_top_cell_fails(tmp_path):
+    routed_library(tmp_path / "6_final.gds", top="other")
+    with pytest.raises(FlowError, match="no top cell"):
+        run_flow.write_gds(tmp_path / "6_final.gds", tmp_path / "halec_seq.gds")
+
+
+def test_gds_without_supply_labels_fails(tmp_path):
+    routed_library(tmp_path / "6_final.gds", supply="A")
+    with pytest.raises(FlowError, match="no supply label"):
+        run_flow.write_gds(tmp_path / "6_final.gds", tmp_path / "halec_seq.gds")

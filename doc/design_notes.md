@@ -78,7 +78,15 @@ Each design failure met while building HALEC, with its cause and the fix taken. 
 
 ## Sequencer layout
 
-**Timing-driven placement stopped on ready's load.** With the 5 pF that the benches hang on ready, the stock flow's timing-driven global placement stopped with RSZ-2008 while rebuffering the ready net. flow/config.mk turns timing-driven placement off (GPL_TIMING_DRIVEN = 0). At a 30.5 us period it had nothing to gain, and the flow's repair_design still buffers ready after placement.
+**Timing-driven placement stopped on ready's load.** With the 5 pF that the benches hang on ready, the stock flow's timing-driven global placement stopped with RSZ-2008 while rebuffering the ready net. flow/config.mk turns timing-driven placement off (GPL_TIMING_DRIVEN = 0). At a 30.5 us period it had nothing to gain.
+
+The flow now places and routes the netlist of `make seq`, the one that the SPICE benches simulate, instead of synthesising rtl/halec_seq.sv on its own. Every instance and net is dont_touch and the buffering, resizing and antenna steps are off, so ready keeps the buf_2 of synth/halec_seq.tcl and clk_ref still reaches one NOR2B alone. flow/run_flow.py compares the final netlist with the one it was given, net by net and without the filler and tap cells, and fails on any change. The routed GDS matches build/spice/halec_seq.spice in LVS (`signoff extract signoff/halec_core.toml halec_seq`).
+
+**CTS refused by dont_touch.** Clock tree synthesis traced clk_ref through the clock gate, tried to buffer clk_gated_n and stopped with ODB-0370 (a term of a dont_touch instance). CTS_ARGS names clk_ref as the only root, and a root with one sink is skipped, so the nine flip-flops keep the single clk_gated_n net.
+
+**Removal of the clears.** With no port buffer on en, the slow corner's removal check from en to the flip-flops' RESET_B read -2.2 ns (2 ns input slew, 1.96 ns of removal time). The check guards an active edge that coincides with the clear's release, and en low holds clk_gated_n low, so at such an edge every register but sync[0] takes its reset value from D. flow/halec_seq.sdc waives the hold side of en to RESET_B with that reason, and the worst hold slack is 0.088 ns (flip-flop to flip-flop, fast).
+
+**Labels off the wire.** The flow's GDS draws each port's pin shape (datatype 16) from the die edge, while the routed wire (datatype 20) starts 0.46 um inside, and Magic read each signal label as a net of its own (the ports lacked all their gates in LVS). run_flow.py --gds draws metal under every pin shape of the top cell and renames the supply labels VDD and VSS to vdd and vss.
 
 ## Real-number model
 
