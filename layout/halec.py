@@ -1,0 +1,453 @@
+"""halec: the core, the bias, the clock generator, the en filter, the sequencer and the en keeper as one macro."""
+
+import argparse
+import re
+from pathlib import Path
+
+import gdstk
+
+import devices as dev
+from devices import MET1, MET2, MET3, MET4, MET5, NWELL, VIA1, VIA2, VIA3, VIA4, Rect, cut, label, rect, via_array
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build" / "gds"
+SPICE = ROOT / "spice"
+SEQ_SPICE = ROOT / "build" / "spice" / "halec_seq.spice"
+
+METALS = {layer[0]: layer for layer in (MET1, MET2, MET3, MET4, MET5)}
+TAP, LICON, LI, MCON, PSDM = (65, 44), (66, 44), (67, 20), (67, 44), (94, 20)
+BOUNDARY = (235, 4)
+
+# Slots for the blocks still being drawn (width, height); a block is placed from its GDS once that exists.
+SLOTS = {"halec_bias": (150.0, 150.0), "halec_deglitch": (100.0, 60.0), "halec_clkgen": (100.0, 60.0)}
+DIGITAL = ["halec_deglitch", "keeper", "halec_seq", "halec_clkgen"]
+
+LINE = 0.5          # metal2 tracks
+STUB = 0.4          # metal3 stubs
+PITCH = 1.2
+GAP = 3.0           # between blocks, lanes and straps
+RING_EDGE = 0.5
+RING_WIDTH = 4.0
+RING_GAP = 2.0
+STRAP_WIDTH = 3.0
+EDGE_PIN = 1.0      # a pin's metal runs at least this far in from the macro's edge
+
+# C0, the channel under the blocks, from the top down: the bias lines nearest the core, then the digital lines.
+# The phases climb a lane beside the core into C1, the channel over it, and enter the core from the left.
+TRACKS = ["vcm_in", "vcm_out", "ib_tail", "ib_pcas", "ib_sink", "ib_ncas", "ib_stage2", "ib_cmfb", "bias_en_b",
+          "rst_sum", "bias_en", "dem1", "dem1_b", "dem2", "dem2_b", "phi1", "phi1_b", "phi2", "phi2_b", "chop_en",
+          "en_clean", "en", "clk_ref", "clk_chop", "ready"]
+PHASES = ["phi1", "phi1_b", "phi2", "phi2_b"]
+BOTTOM_PINS = ["en", "clk_chop", "clk_ref", "ready"]
+TOP_PINS = ["inp", "inn", "outp", "outn"]
+
+# The digital blocks sit inside a p-tap ring tied to vss, this far from it.
+GUARD_WIDTH = 0.8
+GUARD_CLEAR = 2.5
+
+
+# schematic
+def subckt_ports(path, name):
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    match = re.search(rf"^\.subckt\s+{name}\s+([^\n]*)", text, re.M | re.I)
+    if not match:
+        raise RuntimeError(f"no subcircuit {name} in {path}")
+    return [field for field in match[1].split() if "=" not in field]
+
+
+def instance_nets():
+    """{cell: {port: net}} for every block of spice/halec.spice."""
+    text = re.sub(r"\n\+", " ", (SPICE / "halec.spice").read_text())
+    nets = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("x") or not fields[-1].startswith("halec_"):
+            continue
+        cell = fields[-1]
+        source = SEQ_SPICE if cell == "halec_seq" else SPICE / f"{cell}.spice"
+        ports = subckt_ports(source, cell)
+        if len(ports) != len(fields) - 2:
+            raise RuntimeError(f"{fields[0]} has {len(fields) - 2} nets, {cell} {len(ports)} ports")
+        nets[cell] = dict(zip(ports, fields[1:-1]))
+    return nets
+
+
+# blocks
+class Block:
+    """A block's GDS: its cells, outline and ports (label point and the metal under it)."""
+
+    def __init__(self, name, path):
+        library = gdstk.read_gds(str(path))
+        self.name = name
+        self.cells = library.cells
+        self.cell = next(cell for cell in library.cells if cell.name == name)
+        (x0, y0), (x1, y1) = self.cell.bounding_box()
+        self.bbox = Rect(x0, y0, x1, y1)
+        flat = self.cell.copy(f"{name}_ports").flatten()
+        self.ports = {}
+        for text in self.cell.labels:
+            if text.layer not in METALS or text.texttype != 5:
+                continue
+            metal = METALS[text.layer]
+            shapes = [polygon for polygon in flat.polygons
+                      if (polygon.layer, polygon.datatype) == metal and polygon.contain(text.origin)]
+            if not shapes:
+                raise RuntimeError(f"{name}: label {text.text} lies on no {metal} shape")
+            self.ports.setdefault(text.text, []).append((metal, text.origin))
+
+
+class Placed:
+    def __init__(self, top, block, left, bottom):
+        self.block = block
+        self.dx, self.dy = left - block.bbox.x0, bottom - block.bbox.y0
+        top.add(gdstk.Reference(block.cell, (self.dx, self.dy)))
+        self.bbox = block.bbox.moved(self.dx, self.dy)
+
+    def ports(self):
+        for name, entries in self.block.ports.items():
+            for metal, (x, y) in entries:
+                yield name, metal, x + self.dx, y + self.dy
+
+    def side(self, x, y):
+        box = self.bbox
+        distances = {"bottom": y - box.y0, "top": box.y1 - y, "left": x - box.x0, "right": box.x1 - x}
+        return next((side for side, distance in distances.items() if distance < 1.0), "inside")
+
+
+class Keeper:
+    """The weak pull-down on en: an inverter of two minimum devices and a long NMOS keeper, in one row."""
+
+    def __init__(self):
+        self.cell = gdstk.Cell("halec_en_keeper")
+        nfet = dev.mosfet("nfet_01v8", 0.42, 1, guard_metal="bottom")
+        keep = dev.mosfet("nfet_01v8", 0.42, 8, guard_metal="bottom")
+        pfet = dev.mosfet("pfet_01v8", 0.42, 1, guard_metal="bottom")
+        x = 0.0
+        placed = []
+        for device in (nfet, keep, pfet):
+            placed.append(device.place(self.cell, x - device.bbox.x0, -device.bbox.y0))
+            x += device.bbox.width + 2.0
+        inv_n, keeper, inv_p = placed
+        p_box = inv_p["bbox"]
+        rect(self.cell, NWELL, p_box.x0, p_box.y0, p_box.x1, p_box.y1)
+        self.cells = [self.cell] + [device.cell for device in (nfet, keep, pfet)]
+
+        # en and en_b on metal3 above the row
+        row_top = max(p["bbox"].y1 for p in placed)
+        bus = {"en_b": row_top + 1.0, "en": row_top + 1.0 + PITCH}
+        left, right = placed[0]["bbox"].x0, placed[-1]["bbox"].x1
+        for y in bus.values():
+            rect(self.cell, MET3, left, y - LINE / 2, right, y + LINE / 2)
+
+        def up(point_x, point_y, net):
+            cut(self.cell, VIA1, point_x, point_y)
+            rect(self.cell, MET2, point_x - 0.14, point_y - 0.1, point_x + 0.14, bus[net] + 0.1)
+            cut(self.cell, VIA2, point_x, bus[net])
+
+        def down(terminals, strip):
+            guard = terminals["guard"]
+            y_via = strip.y0 + 0.16
+            cut(self.cell, VIA1, strip.cx, y_via)
+            cut(self.cell, VIA1, strip.cx, guard.cy, along="x")
+            rect(self.cell, MET2, strip.cx - 0.14, guard.cy - 0.1, strip.cx + 0.14, y_via + 0.1)
+
+        # The generator's gate pads are under the metal1 minimum area (met1.6), so the top one is lengthened.
+        for terminals, gate, drain in ((inv_n, "en", "en_b"), (keeper, "en_b", "en"), (inv_p, "en", "en_b")):
+            pad = terminals["gate_top"]
+            rect(self.cell, MET1, pad.x0, pad.y0, pad.x1, pad.y0 + 0.32)
+            up(pad.cx, pad.y0 + 0.16, gate)
+            strip = terminals["drain"]
+            up(strip.cx, strip.y1 - 0.16, drain)
+            down(terminals, terminals["source"])
+
+        # ports on the bottom edge: en from its bus, vss and vdd from the guard rings
+        bottom = min(p["bbox"].y0 for p in placed) - 1.0
+        en_x = left - 1.0
+        rect(self.cell, MET3, en_x - STUB / 2, bottom, en_x + STUB / 2, bus["en"] + LINE / 2)
+        rect(self.cell, MET3, en_x - STUB / 2, bus["en"] - LINE / 2, left, bus["en"] + LINE / 2)
+        ports = {"en": [(MET3, (en_x, bottom + 0.3))]}
+        for terminals, net in ((inv_n, "vss"), (inv_p, "vdd")):
+            guard = terminals["guard"]
+            x = guard.x0 + 0.5
+            cut(self.cell, VIA1, x, guard.cy, along="x")
+            cut(self.cell, VIA2, x, guard.cy, along="x")
+            rect(self.cell, MET3, x - STUB / 2, bottom, x + STUB / 2, guard.cy + 0.2)
+            ports[net] = [(MET3, (x, bottom + 0.3))]
+        rect(self.cell, MET1, inv_n["guard"].x0, inv_n["guard"].y0, keeper["guard"].x1, inv_n["guard"].y1)
+        self.name = "keeper"
+        (x0, y0), (x1, y1) = self.cell.bounding_box()
+        self.bbox = Rect(x0, min(y0, bottom), x1, y1)
+        self.ports = ports
+
+
+# drawing helpers
+class Wiring:
+    def __init__(self, top):
+        self.top = top
+        self.verticals = []   # metal3: (net, x, y0, y1)
+
+    def h(self, layer, y, x0, x1, width=LINE):
+        x0, x1 = sorted((x0, x1))
+        rect(self.top, layer, x0 - width / 2, y - width / 2, x1 + width / 2, y + width / 2)
+
+    def v3(self, net, x, y0, y1, width=STUB):
+        y0, y1 = sorted((y0, y1))
+        for other, ox, oy0, oy1 in self.verticals:
+            if other != net and oy0 < y1 + 0.5 and y0 < oy1 + 0.5 and abs(ox - x) < width + 0.35:
+                raise RuntimeError(f"metal3 of {net} at x = {x:.2f} runs into {other} at x = {ox:.2f}")
+        self.verticals.append((net, x, y0, y1))
+        rect(self.top, MET3, x - width / 2, y0 - 0.2, x + width / 2, y1 + 0.2)
+
+    def free_x(self, desired, y0, y1, step=0.5):
+        for offset in range(200):
+            for x in (desired + offset * step, desired - offset * step):
+                if all(not (oy0 < y1 + 0.5 and y0 < oy1 + 0.5 and abs(ox - x) < STUB + 0.6)
+                       for _, ox, oy0, oy1 in self.verticals):
+                    return x
+        raise RuntimeError(f"no free column near x = {desired:.2f}")
+
+    def stack(self, x, y, low, high):
+        """Vias from metal `low` up to metal `high` (2 to 5) at one point."""
+        for via, level in ((VIA1, 1), (VIA2, 2), (VIA3, 3)):
+            if low <= level < high:
+                cut(self.top, via, x, y)
+        if low <= 4 < high:
+            via_array(self.top, VIA4, x - 0.8, y - 0.8, x + 0.8, y + 0.8)
+
+
+def guard_ring(cell, box):
+    """A p-tap ring with its contacts, local interconnect and metal1, inside box."""
+    w = GUARD_WIDTH
+    sides = [Rect(box.x0, box.y0, box.x1, box.y0 + w), Rect(box.x0, box.y1 - w, box.x1, box.y1),
+             Rect(box.x0, box.y0, box.x0 + w, box.y1), Rect(box.x1 - w, box.y0, box.x1, box.y1)]
+    for side in sides:
+        rect(cell, TAP, side.x0, side.y0, side.x1, side.y1)
+        rect(cell, PSDM, side.x0 - 0.125, side.y0 - 0.125, side.x1 + 0.125, side.y1 + 0.125)
+        rect(cell, LI, side.x0, side.y0, side.x1, side.y1)
+        rect(cell, MET1, side.x0, side.y0, side.x1, side.y1)
+        horizontal = side.width > side.height
+        length = side.width if horizontal else side.height
+        for cut_layer, size, space in ((LICON, 0.17, 0.34), (MCON, 0.17, 0.34)):
+            count = int((length - 2 * w) // (size + space))
+            for index in range(count):
+                along = w + index * (size + space)
+                if horizontal:
+                    x, y = side.x0 + along, side.cy - size / 2
+                else:
+                    x, y = side.cx - size / 2, side.y0 + along
+                rect(cell, cut_layer, x, y, x + size, y + size)
+
+
+def build():
+    nets = instance_nets()
+    top = gdstk.Cell("halec")
+    wiring = Wiring(top)
+    library_cells = []
+
+    blocks = {}
+    for name in ["halec_core", "halec_seq", *SLOTS]:
+        path = GDS / f"{name}.gds"
+        if path.is_file():
+            blocks[name] = Block(name, path)
+            library_cells += blocks[name].cells
+        elif name not in SLOTS:
+            raise RuntimeError(f"missing {path}")
+    keeper = Keeper()
+    library_cells += keeper.cells
+    net_of = {name: nets[name] for name in blocks}
+    net_of["keeper"] = {"en": "en", "vdd": "vdd", "vss": "vss"}
+    blocks["keeper"] = keeper
+
+    # rings and channel C0
+    vss_ring = RING_EDGE
+    vdd_ring = RING_EDGE + RING_WIDTH + RING_GAP
+    inner = vdd_ring + RING_WIDTH
+    used = [net for net in TRACKS if any(net in net_of[name].values() for name in net_of)]
+    track_y = {net: inner + GAP + (len(used) - 1 - index) * PITCH for index, net in enumerate(used)}
+    row_y = max(track_y.values()) + LINE / 2 + GAP
+    digital_y = row_y + GAP + GUARD_WIDTH + GUARD_CLEAR
+
+    # left lane for the phases, the core, the phase lane beside it and a strap pair
+    left_lane = {net: inner + GAP + index * PITCH for index, net in enumerate(PHASES)}
+    core = Placed(top, blocks["halec_core"], max(left_lane.values()) + GAP, row_y)
+    up_lane = {net: core.bbox.x1 + GAP + index * PITCH for index, net in enumerate(PHASES)}
+    straps = [max(up_lane.values()) + GAP]
+    x = straps[-1] + 2 * STRAP_WIDTH + GAP + GAP
+
+    # bias, then the digital row inside its guard ring
+    placed = {"halec_core": core}
+    slot_boxes = {}
+    width, height = SLOTS["halec_bias"] if "halec_bias" not in blocks else (blocks["halec_bias"].bbox.width,
+                                                                           blocks["halec_bias"].bbox.height)
+    slot_boxes["halec_bias"] = Rect(x, row_y, x + width, row_y + height)
+    x += width + GAP
+    straps.append(x)
+    x += 2 * STRAP_WIDTH + GAP + GAP
+    guard = [x, row_y + GAP]
+    x += GUARD_WIDTH + GUARD_CLEAR
+    for name in DIGITAL:
+        if name in SLOTS and name not in blocks:
+            width, height = SLOTS[name]
+        else:
+            width, height = blocks[name].bbox.width, blocks[name].bbox.height
+        slot_boxes[name] = Rect(x, digital_y, x + width, digital_y + height)
+        x += width + GAP
+        if name == "halec_seq":
+            straps.append(x)
+            x += 2 * STRAP_WIDTH + GAP + GAP
+    x += GUARD_CLEAR - GAP
+    guard_top = max(box.y1 for box in slot_boxes.values() if box.y0 == digital_y) + GUARD_CLEAR + GUARD_WIDTH
+    guard_box = Rect(guard[0], guard[1], x + GUARD_WIDTH, guard_top)
+    guard_ring(top, guard_box)
+    x += GUARD_WIDTH + GAP
+
+    for name, box in slot_boxes.items():
+        if name in blocks:
+            placed[name] = Placed(top, blocks[name], box.x0, box.y0)
+
+    # channel C1 over the core and the outline
+    c1_y = {net: core.bbox.y1 + GAP + index * PITCH for index, net in enumerate(PHASES)}
+    ring_top = max(c1_y.values()) + LINE / 2 + GAP
+    macro = Rect(0, 0, x + RING_WIDTH * 2 + RING_GAP + RING_EDGE, ring_top + 2 * RING_WIDTH + RING_GAP + RING_EDGE)
+    rect(top, BOUNDARY, macro.x0, macro.y0, macro.x1, macro.y1)
+
+    # supply rings: metal5 along the bottom and top, metal4 up the sides, via4 where they meet
+    ring_y = {}
+    for net, offset in (("vss", vss_ring), ("vdd", vdd_ring)):
+        box = Rect(offset, offset, macro.x1 - offset, macro.y1 - offset)
+        bottom = Rect(box.x0, box.y0, box.x1, box.y0 + RING_WIDTH)
+        top_bar = Rect(box.x0, box.y1 - RING_WIDTH, box.x1, box.y1)
+        ring_y[net] = (bottom.cy, top_bar.cy)
+        for bar in (bottom, top_bar):
+            rect(top, MET5, bar.x0, bar.y0, bar.x1, bar.y1)
+        for side_x in (box.x0, box.x1 - RING_WIDTH):
+            rect(top, MET4, side_x, box.y0, side_x + RING_WIDTH, box.y1)
+            for bar in (bottom, top_bar):
+                via_array(top, VIA4, side_x, bar.y0, side_x + RING_WIDTH, bar.y1)
+        label(top, MET5, net, bottom.cx, bottom.cy)
+
+    # straps: a vss and a vdd column of metal4 from ring to ring
+    strap_x = {}
+    for index, left in enumerate(straps):
+        for net, x0 in (("vss", left), ("vdd", left + STRAP_WIDTH + GAP)):
+            offset = vss_ring if net == "vss" else vdd_ring
+            rect(top, MET4, x0, offset, x0 + STRAP_WIDTH, macro.y1 - offset)
+            for y in ring_y[net]:
+                via_array(top, VIA4, x0, y - RING_WIDTH / 2, x0 + STRAP_WIDTH, y + RING_WIDTH / 2)
+            strap_x[(index, net)] = x0 + STRAP_WIDTH / 2
+
+    # block ports
+    track_ends = {net: [] for net in used}
+    pins = {}
+    for name, block in placed.items():
+        for port, metal, px, py in block.ports():
+            net = net_of[name].get(port)
+            if net is None:
+                raise RuntimeError(f"{name} labels {port}, which halec.spice does not connect")
+            side = block.side(px, py)
+            if metal == MET5 and net in ("vdd", "vss"):
+                continue
+            if side == "inside" and net in ("sump", "sumn"):
+                continue
+            if side == "top":
+                if net not in TOP_PINS:
+                    raise RuntimeError(f"{name} has {port} on its top edge")
+                wiring.v3(net, px, py, macro.y1 - 0.2)
+                label(top, MET3, net, px, macro.y1 - 0.3)
+                pins[net] = (px, macro.y1)
+                continue
+            if side == "left" and net in PHASES:
+                continue
+            if side != "bottom":
+                raise RuntimeError(f"{name}: port {port} is on its {side} side, not its bottom edge")
+            if metal == MET2:
+                cut(top, VIA2, px, py)
+            elif metal != MET3:
+                raise RuntimeError(f"{name}: port {port} is on {metal}, not metal2 or metal3")
+            if net in ("vdd", "vss"):
+                y = ring_y[net][0]
+                wiring.v3(net, px, y, py)
+                wiring.stack(px, y, 3, 5)
+                continue
+            wiring.v3(net, px, track_y[net], py)
+            cut(top, VIA2, px, track_y[net], along="x")
+            track_ends[net].append(px)
+
+    # the core's phases: C0 to the lane beside the core, up to C1, over the core and down its left side
+    for net in PHASES:
+        port_y = [py for port, metal, px, py in core.ports() if net_of["halec_core"].get(port) == net]
+        core_x = [px for port, metal, px, py in core.ports() if net_of["halec_core"].get(port) == net][0]
+        wiring.v3(net, up_lane[net], track_y[net], c1_y[net])
+        cut(top, VIA2, up_lane[net], track_y[net], along="x")
+        cut(top, VIA2, up_lane[net], c1_y[net], along="x")
+        track_ends[net].append(up_lane[net])
+        wiring.h(MET2, c1_y[net], left_lane[net], up_lane[net])
+        wiring.v3(net, left_lane[net], port_y[0], c1_y[net])
+        cut(top, VIA2, left_lane[net], c1_y[net], along="x")
+        cut(top, VIA2, left_lane[net], port_y[0], along="x")
+        wiring.h(MET2, port_y[0], left_lane[net], core_x, width=0.3)
+
+    # digital pins on the bottom edge, each beside the block port it feeds
+    for net in BOTTOM_PINS:
+        if net not in track_ends or not track_ends[net]:
+            continue
+        px = wiring.free_x(max(track_ends[net]) + 1.5, 0, track_y[net])
+        wiring.v3(net, px, 0.2, track_y[net])
+        cut(top, VIA2, px, track_y[net], along="x")
+        track_ends[net].append(px)
+        label(top, MET3, net, px, 0.3)
+        pins[net] = (px, 0.0)
+
+    for net, xs in track_ends.items():
+        if len(xs) > 1:
+            wiring.h(MET2, track_y[net], min(xs), max(xs))
+
+    # sequencer supply: its metal5 straps run right onto the strap pair beside it
+    if "halec_seq" in placed:
+        seq = placed["halec_seq"]
+        pair = straps.index(min(s for s in straps if s > seq.bbox.x1))
+        labelled = {round(py, 2): net for net, metal, px, py in seq.ports() if metal == MET5}
+        pitch = 2 * abs(min(labelled) - max(labelled))
+        for polygon in seq.block.cell.polygons:
+            if (polygon.layer, polygon.datatype) != MET5:
+                continue
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            cy = (y0 + y1) / 2 + seq.dy
+            net = next(labelled[key] for key in labelled if abs((cy - key) / pitch - round((cy - key) / pitch)) < 0.01)
+            target = strap_x[(pair, net)]
+            other = strap_x[(pair, "vdd" if net == "vss" else "vss")]
+            rect(top, MET5, x1 + seq.dx - 0.5, y0 + seq.dy, max(target, other) + STRAP_WIDTH / 2, y1 + seq.dy)
+            via_array(top, VIA4, target - STRAP_WIDTH / 2, y0 + seq.dy, target + STRAP_WIDTH / 2, y1 + seq.dy)
+
+    # guard ring to vss at its lower left corner
+    gx, gy = guard_box.x0 + GUARD_WIDTH / 2 + 1.0, guard_box.y0 + GUARD_WIDTH / 2
+    gx = wiring.free_x(gx, ring_y["vss"][0], gy)
+    cut(top, VIA1, gx, gy, along="x")
+    cut(top, VIA2, gx, gy, along="x")
+    wiring.v3("vss", gx, ring_y["vss"][0], gy)
+    wiring.stack(gx, ring_y["vss"][0], 3, 5)
+
+    return top, library_cells, macro, placed, slot_boxes, pins
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("-o", "--out", default=str(GDS / "halec.gds"))
+    args = parser.parse_args()
+    top, cells, macro, placed, slots, pins = build()
+    library = gdstk.Library("halec")
+    library.add(top)
+    names = {"halec"}
+    for cell in cells:
+        if cell.name not in names:
+            names.add(cell.name)
+            library.add(cell)
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(args.out)
+    missing = [name for name in SLOTS if name not in placed]
+    print(f"halec: {macro.width:.1f} x {macro.height:.1f} um, {len(pins)} signal pins"
+          + (f", slots left empty for {', '.join(missing)}" if missing else ""))
+
+
+if __name__ == "__main__":
+    main()
