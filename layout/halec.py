@@ -7,7 +7,7 @@ from pathlib import Path
 import gdstk
 
 import devices as dev
-from devices import MET1, MET2, MET3, MET4, MET5, NWELL, VIA1, VIA2, VIA3, VIA4, Rect, cut, label, rect, via_array
+from devices import MET1, MET2, MET3, MET4, MET5, NWELL, VIA1, VIA2, VIA3, VIA4, Rect, label, rect, via_array
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds"
@@ -44,6 +44,15 @@ TOP_PINS = ["inp", "inn", "outp", "outn"]
 # The digital blocks sit inside a p-tap ring tied to vss, this far from it.
 GUARD_WIDTH = 0.8
 GUARD_CLEAR = 2.5
+
+
+def snap(value):
+    """Onto the 5 nm grid, so that a cut centred there keeps its exact size."""
+    return round(value * 200) / 200
+
+
+def cut(cell, via, x, y, along="y"):
+    dev.cut(cell, via, snap(x), snap(y), along)
 
 
 # schematic
@@ -99,7 +108,7 @@ class Block:
 class Placed:
     def __init__(self, top, block, left, bottom):
         self.block = block
-        self.dx, self.dy = left - block.bbox.x0, bottom - block.bbox.y0
+        self.dx, self.dy = snap(left - block.bbox.x0), snap(bottom - block.bbox.y0)
         top.add(gdstk.Reference(block.cell, (self.dx, self.dy)))
         self.bbox = block.bbox.moved(self.dx, self.dy)
 
@@ -125,7 +134,7 @@ class Keeper:
         x = 0.0
         placed = []
         for device in (nfet, keep, pfet):
-            placed.append(device.place(self.cell, x - device.bbox.x0, -device.bbox.y0))
+            placed.append(device.place(self.cell, snap(x - device.bbox.x0), snap(-device.bbox.y0)))
             x += device.bbox.width + 2.0
         inv_n, keeper, inv_p = placed
         p_box = inv_p["bbox"]
@@ -168,7 +177,7 @@ class Keeper:
         ports = {"en": [(MET3, (en_x, bottom + 0.3))]}
         for terminals, net in ((inv_n, "vss"), (inv_p, "vdd")):
             guard = terminals["guard"]
-            x = guard.x0 + 0.5
+            x = guard.x1 - 0.5
             cut(self.cell, VIA1, x, guard.cy, along="x")
             cut(self.cell, VIA2, x, guard.cy, along="x")
             rect(self.cell, MET3, x - STUB / 2, bottom, x + STUB / 2, guard.cy + 0.2)
