@@ -8,7 +8,7 @@ LIMITS := $(wildcard signoff/*.limits.toml)
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all deps gmid seq layout merged kitcells build test signoff pending check demo plots crossings clean \
-	logic flow model model-params records static_plots offset_plot datasheet
+	logic flow model model-params records static_plots offset_plot datasheet views integration
 
 all: build
 
@@ -31,9 +31,10 @@ build/seq/halec_seq.json: rtl/halec_seq.sv synth/halec_seq.tcl
 build/spice/halec_seq.spice: build/seq/halec_seq.json scripts/seq_to_spice.py
 	$(PYTHON) scripts/seq_to_spice.py $< -o $@
 
-# the same netlist placed and routed by the stock OpenROAD flow, run outside the repository
+# the same netlist placed and routed by the stock OpenROAD flow, in build/ so that copies of the project never share
+# a run folder
 export FLOW_HOME ?= /opt/orfs/flow
-SEQ_LAYOUT_WORK ?= $(or $(TMPDIR),/tmp)/halec_seq_layout
+SEQ_LAYOUT_WORK ?= $(CURDIR)/build/seq/flow
 FLOW_FILES := $(addprefix flow/,config.mk halec_seq.sdc dont_touch.tcl halec_seq_pins.tcl corner_slack.tcl run_flow.py)
 
 layout: build/gds/halec_seq.gds
@@ -78,7 +79,7 @@ build/kitcells/%.spice: scripts/merge_fingers.py signoff/halec_blocks.toml
 	$(SIGNOFF) extract signoff/halec_blocks.toml $*
 	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice --parallel -o $@
 
-build: gmid seq layout merged kitcells
+build: gmid seq layout merged kitcells views
 
 # drawn blocks: the kit's device generators in Magic, placed and wired by gdstk
 OTA_DEVICES := layout/ota_devices.py
@@ -107,6 +108,33 @@ layout: build/gds/halec_core.gds
 
 build/gds/halec_core.gds: layout/halec_core.py $(LAYOUT_DEVICES) $(CORE_LEAVES)
 	cd layout && $(PYTHON) halec_core.py -o ../$@
+
+# the macro: the core, the routed sequencer and the blocks drawn so far as instances, with rings, straps and pins
+MACRO_BLOCKS := build/gds/halec_core.gds build/gds/halec_seq.gds \
+	$(wildcard build/gds/halec_bias.gds build/gds/halec_clkgen.gds build/gds/halec_deglitch.gds)
+
+layout: build/gds/halec.gds
+
+build/gds/halec.gds: layout/halec.py $(LAYOUT_DEVICES) spice/halec.spice $(MACRO_BLOCKS)
+	cd layout && $(PYTHON) halec.py -o ../$@
+
+doc/halec.png: build/gds/halec.gds layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py --instances --width 12 $< $@
+
+# the macro's LEF abstract and blackbox Verilog for the integrator, generated into build/
+views: build/lef/halec.lef build/verilog/halec.v
+
+build/lef/halec.lef: build/gds/halec.gds scripts/halec_views.py spice/halec.spice
+	$(PYTHON) scripts/halec_views.py $< --lef $@ --verilog build/verilog/halec.v
+
+build/verilog/halec.v: build/lef/halec.lef
+
+# an integrator's check, outside CI: a small top placed and routed with halec as a hard macro, run outside the
+# repository
+INTEGRATION_WORK ?= $(or $(TMPDIR),/tmp)/halec_integration
+
+integration: views
+	$(PYTHON) tests/integration/run_integration.py --work $(INTEGRATION_WORK)
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -153,7 +181,7 @@ model-params: merged kitcells
 	cp build/signoff/halec.sim.model/spec/model/tt/halec_params.txt model/params_tt.txt
 
 # the committed plots, from the demo run, the drawn cells, the static sweep and the mismatch run
-plots: demo doc/halec_caps.png static_plots offset_plot
+plots: demo doc/halec_caps.png doc/halec.png static_plots offset_plot
 	cp build/function_tt.png doc/function_tt.png
 
 # gain and input noise of the static core at tt, outside CI: its own configuration on signoff/halec.toml's cells

@@ -38,7 +38,7 @@ TRACKS = ["vcm_in", "vcm_out", "ib_tail", "ib_pcas", "ib_sink", "ib_ncas", "ib_s
           "rst_sum", "bias_en", "dem1", "dem1_b", "dem2", "dem2_b", "phi1", "phi1_b", "phi2", "phi2_b", "chop_en",
           "en_clean", "en", "clk_ref", "clk_chop", "ready"]
 PHASES = ["phi1", "phi1_b", "phi2", "phi2_b"]
-BOTTOM_PINS = ["en", "clk_chop", "clk_ref", "ready"]
+BOTTOM_PINS = {"en": "halec_deglitch", "clk_chop": "halec_clkgen", "clk_ref": "halec_seq", "ready": "halec_seq"}
 TOP_PINS = ["inp", "inn", "outp", "outn"]
 
 # The digital blocks sit inside a p-tap ring tied to vss, this far from it.
@@ -271,7 +271,7 @@ def build():
     vss_ring = RING_EDGE
     vdd_ring = RING_EDGE + RING_WIDTH + RING_GAP
     inner = vdd_ring + RING_WIDTH
-    used = [net for net in TRACKS if any(net in net_of[name].values() for name in net_of)]
+    used = [net for net in TRACKS if net in BOTTOM_PINS or any(net in net_of[name].values() for name in net_of)]
     track_y = {net: inner + GAP + (len(used) - 1 - index) * PITCH for index, net in enumerate(used)}
     row_y = max(track_y.values()) + LINE / 2 + GAP
     digital_y = row_y + GAP + GUARD_WIDTH + GUARD_CLEAR
@@ -396,11 +396,10 @@ def build():
         cut(top, VIA2, left_lane[net], port_y[0], along="x")
         wiring.h(MET2, port_y[0], left_lane[net], core_x, width=0.3)
 
-    # digital pins on the bottom edge, each beside the block port it feeds
-    for net in BOTTOM_PINS:
-        if net not in track_ends or not track_ends[net]:
-            continue
-        px = wiring.free_x(max(track_ends[net]) + 1.5, 0, track_y[net])
+    # digital pins on the bottom edge, each beside the block port it feeds or at the left of its block's slot
+    for net, block in BOTTOM_PINS.items():
+        desired = max(track_ends[net]) + 1.5 if track_ends[net] else slot_boxes[block].x0 + 2.0
+        px = wiring.free_x(desired, 0, track_y[net])
         wiring.v3(net, px, 0.2, track_y[net])
         cut(top, VIA2, px, track_y[net], along="x")
         track_ends[net].append(px)

@@ -22,6 +22,5 @@ xcore vdd vss inp inn outp outn phi1 phi1_b phi2 phi2_b dem1 dem1_b dem2 dem2_b
 xpd_inv_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum width, slow inverter
 xpd_inv_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum width, slow inverter
 xpd_keep en en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ long: a driver overrides it with a few uA
-cwire_en en vss 20f
 
 .ends halec
