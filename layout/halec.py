@@ -7,7 +7,8 @@ from pathlib import Path
 import gdstk
 
 import devices as dev
-from devices import MET1, MET2, MET3, MET4, MET5, NWELL, VIA1, VIA2, VIA3, VIA4, Rect, label, rect, via_array
+from devices import (LI, LICON, MCON, MET1, MET2, MET3, MET4, MET5, NWELL, TAP, VIA1, VIA2, VIA3, VIA4, Rect, label,
+                     rect, via_array)
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds"
@@ -15,7 +16,7 @@ SPICE = ROOT / "spice"
 SEQ_SPICE = ROOT / "build" / "spice" / "halec_seq.spice"
 
 METALS = {layer[0]: layer for layer in (MET1, MET2, MET3, MET4, MET5)}
-TAP, LICON, LI, MCON, PSDM = (65, 44), (66, 44), (67, 20), (67, 44), (94, 20)
+PSDM = (94, 20)
 BOUNDARY = (235, 4)
 
 # Slots for the blocks still being drawn (width, height); a block is placed from its GDS once that exists.
@@ -46,13 +47,9 @@ GUARD_WIDTH = 0.8
 GUARD_CLEAR = 2.5
 
 
-def snap(value):
-    """Onto the 5 nm grid, so that a cut centred there keeps its exact size."""
-    return round(value * 200) / 200
-
-
 def cut(cell, via, x, y, along="y"):
-    dev.cut(cell, via, snap(x), snap(y), along)
+    """A cut centred on the 5 nm grid, so that it keeps its exact size."""
+    dev.cut(cell, via, dev.snap(x), dev.snap(y), along)
 
 
 # schematic
@@ -108,7 +105,7 @@ class Block:
 class Placed:
     def __init__(self, top, block, left, bottom):
         self.block = block
-        self.dx, self.dy = snap(left - block.bbox.x0), snap(bottom - block.bbox.y0)
+        self.dx, self.dy = dev.snap(left - block.bbox.x0), dev.snap(bottom - block.bbox.y0)
         top.add(gdstk.Reference(block.cell, (self.dx, self.dy)))
         self.bbox = block.bbox.moved(self.dx, self.dy)
 
@@ -128,23 +125,23 @@ class Keeper:
 
     def __init__(self):
         self.cell = gdstk.Cell("halec_en_keeper")
-        nfet = dev.mosfet("nfet_01v8", 0.42, 1, guard_metal="bottom")
-        keep = dev.mosfet("nfet_01v8", 0.42, 8, guard_metal="bottom")
-        pfet = dev.mosfet("pfet_01v8", 0.42, 1, guard_metal="bottom")
+        nfet = dev.mos_single("nfet_01v8", 0.42, 1, guard_metal="bottom")
+        keep = dev.mos_single("nfet_01v8", 0.42, 8, guard_metal="bottom")
+        pfet = dev.mos_single("pfet_01v8", 0.42, 1, guard_metal="bottom")
         x = 0.0
         placed = []
         for device in (nfet, keep, pfet):
-            placed.append(device.place(self.cell, snap(x - device.bbox.x0), snap(-device.bbox.y0)))
-            x += device.bbox.width + 2.0
+            placed.append(device.place(self.cell, dev.snap(x - device.box.x0), dev.snap(-device.box.y0)))
+            x += device.box.width + 2.0
         inv_n, keeper, inv_p = placed
-        p_box = inv_p["bbox"]
+        p_box = inv_p["box"]
         rect(self.cell, NWELL, p_box.x0, p_box.y0, p_box.x1, p_box.y1)
         self.cells = [self.cell] + [device.cell for device in (nfet, keep, pfet)]
 
         # en and en_b on metal3 above the row
-        row_top = max(p["bbox"].y1 for p in placed)
+        row_top = max(p["box"].y1 for p in placed)
         bus = {"en_b": row_top + 1.0, "en": row_top + 1.0 + PITCH}
-        left, right = placed[0]["bbox"].x0, placed[-1]["bbox"].x1
+        left, right = placed[0]["box"].x0, placed[-1]["box"].x1
         for y in bus.values():
             rect(self.cell, MET3, left, y - LINE / 2, right, y + LINE / 2)
 
@@ -156,21 +153,21 @@ class Keeper:
         def down(terminals, strip):
             guard = terminals["guard"]
             y_via = strip.y0 + 0.16
-            cut(self.cell, VIA1, strip.cx, y_via)
-            cut(self.cell, VIA1, strip.cx, guard.cy, along="x")
-            rect(self.cell, MET2, strip.cx - 0.14, guard.cy - 0.1, strip.cx + 0.14, y_via + 0.1)
+            cut(self.cell, VIA1, strip.xc, y_via)
+            cut(self.cell, VIA1, strip.xc, guard.yc, along="x")
+            rect(self.cell, MET2, strip.xc - 0.14, guard.yc - 0.1, strip.xc + 0.14, y_via + 0.1)
 
         # The generator's gate pads are under the metal1 minimum area (met1.6), so the top one is lengthened.
         for terminals, gate, drain in ((inv_n, "en", "en_b"), (keeper, "en_b", "en"), (inv_p, "en", "en_b")):
             pad = terminals["gate_top"]
             rect(self.cell, MET1, pad.x0, pad.y0, pad.x1, pad.y0 + 0.32)
-            up(pad.cx, pad.y0 + 0.16, gate)
+            up(pad.xc, pad.y0 + 0.16, gate)
             strip = terminals["drain"]
-            up(strip.cx, strip.y1 - 0.16, drain)
+            up(strip.xc, strip.y1 - 0.16, drain)
             down(terminals, terminals["source"])
 
         # ports on the bottom edge: en from its bus, vss and vdd from the guard rings
-        bottom = min(p["bbox"].y0 for p in placed) - 1.0
+        bottom = min(p["box"].y0 for p in placed) - 1.0
         en_x = left - 1.0
         rect(self.cell, MET3, en_x - STUB / 2, bottom, en_x + STUB / 2, bus["en"] + LINE / 2)
         rect(self.cell, MET3, en_x - STUB / 2, bus["en"] - LINE / 2, left, bus["en"] + LINE / 2)
@@ -178,9 +175,9 @@ class Keeper:
         for terminals, net in ((inv_n, "vss"), (inv_p, "vdd")):
             guard = terminals["guard"]
             x = guard.x1 - 0.5
-            cut(self.cell, VIA1, x, guard.cy, along="x")
-            cut(self.cell, VIA2, x, guard.cy, along="x")
-            rect(self.cell, MET3, x - STUB / 2, bottom, x + STUB / 2, guard.cy + 0.2)
+            cut(self.cell, VIA1, x, guard.yc, along="x")
+            cut(self.cell, VIA2, x, guard.yc, along="x")
+            rect(self.cell, MET3, x - STUB / 2, bottom, x + STUB / 2, guard.yc + 0.2)
             ports[net] = [(MET3, (x, bottom + 0.3))]
         rect(self.cell, MET1, inv_n["guard"].x0, inv_n["guard"].y0, keeper["guard"].x1, inv_n["guard"].y1)
         self.name = "keeper"
@@ -241,9 +238,9 @@ def guard_ring(cell, box):
             for index in range(count):
                 along = w + index * (size + space)
                 if horizontal:
-                    x, y = side.x0 + along, side.cy - size / 2
+                    x, y = side.x0 + along, side.yc - size / 2
                 else:
-                    x, y = side.cx - size / 2, side.y0 + along
+                    x, y = side.xc - size / 2, side.y0 + along
                 rect(cell, cut_layer, x, y, x + size, y + size)
 
 
@@ -326,14 +323,14 @@ def build():
         box = Rect(offset, offset, macro.x1 - offset, macro.y1 - offset)
         bottom = Rect(box.x0, box.y0, box.x1, box.y0 + RING_WIDTH)
         top_bar = Rect(box.x0, box.y1 - RING_WIDTH, box.x1, box.y1)
-        ring_y[net] = (bottom.cy, top_bar.cy)
+        ring_y[net] = (bottom.yc, top_bar.yc)
         for bar in (bottom, top_bar):
             rect(top, MET5, bar.x0, bar.y0, bar.x1, bar.y1)
         for side_x in (box.x0, box.x1 - RING_WIDTH):
             rect(top, MET4, side_x, box.y0, side_x + RING_WIDTH, box.y1)
             for bar in (bottom, top_bar):
                 via_array(top, VIA4, side_x, bar.y0, side_x + RING_WIDTH, bar.y1)
-        label(top, MET5, net, bottom.cx, bottom.cy)
+        label(top, MET5, net, bottom.xc, bottom.yc)
 
     # straps: a vss and a vdd column of metal4 from ring to ring
     strap_x = {}

@@ -29,8 +29,13 @@ PORTS = {
 }
 ANALOG = {"inp", "inn", "outp", "outn"}
 
-# room kept clear of obstruction around a signal pin, so that a router reaches it from outside
+# A signal pin is the last micron of its wire at the edge, with room kept clear of obstruction beside it and on the
+# metals above and below, so that a router reaches it from outside. The whole wire as the pin led the global router
+# into the macro, where it found no room.
+PIN_DEPTH = 1.0
+METAL5_SPACE = 1.6
 PIN_CLEARANCE = 0.5
+NOTCHED = {"met2", "met3", "met4"}
 
 
 class ViewError(Exception):
@@ -140,7 +145,11 @@ def pins(top, macro, ports):
         if PORTS[port][1] in ("POWER", "GROUND"):
             found[port] = [(METALS[layer], box) for layer, box in supply_shapes(top, (text.layer, shape))]
             continue
-        if not (shape.y0 <= macro.y0 or shape.y1 >= macro.y1):
+        if shape.y0 <= macro.y0:
+            shape = Box(shape.x0, macro.y0, shape.x1, min(shape.y1, macro.y0 + PIN_DEPTH))
+        elif shape.y1 >= macro.y1:
+            shape = Box(shape.x0, max(shape.y0, macro.y1 - PIN_DEPTH), shape.x1, macro.y1)
+        else:
             raise ViewError(f"pin {port} does not reach the bottom or top edge")
         found[port] = [(METALS[text.layer], shape)]
     return found
@@ -153,11 +162,32 @@ def pin_notch(box, macro):
     return Box(max(box.x0 - PIN_CLEARANCE, macro.x0), box.y0, min(box.x1 + PIN_CLEARANCE, macro.x1), macro.y1)
 
 
-def obstructions(macro, signal_pins):
-    """Per layer, the outline less a notch around each signal pin on that layer; pins sit on the bottom or top edge."""
-    result = {}
-    for layer in OBSTRUCTED:
-        notches = [pin_notch(box, macro) for pin in signal_pins.values() for pin_layer, box in pin if pin_layer == layer]
+def metal5_blockage(top, macro):
+    """Every block that holds metal4 or metal5, and the top cell's metal5 widened by metal5's spacing.
+
+    The rest of metal5 is left open, so that an integrator's metal5 supply grid can cross the macro and meet the
+    metal4 straps of vdd and vss, which are pins. Metal5 over the core would bring the supply's noise onto the
+    summing nodes' metal4 plates, and the core holds metal4 and metal5, so it stays blocked.
+    """
+    boxes = []
+    for reference in top.references:
+        if any(reference.cell.get_polygons(layer=layer, datatype=DRAWN) for layer in SUPPLY_METALS):
+            (x0, y0), (x1, y1) = reference.bounding_box()
+            boxes.append(Box(x0, y0, x1, y1))
+    for polygon in top.polygons:
+        if (polygon.layer, polygon.datatype) == (72, DRAWN):
+            box = box_of(polygon)
+            boxes.append(Box(max(box.x0 - METAL5_SPACE, macro.x0), max(box.y0 - METAL5_SPACE, macro.y0),
+                             min(box.x1 + METAL5_SPACE, macro.x1), min(box.y1 + METAL5_SPACE, macro.y1)))
+    return boxes
+
+
+def obstructions(macro, signal_pins, metal5):
+    """Per layer, the outline less a notch around each signal pin on that layer; pins sit on the bottom or top edge.
+    Metal5 is blocked only where the macro uses it."""
+    result = {"met5": metal5}
+    for layer in OBSTRUCTED[:-1]:
+        notches = [pin_notch(box, macro) for pin in signal_pins.values() for _, box in pin if layer in NOTCHED]
         if not notches:
             result[layer] = [macro]
             continue
@@ -231,7 +261,7 @@ def write_views(gds, schematic, lef, verilog):
     macro = outline(top)
     found = pins(top, macro, ports)
     signal = {port: shapes for port, shapes in found.items() if PORTS[port][1] not in ("POWER", "GROUND")}
-    text = lef_text(macro, found, obstructions(macro, signal), Path(gds).as_posix())
+    text = lef_text(macro, found, obstructions(macro, signal, metal5_blockage(top, macro)), Path(gds).as_posix())
     for path, content in ((lef, text), (verilog, verilog_text(ports, Path(schematic).as_posix()))):
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         Path(path).write_text(content)

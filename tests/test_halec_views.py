@@ -45,15 +45,18 @@ def test_known_macro(tmp_path, schematic):
                                            tmp_path / "halec.v")
     lef = (tmp_path / "halec.lef").read_text()
     assert "SIZE 20.000 BY 10.000 ;" in lef
-    assert found["inp"] == [("met3", halec_views.Box(5, 7, 5.4, 10))]
+    assert found["inp"] == [("met3", halec_views.Box(5, 9, 5.4, 10))]
     assert sorted(box.y0 for _, box in found["vdd"]) == [2, 2]
     assert {layer for layer, _ in found["vdd"]} == {"met4", "met5"}
     assert [box for _, box in found["vss"]] == [halec_views.Box(0.5, 0.5, 19.5, 1.5)]
     obstruction = lef.split("  OBS")[1]
     met3 = obstruction.split("LAYER met3 ;")[1].split("LAYER")[0]
-    assert "RECT 0.000 4.000 20.000 7.000 ;" in met3
-    assert "RECT 0.000 0.000 14.500 4.000 ;" in met3
-    assert "RECT 15.900 0.000 20.000 4.000 ;" in met3
+    assert "RECT 0.000 1.000 20.000 9.000 ;" in met3
+    assert "RECT 0.000 0.000 14.500 1.000 ;" in met3
+    assert "RECT 15.900 0.000 20.000 1.000 ;" in met3
+    assert "RECT 4.500 9.000 5.900 10.000" not in obstruction
+    met1 = obstruction.split("LAYER met1 ;")[1].split("LAYER")[0]
+    assert met1.split() == ["RECT", "0.000", "0.000", "20.000", "10.000", ";"]
     verilog = (tmp_path / "halec.v").read_text()
     assert "    input  wire inp,\n    input  wire en\n);" in verilog
     assert "`ifdef USE_POWER_PINS\n    inout  wire vdd,\n`endif" in verilog

@@ -91,7 +91,8 @@ def main(argv=None):
         violations = drc_violations(read_report(work / "reports" / base / "5_route_drc.rpt"),
                                     read_report(work / "logs" / base / "5_2_route.log"))
         pins = check_pins(read_report(VIEWS[0]), read_report(work / "results" / base / "6_final.def"))
-        read_report(work / "results" / base / "6_final.gds")
+        if not (work / "results" / base / "6_final.gds").is_file():
+            raise FlowError(f"missing {work / 'results' / base / '6_final.gds'}")
     except FlowError as error:
         print(f"integration: {error}", file=sys.stderr)
         return 1
