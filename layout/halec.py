@@ -1,6 +1,7 @@
 """halec: the core, the bias, the clock generator, the en filter, the sequencer and the en keeper as one macro."""
 
 import argparse
+import math
 import re
 from pathlib import Path
 
@@ -22,9 +23,12 @@ BOUNDARY = (235, 4)
 # Slots for the blocks still being drawn (width, height); a block is placed from its GDS once that exists.
 SLOTS = {"halec_bias": (150.0, 150.0), "halec_deglitch": (100.0, 60.0), "halec_clkgen": (100.0, 60.0)}
 DIGITAL = ["halec_deglitch", "keeper", "halec_seq", "halec_clkgen"]
+# The clock generator's ports leave its left edge; it is turned so that they face the channel below.
+TURNED = {"halec_clkgen"}
 
 LINE = 0.5          # metal2 tracks
-STUB = 0.4          # metal3 stubs
+STUB = 0.3          # metal3 stubs, as narrow as the rule allows: the clock generator's ports are 0.7 um apart
+METAL3_SPACE = 0.3
 PITCH = 1.2
 GAP = 3.0           # between blocks, lanes and straps
 RING_EDGE = 0.5
@@ -103,15 +107,27 @@ class Block:
 
 
 class Placed:
-    def __init__(self, top, block, left, bottom):
-        self.block = block
-        self.dx, self.dy = dev.snap(left - block.bbox.x0), dev.snap(bottom - block.bbox.y0)
-        top.add(gdstk.Reference(block.cell, (self.dx, self.dy)))
-        self.bbox = block.bbox.moved(self.dx, self.dy)
+    """A block placed with its outline's lower left corner at (left, bottom), turned a quarter anticlockwise if
+    asked, which brings ports on its left edge to its bottom edge."""
+
+    def __init__(self, top, block, left, bottom, turned=False):
+        self.block, self.turned = block, turned
+        box = self.turn(block.bbox)
+        self.dx, self.dy = dev.snap(left - box.x0), dev.snap(bottom - box.y0)
+        top.add(gdstk.Reference(block.cell, (self.dx, self.dy), rotation=math.pi / 2 if turned else 0))
+        self.bbox = box.moved(self.dx, self.dy)
+
+    def point(self, x, y):
+        return (-y, x) if self.turned else (x, y)
+
+    def turn(self, box):
+        (x0, y0), (x1, y1) = self.point(box.x0, box.y0), self.point(box.x1, box.y1)
+        return Rect(x0, y0, x1, y1)
 
     def ports(self):
         for name, entries in self.block.ports.items():
             for metal, (x, y) in entries:
+                x, y = self.point(x, y)
                 yield name, metal, x + self.dx, y + self.dy
 
     def side(self, x, y):
@@ -199,7 +215,7 @@ class Wiring:
     def v3(self, net, x, y0, y1, width=STUB):
         y0, y1 = sorted((y0, y1))
         for other, ox, oy0, oy1 in self.verticals:
-            if other != net and oy0 < y1 + 0.5 and y0 < oy1 + 0.5 and abs(ox - x) < width + 0.35:
+            if other != net and oy0 < y1 + 0.5 and y0 < oy1 + 0.5 and abs(ox - x) < width + METAL3_SPACE - 0.001:
                 raise RuntimeError(f"metal3 of {net} at x = {x:.2f} runs into {other} at x = {ox:.2f}")
         self.verticals.append((net, x, y0, y1))
         rect(self.top, MET3, x - width / 2, y0 - 0.2, x + width / 2, y1 + 0.2)
@@ -294,6 +310,8 @@ def build():
     for name in DIGITAL:
         if name in SLOTS and name not in blocks:
             width, height = SLOTS[name]
+        elif name in TURNED:
+            width, height = blocks[name].bbox.height, blocks[name].bbox.width
         else:
             width, height = blocks[name].bbox.width, blocks[name].bbox.height
         slot_boxes[name] = Rect(x, digital_y, x + width, digital_y + height)
@@ -309,7 +327,7 @@ def build():
 
     for name, box in slot_boxes.items():
         if name in blocks:
-            placed[name] = Placed(top, blocks[name], box.x0, box.y0)
+            placed[name] = Placed(top, blocks[name], box.x0, box.y0, turned=name in TURNED)
 
     # channel C1 over the core and the outline
     c1_y = {net: core.bbox.y1 + GAP + index * PITCH for index, net in enumerate(PHASES)}

@@ -185,7 +185,7 @@ def metal5_blockage(top, macro):
 def obstructions(macro, signal_pins, metal5):
     """Per layer, the outline less a notch around each signal pin on that layer; pins sit on the bottom or top edge.
     Metal5 is blocked only where the macro uses it."""
-    result = {"met5": metal5}
+    result = {}
     for layer in OBSTRUCTED[:-1]:
         notches = [pin_notch(box, macro) for pin in signal_pins.values() for _, box in pin if layer in NOTCHED]
         if not notches:
@@ -209,6 +209,7 @@ def obstructions(macro, signal_pins, metal5):
             if x < macro.x1:
                 boxes.append(Box(x, y0, macro.x1, y1))
         result[layer] = [box for box in boxes if box.x1 > box.x0 and box.y1 > box.y0]
+    result["met5"] = metal5
     return result
 
 

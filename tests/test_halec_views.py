@@ -55,6 +55,8 @@ def test_known_macro(tmp_path, schematic):
     assert "RECT 0.000 0.000 14.500 1.000 ;" in met3
     assert "RECT 15.900 0.000 20.000 1.000 ;" in met3
     assert "RECT 4.500 9.000 5.900 10.000" not in obstruction
+    met5 = obstruction.split("LAYER met5 ;")[1].split("END")[0]
+    assert met5.split("\n")[1:-1] == ["      RECT 0.000 0.000 20.000 3.100 ;", "      RECT 0.000 0.400 20.000 4.600 ;"]
     met1 = obstruction.split("LAYER met1 ;")[1].split("LAYER")[0]
     assert met1.split() == ["RECT", "0.000", "0.000", "20.000", "10.000", ";"]
     verilog = (tmp_path / "halec.v").read_text()

@@ -57,14 +57,14 @@ def check_pins(lef_text, def_text):
 
 
 def run(work, cores):
+    if ROOT in work.parents or work == ROOT:
+        raise FlowError(f"{work} lies inside the repository")
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
         raise FlowError("FLOW_HOME does not hold the OpenROAD flow")
     missing = [str(path) for path in VIEWS if not path.is_file()]
     if missing:
         raise FlowError(f"missing {', '.join(missing)}: make views writes them")
-    if ROOT in work.parents or work == ROOT:
-        raise FlowError(f"{work} lies inside the repository")
     for folder in ("results", "logs", "reports", "objects"):
         shutil.rmtree(work / folder / PLATFORM / DESIGN, ignore_errors=True)
     work.mkdir(parents=True, exist_ok=True)
