@@ -128,13 +128,13 @@ layout: build/gds/halec_core.gds
 build/gds/halec_core.gds: layout/halec_core.py $(LAYOUT_DEVICES) $(CORE_LEAVES)
 	cd layout && $(PYTHON) halec_core.py -o ../$@
 
-# the macro: the core, the routed sequencer and the blocks drawn so far as instances, with rings, straps and pins
-MACRO_BLOCKS := build/gds/halec_core.gds build/gds/halec_seq.gds \
-	$(wildcard build/gds/halec_bias.gds build/gds/halec_clkgen.gds build/gds/halec_deglitch.gds)
+# the macro: the core, the bias, the en filter, the routed sequencer and the clock generator as instances, with
+# rings, straps and pins
+MACRO_BLOCKS := $(addprefix build/gds/,halec_core.gds halec_seq.gds halec_bias.gds halec_clkgen.gds halec_deglitch.gds)
 
 layout: build/gds/halec.gds
 
-build/gds/halec.gds: layout/halec.py $(LAYOUT_DEVICES) spice/halec.spice $(MACRO_BLOCKS)
+build/gds/halec.gds: layout/halec.py $(LAYOUT_DEVICES) spice/halec.spice build/spice/halec_seq.spice $(MACRO_BLOCKS)
 	cd layout && $(PYTHON) halec.py -o ../$@
 
 doc/halec.png: build/gds/halec.gds layout/plot_layout.py

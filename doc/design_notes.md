@@ -116,6 +116,22 @@ The flow now places and routes the netlist of `make seq`, the one that the SPICE
 
 **Labels off the wire.** The flow's GDS draws each port's pin shape (datatype 16) from the die edge, while the routed wire (datatype 20) starts 0.46 um inside, and Magic read each signal label as a net of its own (the ports lacked all their gates in LVS). run_flow.py --gds draws metal under every pin shape of the top cell and renames the supply labels VDD and VSS to vdd and vss.
 
+## Macro layout
+
+The macro's floorplan keeps every block's ports on its bottom edge, so that one channel under the row joins them. The core sits at the left, where its summing nodes are far from anything digital, and the digital row sits at the right inside its guard ring. The chopper phases enter the core at its top left, beside the choppers, so they run over the core in a channel of their own and never pass the capacitor array's side. The bias lines take the channel's upper tracks, nearest the core, and the digital lines the lower ones.
+
+**Off-grid cuts.** The first assembly failed KLayout's via.1a_b (a via1 0.195 um long) in the en keeper. A via at a device's source and the keeper's supply tap sat 0.045 um apart and merged. The supply taps moved to the far end of each guard ring, and every cut of the macro and every instance is now centred on the 5 nm grid.
+
+**An ideal capacitor in the schematic.** signoff's LVS refuses an ideal element, and spice/halec.spice held cwire_en, the estimated 20 fF of en's wire. It moved to benches/macro.inc, so the whole-macro benches see the same circuit, and the macro's extraction gives en about 23 fF.
+
+**A missing pin.** With the clock generator not yet drawn, clk_chop reached no block, the script drew no pin for it, and the LEF writer stopped on the schematic's port without a label. Every bottom-edge pin is now drawn, beside its block's port or at the left of the block's slot.
+
+**The clock generator's ports on its left edge.** The drawn clock generator brings its 13 ports out of its left edge at a 0.7 um pitch. It is turned a quarter anticlockwise, which puts them on its bottom edge, and the channel's metal3 stubs are 0.3 um wide, so that stubs 0.7 um apart keep metal3's 0.3 um spacing.
+
+**Congestion at the pins in the integration top.** With the whole 17 um metal3 stub of each port as the LEF pin, the global router reached the pins from inside the macro, found no room there (GRT-0116, 35 gcells over) and stopped. A pin is now the last micron of its wire at the edge, with metal2 to metal4 left clear beside it, and the route finishes with no violation.
+
+**The macro's supply left open in the integration top.** With metal5 blocked over the whole macro, the top's grid stopped at the macro, and the flow's final check found the macro's vdd unconnected (PSM-0069). metal5 is now blocked only over the blocks that use metal4 or metal5 and around the macro's own metal5, the top's metal5 grid crosses the bias and the digital row, and the check finds vdd and vss connected.
+
 ## Real-number model
 
 The model (model/halec_model.sv) treats the chopped loop at baseband as a capacitive-feedback amplifier around a one-pole OTA, with Cin and Cfb from an .ac of the extracted array, the rest of the summing-node capacitance from the feedback factor of the static core's loop gain, and the OTA's DC gain and unity-gain frequency from its own .ac. The model bench (benches/model.py) compares its gain with a chopped transient of the extracted core whose DC electrode voltage is reversed once. In `signoff sim signoff/halec.toml model` the model reads 40.05, 40.05 and 40.06 V/V against 39.89, 39.79 and 39.92 V/V on the transistors (tt, slow, fast), so the model stands 0.42, 0.65 and 0.35 % high, within the 1 % of the model_gain row. The static model holds no loss of the chopped input, such as the switches' settling and the chopper's dead time, and both are largest at slow, where the difference is largest too.
