@@ -20,7 +20,8 @@ METALS = {layer[0]: layer for layer in (MET1, MET2, MET3, MET4, MET5)}
 PSDM = (94, 20)
 BOUNDARY = (235, 4)
 
-# Slots for the blocks still being drawn (width, height); a block is placed from its GDS once that exists.
+# Room kept for a block whose GDS is not built (width, height), so that the floorplan can be drawn without it; a
+# built block takes its own size.
 SLOTS = {"halec_bias": (150.0, 150.0), "halec_deglitch": (100.0, 60.0), "halec_clkgen": (100.0, 60.0)}
 DIGITAL = ["halec_deglitch", "keeper", "halec_seq", "halec_clkgen"]
 # The clock generator's ports leave its left edge; it is turned so that they face the channel below.
@@ -35,7 +36,6 @@ RING_EDGE = 0.5
 RING_WIDTH = 4.0
 RING_GAP = 2.0
 STRAP_WIDTH = 3.0
-EDGE_PIN = 1.0      # a pin's metal runs at least this far in from the macro's edge
 
 # C0, the channel under the blocks, from the top down: the bias lines nearest the core, then the digital lines.
 # The phases climb a lane beside the core into C1, the channel over it, and enter the core from the left.
