@@ -23,7 +23,7 @@ relectrode_n eln inn 2k
 * device under test
 xhalec vdd vss inp inn outp outn en clk_chop clk_ref ready halec
 * en's wire load sits here and not in spice/halec.spice, because LVS refuses an ideal element in the drawn macro's
-* schematic. The macro's extraction gives en about 23 fF.
+* schematic. The macro's extraction gives en about 24 fF.
 cwire_en en vss 20f
 cload_p outp 0 5p
 cload_n outn 0 5p

@@ -207,6 +207,6 @@ signoff/pending is empty: every row of the specification and every own row is me
 - The wiring between the drawn cells is drawn and checked (DRC, LVS, extraction of the assembled core) but not simulated: the benches join the cells' own extractions. The bias block, the clock generator and the en filter are drawn and checked but, like the sequencer, simulated from their schematics.
 - Both noise rows are estimates from .noise with the switches static. At the crossing corners the margin is under 1 nV/rtHz (doc/crossings.md), led by vcm_in's own noise at 50 kHz; a low-pass between the vcm_in replica and the pseudo-resistors' wells would remove it.
 - The model reads 0.35 to 0.65 % above the transistors, and carries no chopper spikes, ripple or output swing limit (it clips at the supply).
-- The macro's wiring between its blocks is drawn and checked (DRC, LVS, extraction of halec) but not simulated: the whole-macro benches join the blocks through spice/halec.spice. Its extraction gives en about 23 fF, against the 20 fF that benches/macro.inc holds.
+- The macro's wiring between its blocks is drawn and checked (DRC, LVS, extraction of halec) but not simulated: the whole-macro benches join the blocks through spice/halec.spice. Its extraction gives en about 24 fF, against the 20 fF that benches/macro.inc holds.
 - The flow rows in the results table come from the stock flow's own synthesis; they come from make seq's netlist from the next CI run on.
 - The LEF is CLASS BLOCK with no antenna data, and the integration top is not run in CI.

@@ -122,7 +122,7 @@ The macro's floorplan keeps every block's ports on its bottom edge, so that one 
 
 **Off-grid cuts.** The first assembly failed KLayout's via.1a_b (a via1 0.195 um long) in the en keeper. A via at a device's source and the keeper's supply tap sat 0.045 um apart and merged. The supply taps moved to the far end of each guard ring, and every cut of the macro and every instance is now centred on the 5 nm grid.
 
-**An ideal capacitor in the schematic.** signoff's LVS refuses an ideal element, and spice/halec.spice held cwire_en, the estimated 20 fF of en's wire. It moved to benches/macro.inc, so the whole-macro benches see the same circuit, and the macro's extraction gives en about 23 fF.
+**An ideal capacitor in the schematic.** signoff's LVS refuses an ideal element, and spice/halec.spice held cwire_en, the estimated 20 fF of en's wire. It moved to benches/macro.inc, so the whole-macro benches see the same circuit, and the macro's extraction gives en about 24 fF.
 
 **A missing pin.** With the clock generator not yet drawn, clk_chop reached no block, the script drew no pin for it, and the LEF writer stopped on the schematic's port without a label. Every bottom-edge pin is now drawn, beside its block's port or at the left of the block's slot.
 
