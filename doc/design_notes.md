@@ -106,7 +106,31 @@ halec_clkgen is one row of the kit's cells from their GDS, with a tapvpwrvgnd_1 
 
 ## Sequencer layout
 
-**Timing-driven placement stopped on ready's load.** With the 5 pF that the benches hang on ready, the stock flow's timing-driven global placement stopped with RSZ-2008 while rebuffering the ready net. flow/config.mk turns timing-driven placement off (GPL_TIMING_DRIVEN = 0). At a 30.5 us period it had nothing to gain, and the flow's repair_design still buffers ready after placement.
+**Timing-driven placement stopped on ready's load.** With the 5 pF that the benches hang on ready, the stock flow's timing-driven global placement stopped with RSZ-2008 while rebuffering the ready net. flow/config.mk turns timing-driven placement off (GPL_TIMING_DRIVEN = 0). At a 30.5 us period it had nothing to gain.
+
+The flow now places and routes the netlist of `make seq`, the one that the SPICE benches simulate, instead of synthesising rtl/halec_seq.sv on its own. Every instance and net is dont_touch and the buffering, resizing and antenna steps are off, so ready keeps the buf_2 of synth/halec_seq.tcl and clk_ref still reaches one NOR2B alone. flow/run_flow.py compares the final netlist with the one it was given, net by net and without the filler and tap cells, and fails on any change. The routed GDS matches build/spice/halec_seq.spice in LVS (`signoff extract signoff/halec_core.toml halec_seq`).
+
+**CTS refused by dont_touch.** Clock tree synthesis traced clk_ref through the clock gate, tried to buffer clk_gated_n and stopped with ODB-0370 (a term of a dont_touch instance). CTS_ARGS names clk_ref as the only root, and a root with one sink is skipped, so the nine flip-flops keep the single clk_gated_n net.
+
+**Removal of the clears.** With no port buffer on en, the slow corner's removal check from en to the flip-flops' RESET_B read -2.2 ns (2 ns input slew, 1.96 ns of removal time). The check guards an active edge that coincides with the clear's release, and en low holds clk_gated_n low, so at such an edge every register but sync[0] takes its reset value from D. flow/halec_seq.sdc waives the hold side of en to RESET_B with that reason, and the worst hold slack is 0.088 ns (flip-flop to flip-flop, fast).
+
+**Labels off the wire.** The flow's GDS draws each port's pin shape (datatype 16) from the die edge, while the routed wire (datatype 20) starts 0.46 um inside, and Magic read each signal label as a net of its own (the ports lacked all their gates in LVS). run_flow.py --gds draws metal under every pin shape of the top cell and renames the supply labels VDD and VSS to vdd and vss.
+
+## Macro layout
+
+The macro's floorplan keeps every block's ports on its bottom edge, so that one channel under the row joins them. The core sits at the left, where its summing nodes are far from anything digital, and the digital row sits at the right inside its guard ring. The chopper phases enter the core at its top left, beside the choppers, so they run over the core in a channel of their own and never pass the capacitor array's side. The bias lines take the channel's upper tracks, nearest the core, and the digital lines the lower ones.
+
+**Off-grid cuts.** The first assembly failed KLayout's via.1a_b (a via1 0.195 um long) in the en keeper. A via at a device's source and the keeper's supply tap sat 0.045 um apart and merged. The supply taps moved to the far end of each guard ring, and every cut of the macro and every instance is now centred on the 5 nm grid.
+
+**An ideal capacitor in the schematic.** signoff's LVS refuses an ideal element, and spice/halec.spice held cwire_en, the estimated 20 fF of en's wire. It moved to benches/macro.inc, so the whole-macro benches see the same circuit, and the macro's extraction gives en about 24 fF.
+
+**A missing pin.** With the clock generator not yet drawn, clk_chop reached no block, the script drew no pin for it, and the LEF writer stopped on the schematic's port without a label. Every bottom-edge pin is now drawn, beside its block's port or at the left of the block's slot.
+
+**The clock generator's ports on its left edge.** The drawn clock generator brings its 13 ports out of its left edge at a 0.7 um pitch. It is turned a quarter anticlockwise, which puts them on its bottom edge, and the channel's metal3 stubs are 0.3 um wide, so that stubs 0.7 um apart keep metal3's 0.3 um spacing.
+
+**Congestion at the pins in the integration top.** With the whole 17 um metal3 stub of each port as the LEF pin, the global router reached the pins from inside the macro, found no room there (GRT-0116, 35 gcells over) and stopped. A pin is now the last micron of its wire at the edge, with metal2 to metal4 left clear beside it, and the route finishes with no violation.
+
+**The macro's supply left open in the integration top.** With metal5 blocked over the whole macro, the top's grid stopped at the macro, and the flow's final check found the macro's vdd unconnected (PSM-0069). metal5 is now blocked only over the blocks that use metal4 or metal5 and around the macro's own metal5, the top's metal5 grid crosses the bias and the digital row, and the check finds vdd and vss connected.
 
 ## Real-number model
 
