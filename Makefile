@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps gmid seq layout merged kitcells build test signoff pending check demo plots crossings clean \
+.PHONY: all deps gmid seq layout merged build test signoff pending check demo plots crossings clean \
 	logic flow model model-params records static_plots offset_plot datasheet views integration
 
 all: build
@@ -71,23 +71,21 @@ build/merged/%.spice: build/gds/%.gds spice/%.spice scripts/merge_fingers.py sig
 	$(SIGNOFF) extract signoff/halec_core.toml $*
 	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice --schematic spice/$*.spice -o $@
 
-# The clock generator's extraction holds the kit cells' own transistors, which its schematic does not name, so
-# only its parallel fingers are merged.
+# The clock generator's and the sequencer's extractions hold the kit cells' own transistors, which their
+# schematics do not name, so only their parallel fingers are merged.
 build/merged/halec_clkgen.spice: build/gds/halec_clkgen.gds spice/halec_clkgen.spice scripts/merge_fingers.py \
 		signoff/halec_core.toml
 	$(SIGNOFF) extract signoff/halec_core.toml halec_clkgen
 	$(PYTHON) scripts/merge_fingers.py build/extracted/halec_clkgen.spice --parallel -o $@
 
-# the kit cells of the sequencer and the clock generator, extracted with their junctions
-KIT_CELLS := a21oi_1 a41oi_1 and2_0 and2_1 and2b_1 and3_1 buf_2 clkinv_1 conb_1 dfrtn_1 inv_1 inv_4 \
-	nand2_1 nand3_1 nor2_1 nor2b_1 o41a_1 xnor2_1
-kitcells: $(patsubst %,build/kitcells/sky130_fd_sc_hd__%.spice,$(KIT_CELLS))
+merged: build/merged/halec_seq.spice
 
-build/kitcells/%.spice: scripts/merge_fingers.py signoff/halec_blocks.toml
-	$(SIGNOFF) extract signoff/halec_blocks.toml $*
-	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice --parallel -o $@
+build/merged/halec_seq.spice: build/gds/halec_seq.gds build/spice/halec_seq.spice scripts/merge_fingers.py \
+		signoff/halec_core.toml
+	$(SIGNOFF) extract signoff/halec_core.toml halec_seq
+	$(PYTHON) scripts/merge_fingers.py build/extracted/halec_seq.spice --parallel -o $@
 
-build: gmid seq layout merged kitcells views
+build: gmid seq layout merged views
 
 # drawn blocks of the OTA: rows of devices joined by channels and spines
 layout: build/gds/halec_stage1.gds build/gds/halec_stage2.gds build/gds/halec_cmfb.gds
@@ -195,7 +193,7 @@ model:
 	$(PYTHON) benches/model.py --alone model/params_tt.txt build/model
 
 # the model's parameters at tt from the model bench's block runs, into model/params_tt.txt
-model-params: merged kitcells
+model-params: merged
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 	cp build/signoff/halec.sim.model/spec/model/tt/halec_params.txt model/params_tt.txt
 
@@ -250,3 +248,13 @@ DATASHEET_FLAGS ?= --records doc/ecg_records.md --offsets doc/offset_100seeds.md
 datasheet:
 	@test -n "$(RUN)" || { echo "name the run: make datasheet RUN=\"CI run of commit ...\""; exit 1; }
 	$(PYTHON) scripts/datasheet.py "$(RUN)" $(VALUES) $(DATASHEET_FLAGS) -o doc/datasheet.md
+
+# what the wiring between the macro's blocks moves: the whole-macro benches on the flat extraction, outside CI
+build/wiring/halec_flat.spice: build/gds/halec.gds spice/halec.spice scripts/merge_fingers.py signoff/halec_core.toml
+	$(SIGNOFF) extract signoff/halec_core.toml halec
+	mkdir -p build/wiring
+	$(PYTHON) scripts/merge_fingers.py build/extracted/halec.spice --parallel -o $@
+
+.PHONY: wiring
+wiring: build build/wiring/halec_flat.spice
+	$(PYTHON) scripts/wiring.py --out doc/wiring.md

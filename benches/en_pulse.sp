@@ -35,7 +35,6 @@ ren en_src en 1k
 cwire_en en 0 20f
 
 * cells under test
-.include build/spice/halec_seq.spice
 xdeglitch vdd 0 en en_clean halec_deglitch
 xseq vdd 0 clk_ref en_clean bias_en rst_sum chop_en ready halec_seq
 xclkgen vdd 0 clk_chop chop_en rst_sum phi1 phi1_b phi2 phi2_b dem1 dem1_b dem2 dem2_b halec_clkgen

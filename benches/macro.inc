@@ -2,7 +2,6 @@
 * The deck that includes this gives en_src (ven) and the electrode offset vid (voffset).
 
 .include spice/halec_core.spice
-.include build/spice/halec_seq.spice
 .include spice/halec.spice
 
 * supply

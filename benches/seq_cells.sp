@@ -1,7 +1,6 @@
 seq_cells: halec_seq as the kit's transistor cells, wake-up order and power-down current
 .csparam vsupply = {vdd}
 
-.include build/spice/halec_seq.spice
 xseq vdd 0 clk_ref en bias_en rst_sum chop_en ready halec_seq
 vsupply vdd 0 {vdd}
 

@@ -31,6 +31,18 @@ def join_continuations(text):
     return lines
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.I)
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (Magic writes a perimeter over 1000 um as 1.00789k)."""
+    match = NUMBER.match(text)
+    if not match:
+        raise ValueError(text)
+    return float(match[1]) * SCALE.get((match[2] or "").lower(), 1.0)
+
+
 def parse_fet(line):
     """(name, drain, gate, source, body, model, {parameter: value}) of a transistor line, or None."""
     fields = line.split()
@@ -42,7 +54,7 @@ def parse_fet(line):
         if not value:
             raise MergeError(f"not a parameter: {field!r} in {line!r}")
         try:
-            parameters[key.lower()] = float(value)
+            parameters[key.lower()] = spice_number(value)
         except ValueError:
             raise MergeError(f"not a number: {field!r} in {line!r}") from None
     for key in ("w", "l"):

@@ -1,39 +1,37 @@
-"""Every kit cell that the sequencer or the clock generator uses is simulated from its extracted layout."""
+"""The kit cells of the sequencer and the clock generator reach the benches only through their blocks' extraction."""
 import re
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-USERS = [ROOT / "spice/halec_clkgen.spice", ROOT / "build/spice/halec_seq.spice"]
+USERS = ["halec_clkgen", "halec_seq"]
 
 
-def used_kit_cells():
-    cells = set()
-    for path in USERS:
+def configured_cells():
+    config = tomllib.loads((ROOT / "signoff/halec.toml").read_text())
+    return config["library"]["cells"], {cell["name"]: cell for cell in config.get("cell", [])}
+
+
+def test_users_are_simulated_from_their_layout():
+    # the kit's cell SPICE has no junction areas, so a user simulated from it would miss its leakage
+    listed, cells = configured_cells()
+    for user in USERS:
+        assert user in listed
+        assert cells[user]["layout"] == f"build/gds/{user}.gds"
+        assert cells[user]["extracted"] == f"build/merged/{user}.spice"
+
+
+def test_extractions_hold_transistors_not_kit_cells():
+    for user in USERS:
+        path = ROOT / f"build/merged/{user}.spice"
         assert path.exists(), f"{path} is missing: run make build first"
-        cells |= set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", path.read_text()))
-    return cells
+        text = path.read_text()
+        assert not re.search(r"^x\S*\s.*\bsky130_fd_sc_hd__\w+\s*$", text, re.M | re.I)
+        assert re.search(r"\bsky130_fd_pr__nfet_01v8\b", text)
 
 
-def listed_extracted():
-    config = tomllib.loads((ROOT / "signoff/halec.toml").read_text())
-    return {cell["name"] for cell in config.get("cell", [])
-            if cell.get("extracted") == f"build/kitcells/{cell['name']}.spice"}
-
-
-def test_every_kit_cell_can_be_extracted():
-    # make extracts the kit cells through the schematic configuration
-    config = tomllib.loads((ROOT / "signoff/halec_blocks.toml").read_text())
-    assert used_kit_cells() <= {cell["name"] for cell in config.get("cell", [])}
-
-
-def test_every_kit_cell_is_extracted():
-    missing = used_kit_cells() - listed_extracted()
-    assert not missing, f"kit cells simulated without their junctions: {sorted(missing)}"
-
-
-def test_users_are_not_listed():
-    # a listed parent would hide its kit cells' extraction
-    config = tomllib.loads((ROOT / "signoff/halec.toml").read_text())
-    listed = set(config["library"]["cells"]) | {cell["name"] for cell in config.get("cell", [])}
-    assert not listed & {"halec_seq", "halec_clkgen"}
+def test_no_bench_includes_a_user_schematic():
+    for deck in list((ROOT / "benches").glob("*.sp")) + list((ROOT / "benches").glob("*.inc")):
+        text = deck.read_text()
+        assert "spice/halec_clkgen.spice" not in text, deck
+        assert "spice/halec_seq.spice" not in text, deck

@@ -84,3 +84,15 @@ def test_wrong_cell_fails():
 def test_missing_file_fails(tmp_path):
     assert merge_fingers.main([str(tmp_path / "none.spice"), "--schematic", str(tmp_path / "s.spice"),
                                "-o", str(tmp_path / "out.spice")]) == 1
+
+
+@pytest.mark.parametrize("text, value", [("1.00789k", 1007.89), ("126.2", 126.2), ("2e-3", 2e-3), ("3meg", 3e6),
+                                         ("0.5u", 0.5e-6), ("4M", 4e-3)])
+def test_spice_number_scales(text, value):
+    assert merge_fingers.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["1.2x", "k", "", "1.2.3"])
+def test_spice_number_garbled(text):
+    with pytest.raises(ValueError):
+        merge_fingers.spice_number(text)
