@@ -23,9 +23,11 @@ xbias_cm vdd vss bias_en bias_en_b_cm vcm_in vcm_out_cm ib_tail_cm ib_pcas_cm ib
 + ib_stage2_cm ib_cmfb_cm halec_bias
 * The second block's NMOS cascode gate needs the stage-1 reference diode as its
 * load: left open it rises to vdd and lifts vcm_in by 0.3 to 0.7 V, which puts
-* the tail near triode. This copy must follow xmncasbdt and xmncasbdb of halec_stage1.
-xcm_ncasbdt ib_ncas_cm ib_ncas_cm cm_ncasb_mid vss sky130_fd_pr__nfet_01v8 w=0.66 l=16 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
-xcm_ncasbdb cm_ncasb_mid ib_ncas_cm vss vss sky130_fd_pr__nfet_01v8 w=0.66 l=16 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
+* the tail near triode. This copy must follow xmncasbd1 to xmncasbd4 of halec_stage1.
+xcm_ncasbd1 ib_ncas_cm ib_ncas_cm cm_ncasb_mid1 vss sky130_fd_pr__nfet_01v8 w=0.66 l=16 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
+xcm_ncasbd2 cm_ncasb_mid1 ib_ncas_cm cm_ncasb_mid2 vss sky130_fd_pr__nfet_01v8 w=0.66 l=16 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
+xcm_ncasbd3 cm_ncasb_mid2 ib_ncas_cm cm_ncasb_mid3 vss sky130_fd_pr__nfet_01v8 w=0.66 l=16 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
+xcm_ncasbd4 cm_ncasb_mid3 ib_ncas_cm vss vss sky130_fd_pr__nfet_01v8 w=0.66 l=16 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
 
 * outputs straight into chop_fb and the CMFB
 vfeed_p outp feed_p 0

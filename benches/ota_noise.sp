@@ -6,9 +6,9 @@ vsupply vdd 0 {vdd}
 vcmout vcm_out 0 {vdd/2}
 vcmin vcm_in 0 {vcm_in}
 itail ib_tail 0 0.5u
-ipcas ib_pcas 0 0.5u
+ipcas ib_pcas 0 0.25u
 isink vdd ib_sink 0.5u
-incas vdd ib_ncas 0.5u
+incas vdd ib_ncas 0.25u
 istage2 vdd ib_stage2 0.5u
 icmfb vdd ib_cmfb 0.5u
 

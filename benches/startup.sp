@@ -10,8 +10,10 @@ vama vdda ta_load 0
 xlta ta ta ta_load vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlpa pa pa vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlsa sa sa 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlna na na na_mid 0 sky130_fd_pr__nfet_01v8 w=0.8 l=16 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xlnab na_mid na 0 0 sky130_fd_pr__nfet_01v8 w=0.8 l=16 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xlna1 na na na_mid1 0 sky130_fd_pr__nfet_01v8 w=0.66 l=16 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
+xlna2 na_mid1 na na_mid2 0 sky130_fd_pr__nfet_01v8 w=0.66 l=16 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
+xlna3 na_mid2 na na_mid3 0 sky130_fd_pr__nfet_01v8 w=0.66 l=16 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
+xlna4 na_mid3 na 0 0 sky130_fd_pr__nfet_01v8 w=0.66 l=16 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
 xl2a s2a s2a 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlca ca ca 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cvia vcmia 0 16.4p
@@ -26,8 +28,10 @@ vamb vddb tb_load 0
 xltb tb tb tb_load vddb sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlpb pb pb vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlsb sb sb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlnb nb nb nb_mid 0 sky130_fd_pr__nfet_01v8 w=0.8 l=16 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xlnbb nb_mid nb 0 0 sky130_fd_pr__nfet_01v8 w=0.8 l=16 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xlnb1 nb nb nb_mid1 0 sky130_fd_pr__nfet_01v8 w=0.66 l=16 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
+xlnb2 nb_mid1 nb nb_mid2 0 sky130_fd_pr__nfet_01v8 w=0.66 l=16 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
+xlnb3 nb_mid2 nb nb_mid3 0 sky130_fd_pr__nfet_01v8 w=0.66 l=16 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
+xlnb4 nb_mid3 nb 0 0 sky130_fd_pr__nfet_01v8 w=0.66 l=16 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
 xl2b s2b s2b 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlcb cb cb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cvib vcmib 0 16.4p

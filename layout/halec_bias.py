@@ -18,14 +18,14 @@ DEVICES = {
     "xtail1": (*NMOS_UNIT, "ib_tail", "nb", "vss", "vss"),
     "xtail2": (*NMOS_UNIT, "ib_tail", "nb", "vss", "vss"),
     "xpcas1": (*NMOS_UNIT, "ib_pcas", "nb", "vss", "vss"),
-    "xpcas2": (*NMOS_UNIT, "ib_pcas", "nb", "vss", "vss"),
     "xfsnk1": (*NMOS_UNIT, "fold", "nb", "vss", "vss"),
     "xfsnk2": (*NMOS_UNIT, "fold", "nb", "vss", "vss"),
     "xrepsnk": (*NMOS_UNIT, "vcm_in", "nb", "vss", "vss"),
     "xm3": (*PMOS_UNIT, "pb", "pb", "vdd", "vdd"),
     "xm4": (*PMOS_UNIT, "nb", "pb", "vdd", "vdd"),
     **{f"x{name}{k}": (*PMOS_UNIT, f"ib_{port}", "pb", "vdd", "vdd")
-       for name, port in (("sink", "sink"), ("ncas", "ncas"), ("st2", "stage2"), ("cmfb", "cmfb")) for k in "12"},
+       for name, port in (("sink", "sink"), ("ncas", "ncas"), ("st2", "stage2"), ("cmfb", "cmfb")) for k in "12"
+       if (name, k) != ("ncas", "2")},
     "xlsrc1": (*PMOS_UNIT, "lift", "pb", "vdd", "vdd"),
     "xlsrc2": (*PMOS_UNIT, "lift", "pb", "vdd", "vdd"),
     "xinvp": ("pfet_01v8", 1, 0.5, 1, "bias_en_b", "bias_en", "vdd", "vdd"),
@@ -51,9 +51,11 @@ DEVICES = {
 # Gates leave every row upward and the rest downward, so a channel meets the gates of the row below and the
 # stripes of the row above. The rows are ordered so that at most one net (nb, bias_en_b) comes from both sides
 # of a channel, because escapes of two such nets at the same x would cross.
-NMOS_MIRROR = ["xrepsnk", "xtail1", "xpcas1", "xfsnk1", "xm2a", "xm2b", "xm1", "xm2c", "xm2d", "xfsnk2", "xpcas2",
+# Each cascode-gate output has a single unit, and a dummy (None) holds the place of its second one so that the
+# rows keep their symmetry.
+NMOS_MIRROR = ["xrepsnk", "xtail1", "xpcas1", "xfsnk1", "xm2a", "xm2b", "xm1", "xm2c", "xm2d", "xfsnk2", None,
                "xtail2"]
-PMOS_MIRROR = ["xsink1", "xncas1", "xst21", "xcmfb1", "xlsrc1", "xm3", "xm4", "xlsrc2", "xcmfb2", "xst22", "xncas2",
+PMOS_MIRROR = ["xsink1", "xncas1", "xst21", "xcmfb1", "xlsrc1", "xm3", "xm4", "xlsrc2", "xcmfb2", "xst22", None,
                "xsink2"]
 NMOS_SWITCHES = ["xsn", "xck", "xcn", "xinvn", "xosn"]
 STARTUP = [[f"xpu{k}" for k in range(1, 6)], [f"xpu{k}" for k in range(6, 11)]]
@@ -61,10 +63,10 @@ PMOS_SWITCHES = ["xcp", "xinvp", "xosp"]
 OWN_WELLS = ["xo1", "xo2", "xrep"]
 NMOS_OTHER = ["xinj", "xfold"]
 
-# resistor strings: 4 x 50 um from rs, and the PTAT lift of 24 x 100 um drawn as 48 stripes of 50 um
+# resistor strings: 4 x 50 um from rs, and the PTAT lift of 22 x 100 um drawn as 44 stripes of 50 um
 STRIPE_LENGTH = 50
 BETA_STRIPES = 4
-LIFT_STRIPES = 48
+LIFT_STRIPES = 44
 
 LEFT = ["vss", "vdd", "bias_en", "bias_en_b", "vcm_in", "vcm_out", "ib_tail", "ib_pcas", "ib_sink", "ib_ncas",
         "ib_stage2", "ib_cmfb"]
@@ -81,8 +83,10 @@ def build(out):
     floor = Floor(b, LEFT, RIGHT, PORTS)
 
     nmos_unit, pmos_unit = mos(*NMOS_UNIT[:3]), mos(*PMOS_UNIT[:3])
-    floor.row([dummy(nmos_unit, "vss"), *map(part, NMOS_MIRROR), dummy(nmos_unit, "vss")])
-    floor.row([dummy(pmos_unit, "vdd"), *map(part, PMOS_MIRROR), dummy(pmos_unit, "vdd")], well="mirror")
+    nmos_row = [dummy(nmos_unit, "vss") if name is None else part(name) for name in NMOS_MIRROR]
+    pmos_row = [dummy(pmos_unit, "vdd") if name is None else part(name) for name in PMOS_MIRROR]
+    floor.row([dummy(nmos_unit, "vss"), *nmos_row, dummy(nmos_unit, "vss")])
+    floor.row([dummy(pmos_unit, "vdd"), *pmos_row, dummy(pmos_unit, "vdd")], well="mirror")
     floor.row(list(map(part, NMOS_SWITCHES)))
     for index, names in enumerate(STARTUP):
         floor.row(list(map(part, names)), well=f"startup{index}")

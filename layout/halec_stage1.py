@@ -49,7 +49,7 @@ def build(out):
     ncas_diode = mos("nfet_01v8", 0.66, 16)
     ncas = mos(**NCAS_UNIT)
     switch_n = mos("nfet_01v8", 1, 0.15)
-    pcas_diode = mos("pfet_01v8", 1.2, 4, gate="bottom")
+    pcas_diode = mos("pfet_01v8", 1.2, 8, gate="bottom")
     pcas = mos("pfet_01v8", 6.25, 0.5, nf=2, gate="bottom")
     switch_p = mos("pfet_01v8", 1, 0.15, gate="bottom")
     source = mos("pfet_01v8", 1.8, 4)
@@ -81,8 +81,10 @@ def build(out):
     # demodulator beside the NMOS cascodes and their gate reference
     cascodes = [Part(ncas, "ib_ncas", "ncasp" if side == "a" else "ncasn", "o1p" if side == "a" else "o1n", "vss")
                 for side in "abba"]
-    floor.row([Part(ncas_diode, "ib_ncas", "ncasb_mid", "ib_ncas", "vss"),
-               Part(ncas_diode, "ib_ncas", "vss", "ncasb_mid", "vss"),
+    floor.row([Part(ncas_diode, "ib_ncas", "ncasb_mid1", "ib_ncas", "vss"),
+               Part(ncas_diode, "ib_ncas", "ncasb_mid2", "ncasb_mid1", "vss"),
+               Part(ncas_diode, "ib_ncas", "ncasb_mid3", "ncasb_mid2", "vss"),
+               Part(ncas_diode, "ib_ncas", "vss", "ncasb_mid3", "vss"),
                dummy(ncas, "vss"), *cascodes, dummy(ncas, "vss"),
                Part(switch_n, "dem1", "ncasn", "folda", "vss"),
                Part(switch_n, "dem2", "ncasp", "folda", "vss"),

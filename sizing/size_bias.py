@@ -13,8 +13,10 @@ DEVICES = [
     ("xm1 core NMOS diode", "nfet_01v8", 4.0, 20, UNIT, 2.0),
     ("xm2a..d core NMOS, K = 4", "nfet_01v8", 4.0, 23, UNIT / 4, 2.0),
     ("xm3/xm4 PMOS mirror unit", "pfet_01v8", 4.0, 15, UNIT, 4.0),
-    ("xtail/xpcas NMOS outputs (2 units)", "nfet_01v8", 4.0, 20, 2 * UNIT, 4.0),
-    ("xsink..xcmfb PMOS outputs (2 units)", "pfet_01v8", 4.0, 15, 2 * UNIT, 8.0),
+    ("xtail NMOS output (2 units)", "nfet_01v8", 4.0, 20, 2 * UNIT, 4.0),
+    ("xpcas1 NMOS output (1 unit)", "nfet_01v8", 4.0, 20, UNIT, 2.0),
+    ("xsink, xst2, xcmfb PMOS outputs (2 units)", "pfet_01v8", 4.0, 15, 2 * UNIT, 8.0),
+    ("xncas1 PMOS output (1 unit)", "pfet_01v8", 4.0, 15, UNIT, 4.0),
     ("xrep replica of the input pair", "pfet_01v8_lvt", 4.0, 16, UNIT, 12.5),
     ("xfold replica of the NMOS cascode", "nfet_01v8", 8.0, 22, UNIT, 8.0),
 ]
@@ -40,7 +42,7 @@ def main():
     resistance = n_slope * thermal * math.log(ratio) / UNIT
     print(f"\ncore resistor: {resistance / 1e3:.0f} kOhm for {UNIT * 1e6:.2f} uA "
           f"(drawn 4 x 50 um of res_high_po, w = 0.35 um; about 200 kOhm by simulation)")
-    print(f"vcm_in lift: 12 x the core resistor (24 x 100 um), {12 * resistance * UNIT:.2f} V above the folding "
+    print(f"vcm_in lift: 11 x the core resistor (22 x 100 um), {11 * resistance * UNIT:.2f} V above the folding "
           f"nodes at tt, PTAT; vcm_in = folding-node level + lift - Vsg of the pair")
 
 

@@ -45,17 +45,15 @@ xck kick bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 
 * injector, pulls the PMOS gates down
 xinj pb kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* sunk outputs, 0.5 uA
+* sunk outputs, 0.5 uA for the tail and 0.25 uA for the PMOS cascode gates
 xtail1 ib_tail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail2 ib_tail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcas1 ib_pcas nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpcas2 ib_pcas nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* sourced outputs, 0.5 uA
+* sourced outputs, 0.5 uA and 0.25 uA for the NMOS cascode gates
 xsink1 ib_sink pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsink2 ib_sink pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xncas1 ib_ncas pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xncas2 ib_ncas pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xst21 ib_stage2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xst22 ib_stage2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcmfb1 ib_cmfb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -80,7 +78,7 @@ xrepsnk vcm_in nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 xfold vdd ib_ncas fold vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode density at 0.25 uA
 xfsnk1 fold nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ core unit: follower and lift currents
 xfsnk2 fold nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrd1 d1 fold vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 48 core units: 0.6 V at tt, PTAT
+xrd1 d1 fold vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 44 stripes of 50 um, 0.58 V at tt, PTAT: enough for the pair, so the tail keeps its room at ff, 1.62 V, 85 C
 xrd2 d2 d1 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrd3 d3 d2 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrd4 d4 d3 vss sky130_fd_pr__res_high_po w=0.35 l=100
@@ -101,7 +99,5 @@ xrd18 d18 d17 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrd19 d19 d18 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrd20 d20 d19 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrd21 d21 d20 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrd22 d22 d21 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrd23 d23 d22 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrd24 lift d23 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrd22 lift d21 vss sky130_fd_pr__res_high_po w=0.35 l=100
 .ends halec_bias

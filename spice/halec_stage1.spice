@@ -56,9 +56,11 @@ xmdem1b foldb dem1 ncasp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xmdem2a folda dem2 ncasp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdem2b foldb dem2 ncasn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* NMOS cascodes and their gate reference
-xmncasbdt ib_ncas ib_ncas ncasb_mid vss sky130_fd_pr__nfet_01v8 w=0.66 l=16 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ 2 x 16 long, gm/ID 4.2: folding nodes high enough for the sinks, low enough for the tail
-xmncasbdb ncasb_mid ib_ncas vss vss sky130_fd_pr__nfet_01v8 w=0.66 l=16 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
+* NMOS cascodes and their gate reference of 0.25 uA
+xmncasbd1 ib_ncas ib_ncas ncasb_mid1 vss sky130_fd_pr__nfet_01v8 w=0.66 l=16 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ 4 x 16 long, gm/ID 4.2 at 0.25 uA: folding nodes above the sinks' Vdsat
+xmncasbd2 ncasb_mid1 ib_ncas ncasb_mid2 vss sky130_fd_pr__nfet_01v8 w=0.66 l=16 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
+xmncasbd3 ncasb_mid2 ib_ncas ncasb_mid3 vss sky130_fd_pr__nfet_01v8 w=0.66 l=16 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
+xmncasbd4 ncasb_mid3 ib_ncas vss vss sky130_fd_pr__nfet_01v8 w=0.66 l=16 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
 xmncasp o1p ib_ncas ncasp vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/ID 22, 0.5 uA, 128 um2: offset and flicker
 xmncasn o1n ib_ncas ncasn vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/ID 22, 0.5 uA, 128 um2: offset and flicker
 
@@ -72,8 +74,8 @@ xmchop1n srcn dem1_b pcasn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xmchop2p srcp dem2_b pcasn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmchop2n srcn dem2_b pcasp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* PMOS cascodes and their gate reference
-xmpcasbd ib_pcas ib_pcas vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ gm/ID 8.5: sources kept 0.25 V from vdd
+* PMOS cascodes and their gate reference of 0.25 uA
+xmpcasbd ib_pcas ib_pcas vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=8 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ gm/ID 8.5 at 0.25 uA: sources kept 0.25 V from vdd
 xmpcasp o1p ib_pcas pcasp vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ 0.5 uA, weak inversion: low Vsg
 xmpcasn o1n ib_pcas pcasn vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ 0.5 uA, weak inversion: low Vsg
 
