@@ -42,7 +42,7 @@ DEVICES = {
     "xo2": ("pfet_01v8_lvt", 0.42, 16, 1, "vcm_out", "o2", "o2", "vcm_out"),
     "xosn": ("nfet_01v8", 1, 0.15, 1, "o2", "bias_en", "vss", "vss"),
     "xrep": ("pfet_01v8_lvt", 6.25, 4, 2, "lift", "vcm_in", "vcm_in", "lift"),
-    "xfold": ("nfet_01v8", 8, 8, 1, "vdd", "ib_ncas", "fold", "vss"),
+    "xfold": ("nfet_01v8", 8, 6.4, 1, "vdd", "ib_ncas", "fold", "vss"),
 }
 
 # Rows from the bottom. The beta multiplier's unit sits between its K = 4 units, and every NMOS unit of the

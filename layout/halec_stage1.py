@@ -19,7 +19,7 @@ RIGHT = ["folda", "foldb", "tail", "sumn"]
 # drawn units of the input pair and the NMOS cascodes; each schematic device is the parallel sum of its units
 PAIR_UNIT = {"kind": "pfet_01v8_lvt", "w": 5, "l": 4, "nf": 2}
 PAIR_BODY = "tail"
-NCAS_UNIT = {"kind": "nfet_01v8", "w": 8, "l": 8}
+NCAS_UNIT = {"kind": "nfet_01v8", "w": 10, "l": 8}
 
 # sink units: a and b sides around the reference, common centroid; the reference is four devices in series,
 # two columns of the rows, and the row ends carry short dummies to keep stage 1 as wide as its pair row

@@ -18,7 +18,7 @@ DEVICES = [
     ("xsink, xst2, xcmfb PMOS outputs (2 units)", "pfet_01v8", 4.0, 15, 2 * UNIT, 8.0),
     ("xncas1 PMOS output (1 unit)", "pfet_01v8", 4.0, 15, UNIT, 4.0),
     ("xrep replica of the input pair", "pfet_01v8_lvt", 4.0, 16, UNIT, 12.5),
-    ("xfold replica of the NMOS cascode", "nfet_01v8", 8.0, 22, UNIT, 8.0),
+    ("xfold cascode replica, 8/6.4 as 10/8", "nfet_01v8", 8.0, 22, UNIT, 10.0),
 ]
 
 

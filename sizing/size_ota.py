@@ -14,7 +14,7 @@ DEVICES = [
     ("stage1 input pair", "pfet_01v8_lvt", 4.0, 15, 100.0, 3.5e-6, 2, "L = 4 for g_fold/gm1 under 0.01, gm1 for noise"),
     ("stage1 sink unit (2 x 20)", "nfet_01v8", 40.0, 5.5, 2.8, 1.0e-6, 8, "4 units a side: sink noise below the pair's"),
     ("stage1 sink reference (4 x 20)", "nfet_01v8", 80.0, 5.5, 2.8, 0.5e-6, 1, "half a unit's W/L at its width"),
-    ("stage1 NMOS cascode", "nfet_01v8", 8.0, 20, 16.0, 0.5e-6, 2, "128 um2 for offset and flicker, low Vdsat"),
+    ("stage1 NMOS cascode", "nfet_01v8", 8.0, 22, 20.0, 0.5e-6, 2, "160 um2 for offset and 1 Hz flicker, low Vdsat"),
     ("stage1 NMOS cascode bias (4 x 16)", "nfet_01v8", 64.0, None, 0.66, 0.25e-6, 1, "folding nodes above the sinks' Vdsat, one bias unit"),
     ("stage1 PMOS source unit", "pfet_01v8", 4.0, 10, 1.8, 0.5e-6, 2, "1 unit a side: noise, current moved to the pair"),
     ("stage1 PMOS cascode", "pfet_01v8", 0.5, None, 50.0, 0.5e-6, 2, "weak inversion: low Vsg"),

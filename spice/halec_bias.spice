@@ -75,7 +75,7 @@ xlsrc2 lift pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 p
 xrep lift vcm_in vcm_in lift sky130_fd_pr__pfet_01v8_lvt w=12.5 l=4 ad=3.63 as=3.63 pd=25.58 ps=25.58 $ pair density at 0.25 uA, well at its source like the pair
 xrepsnk vcm_in nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ core unit
 * folding-node replica: the NMOS cascode's density under the stage-1 cascode gate
-xfold vdd ib_ncas fold vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode density at 0.25 uA
+xfold vdd ib_ncas fold vss sky130_fd_pr__nfet_01v8 w=8 l=6.4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the stage-1 cascodes' W/L at 0.25 uA, kept 8 um wide to fit its row
 xfsnk1 fold nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ core unit: follower and lift currents
 xfsnk2 fold nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrd1 d1 fold vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 44 stripes of 50 um, 0.58 V at tt, PTAT: enough for the pair, so the tail keeps its room at ff, 1.62 V, 85 C

@@ -61,8 +61,8 @@ xmncasbd1 ib_ncas ib_ncas ncasb_mid1 vss sky130_fd_pr__nfet_01v8 w=0.66 l=16 ad=
 xmncasbd2 ncasb_mid1 ib_ncas ncasb_mid2 vss sky130_fd_pr__nfet_01v8 w=0.66 l=16 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
 xmncasbd3 ncasb_mid2 ib_ncas ncasb_mid3 vss sky130_fd_pr__nfet_01v8 w=0.66 l=16 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
 xmncasbd4 ncasb_mid3 ib_ncas vss vss sky130_fd_pr__nfet_01v8 w=0.66 l=16 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
-xmncasp o1p ib_ncas ncasp vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/ID 22, 0.5 uA, 128 um2: offset and flicker
-xmncasn o1n ib_ncas ncasn vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/ID 22, 0.5 uA, 128 um2: offset and flicker
+xmncasp o1p ib_ncas ncasp vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID 22, 0.5 uA, 160 um2: offset, and flicker at 1 Hz through g_fold/gm1
+xmncasn o1n ib_ncas ncasn vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID 22, 0.5 uA, 160 um2: offset, and flicker at 1 Hz through g_fold/gm1
 
 * PMOS sources, one unit a side, mirrored from the CMFB
 xmsrcp1 srcp vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ gm/ID 10, 0.5 uA: noise, one unit so that the pair gets the current
