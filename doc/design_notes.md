@@ -70,7 +70,11 @@ Each design failure met while building HALEC, with its cause and the fix taken. 
 
 **Noise above 60 nV/rtHz at the hot, fast, high-sheet crossings.** On the extracted cells the noise bench read 64.7 nV/rtHz at X6 (ff, 1.62 V, 85 C, passives high) and 60.9 at X5 (ff, 1.98 V, 85 C, passives high). Part of it was the bench: the second bias block, which drives vcm_in alone, had its NMOS cascode gate output left open, so that line rose to vdd and lifted vcm_in by 0.3 to 0.7 V (1.24 V at X6 instead of 0.82 V). The tail then sat near triode and the pair carried 2.1 uA instead of 2.4 uA. The noise bench now loads that output with a copy of the stage-1 cascode reference diode, which alone gave 58.6 nV/rtHz at X6. The rest was the circuit, in which the sinks gave 45 % of the noise power and the pair 37 %. The tail now carries 7 uA (3.5 uA a side), and the sinks are 1 uA units of two 2.8/20 devices in series at a gm/ID of 5.5, so their thermal noise falls below the pair's and the 40 um length keeps g_fold/gm1 at 0.0085 to 0.0092 over tt, slow and fast. The higher sink Vdsat needed the folding nodes higher and the tail lower: the cascode reference diode was narrowed to 0.66 um and the tail units widened to 4.5 um, which leaves at least 52 mV of headroom at every corner and crossing. noise_50khz now reads 38.7, 35.7, 41.5, 46.3 and 47.8 nV/rtHz at tt, slow, fast, X5 and X6, and the power bench reads 35.2 uW at tt (signoff sim, extracted cells, halec_bias schematic), against 30.8 uW before.
 
-**Tail short of headroom at X1.** After the rework the crossing table's headroom bench reads 31.4 mV at X1 (ff, 1.62 V, 85 C, passives low, schematic): with the summing nodes 0.2 V above vcm_in the tail is the device that runs short. Low-sheet passives raise the bias current and the folding-node lift there, so vcm_in sits at 0.92 V. This entry is still unmet; the narrower cascode reference that lifts the folding nodes for the sinks at X6 is what costs the tail its room, and a lift that tracks the sinks' Vdsat rather than the reference diode would serve both.
+**Tail short of headroom at X1.** After the noise rework the headroom bench read 31.4 mV at X1 (ff, 1.62 V, 85 C, passives low, schematic). With the summing nodes 0.2 V above vcm_in the tail kept only 0.17 V, because the narrower cascode reference had raised the folding nodes and the PTAT lift above them reached 0.71 V there. On the other side of the lift the input pair still kept at least 0.28 V of margin with the summing nodes 0.2 V below vcm_in, at every corner and crossing, so the lift was larger than the pair needs. The lift string is now 22 x 100 um instead of 24 x 100 um (44 stripes of 50 um), which lowers vcm_in by a twelfth of the lift (43 mV at slow, 59 mV at X1). It cannot go much lower, because vcm_in sits at 0.16 V at slow and the replica's sink below it keeps 108 mV. The headroom bench now reads 104.9, 78.2 and 94.4 mV at tt, slow and fast and 66.5 to 94.9 mV at X1 to X6 (signoff sim, schematic). The least are the PMOS sources at X4 (66.5 mV) and the tail at X1 (71.9 mV).
+
+**Active power over 35 uW.** The 7 uA tail and the 1 uA sink units raised the active power from 30.8 to 35.2 uW at tt. The two cascode gate references carried 0.5 uA each, two bias units, though a cascode gate needs a voltage and no accurate current. Each now takes one unit (0.25 uA). The bias block's second xpcas and xncas units are gone, with a dummy in each place in the mirror rows. The PMOS cascode reference diode is 1.2/8 instead of 1.2/4 and the NMOS one is four 0.66/16 devices in series instead of two, so both gate voltages stay where they were. The power bench reads 34.3 uW at tt (signoff sim, extracted cells).
+
+**1 Hz noise of the NMOS cascodes at X6.** After the two fixes above noise_1hz read 51.4 nV/rtHz at X6, led by the NMOS cascodes' flicker (17.7 nV/rtHz each) through a g_fold/gm1 of 0.0108. The cascodes are now 20/8 um (two 10/8 units a side) instead of 16/8. The larger area lowers their flicker, and their lower Vgs lifts the folding nodes by about 7 mV, which takes the sinks further from triode and brings g_fold/gm1 to 0.0070 to 0.0097 over the corners and crossings (headroom bench, schematic). The bias block's folding-node replica follows their W/L at 0.25 uA (8/6.4, kept 8 um wide to fit its row). noise_1hz reads 41.5, 37.2, 46.7, 47.8 and 49.4 nV/rtHz at tt, slow, fast, X5 and X6, and noise_50khz 38.7, 35.6, 41.5, 46.3 and 47.7 (signoff sim, extracted cells). Stage 1 is 2 um taller, and the core grows to 534.4 x 223.1 um (119,200 um2).
 
 **A sink reference of half the width.** The first cut of the 1 uA sink units kept the 0.5 uA reference as one 1.4 um wide unit. The kit's threshold depends on width, so the 1:2 ratio was lost, the sinks outran the pair and the headroom bench read -278 mV at slow. The reference is now four 2.8/20 devices in series, half a unit's W/L at the units' width.
 
@@ -86,7 +90,7 @@ Each design failure met while building HALEC, with its cause and the fix taken. 
 
 ## Bias, en filter and clock generator layout
 
-halec_bias and halec_deglitch are drawn on the same row floor as the OTA cells (layout/ota_floor.py): rows of generated devices, gates escaping upward and stripes and rings downward to metal2 tracks, and metal3 spines on both sides. In the bias, the beta multiplier's unit sits between its four K units in the NMOS mirror row, and every other NMOS and PMOS unit of the mirrors shares its row, symmetric about the middle, with a dummy at each end. The replica and the two vcm_out diodes each have a well of their own, tied to their sources as in the schematic. Every poly string is one serpentine (layout/floor_parts.py) with a dummy stripe at each end tied to the guard ring. The lift string is drawn as 48 stripes of 50 um and the en filter's resistor as 8 stripes of 25 um. LVS merges series resistors, so both compare with the schematic's 24 x 100 um and 200 um, and no schematic was changed. Every port column is run down to the block's lower edge and labelled there on metal3.
+halec_bias and halec_deglitch are drawn on the same row floor as the OTA cells (layout/ota_floor.py): rows of generated devices, gates escaping upward and stripes and rings downward to metal2 tracks, and metal3 spines on both sides. In the bias, the beta multiplier's unit sits between its four K units in the NMOS mirror row, and every other NMOS and PMOS unit of the mirrors shares its row, symmetric about the middle, with a dummy at each end. The replica and the two vcm_out diodes each have a well of their own, tied to their sources as in the schematic. Every poly string is one serpentine (layout/floor_parts.py) with a dummy stripe at each end tied to the guard ring. The lift string is drawn as 44 stripes of 50 um and the en filter's resistor as 8 stripes of 25 um. LVS merges series resistors, so both compare with the schematic's 22 x 100 um and 200 um. Every port column is run down to the block's lower edge and labelled there on metal3.
 
 halec_clkgen is one row of the kit's cells from their GDS, with a tapvpwrvgnd_1 before every sixth cell and at both ends, and metal1 rails and one n-well drawn along the whole row. The delay devices stand to the right of the row and the two MIM delay capacitors above the channel. Each pin gets an mcon and a via1 stacked on one metal1 pad, chosen on the pin's li1 clear of the rails, and a metal2 riser up to its net's metal3 track. Risers keep 0.4 um apart, so a riser never passes another pin's pad, and a cell is moved one site right when its pins do not fit beside the previous cell's. Ports have tracks of their own that reach the left edge, where they are labelled. The supplies reach the channel through the taps' rails.
 
