@@ -63,16 +63,18 @@ The drawn core's own rows in signoff/halec_core.toml (same run, extracted cells)
 
 Five faults are planted, each a patch applied to a copy, and every one is caught in the run: the start-up kick's clamp on the wrong enable (bias_startup, 190 to 199 us), one Cin unit left off each summing node in the layout and the schematic alike, which passes LVS and moves the model's own gain to 39.06 to 39.08 V/V (model_own_gain), ready decoded from chop_en's tick ahead of the reset release (logic_bench, 51 failed checks), and in the layout a via missing under a row of Cin units and the feedback chopper drawn with its phases swapped (both by LVS, in signoff/halec_core.toml).
 
-Stage 1 was reworked for noise after that run (7 uA of tail, sinks at a gm/ID of 5.5, see doc/design_notes.md), so its rows above are stale until the next CI run. With `signoff sim` on the extracted cells, the rows it moves read as follows (X5 and X6 from signoff/halec_crossings.toml, the rest from signoff/halec.toml and, for headroom, signoff/halec_blocks.toml on the schematic). closed_loop, mismatch, wakeup and function were not rerun.
+Stage 1 was reworked for noise after that run (7 uA of tail, sinks at a gm/ID of 5.5), and then for power and headroom (cascode gate references at one bias unit, a shorter vcm_in lift, NMOS cascodes of 20/8 um, see doc/design_notes.md), so its rows above are stale until the next CI run. With `signoff sim` on the extracted cells, the rows it moves read as follows (X5 and X6 from signoff/halec_crossings.toml, the rest from signoff/halec.toml and, for headroom, signoff/halec_blocks.toml on the schematic). closed_loop was rerun at slow only, and mismatch, wakeup and function were not rerun.
 
 | Row | tt | slow | fast | X5 | X6 | Limit | Unit |
 |---|---|---|---|---|---|---|---|
-| noise_50khz | 38.7 | 35.7 | 41.5 | 46.3 | 47.8 | at most 60 | nV/rtHz |
-| noise_1hz (own) | 42.9 | 38.4 | 48.7 | 50.1 | 52.3 | at most 60 | nV/rtHz |
-| pm_differential | 90.5 | 90.6 | 91.7 | 92.1 | 92.1 | at least 60 | deg |
+| noise_50khz | 38.7 | 35.6 | 41.5 | 46.3 | 47.7 | at most 60 | nV/rtHz |
+| noise_1hz (own) | 41.5 | 37.2 | 46.7 | 47.8 | 49.4 | at most 60 | nV/rtHz |
+| pm_differential | 90.5 | 90.6 | 91.6 | 92.1 | 92.1 | at least 60 | deg |
 | pm_common_mode | 90.3 | 90.2 | 90.6 | 91.1 | 90.7 | at least 60 | deg |
-| headroom_margin (own, schematic) | 92.2 | 70.4 | 78.8 | 71.3 | 61.3 | at least 50 | mV |
-| power_active | 35.2 | - | - | - | - | at most 50 | uW |
+| headroom_margin (own, schematic) | 104.9 | 78.2 | 94.4 | 87.1 | 77.7 | at least 50 | mV |
+| gain_100hz | - | 39.77 | - | - | - | 39.2 to 40.8 | V/V |
+| bandwidth | - | 5807 | - | - | - | at least 2000 | Hz |
+| power_active | 34.3 | - | - | - | - | at most 50 | uW |
 
 The noise figures are estimates from .noise with the switches held static in phase 1, because ngspice has no periodic noise analysis. noise_1hz takes the devices ahead of the demodulator from a run at 50 kHz and the others from the bench's own run at 1 Hz, in which the DC-path resistors are raised a hundredfold and the pseudo-resistors are cut off, so that neither shunts the summing nodes. vcm_in reaches the core only at the summing nodes, ahead of the demodulator, so the noise bench gives it a bias block of its own whose devices count at 50 kHz, and a second block feeds every other line and counts at 1 Hz. Both blocks' mirrors count at 50 kHz, which makes noise_50khz a little pessimistic. The 50 Hz CMRR is taken from a settled 0.2 V common-mode step, which stands for 50 Hz because 50 Hz lies between the pseudo-resistor corner and the bandwidth.
 
@@ -80,7 +82,7 @@ The power-down current is taken after a settled active period, 210 us after en f
 
 The model agrees with the transistors within 0.35 to 0.65 %, the model reading high. It holds no loss of the chopped input, such as the switches' settling and the chopper's dead time, and both are largest at slow. The sequencer's flow runs the stock OpenROAD flow's own synthesis of rtl/halec_seq.sv, so the routed block is not the very netlist that the SPICE benches simulate (synth/halec_seq.tcl), though both come from the same RTL.
 
-Outside CI, doc/crossings.md holds each block's shortest bench at the crossing corners X1 to X6, with the drawn cells taken from their extraction and the headroom bench on the schematic. Every entry is met but one: the headroom bench reads 31.4 mV at X1 (ff, 1.62 V, 85 C, passives low), where the stage-1 tail runs short with the summing nodes 0.2 V above vcm_in. The thinnest noise entries are noise_1hz at X6, 52.3 nV/rtHz, and at X1, 50.4 nV/rtHz, against 60. doc/offset_100seeds.md the offset and CMRR over 100 mismatch seeds at tt (mean 2.99 uV, worst 10.25 uV, 4 sigma 15.0 uV from the seeds' RMS, CMRR 106.8 to 159.7 dB), and doc/ecg_records.md four ECG-like records of 1.5 to 12 s played through the model, every one passing its checks. All three files are generated and name their runs. doc/datasheet.md is the datasheet, generated by scripts/datasheet.py from the figures of the run above.
+Outside CI, doc/crossings.md holds each block's shortest bench at the crossing corners X1 to X6, with the drawn cells taken from their extraction and the headroom bench on the schematic. Every entry is met but one: en_filter_runts reads 1 at X3 (ff, 1.98 V, -40 C, passives low) on the extracted halec_deglitch, which has not been looked into yet. The headroom bench reads 66.5 mV at its least (X4, the stage-1 PMOS sources) and 71.9 mV at X1, and the thinnest noise entry is noise_1hz at X6, 49.4 nV/rtHz, against 60. doc/offset_100seeds.md the offset and CMRR over 100 mismatch seeds at tt (mean 2.99 uV, worst 10.25 uV, 4 sigma 15.0 uV from the seeds' RMS, CMRR 106.8 to 159.7 dB), and doc/ecg_records.md four ECG-like records of 1.5 to 12 s played through the model, every one passing its checks. All three files are generated and name their runs. doc/datasheet.md is the datasheet, generated by scripts/datasheet.py from the figures of the run above.
 
 ## Ports
 
