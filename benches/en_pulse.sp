@@ -1,9 +1,9 @@
-en_pulse: en filter, sequencer and clock generator cells, en-low pulses of 0.1 to 20 ns while awake
+en_pulse: en filter, sequencer and clock generator cells, en-low pulses of 0.1 to 40 ns while awake
 
 * A pulse on en must clear every register, the clock generator's run flag
 * included, or none. The macro wakes once, then takes en-low pulses of 0.1, 0.2,
 * 0.3, 0.5, 1, 2, 3 and 5 ns two ticks apart, which the en filter must ignore,
-* and last one of 20 ns, which must clear everything. Widths are between
+* and last one of 40 ns, which must clear everything (the filter passes 25 ns at slow). Widths are between
 * half-supply points, with 0.1 ns edges, each pulse 0.25 us after a clk_ref
 * edge. clk_ref runs at 1 MHz here, and clk_chop at 125 kHz, because the
 * chopping phases cost most of the run's time. Pulses between 5 ns and the filter's
@@ -30,7 +30,7 @@ ven en_src 0 pwl(
 + 20500.20n 0 20500.30n {vdd} 22500n {vdd} 22500.10n 0 22500.30n 0 22500.40n {vdd} 24500n {vdd} 24500.10n 0
 + 24500.50n 0 24500.60n {vdd} 26500n {vdd} 26500.10n 0 26501.00n 0 26501.10n {vdd} 28500n {vdd} 28500.10n 0
 + 28502.00n 0 28502.10n {vdd} 30500n {vdd} 30500.10n 0 30503.00n 0 30503.10n {vdd} 32500n {vdd} 32500.10n 0
-+ 32505.00n 0 32505.10n {vdd} 34500n {vdd} 34500.10n 0 34520.00n 0 34520.10n {vdd})
++ 32505.00n 0 32505.10n {vdd} 34500n {vdd} 34500.10n 0 34540.00n 0 34540.10n {vdd})
 ren en_src en 1k
 cwire_en en 0 20f
 

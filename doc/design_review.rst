@@ -131,7 +131,7 @@ The first transistor-level cut was reviewed again by reading its netlists and be
      - An en-low pulse of 0.15 to 0.4 ns cleared some registers and not others, with ready left high.
      - ready high over a corrupted output
      - halec_deglitch, an RC filter of about 8 ns into a Schmitt trigger, ahead of every clear: a pulse gives no clear or a full-swing one of at least 4.8 ns.
-     - own rows en_partial_clears (0.1 to 5 ns and 20 ns on the filter, sequencer and clock generator cells) and en_filter_runts (0.1 to 40 ns on the filter)
+     - own rows en_partial_clears (0.1 to 5 ns and 40 ns on the filter, sequencer and clock generator cells) and en_filter_runts (0.1 to 40 ns on the filter)
    * - P1
      - When en falls, the first-stage outputs float and the Miller capacitors pull them down, so the second stage conducts into the output pull-downs.
      - blocks powerdown_current

@@ -11,11 +11,11 @@ PORTS = ["vdd", "vss", "en", "en_clean"]
 # Devices as in spice/halec_deglitch.spice: name, kind, w, l, drain, gate, source, body
 NMOS = [("xsn1", "nfet_01v8", 0.5, 0.15, "snm", "filt", "vss", "vss"),
         ("xsn2", "nfet_01v8", 0.5, 0.15, "sch", "filt", "snm", "vss"),
-        ("xsn3", "nfet_01v8", 0.42, 0.15, "snm", "sch", "vdd", "vss"),
+        ("xsn3", "nfet_01v8", 1, 0.15, "snm", "sch", "vdd", "vss"),
         ("xon", "nfet_01v8", 1, 0.15, "en_clean", "sch", "vss", "vss")]
 PMOS = [("xsp1", "pfet_01v8", 1, 0.15, "spm", "filt", "vdd", "vdd"),
         ("xsp2", "pfet_01v8", 1, 0.15, "sch", "filt", "spm", "vdd"),
-        ("xsp3", "pfet_01v8", 0.42, 0.15, "spm", "sch", "vss", "vdd"),
+        ("xsp3", "pfet_01v8", 1, 0.15, "spm", "sch", "vss", "vdd"),
         ("xop", "pfet_01v8", 2, 0.15, "en_clean", "sch", "vdd", "vdd")]
 
 # 200 um of 0.35 um poly in eight stripes of 25 um

@@ -414,7 +414,7 @@ def datasheet(rows, run, csv_path, spikes, records, with_model, offsets=None):
         "## Application notes",
         "",
         "- en must be low while vdd ramps. The sequencer has no power-on reset of its own, and the weak pull-down "
-        "holds a floating en low. A low pulse on en shorter than the en filter's threshold (7 to 16 ns over the "
+        "holds a floating en low. A low pulse on en shorter than the en filter's threshold (10 to 25 ns over the "
         "corners) is ignored, and any longer one clears the whole sequencer.",
         "- clk_chop must run at 50 kHz with 50 % duty whenever ready is wanted, because chopping starts only at a "
         "clk_chop edge. clk_ref must run from en's rising edge until ready. Both clocks may keep running in "

@@ -11,10 +11,10 @@ xcf filt vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ 40 fF
 * Schmitt trigger, inverting
 xsp1 spm filt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ thresholds near vdd/3 and 2 vdd/3
 xsp2 sch filt spm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsp3 spm sch vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hysteresis
+xsp3 spm sch vss vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hysteresis, wide: fast flip near threshold
 xsn1 snm filt vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ thresholds near vdd/3 and 2 vdd/3
 xsn2 sch filt snm vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsn3 snm sch vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hysteresis
+xsn3 snm sch vdd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hysteresis, wide: fast flip near threshold
 
 * output inverter for the sequencer's clears and bias_en
 xop en_clean sch vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 fF in a few ns

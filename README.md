@@ -91,7 +91,7 @@ Outside CI, doc/crossings.md holds each block's shortest bench at the crossing c
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | analog in | electrodes, common mode 0.5 V to vdd - 0.5 V |
 | outp, outn | analog out | differential output around vdd/2, load 5 pF each, held at vss in power-down |
-| en | digital in | power-down, active low, asynchronous, weak pull-down inside, must be low while vdd ramps; a pulse shorter than the en filter's threshold (7 to 16 ns over the corners) is ignored |
+| en | digital in | power-down, active low, asynchronous, weak pull-down inside, must be low while vdd ramps; a pulse shorter than the en filter's threshold (10 to 25 ns over the corners) is ignored |
 | clk_chop | digital in | 50 kHz chopper clock, 50 % duty |
 | clk_ref | digital in | 32.768 kHz reference clock |
 | ready | digital out | raised at tick 15 of clk_ref after en rises |

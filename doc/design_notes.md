@@ -108,6 +108,8 @@ halec_clkgen is one row of the kit's cells from their GDS, with a tapvpwrvgnd_1 
 
 **The clock generator's merged netlist.** scripts/merge_fingers.py names the merged devices after the schematic's transistors, and the clock generator's extraction also holds the kit cells' own transistors, which its schematic does not list. Its extraction is merged with --parallel instead, so the delay devices keep the extracted names.
 
+**A short output pulse from the drawn en filter at X3.** On its extraction, the en filter gave a 1.8 ns output pulse for a 10 ns en-low pulse at ff, 1.98 V, -40 C, passives low, against the 2 ns that every clear needs (own row en_filter_runts, crossing table). The pulse that just reaches the low threshold leaves the Schmitt trigger to flip slowly, and the filter node then climbs to the high threshold soon after, and the layout's capacitance on the trigger's inner node slowed the flip further. The hysteresis devices xsn3 and xsp3 are now 1 um wide (were 0.42), which widens the hysteresis and speeds the regeneration: the shortest output is 10.9 ns at X3, 9.6 ns at fast, 14.4 ns at tt and 24.4 ns at slow (`signoff sim`, extracted), and the filter now ignores pulses up to 20 ns at slow. The en_pulse bench's clearing pulse grew from 20 to 40 ns so that it still clears at slow.
+
 ## Sequencer layout
 
 **Timing-driven placement stopped on ready's load.** With the 5 pF that the benches hang on ready, the stock flow's timing-driven global placement stopped with RSZ-2008 while rebuffering the ready net. flow/config.mk turns timing-driven placement off (GPL_TIMING_DRIVEN = 0). At a 30.5 us period it had nothing to gain.
