@@ -4,9 +4,12 @@ model_core: HALEC core blocks held static in phase 1 and the capacitor array, pa
 * its feedback factor is taken from the differential loop gain by Middlebrook's double
 * injection ahead of chop_fb, as in the stability bench. The demodulator sits inside the
 * first stage, so the chopped loop's gain at baseband is the static OTA's own baseband gain,
-* and A(f) is read from 1 mHz up. The noise is the static-phase estimate at the chopper
+* and A(f) is read from 10 uHz up. The noise is the static-phase estimate at the chopper
 * frequency, which the demodulator brings down to baseband.
 
+* 1 POhm from every node to ground, 40 times the DC-path resistors, so that a plate left
+* floating (one Cin unit off its summing node) still has an operating point.
+.option rshunt=1e15
 .include benches/static_core.inc
 xbias vdd vss bias_en bias_en_b vcm_in vcm_out ib_tail ib_pcas ib_sink ib_ncas ib_stage2 ib_cmfb halec_bias
 
@@ -54,7 +57,7 @@ echo "outputs_mv = $&vod_mv"
 
 * open-loop gain from the summing nodes to the outputs
 alter vid acmag = 1
-ac dec 10 1m 10meg
+ac dec 10 10u 10meg
 let gain = (v(outp) - v(outn)) / (v(sump) - v(sumn))
 let gain_re = real(gain)
 let gain_im = imag(gain)
@@ -69,7 +72,7 @@ alter vid acmag = 0
 alter vprobe_p acmag = 0.5
 alter vprobe_n acmag = 0.5
 alter vprobe_n acphase = 180
-ac dec 10 1m 10meg
+ac dec 10 10u 10meg
 let tv = -(v(outp) - v(outn)) / (v(feed_p) - v(feed_n))
 let tv_re = real(tv)
 let tv_im = imag(tv)
@@ -79,7 +82,7 @@ alter vprobe_n acmag = 0
 alter iprobe_p acmag = 0.5
 alter iprobe_n acmag = 0.5
 alter iprobe_n acphase = 180
-ac dec 10 1m 10meg
+ac dec 10 10u 10meg
 let back = -(i(vprobe_p) - i(vprobe_n))
 let ti = -back / (back + 1)
 let ti_re = real(ti)

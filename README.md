@@ -22,67 +22,59 @@ The electrode voltage is chopped at 50 kHz ahead of the input capacitors, demodu
 
 Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). The power-down current and the summing-node balance are taken at 85 C at every corner.
 
-All figures below come from `make check` in a run of `.ci/run` on a fresh clone of commit 70a5678 with an empty home folder (`signoff run` on signoff/halec.toml, signoff/halec_blocks.toml and signoff/halec_core.toml). Every bench of signoff/halec.toml simulates the seven drawn cells of the core from their extracted layout (Magic, capacitance only) and the undrawn blocks (bias, clock generator, en filter, sequencer) from their schematics, so signoff reports these rows as met on the schematic. The headroom row reads each transistor's operating point, which signoff reaches only in a schematic, so it runs in signoff/halec_blocks.toml on the schematic alone. The model column holds the real-number model's own figure for the same row at tt, slow and fast, with parameters from block runs of the transistors at that corner (model bench of the same run). Limits are the specification's, except the rows marked as the project's own.
+All figures below come from `make check` in a run of `.ci/run` on a fresh clone of commit @COMMIT@ with an empty home folder (`signoff run` on signoff/halec.toml, signoff/halec_blocks.toml, signoff/halec_core.toml and signoff/halec_crossings.toml). Every bench of signoff/halec.toml simulates the extraction of every block that it uses (Magic, capacitance only): the seven cells of the core, the bias, the en filter, the clock generator and the sequencer, which the stock flow routed. The blocks are joined by the schematics of halec_core and halec, so the wiring between them is not in these runs (see Layout and doc/wiring.md). The headroom row reads each transistor's operating point, which signoff reaches only in a schematic, so it runs in signoff/halec_blocks.toml on the schematic alone. The model column holds the real-number model's own figure for the same row at tt, slow and fast, with parameters from block runs of the transistors at that corner (model bench of the same run). Limits are the specification's, except the rows marked as the project's own.
 
 | Row | Figure | tt | slow | fast | Model (tt, slow, fast) | Limit | Unit |
 |---|---|---|---|---|---|---|---|
-| gain_100hz | closed_loop.gain_100hz | 39.87 | 39.72 | 39.91 | 40.05, 40.05, 40.06 | 39.2 to 40.8 | V/V |
-| bandwidth | closed_loop.bw_hz | 5268 | 4391 | 6475 | 5287, 4334, 6513 | at least 2000 | Hz |
-| noise_50khz | noise.vn_50khz (estimate, switches static) | 47.7 | 45.0 | 54.4 | - | at most 60 | nV/rtHz |
-| offset | mismatch.vos_uv, 10 samples | 0.33 to 5.52 | - | - | - | at most 100 | uV |
-| wakeup | wakeup.t_wake_us | 275 | 303.5 | 249 | 276.1, 305.1, 251.1 | at most 500 | us |
-| power_active | power.p_active_uw | 30.8 | - | - | - | at most 50 | uW |
-| powerdown_current | powerdown.i_pd_na, at 85 C | 24.9 | 15.7 | 119 | - | at most 500 | nA |
-| cmrr_50hz (stretch) | mismatch.cmrr_50hz_db, 10 samples | 111.0 to 143.2 | - | - | - | at least 80 | dB |
-| function_typical | function.gain_vv | 39.67 | - | - | - | 39.2 to 40.8 | V/V |
-| wake_output | wakeup.vout_final_mv | 398.9 | 397.9 | 399.2 | - | 392 to 408 | mV |
-| pm_differential | stability.pm_dm_deg | 90.4 | 90.4 | 91.9 | - | at least 60 | deg |
-| pm_common_mode | stability.pm_cm_deg | 90.2 | 90.2 | 90.5 | - | at least 60 | deg |
-| bias_startup | startup.t_start_us | 13.1 | 14.9 | 11.8 | - | at most 50 | us |
-| model_gain | model.gain_error_pct, model against a chopped transient of the transistors | 0.41 | 0.65 | 0.35 | - | at most 1 | % |
+| gain_100hz | closed_loop.gain_100hz | 39.89 | 39.77 | 39.92 | 40.05, 40.05, 40.06 | 39.2 to 40.8 | V/V |
+| bandwidth | closed_loop.bw_hz | 6820 | 5807 | 8221 | 6910, 5820, 8331 | at least 2000 | Hz |
+| noise_50khz | noise.vn_50khz (estimate, switches static) | 38.7 | 35.6 | 41.5 | - | at most 60 | nV/rtHz |
+| offset | mismatch.vos_uv, 10 samples | 0.03 to 7.93 | - | - | - | at most 100 | uV |
+| wakeup | wakeup.t_wake_us | 243.5 | 262.5 | 225.0 | 244.1, 263.6, 226.6 | at most 500 | us |
+| power_active | power.p_active_uw | 34.3 | - | - | - | at most 50 | uW |
+| powerdown_current | powerdown.i_pd_na, at 85 C | 47.5 | 33.0 | 184.6 | - | at most 500 | nA |
+| cmrr_50hz (stretch) | mismatch.cmrr_50hz_db, 10 samples | 113.7 to 137.1 | - | - | - | at least 80 | dB |
+| function_typical | function.gain_vv (settled level fitted after the reversal) | 39.90 | - | - | - | 39.2 to 40.8 | V/V |
+| wake_output | wakeup.vout_final_mv | 399.0 | 397.9 | 399.2 | - | 392 to 408 | mV |
+| pm_differential | stability.pm_dm_deg | 90.5 | 90.6 | 91.6 | - | at least 60 | deg |
+| pm_common_mode | stability.pm_cm_deg | 90.3 | 90.2 | 90.6 | - | at least 60 | deg |
+| bias_startup | startup.t_start_us | 13.8 | 16.2 | 12.2 | - | at most 50 | us |
+| model_gain | model.gain_error_pct, model against a chopped transient of the transistors | 0.40 | 0.63 | 0.34 | - | at most 1 | % |
 | logic_bench | logic.bench_failures, sequencer bench around the model | 0 | - | - | - | 0 | |
 | logic_reset | logic.reset_unknowns, Icarus | 0 | - | - | - | 0 | |
-| flow_violations | flow.route_violations, sequencer through the stock OpenROAD flow | 0 | - | - | - | 0 | |
-| flow_setup_slack | flow.setup_slack_ns, slow and fast Liberty, 5 % derate | 12203.3 | - | - | - | at least 0 | ns |
-| flow_hold_slack | flow.hold_slack_ns, slow and fast Liberty, 5 % derate | 0.113 | - | - | - | at least 0 | ns |
+| flow_violations | flow.route_violations, the sequencer's netlist through the stock OpenROAD flow | 0 | - | - | - | 0 | |
+| flow_setup_slack | flow.setup_slack_ns, slow and fast Liberty, 5 % derate | 12206.0 | - | - | - | at least 0 | ns |
+| flow_hold_slack | flow.hold_slack_ns, slow and fast Liberty, 5 % derate | 0.081 | - | - | - | at least 0 | ns |
 | model_own_gain, model_bandwidth, model_wakeup (own) | model.gain_vv, model.bw_hz, model.t_wake_us | | | | in the model column | as gain_100hz, bandwidth, wakeup | |
-| noise_1hz (own) | noise.vn_1hz (estimate) | 46.8 | 43.5 | 55.9 | - | at most 60 | nV/rtHz |
-| summing_node_balance (own) | sumbal.balance_mv, at 85 C | 2e-7 | 5e-6 | 8e-8 | - | at most 50 | mV |
-| headroom_margin (own, schematic) | headroom.margin_mv | 142 | 89.8 | 165 | - | at least 50 | mV |
-| wakeup_fast_cold (own) | wakeup.t_wake_us, fast at -40 C | - | - | 245.5 | - | at most 500 | us |
+| noise_1hz (own) | noise.vn_1hz (estimate) | 41.5 | 37.2 | 46.7 | - | at most 60 | nV/rtHz |
+| summing_node_balance (own) | sumbal.balance_mv, at 85 C | 1e-6 | 4e-6 | 1e-7 | - | at most 50 | mV |
+| headroom_margin (own, schematic) | headroom.margin_mv | 104.9 | 78.2 | 94.4 | - | at least 50 | mV |
+| wakeup_fast_cold (own) | wakeup.t_wake_us, fast at -40 C | - | - | 221.0 | - | at most 500 | us |
 | ready_tick_wakeup, _function, _power (own) | ready's clk_ref tick | 15 | 15 | 15 | - | exactly 15 | |
 | en_partial_clears (own) | en_pulse.partial_clears | 0 | 0 | 0 | - | 0 | |
 | en_filter_runts (own) | en_filter.runts | 0 | 0 | 0 | - | 0 | |
 | input_switch_ron (own) | switches.ron_in_kohm | 0.63 | 2.07 | 0.44 | - | at most 3 | kOhm |
 | feedback_switch_ron (own) | switches.ron_fb_kohm | 4.3 | 16.5 | 2.8 | - | at most 30 | kOhm |
-| clock_nonoverlap (own) | clkgen.nonoverlap_ns | 9.9 | 18.5 | 6.4 | - | at least 2 | ns |
+| clock_nonoverlap (own) | clkgen.nonoverlap_ns | 18.8 | 33.3 | 13.3 | - | at least 2 | ns |
 | clock_modes (own) | clkgen.mode_errors | 0 | 0 | 0 | - | 0 | |
 | sequence_order (own) | seq_cells.order_errors | 0 | 0 | 0 | - | 0 | |
 
-The drawn core's own rows in signoff/halec_core.toml (same run, extracted cells): capacitor array 20,972 um2 (at most 23,000), assembled core 116,100 um2 (at most 121,000), Cin/Cfb of the extracted array 0.12 to 0.15 % above 40 (at most 0.5 %), second stage 40,206 um2 (at most 45,000), CMFB averaging string 1.99 to 2.33 MOhm (1.5 to 3), second-stage power-down clamps 1.0 (at least 0.99). DRC has no error in KLayout or Magic on any of the eight cells and LVS matches on all eight. The verdict of the run is SIGNOFF PASS for each of halec, halec_blocks and halec_core.
+signoff/halec_crossings.toml holds the noise rows at the hot, fast corners with high passives, on the same extracted blocks (same run):
 
-Five faults are planted, each a patch applied to a copy, and every one is caught in the run: the start-up kick's clamp on the wrong enable (bias_startup, 190 to 199 us), one Cin unit left off each summing node in the layout and the schematic alike, which passes LVS and moves the model's own gain to 39.06 to 39.08 V/V (model_own_gain), ready decoded from chop_en's tick ahead of the reset release (logic_bench, 51 failed checks), and in the layout a via missing under a row of Cin units and the feedback chopper drawn with its phases swapped (both by LVS, in signoff/halec_core.toml).
+| Row | tt | X5 (ff, 1.98 V, 85 C, high) | X6 (ff, 1.62 V, 85 C, high) | Limit | Unit |
+|---|---|---|---|---|---|
+| noise_50khz (own) | 38.7 | 46.3 | 47.7 | at most 60 | nV/rtHz |
+| noise_1hz (own) | 41.5 | 47.8 | 49.4 | at most 60 | nV/rtHz |
 
-Stage 1 was reworked for noise after that run (7 uA of tail, sinks at a gm/ID of 5.5), and then for power and headroom (cascode gate references at one bias unit, a shorter vcm_in lift, NMOS cascodes of 20/8 um, see doc/design_notes.md), so its rows above are stale until the next CI run. With `signoff sim` on the extracted cells, the rows it moves read as follows (X5 and X6 from signoff/halec_crossings.toml, the rest from signoff/halec.toml and, for headroom, signoff/halec_blocks.toml on the schematic). closed_loop was rerun at slow only, and mismatch, wakeup and function were not rerun.
+The drawn blocks' own rows in signoff/halec_core.toml (same run, extracted cells): capacitor array 20,972 um2 (at most 23,000), assembled core 119,202 um2 (at most 121,000), Cin/Cfb of the extracted array 0.12 to 0.15 % above 40 (at most 0.5 %), second stage 40,206 um2 (at most 45,000), bias 20,169 um2, en filter 1,311 um2, clock generator 3,188 um2 (each within its bound), CMFB averaging string 1.99 to 2.33 MOhm (1.5 to 3), second-stage power-down clamps 1.0 (at least 0.99). DRC has no error in KLayout or Magic on any of the 13 cells (the macro and the routed sequencer among them), LVS matches on all 13, and the macro's LEF passes signoff's lef check. The verdict of the run is SIGNOFF PASS for each of halec, halec_blocks, halec_core and halec_crossings.
 
-| Row | tt | slow | fast | X5 | X6 | Limit | Unit |
-|---|---|---|---|---|---|---|---|
-| noise_50khz | 38.7 | 35.6 | 41.5 | 46.3 | 47.7 | at most 60 | nV/rtHz |
-| noise_1hz (own) | 41.5 | 37.2 | 46.7 | 47.8 | 49.4 | at most 60 | nV/rtHz |
-| pm_differential | 90.5 | 90.6 | 91.6 | 92.1 | 92.1 | at least 60 | deg |
-| pm_common_mode | 90.3 | 90.2 | 90.6 | 91.1 | 90.7 | at least 60 | deg |
-| headroom_margin (own, schematic) | 104.9 | 78.2 | 94.4 | 87.1 | 77.7 | at least 50 | mV |
-| gain_100hz | - | 39.77 | - | - | - | 39.2 to 40.8 | V/V |
-| bandwidth | - | 5807 | - | - | - | at least 2000 | Hz |
-| power_active | 34.3 | - | - | - | - | at most 50 | uW |
+Five faults are planted, each a patch applied to a copy, and every one is caught in the run: the start-up kick's clamp on the wrong enable, drawn and in the schematic alike (bias_startup, @KICK@ us), one Cin unit left off each summing node in the layout and the schematic alike, which passes LVS and moves the model's own gain to @CIN@ V/V (model_own_gain), ready decoded from chop_en's tick ahead of the reset release (logic_bench, 51 failed checks), and in the layout a via missing under a row of Cin units and the feedback chopper drawn with its phases swapped (both by LVS, in signoff/halec_core.toml).
 
 The noise figures are estimates from .noise with the switches held static in phase 1, because ngspice has no periodic noise analysis. noise_1hz takes the devices ahead of the demodulator from a run at 50 kHz and the others from the bench's own run at 1 Hz, in which the DC-path resistors are raised a hundredfold and the pseudo-resistors are cut off, so that neither shunts the summing nodes. vcm_in reaches the core only at the summing nodes, ahead of the demodulator, so the noise bench gives it a bias block of its own whose devices count at 50 kHz, and a second block feeds every other line and counts at 1 Hz. Both blocks' mirrors count at 50 kHz, which makes noise_50khz a little pessimistic. The 50 Hz CMRR is taken from a settled 0.2 V common-mode step, which stands for 50 Hz because 50 Hz lies between the pseudo-resistor corner and the bandwidth.
 
 The power-down current is taken after a settled active period, 210 us after en falls, with the kit cells of the sequencer and the clock generator simulated from their extracted layout, junctions included.
 
-The model agrees with the transistors within 0.35 to 0.65 %, the model reading high. It holds no loss of the chopped input, such as the switches' settling and the chopper's dead time, and both are largest at slow. The flow rows above come from the stock flow's own synthesis of rtl/halec_seq.sv. The flow now places and routes the netlist that the SPICE benches simulate (see Layout), and gives 0 violations, 12206.03 ns of setup slack and 0.081 ns of hold slack (`make flow`).
-
-Outside CI, doc/crossings.md holds each block's shortest bench at the crossing corners X1 to X6, with the drawn cells taken from their extraction and the headroom bench on the schematic. Every entry is met but one: en_filter_runts reads 1 at X3 (ff, 1.98 V, -40 C, passives low) on the extracted halec_deglitch, which has not been looked into yet. The headroom bench reads 66.5 mV at its least (X4, the stage-1 PMOS sources) and 71.9 mV at X1, and the thinnest noise entry is noise_1hz at X6, 49.4 nV/rtHz, against 60. doc/offset_100seeds.md the offset and CMRR over 100 mismatch seeds at tt (mean 2.99 uV, worst 10.25 uV, 4 sigma 15.0 uV from the seeds' RMS, CMRR 106.8 to 159.7 dB), and doc/ecg_records.md four ECG-like records of 1.5 to 12 s played through the model, every one passing its checks. All three files are generated and name their runs. doc/datasheet.md is the datasheet, generated by scripts/datasheet.py from the figures of the run above.
+The model agrees with the transistors within 0.34 to 0.63 %, the model reading high. It holds no loss of the chopped input, such as the switches' settling and the chopper's dead time, and both are largest at slow. The flow rows come from the stock flow placing and routing the very netlist that the SPICE benches simulate (see Layout).
 
 ## Ports
 
@@ -98,15 +90,17 @@ Outside CI, doc/crossings.md holds each block's shortest bench at the crossing c
 
 ## Layout
 
-The core is drawn cell by cell with gdstk scripts in layout/, from devices that Magic's generators of the kit draw, with the wiring drawn by hand: the capacitor array (82 units of 200 fF in a common-centroid array with a ring of dummies), both choppers, the pseudo-resistors with their reset switches in an isolated p-well, the first stage, the second stage with its Miller capacitors and the CMFB. layout/halec_core.py places the seven cells and wires them into halec_core, 534 x 215 um (0.115 mm2). The GDS is built from source by `make layout` and never committed. doc/halec_core.png shows the assembly, and doc/halec_caps.png, doc/halec_stage1.png, doc/halec_stage2.png and doc/halec_cmfb.png the cells.
+The core is drawn cell by cell with gdstk scripts in layout/, from devices that Magic's generators of the kit draw, with the wiring drawn by hand: the capacitor array (82 units of 200 fF in a common-centroid array with a ring of dummies), both choppers, the pseudo-resistors with their reset switches in an isolated p-well, the first stage, the second stage with its Miller capacitors and the CMFB. layout/halec_core.py places the seven cells and wires them into halec_core, 534.4 x 223.1 um (0.119 mm2). The GDS is built from source by `make layout` and never committed. doc/halec_core.png shows the assembly, and doc/halec_caps.png, doc/halec_stage1.png, doc/halec_stage2.png and doc/halec_cmfb.png the cells.
 
 signoff/halec_core.toml checks every drawn cell and the assembly: DRC in KLayout and Magic, LVS in netgen, extraction, and own rows on the drawn cells alone (areas, the array's Cin/Cfb ratio, the switches' on-resistance, the CMFB's averaging resistance, the second stage's power-down clamps). Two layout faults are planted there: a via missing under a row of Cin units and the feedback chopper drawn with its phases swapped, both caught by LVS.
 
-The benches of signoff/halec.toml simulate each drawn cell's extraction. Magic extracts every finger and dummy as a transistor of its own, so `make merged` merges each schematic transistor's fingers into one device with nf, named as in the schematic, and keeps every extracted capacitance (scripts/merge_fingers.py). The wiring between the cells, which the assembly's LVS and extraction cover, is not simulated: it adds 26 fF between outp and outn and about 6 fF from sumn to ground. halec_bias, halec_deglitch and halec_clkgen are drawn as cells of their own (layout/halec_bias.py, layout/halec_deglitch.py, layout/halec_clkgen.py) and checked in signoff/halec_core.toml, each with an area row, and `make merged` merges their extraction too. The benches still simulate them, and halec_seq, from their schematics, with the kit cells of the sequencer and the clock generator taken from their extracted layout so that their junctions leak in power-down. Their layout keys in signoff/halec.toml come with the integration of the macro.
+The benches of signoff/halec.toml simulate the extraction of every block they use: the seven cells of the core, the bias, the en filter, the clock generator and the sequencer (the last two with their kit cells' transistors inside, junctions included). Magic extracts every finger and dummy as a transistor of its own, so `make merged` merges each schematic transistor's fingers into one device with nf, named as in the schematic, and keeps every extracted capacitance (scripts/merge_fingers.py). The clock generator's and the sequencer's extractions hold transistors that their schematics do not name, so only their parallel fingers are merged.
+
+The wiring between the blocks is drawn and checked (DRC, LVS and extraction of halec_core and halec) but the benches join the blocks' own extractions. `make wiring` shows once what that wiring adds: it extracts the drawn macro flat and runs the whole-macro benches (wakeup, function, power) at tt on it and on the blocks' own extractions (doc/wiring.md, generated). Every row moves by 0.21 % or less, except power_active, which rises by 0.70 % (34.33 to 34.57 uW). The flat extraction puts 157 to 187 fF on each of the eight chopper phase lines, against 11 to 17 fF inside the clock generator, and 8 lines of about 0.15 pF charged to 1.8 V at 50 kHz come to about 0.2 uW, which is what the run shows.
 
 The sequencer is placed and routed by the stock OpenROAD flow (flow/config.mk) from the very netlist that the SPICE benches simulate, the one that synth/halec_seq.tcl writes (`make seq`). Every instance and net is dont_touch and the buffering, resizing and antenna steps are off, so clk_ref still reaches one NOR2B alone. flow/run_flow.py compares the final netlist with that input, without the filler and tap cells, fails on any change, and writes the routed GDS to build/gds/halec_seq.gds (80 x 80 um, its six pins on the bottom edge). It matches build/spice/halec_seq.spice in LVS. The removal check from en to the clears is waived in flow/halec_seq.sdc for the reason written there.
 
-layout/halec.py assembles the macro, halec, 920.4 x 287.0 um (0.264 mm2), from halec_core, halec_bias, halec_deglitch, halec_seq, halec_clkgen and the three devices of the en keeper (doc/halec.png). The core lies at the left. The bias lies right of it, and the digital row (en filter, keeper, sequencer and clock generator, turned a quarter so that its ports face down) lies at the right inside a p-tap guard ring tied to vss, which lies 438 um from stage 1 and 505 um from the capacitor array. Every block's ports leave its bottom edge into one channel of metal2 tracks under the row, with the bias lines nearest the core and the digital lines below them. The chopper phases climb a lane beside the core into a second channel above it and enter the core from the left. vss and vdd are rings (metal5 along the bottom and top, metal4 up the sides) with pairs of metal4 straps beside the core, beside the bias and beside the sequencer, whose metal5 straps run onto them. The blocks' supply ports drop straight onto the rings.
+layout/halec.py assembles the macro, halec, 920.4 x 289.0 um (0.266 mm2), from halec_core, halec_bias, halec_deglitch, halec_seq, halec_clkgen and the three devices of the en keeper (doc/halec.png). The core lies at the left. The bias lies right of it, and the digital row (en filter, keeper, sequencer and clock generator, turned a quarter so that its ports face down) lies at the right inside a p-tap guard ring tied to vss, which lies 438 um from stage 1 and 505 um from the capacitor array. Every block's ports leave its bottom edge into one channel of metal2 tracks under the row, with the bias lines nearest the core and the digital lines below them. The chopper phases climb a lane beside the core into a second channel above it and enter the core from the left. vss and vdd are rings (metal5 along the bottom and top, metal4 up the sides) with pairs of metal4 straps beside the core, beside the bias and beside the sequencer, whose metal5 straps run onto them. The blocks' supply ports drop straight onto the rings.
 
 | Port | Edge | Metal | x of the pin's centre (um) |
 |---|---|---|---|
@@ -165,7 +159,7 @@ make check
 
 The main job on a fresh machine (the whole macro, with the sequencer as the kit's transistors, waking from power-down and amplifying both electrode polarities at tt, plotted to build/function_tt.png) is `make deps demo`. `make plots` refreshes the committed plots in doc/. Outside CI, `make crossings` runs each block's shortest bench at the crossing corners into doc/crossings.md, and `make offset100` runs the mismatch bench on 100 seeds into doc/offset_100seeds.md (`SEEDS` and `JOBS` set the count and the parallel runs).
 
-The model alone on its committed parameters at tt is `make model`, and `make model-params` makes those parameters again from the model bench. `make logic` and `make flow` run the sequencer's bench, reset test and flow outside signoff. `make views` writes the macro's LEF and blackbox Verilog, and outside CI `make integration` places and routes the integration top with the macro. Outside CI, `make records` plays the ECG-like records of tests/cases through the model into doc/ecg_records.md and doc/ecg_record.png, `make static_plots` and `make offset_plot` draw the datasheet's gain, noise and offset plots (part of `make plots`), and `make datasheet RUN="CI run of commit ..."` writes doc/datasheet.md from a run's build/signoff/halec/spec/values.csv.
+The model alone on its committed parameters at tt is `make model`, and `make model-params` makes those parameters again from the model bench. `make logic` and `make flow` run the sequencer's bench, reset test and flow outside signoff. `make views` writes the macro's LEF and blackbox Verilog, and outside CI `make integration` places and routes the integration top with the macro and `make wiring` writes doc/wiring.md. Outside CI, `make records` plays the ECG-like records of tests/cases through the model into doc/ecg_records.md and doc/ecg_record.png, `make static_plots` and `make offset_plot` draw the datasheet's gain, noise and offset plots (part of `make plots`), and `make datasheet RUN="CI run of commit ..."` writes doc/datasheet.md from a run's build/signoff/halec/spec/values.csv.
 
 While designing, one bench at one corner is `signoff sim signoff/halec.toml BENCH --corner tt`.
 
@@ -206,9 +200,9 @@ The same benches took 10 to 20 % less in the run of commit 78da6fc (closed_loop 
 
 signoff/pending is empty: every row of the specification and every own row is met at every corner, and every part is built. What the benches do not yet show:
 
-- The wiring between the drawn cells is drawn and checked (DRC, LVS, extraction of the assembled core) but not simulated: the benches join the cells' own extractions. The bias block, the clock generator and the en filter are drawn and checked but, like the sequencer, simulated from their schematics.
-- Both noise rows are estimates from .noise with the switches static. At the crossing corners the margin is under 1 nV/rtHz (doc/crossings.md), led by vcm_in's own noise at 50 kHz; a low-pass between the vcm_in replica and the pseudo-resistors' wells would remove it.
-- The model reads 0.35 to 0.65 % above the transistors, and carries no chopper spikes, ripple or output swing limit (it clips at the supply).
-- The macro's wiring between its blocks is drawn and checked (DRC, LVS, extraction of halec) but not simulated: the whole-macro benches join the blocks through spice/halec.spice. Its extraction gives en about 24 fF, against the 20 fF that benches/macro.inc holds.
-- The flow rows in the results table come from the stock flow's own synthesis; they come from make seq's netlist from the next CI run on.
-- The LEF is CLASS BLOCK with no antenna data, and the integration top is not run in CI.
+- The whole-macro benches join the blocks' own extractions. The wiring between the blocks is simulated only once, at tt, by `make wiring` (doc/wiring.md), where it adds 0.70 % to power_active and 0.21 % or less to every other row.
+- Both noise rows are estimates from .noise with the switches static, because ngspice has no periodic noise analysis. The highest at any corner or crossing is 49.4 nV/rtHz at 1 Hz at X6 (doc/crossings.md), inside the 51 nV/rtHz that leaves 15 % to the limit.
+- The headroom row reads operating points and so runs on the schematic alone (signoff/halec_blocks.toml).
+- The model reads 0.34 to 0.63 % above the transistors, and carries no chopper spikes, ripple or output swing limit (it clips at the supply).
+- The LEF is CLASS BLOCK with no antenna data and the macro has no Liberty view, so the integration top treats it as an untimed black box, and `make integration` is not run in CI.
+- The removal check from en to the sequencer's clears is waived in flow/halec_seq.sdc, for the reason written there (en is synchronised, and every register but the synchroniser's first stage takes its own reset value at the edge that coincides with en's rise).

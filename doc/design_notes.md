@@ -155,3 +155,9 @@ The model (model/halec_model.sv) treats the chopped loop at baseband as a capaci
 **A .meas that cannot read a noise sweep.** The first static_sweep deck took the 50 kHz density from its .noise sweep with meas, and ngspice answered that meas is limited to tran, dc, sp and ac analyses and left the figure empty. The deck now runs a one-point .noise at 50 kHz after the sweep, as the noise bench does, and the plot script reads the sweep from its wrdata file.
 
 **Record length in CI.** The model steps its loop every 500 ns, so Icarus takes about 23 CPU-seconds for each simulated second of a record. The CI record (tests/cases/ecg_short.csv) is 1.5 s with two bursts, which keeps its pytest test under a minute, and the 10 to 12 s records run only in make records.
+
+## Faults on the drawn blocks
+
+**The start-up fault no longer reached the simulation.** kick_clamp_polarity patched only spice/halec_bias.spice, and once the bias was simulated from its extraction signoff refused the unpatched extraction as not matching the patched schematic, so the row gave no value instead of failing. The patch now draws the same wrong gate in layout/halec_bias.py, the fault rebuilds build/merged/halec_bias.spice, and bias_startup fails at every corner (169 to 199 us).
+
+**A floating plate stopped the model bench.** cin_unit_open leaves one Cin unit's top plate on no net. With the reworked first stage the static core's operating point at tt no longer converged around that floating node (singular matrix, gmin and source stepping failed), the loop gain came out near 1e-11 and the model bench stopped with an error, so model_own_gain gave no value at tt. benches/model_core.sp now puts 1 POhm from every node to ground (40 times the DC-path resistors), which leaves the clean figures unchanged at tt (gain error 0.3951 %) and gives the fault 39.06 to 39.07 V/V at every corner. Its .ac now starts at 10 uHz, well below the OTA's dominant pole near 0.2 Hz.
