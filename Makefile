@@ -206,11 +206,11 @@ STATIC_RUN := build/signoff/halec_plots.sim.static_sweep/spec/static_sweep/tt
 static_plots: build
 	$(SIGNOFF) sim benches/plots/halec_plots.toml static_sweep --corner tt
 	$(PYTHON) scripts/plot_static.py $(STATIC_RUN) doc/static_gain.png doc/input_noise.png --caption \
-		"signoff sim benches/plots/halec_plots.toml static_sweep --corner tt: drawn core cells extracted, halec_bias schematic"
+		"signoff sim benches/plots/halec_plots.toml static_sweep --corner tt: every block extracted"
 
 # offset histogram of the mismatch run that make offset100 leaves in build/
 MISMATCH_RUN ?= build/signoff/halec.sim.mismatch/spec/mismatch
-MISMATCH_CAPTION ?= signoff sim $(CONFIG) mismatch --corner tt --samples $(SEEDS): drawn core cells extracted, other blocks schematic
+MISMATCH_CAPTION ?= signoff sim $(CONFIG) mismatch --corner tt --samples $(SEEDS): every block extracted
 offset_plot:
 	@test -d $(MISMATCH_RUN) || { echo "no mismatch run in $(MISMATCH_RUN): run make offset100 first"; exit 1; }
 	$(PYTHON) scripts/plot_offset.py $(MISMATCH_RUN) doc/offset_histogram.png --caption "$(MISMATCH_CAPTION)"
@@ -235,7 +235,7 @@ JOBS ?= 2
 .PHONY: offset100
 offset100: doc/offset_100seeds.md
 
-# the mismatch bench simulates the drawn cells' extraction and the kit cells that build makes
+# the mismatch bench simulates the extraction of every block that build makes
 doc/offset_100seeds.md: scripts/offset_table.py | build
 	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) mismatch --corner tt --samples $(SEEDS)
 	$(PYTHON) scripts/offset_table.py build/signoff/halec.sim.mismatch/spec/mismatch -o $@ \

@@ -161,17 +161,17 @@ The design that first gave SIGNOFF PASS on every configuration, with the core dr
      - On the extracted cells the noise bench read 64.7 nV/rtHz at X6 (ff, 1.62 V, 85 C, passives high) and 60.9 at X5 (ff, 1.98 V, 85 C, high). The NMOS sinks gave 46 % of the noise power, and the bias current fell with the high-sheet poly.
      - fails the binding noise row at a legal corner
      - Part of it was the bench: the noise bench's second bias block, which feeds vcm_in alone, left its cascode-gate output open, and vcm_in rose by 0.3 to 0.7 V. The bench now loads it with a copy of the cascode reference. In the circuit, the tail went from 5 to 7 uA and the sinks to four 1 uA units a side at a gm/ID of 5.5 (two 2.8/20 um devices in series), and the cascode gate references were cut to one bias unit each, so that the active power stays under 35 uW. A shorter vcm_in lift string and NMOS cascodes of 20/8 um keep the tail's headroom and the 1 Hz flicker in hand.
-     - own rows noise_50khz and noise_1hz at tt, X5 and X6 in signoff/halec_crossings.toml (extracted cells), the locked and own noise rows at tt, slow and fast, power_active, and the crossing table doc/crossings.md on the extracted cells (every entry met)
+     - own rows noise_50khz and noise_1hz at tt, X5 and X6 in signoff/halec_crossings.toml on the extracted blocks (46.3 and 47.7 nV/rtHz at 50 kHz, 47.8 and 49.4 at 1 Hz at X5 and X6), the locked and own noise rows at tt, slow and fast (38.7, 35.6, 41.5 at 50 kHz), power_active (34.3 uW), and the crossing table doc/crossings.md on the extracted cells (every entry met, headroom 66.5 mV at X4 the thinnest)
    * - R23
      - noise_1hz carried each post-demodulator device's 5 kHz flicker down along its 5 to 20 kHz slope, which the path sets and not the device.
      - a figure that can be wrong either way
      - noise_1hz takes each post-demodulator device's own contribution from a .noise at 1 Hz, with the DC-path resistors raised a hundredfold and the pseudo-resistors cut off through inductive links, so that neither shunts the summing nodes (benches/noise.sp, benches/noise_split.py).
-     - noise_1hz at every corner and crossing, tests/test_noise_split.py
+     - noise_1hz at every corner and crossing (41.5, 37.2, 46.7 nV/rtHz at tt, slow, fast), tests/test_noise_split.py
    * - R24
      - function_typical read the negative level 4 to 7.3 time constants after the reversal, so 39.67 V/V stood for a 39.87 V/V amplifier.
      - a figure that is not true
      - The negative level is a one-pole fit to the chopper-period means after the reversal (benches/measure.py, settled_level), and the bench prints the fitted time constant.
-     - function_typical, tests/test_measure.py (settling records with known levels, a flat one, one too slow and one with two slopes)
+     - function_typical (39.90 V/V at tt, fitted time constant 30 us), tests/test_measure.py (settling records with known levels, a flat one, one too slow and one with two slopes)
    * - R25
      - benches/static_core.inc still added the first cut's estimated wire loads.
      - minor, a figure that is not true

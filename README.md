@@ -22,7 +22,7 @@ The electrode voltage is chopped at 50 kHz ahead of the input capacitors, demodu
 
 Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). The power-down current and the summing-node balance are taken at 85 C at every corner.
 
-All figures below come from `make check` in a run of `.ci/run` on a fresh clone of commit @COMMIT@ with an empty home folder (`signoff run` on signoff/halec.toml, signoff/halec_blocks.toml, signoff/halec_core.toml and signoff/halec_crossings.toml). Every bench of signoff/halec.toml simulates the extraction of every block that it uses (Magic, capacitance only): the seven cells of the core, the bias, the en filter, the clock generator and the sequencer, which the stock flow routed. The blocks are joined by the schematics of halec_core and halec, so the wiring between them is not in these runs (see Layout and doc/wiring.md). The headroom row reads each transistor's operating point, which signoff reaches only in a schematic, so it runs in signoff/halec_blocks.toml on the schematic alone. The model column holds the real-number model's own figure for the same row at tt, slow and fast, with parameters from block runs of the transistors at that corner (model bench of the same run). Limits are the specification's, except the rows marked as the project's own.
+All figures below come from `make check` in a run of `.ci/run` on a fresh clone of commit 7d5765c with an empty home folder (`signoff run` on signoff/halec.toml, signoff/halec_blocks.toml, signoff/halec_core.toml and signoff/halec_crossings.toml). Every bench of signoff/halec.toml simulates the extraction of every block that it uses (Magic, capacitance only): the seven cells of the core, the bias, the en filter, the clock generator and the sequencer, which the stock flow routed. The blocks are joined by the schematics of halec_core and halec, so the wiring between them is not in these runs (see Layout and doc/wiring.md). The headroom row reads each transistor's operating point, which signoff reaches only in a schematic, so it runs in signoff/halec_blocks.toml on the schematic alone. The model column holds the real-number model's own figure for the same row at tt, slow and fast, with parameters from block runs of the transistors at that corner (model bench of the same run). Limits are the specification's, except the rows marked as the project's own.
 
 | Row | Figure | tt | slow | fast | Model (tt, slow, fast) | Limit | Unit |
 |---|---|---|---|---|---|---|---|
@@ -68,7 +68,7 @@ signoff/halec_crossings.toml holds the noise rows at the hot, fast corners with 
 
 The drawn blocks' own rows in signoff/halec_core.toml (same run, extracted cells): capacitor array 20,972 um2 (at most 23,000), assembled core 119,202 um2 (at most 121,000), Cin/Cfb of the extracted array 0.12 to 0.15 % above 40 (at most 0.5 %), second stage 40,206 um2 (at most 45,000), bias 20,169 um2, en filter 1,311 um2, clock generator 3,188 um2 (each within its bound), CMFB averaging string 1.99 to 2.33 MOhm (1.5 to 3), second-stage power-down clamps 1.0 (at least 0.99). DRC has no error in KLayout or Magic on any of the 13 cells (the macro and the routed sequencer among them), LVS matches on all 13, and the macro's LEF passes signoff's lef check. The verdict of the run is SIGNOFF PASS for each of halec, halec_blocks, halec_core and halec_crossings.
 
-Five faults are planted, each a patch applied to a copy, and every one is caught in the run: the start-up kick's clamp on the wrong enable, drawn and in the schematic alike (bias_startup, @KICK@ us), one Cin unit left off each summing node in the layout and the schematic alike, which passes LVS and moves the model's own gain to @CIN@ V/V (model_own_gain), ready decoded from chop_en's tick ahead of the reset release (logic_bench, 51 failed checks), and in the layout a via missing under a row of Cin units and the feedback chopper drawn with its phases swapped (both by LVS, in signoff/halec_core.toml).
+Five faults are planted, each a patch applied to a copy, and every one is caught in the run: the start-up kick's clamp on the wrong enable, drawn and in the schematic alike (bias_startup, 169 to 199 us), one Cin unit left off each summing node in the layout and the schematic alike, which passes LVS and moves the model's own gain to 39.06 to 39.07 V/V (model_own_gain), ready decoded from chop_en's tick ahead of the reset release (logic_bench, 51 failed checks), and in the layout a via missing under a row of Cin units and the feedback chopper drawn with its phases swapped (both by LVS, in signoff/halec_core.toml).
 
 The noise figures are estimates from .noise with the switches held static in phase 1, because ngspice has no periodic noise analysis. noise_1hz takes the devices ahead of the demodulator from a run at 50 kHz and the others from the bench's own run at 1 Hz, in which the DC-path resistors are raised a hundredfold and the pseudo-resistors are cut off, so that neither shunts the summing nodes. vcm_in reaches the core only at the summing nodes, ahead of the demodulator, so the noise bench gives it a bias block of its own whose devices count at 50 kHz, and a second block feeds every other line and counts at 1 Hz. Both blocks' mirrors count at 50 kHz, which makes noise_50khz a little pessimistic. The 50 Hz CMRR is taken from a settled 0.2 V common-mode step, which stands for 50 Hz because 50 Hz lies between the pseudo-resistor corner and the bandwidth.
 
@@ -127,7 +127,7 @@ signoff/halec_core.toml lists halec_seq and halec with the other drawn cells. A 
 | synth/, scripts/ | synthesis of the sequencer and its SPICE netlister, the macro's LEF and Verilog writer, the finger merge of extracted cells, the crossing runs, the offset table, the ECG-like record generator and checker, the plots and the datasheet generator |
 | sizing/ | the gm/ID sweep (tables are built in build/gmid, not committed) and the sizing scripts of each block |
 | benches/ | ngspice decks, one a bench, the Python measurements that take the figures from their waveforms, the model bench (model.py), the sequencer bench and reset test in Icarus (logic.py, logic/), and the plot configuration of the datasheet (plots/) |
-| signoff/ | halec.toml (the locked rows, on the drawn cells' extraction), halec_core.toml (the drawn core), halec_blocks.toml (the headroom row, which reads transistors' operating points and so runs on the schematic), the locked limits, and pending, the list of what is still open |
+| signoff/ | halec.toml (the locked rows, on every block's extraction), halec_crossings.toml (the noise rows at tt, X5 and X6), halec_core.toml (DRC, LVS and extraction of every drawn cell, the routed sequencer and the macro, with the LEF check), halec_blocks.toml (the headroom row, which reads transistors' operating points and so runs on the schematic), the locked limits, and pending, the list of what is still open |
 | tests/ | pytest tests of the measurements and scripts, their inputs in tests/cases (the ECG-like records among them), the planted faults in tests/faults, and the integration top in tests/integration |
 | doc/ | the datasheet, the review table, design notes, the crossing, offset and record tables, and plots |
 
@@ -165,36 +165,25 @@ While designing, one bench at one corner is `signoff sim signoff/halec.toml BENC
 
 ## CPU time
 
-Each ngspice run is one thread at reltol = 1e-4. Every bench integrates with gear, except closed_loop and mismatch, which hold only the clock generator's logic, check that it chops through their whole window, and take half the time with trapezoidal integration. In the run of commit 70a5678 on 8 cores, `make check` took 37.6 minutes and 185 CPU-minutes (183.7 user, 1.6 system), so a 2-core machine needs about 95 minutes. The minutes a run below are wall times of each run in that run, one run a core.
+Each ngspice run is one thread at reltol = 1e-4. Every bench integrates with gear, except closed_loop and mismatch, which hold only the clock generator's logic, check that it chops through their whole window, and take half the time with trapezoidal integration. In the run of commit 7d5765c on 8 cores, `make check` took 17.5 minutes and 76.6 CPU-minutes (4514.8 s user, 83.4 s system), so a 2-core machine needs about 40 minutes. The minutes a run below are wall times of each run in that run (from the time stamps of its logs), one run a core.
 
-| Bench | Runs | Minutes a run |
-|---|---|---|
-| closed_loop | 3 corners | 12.2 to 13.7 |
-| function | tt | 12.1 |
-| wakeup | 3 corners and fast at -40 C | 8.9 to 11.9 |
-| power | tt | 8.7 |
-| powerdown | 3 corners at 85 C | 5.7 to 7.4 |
-| mismatch | 10 samples at tt | 2.8 to 3.1 |
-| en_pulse | 3 corners | 2.3 |
-| model (block runs, chopped transient, model in Icarus) | 3 corners | 1.5 to 2.1 |
-| flow (stock OpenROAD flow on the sequencer) | once | 2.0 |
-| seq_cells | 3 corners | 1.1 |
-| clkgen | 3 corners | 0.5 |
-| stability, noise, startup, switches, sumbal, en_filter, headroom, logic | 3 corners each, logic once | 0.2 or less |
-| faults of signoff/halec.toml (startup at 3 corners, the capacitor array extracted again and the model at 3 corners, logic) | once | 3.8 in all |
-| signoff/halec_core.toml: DRC, LVS, extraction, rows, two faults | once | about 2.3 |
+| Bench | Runs | Minutes a run | Minutes in all |
+|---|---|---|---|
+| wakeup | 3 corners and fast at -40 C | 3.7 to 4.3 | 15.6 |
+| closed_loop | 3 corners | 4.4 to 4.7 | 13.8 |
+| mismatch | 10 samples at tt | 1.2 to 1.3 | 12.2 |
+| powerdown | 3 corners at 85 C | 2.5 | 7.5 |
+| function | tt | 4.6 | 4.6 |
+| power | tt | 3.0 | 3.0 |
+| model (block runs, chopped transient, model in Icarus) | 3 corners | 0.8 to 1.0 | 2.7 |
+| en_pulse | 3 corners | 0.8 to 0.9 | 2.6 |
+| seq_cells | 3 corners | 0.4 to 0.5 | 1.3 |
+| flow (stock OpenROAD flow on the sequencer) | once | 0.8 | 0.8 |
+| clkgen | 3 corners | 0.2 to 0.3 | 0.8 |
+| stability, noise, startup, switches, sumbal, en_filter, logic | 3 corners each, logic once | 0.1 or less | 0.5 |
+| faults of signoff/halec.toml (the bias rebuilt and startup at 3 corners, the capacitor array rebuilt and the model at 3 corners, logic) | once | 2.1 in all | 2.1 |
 
-The macro's steps, measured on their own on this commit (CPU-minutes, user and system):
-
-| Step | CPU-minutes |
-|---|---|
-| sequencer layout, stock flow on make seq's netlist (`make build/gds/halec_seq.gds`) | 1.0 |
-| macro assembly (layout/halec.py) | 0.02 |
-| LEF and Verilog (`make views`) | 0.01 |
-| `signoff run signoff/halec_core.toml`: DRC, LVS, LEF, extraction and rows of its 13 cells, the macro among them, and its two faults, each of which builds the layout again with the sequencer's flow | 5.3 (2.4 wall, the faults 1.3 of it) |
-| integration top through the stock flow (`make integration`, outside CI) | 0.9 |
-
-The same benches took 10 to 20 % less in the run of commit 78da6fc (closed_loop 9.2 to 9.8, wakeup 9.2 to 9.8 minutes a run), and the decks and cells of those benches have not changed since, so we put the difference down to the machine. A second run of `.ci/run` on commit 2f4a291, which changes only documents against 70a5678, gave the same figures and verdicts but took 203.7 CPU-minutes (201.9 user, 1.8 system) and 42.9 minutes wall, just over the 200 CPU-minutes that a 2-core machine allows within its 120 minutes with margin; closed_loop, wakeup and function are the runs to shorten next.
+The rest is the build (the gm/ID sweeps, the sequencer's synthesis and flow, every cell's layout and extraction, the macro and its views), signoff/halec_core.toml (DRC, LVS, LEF and extraction of 13 cells and two layout faults, each of which builds the layout again), signoff/halec_crossings.toml (the noise bench at tt, X5 and X6) and pytest. This machine ran the same benches about three times faster than the one of the run of commit 70a5678, where closed_loop took 12.2 to 13.7 minutes a run and the whole check 185 CPU-minutes; a closed_loop run at tt alone took 4.1 minutes here on the decks of commit bf761d6, which are those of 70a5678, so we put the difference down to the machine.
 
 ## Open items
 
