@@ -78,7 +78,7 @@ def main(argv):
     parser.add_argument("folder", help="the bench's run folder, holding tt_sample_N")
     parser.add_argument("-o", "--output", required=True)
     parser.add_argument("--command", default="signoff sim signoff/halec.toml mismatch --corner tt --samples 100")
-    parser.add_argument("--netlist", default="the drawn core cells' extraction with the other blocks' schematics",
+    parser.add_argument("--netlist", default="every block's extraction",
                         help="what the run simulated")
     args = parser.parse_args(argv)
     try:

@@ -33,7 +33,7 @@ def main():
     lower.set_ylabel("ready (V)")
     lower.set_xlabel("time (us)")
     lower.grid(alpha=0.3)
-    figure.suptitle("HALEC waking from power-down at tt, drawn core cells extracted, other blocks schematic", fontsize=10)
+    figure.suptitle("HALEC waking from power-down at tt, every block extracted", fontsize=10)
     figure.tight_layout()
     args.png.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.png, dpi=110)
