@@ -6,11 +6,11 @@ Each record (tests/cases/, made by scripts/ecg_records.py) holds P, QRS and T wa
 
 ## Checks
 
-The model states a gain of 40.0487 V/V and a bandwidth of 5285.3 Hz (time constant 30.1 us), and it clips vout_diff at +/-1.80 V. From 500 us after each rising edge of en until en falls, every row must meet |vout_diff - 40 vin_diff| <= bound, where the bound adds these terms:
+The model states a gain of 40.0486 V/V and a bandwidth of 6907.2 Hz (time constant 23.0 us), and it clips vout_diff at +/-1.80 V. From 500 us after each rising edge of en until en falls, every row must meet |vout_diff - 40 vin_diff| <= bound, where the bound adds these terms:
 
-- the gain's distance from 40 times |vin_diff| (0.0487 |vin_diff|);
+- the gain's distance from 40 times |vin_diff| (0.0486 |vin_diff|);
 - 40 times the record's largest slope next to the row, times the time constant plus the testbench's 10 us input step (the lag of a one-pole loop behind a ramp);
-- 40 times the model's offset (-0.14 uV) and six sigma of its noise (47.4 nV/rtHz over pi/2 times the bandwidth);
+- 40 times the model's offset (-0.50 uV) and six sigma of its noise (38.7 nV/rtHz over pi/2 times the bandwidth);
 - 1 % of 40 |vin_diff|, the wake-up row's settling, decaying with the time constant from 500 us on.
 
 A record also fails when ready is not high by 500 us after en rises (the wake-up limit, when the data is first used), when ready rises on any clk_ref tick but 15, when a used row reaches the output swing, or when vout_diff or ready is not zero while en is low. A factor of 2 in gain or a reversed sign exceeds the bound by about 40 times.
@@ -19,10 +19,10 @@ A record also fails when ready is not high by 500 us after en rises (the wake-up
 
 | Record | Length | Bursts | Electrode offsets | ready tick | Wake-up | Gain (fit) | Worst error | Its bound | Error over bound | Peak output | Clipped rows | CPU | Verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ecg_resting | 12.0 s | 3 | +15.0, -0.5, -4.4 mV | 15 | 440.1 us | 40.048 to 40.058 V/V | +1.274 mV | 1.774 mV | 0.72 | 652 mV | 0 | 5.0 min | pass |
-| ecg_exercise | 12.0 s | 4 | -15.0, +3.0, +6.3, +1.1 mV | 15 | 452.1 us | 40.044 to 40.049 V/V | -1.422 mV | 1.855 mV | 0.77 | 618 mV | 0 | 5.8 min | pass |
-| ecg_reversed | 10.0 s | 3 | +3.0, +14.0, -11.5 mV | 15 | 455.3 us | 40.046 to 40.050 V/V | -1.286 mV | 1.671 mV | 0.77 | 578 mV | 0 | 4.3 min | pass |
-| ecg_short | 1.5 s | 2 | +14.9, +10.0 mV | 15 | 452.9 us | 40.049 to 40.049 V/V | +1.222 mV | 1.779 mV | 0.69 | 645 mV | 0 | 0.6 min | pass |
+| ecg_resting | 12.0 s | 3 | +15.0, -0.5, -4.4 mV | 15 | 440.1 us | 40.047 to 40.084 V/V | +1.252 mV | 1.716 mV | 0.73 | 652 mV | 0 | 2.2 min | pass |
+| ecg_exercise | 12.0 s | 4 | -15.0, +3.0, +6.3, +1.1 mV | 15 | 452.1 us | 40.032 to 40.050 V/V | -1.319 mV | 1.779 mV | 0.74 | 618 mV | 0 | 2.2 min | pass |
+| ecg_reversed | 10.0 s | 3 | +3.0, +14.0, -11.5 mV | 15 | 455.3 us | 40.040 to 40.051 V/V | -1.230 mV | 1.605 mV | 0.77 | 578 mV | 0 | 1.8 min | pass |
+| ecg_short | 1.5 s | 2 | +14.9, +10.0 mV | 15 | 452.9 us | 40.047 to 40.048 V/V | +1.163 mV | 1.721 mV | 0.68 | 645 mV | 0 | 0.3 min | pass |
 
 ## Failures
 
