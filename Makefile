@@ -73,17 +73,15 @@ build/merged/%.spice: build/gds/%.gds spice/%.spice scripts/merge_fingers.py sig
 
 # The clock generator's and the sequencer's extractions hold the kit cells' own transistors, which their
 # schematics do not name, so only their parallel fingers are merged.
-build/merged/halec_clkgen.spice: build/gds/halec_clkgen.gds spice/halec_clkgen.spice scripts/merge_fingers.py \
-		signoff/halec_core.toml
-	$(SIGNOFF) extract signoff/halec_core.toml halec_clkgen
-	$(PYTHON) scripts/merge_fingers.py build/extracted/halec_clkgen.spice --parallel -o $@
+KIT_CELL_USERS := build/merged/halec_clkgen.spice build/merged/halec_seq.spice
+merged: $(KIT_CELL_USERS)
 
-merged: build/merged/halec_seq.spice
+build/merged/halec_clkgen.spice: spice/halec_clkgen.spice
+build/merged/halec_seq.spice: build/spice/halec_seq.spice
 
-build/merged/halec_seq.spice: build/gds/halec_seq.gds build/spice/halec_seq.spice scripts/merge_fingers.py \
-		signoff/halec_core.toml
-	$(SIGNOFF) extract signoff/halec_core.toml halec_seq
-	$(PYTHON) scripts/merge_fingers.py build/extracted/halec_seq.spice --parallel -o $@
+$(KIT_CELL_USERS): build/merged/%.spice: build/gds/%.gds scripts/merge_fingers.py signoff/halec_core.toml
+	$(SIGNOFF) extract signoff/halec_core.toml $*
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice --parallel -o $@
 
 build: gmid seq layout merged views
 

@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
 """What the wiring between the macro's blocks moves: the whole-macro benches on each block's own extraction and on the flat extraction of the drawn macro."""
 import argparse
-import csv
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import datasheet  # noqa: E402
+
 BENCHES = ("wakeup", "function", "power")
 
 
@@ -50,20 +52,12 @@ def flat_config(text, folder):
 
 
 def read_values(path):
-    """{(row, where): value} from a spec/values.csv of signoff."""
-    path = Path(path)
-    if not path.exists():
-        raise WiringError(f"{path} is missing")
-    values = {}
-    with path.open() as handle:
-        for record in csv.DictReader(handle):
-            try:
-                values[(record["row"], record["where"])] = float(record["value"])
-            except (KeyError, TypeError, ValueError):
-                raise WiringError(f"{path}: a row without a number: {record}") from None
-    if not values:
-        raise WiringError(f"{path} holds no figure")
-    return values
+    """{(row, where): value} from a spec/values.csv of signoff, read by the datasheet's reader."""
+    try:
+        rows = datasheet.read_values(path)
+    except datasheet.DatasheetError as error:
+        raise WiringError(str(error)) from None
+    return {(row, where): value for row, entries in rows.items() for where, value, _ in entries}
 
 
 def compare(blocks, flat):

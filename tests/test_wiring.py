@@ -62,10 +62,10 @@ def test_read_values(tmp_path):
     with pytest.raises(WiringError, match="missing"):
         wiring.read_values(tmp_path / "none.csv")
     path.write_text("row,where,value,unit,netlist\nwakeup,tt,n/a,us,configured\n")
-    with pytest.raises(WiringError, match="without a number"):
+    with pytest.raises(WiringError, match="is not a number"):
         wiring.read_values(path)
     path.write_text("row,where,value,unit,netlist\n")
-    with pytest.raises(WiringError, match="no figure"):
+    with pytest.raises(WiringError, match="no rows"):
         wiring.read_values(path)
 
 
