@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """Input noise at 1 Hz of the chopped HALEC core, an estimate from the static noise bench.
 
-The chopper moves the noise of every device ahead of the demodulator (input pair,
-tail, NMOS sinks, PMOS sources, what sits on the summing nodes, and the bias block
-that the bench gives vcm_in alone) to 50 kHz, so those devices are taken from the
-bench's 50 kHz run. Every device after the demodulator keeps its baseband noise and
+The chopper moves the noise of every device ahead of the demodulator (electrodes,
+input pair, tail, NMOS sinks, PMOS sources, what sits on the summing nodes, and the
+bias block that the bench gives vcm_in alone) to 50 kHz, so those devices are taken from the
+bench's 50 kHz run. Every device after the demodulator, resistors included, keeps its baseband noise and
 is taken from the bench's own run at 1 Hz, in which the DC-path resistors no longer
 shunt the summing nodes. Every density is referred to the input by the bench's gain
 at its own frequency.
@@ -27,6 +27,7 @@ CHOPPED = [
     r"xpseudo\.",
     r"xbias_cm\.",
     r"xcm_",
+    r"relectrode_",
 ]
 REQUIRED = [r"xstage1\.xmin[pn]$", r"xstage1\.xmsink", r"xstage1\.xmsrc", r"xstage1\.xmncas"]
 
@@ -56,22 +57,50 @@ def read_noise(path, frequency):
     return vectors
 
 
+def device_vectors(vectors):
+    """Each device's total and flicker vector names, by instance path.
+
+    ngspice names a MOSFET's contribution onoise.m.PATH.MODEL, with its parts after
+    a dot, and a resistor's onoise_r.PATH (onoise_rNAME at the top level), with its
+    parts after an underscore. A resistor of the kit is a subcircuit of two elements,
+    so its elements are summed into the instance that the netlist names."""
+    found = {}
+    mosfets = {name for name in vectors if name.startswith("onoise.")}
+    for name in mosfets:
+        if name.rsplit(".", 1)[0] in mosfets:
+            continue
+        path = re.sub(r"^onoise\.[a-z]+\.", "", name)
+        path = re.sub(r"\.msky130_fd_pr__\w+$", "", path)
+        found.setdefault(path, []).append((name, name + ".1overf"))
+    for name in vectors:
+        if not name.startswith("onoise_r") or name.endswith(("_1overf", "_thermal")):
+            continue
+        if name.startswith("onoise_r."):
+            path = name[len("onoise_r."):]
+            path = re.sub(r"(\.x\d+)?\.r[a-z0-9_]+$", "", path)
+        else:
+            path = name[len("onoise_"):]
+        if name + "_thermal" not in vectors:
+            raise NoiseError(f"{name}: no thermal part")
+        found.setdefault(path, []).append((name, name + "_1overf"))
+    return found
+
+
 def devices(vectors):
     """Input-referred density of each device (V/rtHz): total and flicker part, by instance path."""
     scale = vectors["onoise_spectrum"] / vectors["inoise_spectrum"]
     if not scale > 0 or math.isinf(scale):
         raise NoiseError(f"gain from the input to the output is {scale}")
-    names = {name for name in vectors if name.startswith("onoise.") and name != "onoise_spectrum"}
     out = {}
-    for name in names:
-        if name.rsplit(".", 1)[0] in names:
-            continue
-        path = re.sub(r"^onoise\.[a-z]+\.", "", name)
-        path = re.sub(r"\.msky130_fd_pr__\w+$", "", path)
-        flicker = vectors.get(name + ".1overf", 0.0)
-        if not 0 <= flicker <= vectors[name] * (1 + 1e-9):
-            raise NoiseError(f"{path}: flicker part {flicker} against a total of {vectors[name]}")
-        out[path] = (vectors[name] / scale, flicker / scale)
+    for path, parts in device_vectors(vectors).items():
+        total = flicker = 0.0
+        for name, flicker_name in parts:
+            part = vectors.get(flicker_name, 0.0)
+            if not 0 <= part <= vectors[name] * (1 + 1e-9):
+                raise NoiseError(f"{path}: flicker part {part} against a total of {vectors[name]}")
+            total += vectors[name] ** 2
+            flicker += part ** 2
+        out[path] = (math.sqrt(total) / scale, math.sqrt(flicker) / scale)
     return out
 
 

@@ -125,3 +125,48 @@ def test_vcm_in_bias_taken_at_50khz_and_main_bias_at_1hz():
     assert ahead == pytest.approx(math.sqrt(5e-8 ** 2 + 2 * 2e-8 ** 2))
     assert set(after_devices) == {"xstage1.xmncasp", "xbias.xm3"}
     assert after_devices["xbias.xm3"] == pytest.approx(4e-7 / 20)
+
+
+def add_resistor(vectors, name, thermal, flicker):
+    vectors[name] = math.hypot(thermal, flicker)
+    vectors[name + "_thermal"] = thermal
+    vectors[name + "_1overf"] = flicker
+
+
+def test_resistors_counted_in_their_groups():
+    # electrodes ahead of the modulator at 50 kHz, the kit's two-element poly resistor after it at 1 Hz
+    chop, target = two_runs()
+    for vectors, electrode, body, head in ((chop, 3e-7, 9e-3, 9e-3), (target, 9e-3, 3e-7, 4e-7)):
+        add_resistor(vectors, "onoise_relectrode_p", electrode, 0.0)
+        add_resistor(vectors, "onoise_r.xbias.xrd1.x0.rbody", body, 0.0)
+        add_resistor(vectors, "onoise_r.xbias.xrd1.x0.rhead", head, 0.0)
+    total, ahead, after, after_devices = noise_split.split(chop, target)
+    assert ahead == pytest.approx(math.hypot(5e-8, 3e-7 / 10))
+    assert after_devices["xbias.xrd1"] == pytest.approx(5e-7 / 20)
+    assert after == pytest.approx(math.hypot(3e-7, 5e-7) / 20)
+    assert "relectrode_p" not in after_devices
+
+
+def test_resistor_flicker_read():
+    chop, target = two_runs()
+    for vectors in (chop, target):
+        add_resistor(vectors, "onoise_r.xcmfb.xravg1.x0.rbody", 3e-7, 4e-7)
+    devices = noise_split.devices(target)
+    assert devices["xcmfb.xravg1"] == pytest.approx((5e-7 / 20, 4e-7 / 20))
+
+
+def test_resistor_without_thermal_part_fails():
+    chop, target = two_runs()
+    for vectors in (chop, target):
+        vectors["onoise_relectrode_n"] = 1e-7
+    with pytest.raises(NoiseError, match="thermal"):
+        noise_split.split(chop, target)
+
+
+def test_resistor_flicker_above_total_fails():
+    chop, target = two_runs()
+    for vectors in (chop, target):
+        add_resistor(vectors, "onoise_relectrode_n", 1e-7, 0.0)
+        vectors["onoise_relectrode_n_1overf"] = 2e-7
+    with pytest.raises(NoiseError, match="flicker"):
+        noise_split.split(chop, target)
