@@ -136,11 +136,16 @@ build/gds/halec.gds: layout/halec.py $(LAYOUT_DEVICES) spice/halec.spice build/s
 doc/halec.png: build/gds/halec.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py --instances --width 12 $< $@
 
-# the macro's LEF abstract and blackbox Verilog for the integrator, generated into build/
+# the macro's LEF abstract and blackbox Verilog for the integrator, generated into build/; the antenna areas come
+# from the flat extraction
 views: build/lef/halec.lef build/verilog/halec.v
 
-build/lef/halec.lef: build/gds/halec.gds scripts/halec_views.py spice/halec.spice
-	$(PYTHON) scripts/halec_views.py $< --lef $@ --verilog build/verilog/halec.v
+build/extracted/halec.spice: build/gds/halec.gds spice/halec.spice signoff/halec_core.toml
+	$(SIGNOFF) extract signoff/halec_core.toml halec
+
+build/lef/halec.lef: build/gds/halec.gds build/extracted/halec.spice scripts/halec_views.py spice/halec.spice
+	$(PYTHON) scripts/halec_views.py $< --extracted build/extracted/halec.spice --lef $@ \
+		--verilog build/verilog/halec.v
 
 build/verilog/halec.v: build/lef/halec.lef
 
@@ -248,8 +253,7 @@ datasheet:
 	$(PYTHON) scripts/datasheet.py "$(RUN)" $(VALUES) $(DATASHEET_FLAGS) -o doc/datasheet.md
 
 # what the wiring between the macro's blocks moves: the whole-macro benches on the flat extraction, outside CI
-build/wiring/halec_flat.spice: build/gds/halec.gds spice/halec.spice scripts/merge_fingers.py signoff/halec_core.toml
-	$(SIGNOFF) extract signoff/halec_core.toml halec
+build/wiring/halec_flat.spice: build/extracted/halec.spice scripts/merge_fingers.py
 	mkdir -p build/wiring
 	$(PYTHON) scripts/merge_fingers.py build/extracted/halec.spice --parallel -o $@
 

@@ -49,11 +49,43 @@ TOP_PINS = ["inp", "inn", "outp", "outn"]
 # The digital blocks sit inside a p-tap ring tied to vss, this far from it.
 GUARD_WIDTH = 0.8
 GUARD_CLEAR = 2.5
+GUARD_TIE_PITCH = 6.0
+
+# The stock flow's sky130hd placement site and metal3 tracks (offset and pitch, the same in x and y). The outline is
+# a whole number of sites and of metal3 pitches, so that every pin centre on a track stays on one in any flip.
+SITE = (0.46, 2.72)
+METAL3_TRACK = (0.34, 0.68)
+PIN_LENGTH = 2.04
+PIN_SPACING = 3
+PIN = 16
 
 
 def cut(cell, via, x, y, along="y"):
     """A cut centred on the 5 nm grid, so that it keeps its exact size."""
     dev.cut(cell, via, dev.snap(x), dev.snap(y), along)
+
+
+def track_index(x):
+    offset, pitch = METAL3_TRACK
+    return round((x - offset) / pitch)
+
+
+def track(index):
+    offset, pitch = METAL3_TRACK
+    return round(offset + index * pitch, 3)
+
+
+def grid_up(length, pitch):
+    """length rounded up to a whole number of pitch, in nm so that no rounding error creeps in."""
+    step = round(pitch * 1000)
+    return math.ceil(round(length * 1000) / step) * step / 1000
+
+
+def pin(cell, metal, net, box):
+    """A port: its pin-purpose shape over the drawn metal, and its label on both purposes."""
+    rect(cell, (metal[0], PIN), box.x0, box.y0, box.x1, box.y1)
+    label(cell, metal, net, box.xc, box.yc)
+    cell.add(gdstk.Label(net, (dev.snap(box.xc), dev.snap(box.yc)), layer=metal[0], texttype=PIN))
 
 
 # schematic
@@ -260,6 +292,64 @@ def guard_ring(cell, box):
                 rect(cell, cut_layer, x, y, x + size, y + size)
 
 
+def guard_ties(top, box, strap_x):
+    """The guard ring tied to vss along its whole length: a metal4 overlay on every side, joined to the ring by via
+    stacks every GUARD_TIE_PITCH where metal2 and metal3 are free, and to the vss strap that crosses the row.
+
+    The vdd strap beside it crosses the row too, so the overlay is cut around it and metal5 jumpers carry vss over.
+    """
+    w = GUARD_WIDTH
+    sides = [Rect(box.x0, box.y0, box.x1, box.y0 + w), Rect(box.x0, box.y1 - w, box.x1, box.y1),
+             Rect(box.x0, box.y0, box.x0 + w, box.y1), Rect(box.x1 - w, box.y0, box.x1, box.y1)]
+    half = STRAP_WIDTH / 2
+    crossing = {net: [x for (_, strap_net), x in strap_x.items() if strap_net == net and box.x0 < x < box.x1]
+                for net in ("vdd", "vss")}
+    if crossing["vdd"] and not crossing["vss"]:
+        raise RuntimeError("a vdd strap crosses the digital row without a vss strap beside it")
+    gaps = [(x - half - 0.3, x + half + 0.3) for x in crossing["vdd"]]
+
+    # metal4 overlay, cut around the vdd straps
+    for side in sides:
+        x = side.x0
+        for gap0, gap1 in sorted(gaps) if side.width > side.height else []:
+            rect(top, MET4, x, side.y0, gap0, side.y1)
+            x = gap1
+        rect(top, MET4, x, side.y0, side.x1, side.y1)
+
+    # metal5 jumpers from the vss strap over the vdd strap onto the overlay beyond it
+    for vdd_x in crossing["vdd"]:
+        vss_x = min(crossing["vss"], key=lambda x: abs(x - vdd_x))
+        landing = vdd_x + half + 0.5 if vss_x < vdd_x else vdd_x - half - 2.1
+        for side in sides[:2]:
+            y0, y1 = side.yc - 0.8, side.yc + 0.8
+            via_array(top, VIA4, vss_x - half, y0, vss_x + half, y1)
+            via_array(top, VIA4, landing, y0, landing + 1.6, y1)
+            rect(top, MET5, min(vss_x - half, landing), y0, max(vss_x + half, landing + 1.6), y1)
+
+    # via stacks wherever metal2 and metal3 leave room
+    taken = [Rect(*polygon.bounding_box()[0], *polygon.bounding_box()[1]) for polygon in top.polygons
+             if (polygon.layer, polygon.datatype) in (MET2, MET3)]
+    keep_out = 0.4
+    placed = []
+    for side in sides:
+        horizontal = side.width > side.height
+        length = side.width if horizontal else side.height
+        for index in range(int((length - w) // GUARD_TIE_PITCH) + 1):
+            along = w / 2 + index * GUARD_TIE_PITCH
+            x, y = (side.x0 + along, side.yc) if horizontal else (side.xc, side.y0 + along)
+            tie = Rect(x - w / 2, y - w / 2, x + w / 2, y + w / 2)
+            if any(tie.x0 - keep_out < other.x1 and other.x0 < tie.x1 + keep_out and tie.y0 - keep_out < other.y1
+                   and other.y0 < tie.y1 + keep_out for other in taken):
+                continue
+            if any(tie.x0 - keep_out < gap1 and gap0 < tie.x1 + keep_out for gap0, gap1 in gaps):
+                continue
+            if any(abs(x - other_x) < 2 * w and abs(y - other_y) < 2 * w for other_x, other_y in placed):
+                continue
+            placed.append((x, y))
+            for via in (VIA1, VIA2, VIA3):
+                via_array(top, via, tie.x0, tie.y0, tie.x1, tie.y1)
+
+
 def build():
     nets = instance_nets()
     top = gdstk.Cell("halec")
@@ -332,10 +422,14 @@ def build():
     # channel C1 over the core and the outline
     c1_y = {net: core.bbox.y1 + GAP + index * PITCH for index, net in enumerate(PHASES)}
     ring_top = max(c1_y.values()) + LINE / 2 + GAP
-    macro = Rect(0, 0, x + RING_WIDTH * 2 + RING_GAP + RING_EDGE, ring_top + 2 * RING_WIDTH + RING_GAP + RING_EDGE)
+    steps = [math.lcm(round(SITE[index] * 1000), round(METAL3_TRACK[1] * 1000)) / 1000 for index in (0, 1)]
+    macro = Rect(0, 0, grid_up(x + RING_WIDTH * 2 + RING_GAP + RING_EDGE, steps[0]),
+                 grid_up(ring_top + 2 * RING_WIDTH + RING_GAP + RING_EDGE, steps[1]))
     rect(top, BOUNDARY, macro.x0, macro.y0, macro.x1, macro.y1)
 
-    # supply rings: metal5 along the bottom and top, metal4 up the sides, via4 where they meet
+    # supply rings: metal5 along the bottom and top, metal4 up the sides, via4 where they meet. The sides between
+    # the metal5 bars are the supply pins, so that an integrator's metal5 grid lands on the macro at its left and
+    # right edges only.
     ring_y = {}
     for net, offset in (("vss", vss_ring), ("vdd", vdd_ring)):
         box = Rect(offset, offset, macro.x1 - offset, macro.y1 - offset)
@@ -346,9 +440,9 @@ def build():
             rect(top, MET5, bar.x0, bar.y0, bar.x1, bar.y1)
         for side_x in (box.x0, box.x1 - RING_WIDTH):
             rect(top, MET4, side_x, box.y0, side_x + RING_WIDTH, box.y1)
+            pin(top, MET4, net, Rect(side_x, inner + GAP, side_x + RING_WIDTH, macro.y1 - inner - GAP))
             for bar in (bottom, top_bar):
                 via_array(top, VIA4, side_x, bar.y0, side_x + RING_WIDTH, bar.y1)
-        label(top, MET5, net, bottom.xc, bottom.yc)
 
     # straps: a vss and a vdd column of metal4 from ring to ring
     strap_x = {}
@@ -362,6 +456,7 @@ def build():
 
     # block ports
     track_ends = {net: [] for net in used}
+    top_pins = []
     pins = {}
     for name, block in placed.items():
         for port, metal, px, py in block.ports():
@@ -376,9 +471,7 @@ def build():
             if side == "top":
                 if net not in TOP_PINS:
                     raise RuntimeError(f"{name} has {port} on its top edge")
-                wiring.v3(net, px, py, macro.y1 - 0.2)
-                label(top, MET3, net, px, macro.y1 - 0.3)
-                pins[net] = (px, macro.y1)
+                top_pins.append((px, py, net))
                 continue
             if side == "left" and net in PHASES:
                 continue
@@ -397,6 +490,19 @@ def build():
             cut(top, VIA2, px, track_y[net], along="x")
             track_ends[net].append(px)
 
+    # analog pins: each column jogs onto a metal3 track below the top edge, PIN_SPACING tracks from its neighbour
+    jog_y = macro.y1 - PIN_LENGTH - 1.0
+    previous = None
+    for px, py, net in sorted(top_pins):
+        index = track_index(px) if previous is None else max(track_index(px), previous + PIN_SPACING)
+        x = track(index)
+        wiring.v3(net, px, py, jog_y)
+        wiring.h(MET3, jog_y, px, x, width=0.4)
+        wiring.v3(net, x, jog_y, macro.y1 - 0.2)
+        pin(top, MET3, net, Rect(x - STUB / 2, macro.y1 - PIN_LENGTH, x + STUB / 2, macro.y1))
+        pins[net] = (x, macro.y1)
+        previous = index
+
     # the core's phases: C0 to the lane beside the core, up to C1, over the core and down its left side
     for net in PHASES:
         port_y = [py for port, metal, px, py in core.ports() if net_of["halec_core"].get(port) == net]
@@ -414,11 +520,11 @@ def build():
     # digital pins on the bottom edge, each beside the block port it feeds or at the left of its block's slot
     for net, block in BOTTOM_PINS.items():
         desired = max(track_ends[net]) + 1.5 if track_ends[net] else slot_boxes[block].x0 + 2.0
-        px = wiring.free_x(desired, 0, track_y[net])
+        px = track(track_index(wiring.free_x(track(track_index(desired)), 0, track_y[net], step=METAL3_TRACK[1])))
         wiring.v3(net, px, 0.2, track_y[net])
         cut(top, VIA2, px, track_y[net], along="x")
         track_ends[net].append(px)
-        label(top, MET3, net, px, 0.3)
+        pin(top, MET3, net, Rect(px - STUB / 2, 0, px + STUB / 2, PIN_LENGTH))
         pins[net] = (px, 0.0)
 
     for net, xs in track_ends.items():
@@ -449,6 +555,7 @@ def build():
     cut(top, VIA2, gx, gy, along="x")
     wiring.v3("vss", gx, ring_y["vss"][0], gy)
     wiring.stack(gx, ring_y["vss"][0], 3, 5)
+    guard_ties(top, guard_box, strap_x)
 
     return top, library_cells, macro, placed, slot_boxes, pins
 
