@@ -1,4 +1,5 @@
-# halec_top's grid: the platform's grid for the standard cells, and halec's vdd and vss on its metal4 straps
+# halec_top's grid: the platform's grid for the standard cells, and halec's vdd and vss on the metal4 pins along its
+# left and right edges
 
 # global connections, halec's supply pins among them
 add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {VPWR} -power
@@ -18,7 +19,8 @@ add_pdn_stripe -grid {grid} -layer {met5} -width {1.600} -pitch {27.200} -offset
 add_pdn_connect -grid {grid} -layers {met1 met4}
 add_pdn_connect -grid {grid} -layers {met4 met5}
 
-# halec: the grid's metal5 reaches over the macro's metal4 supply pins
+# halec: its LEF blocks metal5 everywhere but over its supply pins, so the grid's metal5 stripes stop short of its
+# blocks and their via4 cuts land on those pins alone
 define_pdn_grid -name {halec_grid} -voltage_domains {CORE} -macro -instances {u_halec} \
   -halo {2.0 2.0 2.0 2.0} -grid_over_boundary
 add_pdn_connect -grid {halec_grid} -layers {met4 met5}
