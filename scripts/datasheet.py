@@ -445,19 +445,21 @@ def datasheet(rows, run, csv_path, spikes, records, with_model, offsets=None):
     text += [
         "## Macro",
         "",
-        "The macro is 920.4 x 289.0 um (layout/halec.py, drawn layout). `make views` writes its LEF abstract "
-        "(build/lef/halec.lef) and a blackbox Verilog module of its ports (build/verilog/halec.v). vdd and vss are "
-        "rings of metal5 along the bottom and top and metal4 up the sides, with metal4 straps, and an "
-        "integrator's metal5 grid may cross the bias and the digital row. Every signal pin is a 0.3 um wide "
-        "metal3 stub, 1 um long, at the edge.",
+        "The macro is 922.76 x 291.04 um (layout/halec.py, drawn layout), a whole number of sky130hd sites and of "
+        "metal3 pitches. `make views` writes its LEF abstract (build/lef/halec.lef, SYMMETRY X Y, antenna areas "
+        "from the flat extraction) and a blackbox Verilog module of its ports (build/verilog/halec.v). vdd and "
+        "vss are the 4 um metal4 sides of the supply rings along the left and right edges, and metal5 is blocked "
+        "everywhere else, so an integrator's metal5 grid lands on the macro there alone. Every signal pin is a "
+        "0.3 um wide metal3 pin, 2.04 um long, at the edge, with its centre on a metal3 track of the sky130hd "
+        "platform (0.34 um offset, 0.68 um pitch) when the macro's origin lies on those tracks.",
         "",
         "| Pin | Edge | x of the pin's centre (um) |",
         "|---|---|---|",
-        "| inp, inn | top | 61.89, 63.09 |",
-        "| outp, outn | top | 306.45, 307.65 |",
-        "| en | bottom | 761.27 |",
-        "| clk_ref, ready | bottom | 815.06, 818.74 |",
-        "| clk_chop | bottom | 900.23 |",
+        "| inp, inn | top | 62.22, 64.26 |",
+        "| outp, outn | top | 306.34, 308.38 |",
+        "| en | bottom | 761.26 |",
+        "| clk_ref, ready | bottom | 814.98, 819.06 |",
+        "| clk_chop | bottom | 900.66 |",
         "",
         "## Plots",
         "",

@@ -100,20 +100,33 @@ The wiring between the blocks is drawn and checked (DRC, LVS and extraction of h
 
 The sequencer is placed and routed by the stock OpenROAD flow (flow/config.mk) from the very netlist that the SPICE benches simulate, the one that synth/halec_seq.tcl writes (`make seq`). Every instance and net is dont_touch and the buffering, resizing and antenna steps are off, so clk_ref still reaches one NOR2B alone. flow/run_flow.py compares the final netlist with that input, without the filler and tap cells, fails on any change, and writes the routed GDS to build/gds/halec_seq.gds (80 x 80 um, its six pins on the bottom edge). It matches build/spice/halec_seq.spice in LVS. The removal check from en to the clears is waived in flow/halec_seq.sdc for the reason written there.
 
-layout/halec.py assembles the macro, halec, 920.4 x 289.0 um (0.266 mm2), from halec_core, halec_bias, halec_deglitch, halec_seq, halec_clkgen and the three devices of the en keeper (doc/halec.png). The core lies at the left. The bias lies right of it, and the digital row (en filter, keeper, sequencer and clock generator, turned a quarter so that its ports face down) lies at the right inside a p-tap guard ring tied to vss, which lies 438 um from stage 1 and 505 um from the capacitor array. Every block's ports leave its bottom edge into one channel of metal2 tracks under the row, with the bias lines nearest the core and the digital lines below them. The chopper phases climb a lane beside the core into a second channel above it and enter the core from the left. vss and vdd are rings (metal5 along the bottom and top, metal4 up the sides) with pairs of metal4 straps beside the core, beside the bias and beside the sequencer, whose metal5 straps run onto them. The blocks' supply ports drop straight onto the rings.
+layout/halec.py assembles the macro, halec, 922.76 x 291.04 um (0.269 mm2), from halec_core, halec_bias, halec_deglitch, halec_seq, halec_clkgen and the three devices of the en keeper (doc/halec.png). The core lies at the left. The bias lies right of it, and the digital row (en filter, keeper, sequencer and clock generator, turned a quarter so that its ports face down) lies at the right inside a p-tap guard ring tied to vss, which lies 438 um from stage 1 and 505 um from the capacitor array. The ring is tied along its whole length: a metal4 overlay on it joins the ring through a via stack every 6 um wherever metal2 and metal3 leave room (100 stacks on its 627 um), the vss strap beside the sequencer crosses the overlay, and metal5 jumpers carry vss over the vdd strap beside it. Every block's ports leave its bottom edge into one channel of metal2 tracks under the row, with the bias lines nearest the core and the digital lines below them. The chopper phases climb a lane beside the core into a second channel above it and enter the core from the left. vss and vdd are rings (metal5 along the bottom and top, metal4 up the sides) with pairs of metal4 straps beside the core, beside the bias and beside the sequencer, whose metal5 straps run onto them. The blocks' supply ports drop straight onto the rings. The outline is a whole number of sky130hd sites (0.46 x 2.72 um) and of metal3 pitches (0.68 um), and each signal pin's column jogs onto a metal3 track just inside its edge, so that every pin's centre lies on a track of the stock flow's grid (platforms/sky130hd/make_tracks.tcl, 0.34 um offset) in every flip of the macro. Every port is drawn as metal, a pin shape (purpose 16) over it and its label on both purposes. The supply pins are the metal4 sides of the rings, between their metal5 bars.
 
-| Port | Edge | Metal | x of the pin's centre (um) |
-|---|---|---|---|
-| inp, inn | top | metal3 | 61.89, 63.09 |
-| outp, outn | top | metal3 | 306.45, 307.65 |
-| en | bottom | metal3 | 761.27 |
-| clk_ref, ready | bottom | metal3 | 815.06, 818.74 |
-| clk_chop | bottom | metal3 | 900.23 |
-| vdd, vss | rings and straps | metal4, metal5 | inner ring vdd, outer ring vss |
+| Port | Edge | Metal | x of the pin's centre (um) | Gate area (um2) | Diffusion area (um2) |
+|---|---|---|---|---|---|
+| inp, inn | top | metal3 | 62.22, 64.26 | 0 | 10.44 each |
+| outp, outn | top | metal3 | 306.34, 308.38 | 0 | 8.99 each |
+| en | bottom | metal3 | 761.26 | 0.84 | 0.12 |
+| clk_ref, ready | bottom | metal3 | 814.98, 819.06 | 0.25, 0 | 0, 0.43 |
+| clk_chop | bottom | metal3 | 900.66 | 0.13 | 0 |
+| vss, vdd | left and right | metal4 | 2.5 and 920.26 (vss), 8.5 and 914.26 (vdd), 4 um wide | - | - |
 
-signoff/halec_core.toml lists halec_seq and halec with the other drawn cells. A listed parent hides its children's layout only in the simulations, so each cell's own DRC, LVS and extraction run on its own GDS, and the macro's LVS flattens every block under it against spice/halec.spice. `make views` writes the LEF abstract (build/lef/halec.lef) and the blackbox Verilog (build/verilog/halec.v) with scripts/halec_views.py, from the GDS and the schematic's ports, and signoff's lef check reads the LEF. Each signal pin in the LEF is the last micron of its metal3 wire at the edge, with metal2 to metal4 left clear beside it. Every layer up to metal4 is blocked over the whole macro, and metal5 only over the blocks that use metal4 or metal5 (the core among them) and around the macro's own metal5, so an integrator's metal5 grid can cross the bias and the digital row and meet the vdd and vss straps.
+Signal pins are 0.3 x 2.04 um at the edge, and the supply pins run from 13.5 um above the bottom edge to 13.5 um below the top edge. The areas are those of `make views` on this layout, from the flat extraction.
 
-`make integration` runs an integrator's check outside the repository (in $TMPDIR/halec_integration): tests/integration/halec_top.v, a small top with an enable register and a ready synchroniser, is placed and routed by the stock flow on sky130hd with halec as a hard macro from its LEF and GDS. The analog nets run from the top's pins to the macro's with no buffer. The check fails if the flow fails, a report is missing, or a macro pin lies on a net without wires, and it reports the route violations. On this commit it routes all eight signal pins with no violation, and the flow's final power-grid check finds vdd and vss of the macro connected.
+signoff/halec_core.toml lists halec_seq and halec with the other drawn cells. A listed parent hides its children's layout only in the simulations, so each cell's own DRC, LVS and extraction run on its own GDS, and the macro's LVS flattens every block under it against spice/halec.spice. `make views` writes the LEF abstract (build/lef/halec.lef) and the blackbox Verilog (build/verilog/halec.v) with scripts/halec_views.py, from the GDS, the macro's flat extraction (`signoff extract`, Magic) and the schematic's ports, and signoff's lef check reads the LEF. Each LEF pin is a pin shape of the GDS, named by the label on it, and the script refuses an outline off the platform's site grid or off a pin layer's pitch, and a signal pin whose centre lies off its layer's tracks, reading both from the platform's own files. Metal2 to metal4 are left clear beside each signal pin. The LEF has SYMMETRY X Y, and no R90, because a quarter turn would lay the supply pins along the integrator's metal5 stripes. For every signal pin it gives ANTENNAGATEAREA (the gate area of the transistors whose gate is on the pin's net) and ANTENNADIFFAREA (the drain and source area on that net) on metal3, from the extraction. Every layer up to metal4 is blocked over the whole macro, and metal5 everywhere but in the strips along the left and right edges that hold the supply pins, so an integrator's metal5 grid stops short of the blocks and meets the macro on those pins alone.
+
+`make integration` runs an integrator's check outside the repository (in $TMPDIR/halec_integration): tests/integration/halec_top.v, a small top with an enable register and a ready synchroniser, is placed and routed by the stock flow on sky130hd with halec as a hard macro from its LEF and GDS. The analog nets run from the top's pins to the macro's with no buffer. The macro's origin is placed on the site rows and on the metal3 tracks (tests/integration/macro_placement.tcl), and the top's grid (tests/integration/pdn.tcl) lands via4 on the macro's supply pins where its metal5 stripes cross them. The check fails if the flow fails, a report is missing, a macro pin lies on a net without wires or with its centre off a track of its layer in the routed top (from the DEF's TRACKS), a log holds MPL-0002 or DRT-0419, or the grid puts a cut inside the macro's outline off its supply pins. A run of `make integration` on this layout (1.1 CPU-minutes) reads:
+
+| Figure | Value |
+|---|---|
+| route_violations | 0 |
+| macro_pins_routed | 8 of 8 |
+| macro_pins_on_track | 8 of 8 |
+| pin_warnings (MPL-0002, DRT-0419) | 0 |
+| grid_cuts_on_macro_supply_pins | 76 via4, in the strips along the left and right edges |
+| grid_cuts_elsewhere_in_macro | 0 |
+
+The flow's final power-grid check finds VDD and VSS connected. With the antenna areas in the LEF, the global router found one antenna violation and inserted one jumper, and check_antennas then found none.
 
 ## Layout of the repository
 
@@ -193,5 +206,5 @@ signoff/pending is empty: every row of the specification and every own row is me
 - Both noise rows are estimates from .noise with the switches static, because ngspice has no periodic noise analysis. The highest at any corner or crossing is 49.4 nV/rtHz at 1 Hz at X6 (doc/crossings.md), inside the 51 nV/rtHz that leaves 15 % to the limit.
 - The headroom row reads operating points and so runs on the schematic alone (signoff/halec_blocks.toml).
 - The model reads 0.34 to 0.63 % above the transistors, and carries no chopper spikes, ripple or output swing limit (it clips at the supply).
-- The LEF is CLASS BLOCK with no antenna data and the macro has no Liberty view, so the integration top treats it as an untimed black box, and `make integration` is not run in CI.
+- The macro has no Liberty view, so the integration top treats it as an untimed black box, and `make integration` is not run in CI. The LEF's antenna areas count the transistors on each pin's own net, so the gates behind the en filter's resistor are left out.
 - The removal check from en to the sequencer's clears is waived in flow/halec_seq.sdc, for the reason written there (en is synchronised, and every register but the synchroniser's first stage takes its own reset value at the edge that coincides with en's rise).

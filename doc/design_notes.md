@@ -138,6 +138,12 @@ The macro's floorplan keeps every block's ports on its bottom edge, so that one 
 
 **The macro's supply left open in the integration top.** With metal5 blocked over the whole macro, the top's grid stopped at the macro, and the flow's final check found the macro's vdd unconnected (PSM-0069). metal5 is now blocked only over the blocks that use metal4 or metal5 and around the macro's own metal5, the top's metal5 grid crosses the bias and the digital row, and the check finds vdd and vss connected.
 
+**Pins off the flow's tracks.** The pins sat where the block ports came out, 1.2 and 3.68 um apart, and the outline was 920.39 x 288.95 um, so no origin put every pin's centre on a metal3 track. The flow aligned 2 of 6 in its macro snapper (MPL-0002) and routed the analog pins from off-track points (DRT-0419). The outline is now a whole number of sites and of metal3 pitches (922.76 x 291.04 um), each analog column jogs onto a track below the top edge, at least three tracks from its neighbour, the digital pins take free tracks, every pin is 2.04 um deep so that its centre lies on a metal3 track in y too, and the integration top places the origin at (140.76, 160.48) um, on the rows and the tracks. The first jog was as wide as the column, and the two columns' ends left 0.03 um notches beside it (m3.2). The jog is now 0.4 um wide and covers both ends.
+
+**The top's grid dropping cuts inside the macro.** The LEF gave vdd and vss as every metal4 and metal5 shape joined to the rings, and left metal5 open between the blocks. The top's metal5 stripes crossed the bias and the digital row, and the grid tool put via4 on every overlap with the macro's pins, its own metal4 under its own metal5 among them (174 cuts inside the outline in our run). The supply pins are now the metal4 sides of the rings alone, between the metal5 bars, and metal5 is blocked everywhere but in the strips along the left and right edges. The top's stripes stop at the blockage, their 76 cuts land on the side pins, and none falls elsewhere in the macro. Pins that ran the full height under the metal5 bars were 8 % blocked by them (PDN-0007) and now stop 13.5 um short of each edge.
+
+**A guard ring tied at one corner.** The digital row's p-tap ring met vss through one via stack at its lower left corner. It now carries a metal4 overlay joined through a via stack every 6 um wherever metal2 and metal3 leave room, and the vss strap beside the sequencer crosses it. The vdd strap of the same pair crosses the ring too, so the overlay is cut 0.3 um short of it on both sides and metal5 jumpers carry vss across. Where a side's last stack fell within a stack's width of the next side's first, their via2 and via3 cuts merged (via2.1a_b, via3.1_b, via.2), so a stack is now skipped near one already placed.
+
 ## Real-number model
 
 The model (model/halec_model.sv) treats the chopped loop at baseband as a capacitive-feedback amplifier around a one-pole OTA, with Cin and Cfb from an .ac of the extracted array, the rest of the summing-node capacitance from the feedback factor of the static core's loop gain, and the OTA's DC gain and unity-gain frequency from its own .ac. The model bench (benches/model.py) compares its gain with a chopped transient of the extracted core whose DC electrode voltage is reversed once. In `signoff sim signoff/halec.toml model` the model reads 40.05, 40.05 and 40.06 V/V against 39.89, 39.79 and 39.92 V/V on the transistors (tt, slow, fast), so the model stands 0.42, 0.65 and 0.35 % high, within the 1 % of the model_gain row. The static model holds no loss of the chopped input, such as the switches' settling and the chopper's dead time, and both are largest at slow, where the difference is largest too.
