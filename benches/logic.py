@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sequencer in Icarus: the reset test and the self-checking bench around the real-number model."""
+"""Logic in Icarus: the sequencer's reset test and bench around the real-number model, and the DC servo's bench."""
 import argparse
 import os
 import re
@@ -15,6 +15,17 @@ MODEL = ROOT / "model" / "halec_model.sv"
 PARAMS = ROOT / "model" / "params_tt.txt"
 RESET_BENCH = ROOT / "benches" / "logic" / "halec_seq_reset_tb.sv"
 MODEL_BENCH = ROOT / "benches" / "logic" / "halec_tb.sv"
+SERVO_RTL = ROOT / "rtl" / "halec_servo_ctl.sv"
+SERVO_BENCH = ROOT / "benches" / "logic" / "halec_servo_ctl_tb.sv"
+
+# the servo bench's figures besides its counts
+SERVO_FIGURES = [
+    *(f"servo_{kind}_{case}" for case in ("p300", "n300", "0", "p137", "ramp")
+      for kind in ("code", "acquire_ticks", "search_end_tick")),
+    "servo_step_ticks", "servo_wake_settle_ticks_short", "servo_wake_settle_ticks_long", "servo_en_pulses",
+    *(f"servo_drift_{kind}_{direction}" for direction in ("up", "down") for kind in ("jump_uv", "steps", "step_ms")),
+    "servo_false_pass_steps", "servo_false_pass_ms", "servo_ramp_states_passing",
+]
 
 FIGURE = re.compile(r"^(\w+) = (-?\d+)$")
 FAILURE = re.compile(r"^FAIL at (\d+\.\d+) us: (\w+): ")
@@ -87,14 +98,37 @@ def bench_result(output):
     return found["bench_failures"], kinds
 
 
-def run(work, rtl=RTL, model=MODEL, params=PARAMS):
-    """Both benches on the given sources; returns the figures and the failures' kinds."""
+def servo_result(output):
+    """Failed checks of the servo bench, their kinds and its figures; the count must match the FAIL lines."""
+    found = read_figures(output, ["servo_checks", "servo_failures", *SERVO_FIGURES])
+    kinds = Counter(match[2] for match in map(FAILURE.match, output.splitlines()) if match)
+    if sum(kinds.values()) != found["servo_failures"]:
+        raise LogicError(f"servo_failures = {found['servo_failures']} but {sum(kinds.values())} FAIL lines")
+    if found["servo_checks"] <= 0:
+        raise LogicError("the servo bench ran no check")
+    if found["servo_en_pulses"] <= 0:
+        raise LogicError("the servo bench applied no en pulse")
+    return found, kinds
+
+
+def run(work, rtl=RTL, model=MODEL, params=PARAMS, servo_rtl=SERVO_RTL):
+    """Every bench on the given sources; returns the figures, the failures' kinds of the sequencer's bench and of
+    the servo's bench, and the outputs of both."""
     reset_output = simulate([rtl, RESET_BENCH], work, "reset")
     if not Path(params).is_file():
         raise LogicError(f"missing parameter file {params}")
     bench_output = simulate([rtl, model, MODEL_BENCH], work, "bench", [f"+params={Path(params).resolve()}"])
     failures, kinds = bench_result(bench_output)
-    return {"bench_failures": failures, "reset_unknowns": reset_unknowns(reset_output)}, kinds, bench_output
+    servo_figures, servo_kinds, servo_output = run_servo(work, rtl, servo_rtl)
+    figures = {"bench_failures": failures, "reset_unknowns": reset_unknowns(reset_output), **servo_figures}
+    return figures, kinds, servo_kinds, bench_output + servo_output
+
+
+def run_servo(work, rtl=RTL, servo_rtl=SERVO_RTL):
+    """The servo bench alone, around the sequencer; returns its figures, its failures' kinds and its output."""
+    output = simulate([rtl, servo_rtl, SERVO_BENCH], work, "servo")
+    figures, kinds = servo_result(output)
+    return figures, kinds, output
 
 
 def main(argv):
@@ -103,10 +137,11 @@ def main(argv):
     parser.add_argument("--rtl", type=Path, default=RTL)
     parser.add_argument("--model", type=Path, default=MODEL)
     parser.add_argument("--params", type=Path, default=PARAMS)
+    parser.add_argument("--servo-rtl", type=Path, default=SERVO_RTL)
     args = parser.parse_args(argv)
 
     try:
-        figures, kinds, output = run(args.work.resolve(), args.rtl, args.model, args.params)
+        figures, _, _, output = run(args.work.resolve(), args.rtl, args.model, args.params, args.servo_rtl)
     except LogicError as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1

@@ -1,3 +1,5 @@
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -33,16 +35,20 @@ def params_with(tmp_path, name, scale):
     return copy
 
 
-# the sequencer and the model as they are
+# the sequencer, the servo's control and the model as they are
 def test_design_passes(tmp_path):
-    figures, kinds, _ = logic.run(tmp_path)
-    assert figures == {"bench_failures": 0, "reset_unknowns": 0}
-    assert not kinds
+    figures, kinds, servo_kinds, _ = logic.run(tmp_path)
+    assert figures["bench_failures"] == 0 and figures["reset_unknowns"] == 0
+    assert figures["servo_failures"] == 0 and figures["servo_checks"] > 0
+    assert not kinds and not servo_kinds
+    assert figures["servo_code_p300"] == 7 and figures["servo_code_n300"] == -7 and figures["servo_code_0"] == 0
+    assert figures["servo_step_ticks"] == 32
+    assert figures["servo_drift_steps_up"] == 1 and figures["servo_drift_steps_down"] == 1
 
 
 # each kind of check on a wrong design
 def fails_with(tmp_path, kind, rtl=logic.RTL, params=logic.PARAMS):
-    figures, kinds, _ = logic.run(tmp_path / "run", rtl=rtl, params=params)
+    figures, kinds, _, _ = logic.run(tmp_path / "run", rtl=rtl, params=params)
     assert kinds[kind] > 0, dict(kinds)
     assert figures["bench_failures"] >= kinds[kind]
 
@@ -80,8 +86,75 @@ def test_clear_that_waits_for_clk_ref_fails_idle(tmp_path):
 
 def test_output_without_clear_counts_unknowns(tmp_path):
     rtl = patched(logic.RTL, tmp_path, ("            chop_en  <= 1'b0;\n", ""))
-    figures, _, _ = logic.run(tmp_path / "run", rtl=rtl)
+    figures, _, _, _ = logic.run(tmp_path / "run", rtl=rtl)
     assert figures["reset_unknowns"] == 6
+
+
+# the servo's control on a wrong design
+def servo_fails_with(tmp_path, kind, *edits):
+    servo_rtl = patched(logic.SERVO_RTL, tmp_path, *edits)
+    figures, kinds, _ = logic.run_servo(tmp_path / "run", servo_rtl=servo_rtl)
+    assert kinds[kind] > 0, dict(kinds)
+    assert figures["servo_failures"] == sum(kinds.values())
+    return figures
+
+
+def test_planted_hold_clear_fails_wake(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    patch = ROOT / "tests" / "faults" / "servo_hold_cleared.patch"
+    subprocess.run(["patch", "-p1", "-s", "-d", str(copy), "-i", str(patch)], check=True)
+    figures, kinds, _ = logic.run_servo(tmp_path / "run", servo_rtl=copy / "rtl" / "halec_servo_ctl.sv")
+    assert kinds["wake"] > 0 and kinds["pulse"] > 0, dict(kinds)
+    assert figures["servo_failures"] > 0
+
+
+def test_servo_steps_the_wrong_way_fails_drift(tmp_path):
+    servo_fails_with(tmp_path, "drift", ("next_code         = step_up ? held + 1'b1 : held - 1'b1;",
+                                         "next_code         = step_up ? held - 1'b1 : held + 1'b1;"))
+
+
+def test_servo_slow_step_tick_fails_step(tmp_path):
+    figures = servo_fails_with(tmp_path, "step", ("parameter int STEP_DIVIDE    = 32,", "parameter int STEP_DIVIDE    = 64,"))
+    assert figures["servo_step_ticks"] == 64
+
+
+def test_servo_search_on_inverted_comparator_fails_acquire(tmp_path):
+    servo_fails_with(tmp_path, "acquire", ("if (search_bit >= 0 && !positive_q)", "if (search_bit >= 0 && positive_q)"))
+
+
+def test_servo_step_without_recentre_fails_drift(tmp_path):
+    servo_fails_with(tmp_path, "drift", ("            centre <= write_code;\n        end\n    end",
+                                         "            centre <= 1'b0;\n        end\n    end"))
+
+
+SERVO_OUTPUT = (ROOT / "tests" / "cases" / "logic_servo_output.txt").read_text()
+
+
+def test_servo_figures_and_failures_read():
+    figures, kinds = logic.servo_result(SERVO_OUTPUT)
+    assert figures["servo_failures"] == 2 and figures["servo_checks"] == 98
+    assert kinds == {"wake": 1, "drift": 1}
+    assert figures["servo_code_n300"] == -7 and figures["servo_drift_jump_uv_up"] == -1820
+    assert figures["servo_acquire_ticks_p300"] == 40 and figures["servo_step_ticks"] == 32
+
+
+def test_servo_count_must_match_fail_lines():
+    with pytest.raises(LogicError, match="FAIL lines"):
+        logic.servo_result(SERVO_OUTPUT.replace("servo_failures = 2", "servo_failures = 1"))
+    with pytest.raises(LogicError, match="FAIL lines"):
+        logic.servo_result(SERVO_OUTPUT.replace("FAIL at 27633.667 us: wake:", "FAILED at 27633.667 us: wake:"))
+
+
+def test_servo_missing_garbled_or_repeated_figure_fails():
+    with pytest.raises(LogicError, match="no servo_step_ticks"):
+        logic.servo_result(SERVO_OUTPUT.replace("servo_step_ticks = 32\n", ""))
+    with pytest.raises(LogicError, match="no servo_code_p300"):
+        logic.servo_result(SERVO_OUTPUT.replace("servo_code_p300 = 7", "servo_code_p300 = 7.0"))
+    with pytest.raises(LogicError, match="printed twice"):
+        logic.servo_result(SERVO_OUTPUT + "servo_code_0 = 0\n")
+    with pytest.raises(LogicError, match="no en pulse"):
+        logic.servo_result(SERVO_OUTPUT.replace("servo_en_pulses = 25", "servo_en_pulses = 0"))
 
 
 # the runner itself
