@@ -8,7 +8,7 @@ LIMITS := $(wildcard signoff/*.limits.toml)
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all deps gmid seq layout merged build test signoff pending check demo plots crossings clean \
-	logic flow model model-params records static_plots offset_plot datasheet views integration
+	logic flow model model-params records static_plots offset_plot datasheet views integration servo
 
 all: build
 
@@ -159,9 +159,16 @@ integration: views
 test:
 	$(PYTHON) -m pytest -q tests
 
-# sequencer: reset test and self-checking bench in Icarus
+# sequencer: reset test and self-checking bench in Icarus, and the DC servo control's bench
 logic:
 	$(PYTHON) benches/logic.py --work build/logic
+
+# DC servo control: synthesis of the module alone, a check outside CI until the block joins the macro
+servo: build/servo/halec_servo_ctl.stat
+
+build/servo/halec_servo_ctl.stat: rtl/halec_servo_ctl.sv synth/halec_servo_ctl.tcl
+	mkdir -p build/servo
+	$(YOSYS) -q -l build/servo/yosys.log -c synth/halec_servo_ctl.tcl
 
 # sequencer through the stock OpenROAD flow, run outside the repository
 FLOW_WORK ?= $(or $(TMPDIR),/tmp)/halec_flow

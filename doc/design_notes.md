@@ -167,3 +167,11 @@ The model (model/halec_model.sv) treats the chopped loop at baseband as a capaci
 **The start-up fault no longer reached the simulation.** kick_clamp_polarity patched only spice/halec_bias.spice, and once the bias was simulated from its extraction signoff refused the unpatched extraction as not matching the patched schematic, so the row gave no value instead of failing. The patch now draws the same wrong gate in layout/halec_bias.py, the fault rebuilds build/merged/halec_bias.spice, and bias_startup fails at every corner (169 to 199 us).
 
 **A floating plate stopped the model bench.** cin_unit_open leaves one Cin unit's top plate on no net. With the reworked first stage the static core's operating point at tt no longer converged around that floating node (singular matrix, gmin and source stepping failed), the loop gain came out near 1e-11 and the model bench stopped with an error, so model_own_gain gave no value at tt. benches/model_core.sp now puts 1 POhm from every node to ground (40 times the DC-path resistors), which leaves the clean figures unchanged at tt (gain error 0.3951 %) and gives the fault 39.06 to 39.07 V/V at every corner. Its .ac now starts at 10 uHz, well below the OTA's dominant pole near 0.2 Hz.
+
+## DC servo control
+
+**A bench watch that never fired.** The servo bench counted coarse steps in a block guarded by `!$isunknown({code_sign, code})`, and both drift cases read 0 steps although the code had moved. Icarus 13 returns 1 from $isunknown on that concatenation of known bits. The bench now tests each signal on its own.
+
+**A drift faster than the integrator.** The first drift case moved the offset by 1.5 units in 1 s. With a 0.5 Hz corner the fine integrator lagged by about 21 mV, the output clipped and the step came late. The drift now takes 3 s, so the integrator follows within about 7 mV and the step falls inside the case.
+
+**A wrong held code is walked back only to within the window.** A power-up state that passes the check with a wrong code was expected to return to the nearest code by normal-mode steps. It stops one unit short instead, because a residual of one unit lies inside the window of 1.04 units and the fine integrator covers it. This is the intended behaviour, so the case now checks that the output settles with the fine part in range, after one or two steps for a code 3 units high.
