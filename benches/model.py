@@ -27,6 +27,19 @@ TONES = (100.0, 2000.0)
 TONE_WINDOW = (1e-3, 11e-3)
 WAKE_TOLERANCE = 4e-3
 
+# The servo's figures exist at tt only, so every corner's model carries them.
+SERVO_PARAMETERS = ROOT / "model/servo_params_tt.txt"
+# The gain, tone and wake-up cases wake the macro with a held coarse code of 0, as after an earlier acquisition at an
+# offset below the first step. The gain and wake-up cases end before the first slow transfer. The tone case keeps the
+# fine integrator still, because its 10 ms fit takes the servo's few sampled steps as tone content, and tones_servo
+# runs the same tones with the transfers, for the record.
+HELD = "+servo_held=0"
+STILL = "+servo_still"
+CLK_REF_PERIOD = 2 * 15.2588e-6
+CLK_REF_FIRST_RISE = 7e-6
+SERVO_STEADY = (0.3, 4.3)
+SERVO_BAND = (0.5, 150.0)
+
 
 # decks
 
@@ -230,25 +243,102 @@ def tone_bandwidth(wave):
     return gain_low, measure.bandwidth_from_tones(gain_low, TONES[0], gain_high, TONES[1])
 
 
-MODEL_COLUMNS = ["vid", "vod", "vcm", "ready", "en"]
+def ref_tick(en_rise, event):
+    """clk_ref tick after the enable edge that the model bench's event (taken at the next falling edge) belongs to."""
+    first = CLK_REF_FIRST_RISE + math.ceil((en_rise - CLK_REF_FIRST_RISE) / CLK_REF_PERIOD) * CLK_REF_PERIOD
+    if event < first:
+        raise MeasureError(f"the event at {event * 1e6:.1f} us comes before the first clk_ref tick after en")
+    return math.floor((event - first) / CLK_REF_PERIOD) + 1
 
 
-def run_model(folder, parameters):
-    """Compiles the model with the sequencer and its stimulus, runs every case, returns the waveforms."""
+def band_rms(time, value, low, high):
+    """RMS of a uniformly sampled record between low and high (Hz), from a Hann-windowed periodogram.
+
+    The record's straight-line trend is removed first, so that a slow drift does not leak into the band.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if len(time) < 64:
+        raise MeasureError(f"{len(time)} samples are too few for a spectrum")
+    steps = np.diff(time)
+    if np.any(np.abs(steps - steps.mean()) > 1e-4 * steps.mean()):
+        raise MeasureError("the record is not sampled uniformly")
+    if not np.all(np.isfinite(value)):
+        raise MeasureError("the record holds a value that is not finite")
+    rate = 1.0 / steps.mean()
+    if not 0 < low < high < rate / 2:
+        raise MeasureError(f"the band {low:g} to {high:g} Hz does not fit a record sampled at {rate:g} Hz")
+    if len(time) / rate < 2.0 / low:
+        raise MeasureError(f"{len(time) / rate:.2f} s is too short for a band from {low:g} Hz")
+    residue = value - np.polyval(np.polyfit(time - time[0], value, 1), time - time[0])
+    window = np.hanning(len(residue))
+    spectrum = np.fft.rfft(residue * window)
+    frequency = np.fft.rfftfreq(len(residue), 1.0 / rate)
+    inside = (frequency >= low) & (frequency <= high)
+    power = 2.0 * np.sum(np.abs(spectrum[inside]) ** 2) / (len(residue) * np.sum(window ** 2))
+    return math.sqrt(power)
+
+
+def servo_figures(wave, transfer_gain):
+    """Acquisition, code, residue, transfer rate, corner and in-band activity of the servo case."""
+    enable = measure.edge_time(wave["time"], wave["en"], 0.5)
+    ended = np.nonzero((wave["acquiring"][:-1] == 1) & (wave["acquiring"][1:] == 0))[0]
+    if len(ended) != 1:
+        raise MeasureError(f"the servo case holds {len(ended)} ends of an acquisition, not one")
+    tick = ref_tick(enable, wave["time"][ended[0] + 1])
+    steady = (wave["time"] >= SERVO_STEADY[0] - 1e-9) & (wave["time"] <= SERVO_STEADY[1] + 1e-9)
+    if np.count_nonzero(steady) < 1000 or wave["time"][-1] < SERVO_STEADY[1] - 1e-3:
+        raise MeasureError("the servo case ends before its steady state is recorded")
+    codes = np.unique(wave["code"][steady])
+    if len(codes) != 1:
+        raise MeasureError(f"the coarse code moves in steady state ({', '.join(f'{code:+.0f}' for code in codes)})")
+    time, correction = wave["time"][steady], wave["servo"][steady]
+    rate = (wave["transfers"][steady][-1] - wave["transfers"][steady][0]) / (time[-1] - time[0])
+    if rate <= 0:
+        raise MeasureError("the fine integrator takes no transfer in steady state")
+    return {"acquisition_tick": tick, "code": float(codes[0]),
+            "residue_uv": float(np.mean(wave["vid"][steady] - correction)) * 1e6,
+            "transfers_per_s": rate, "corner_hz": transfer_gain * rate / (2 * math.pi),
+            "inband_uvrms": band_rms(time, correction, *SERVO_BAND) * 1e6}
+
+
+def servo_parameter(path, name):
+    """One figure of the servo's parameter file; the model itself refuses a bad file."""
+    for line in Path(path).read_text().splitlines():
+        words = line.split("#", 1)[0].split()
+        if len(words) == 2 and words[0] == name:
+            try:
+                return float(words[1])
+            except ValueError:
+                raise MeasureError(f"{path}: {name} {words[1]} is not a number") from None
+    raise MeasureError(f"{path}: no {name}")
+
+
+MODEL_COLUMNS = ["vid", "vod", "vcm", "ready", "en", "servo", "code", "acquiring", "transfers"]
+CASES = {"wake": ("wake", [HELD]), "gain": ("gain", [HELD]), "tones": ("tones", [HELD, STILL]),
+         "tones_servo": ("tones", [HELD]), "servo": ("servo", []), "acquire": ("acquire", [])}
+BENCH_CASES = ("wake", "gain", "tones", "tones_servo", "servo")
+
+
+def run_model(folder, parameters, servo_parameters=SERVO_PARAMETERS, cases=BENCH_CASES, extra=()):
+    """Compiles the model with the sequencer, the servo's control and its stimulus, runs the cases, returns the
+    waveforms."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise MeasureError(f"{tool} is not installed")
     binary = folder / "model_tb.vvp"
-    sources = [ROOT / "model/halec_model.sv", ROOT / "rtl/halec_seq.sv", ROOT / "benches/model_tb.sv"]
+    sources = [ROOT / "model/halec_model.sv", ROOT / "model/halec_servo_model.sv", ROOT / "rtl/halec_seq.sv",
+               ROOT / "rtl/halec_servo_ctl.sv", ROOT / "benches/model_tb.sv"]
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise MeasureError(f"iverilog: {compiled.stderr.strip()[:400]}")
     waves = {}
-    for case in ("wake", "gain", "tones"):
+    for case in cases:
+        stimulus, arguments = CASES[case]
         out = folder / f"model_{case}.txt"
-        result = subprocess.run(["vvp", "-n", str(binary), f"+params={parameters}", f"+case={case}", f"+out={out}"],
-                                capture_output=True, text=True)
+        result = subprocess.run(["vvp", "-n", str(binary), f"+params={parameters}", f"+servo={servo_parameters}",
+                                 *arguments, *extra, f"+case={stimulus}", f"+out={out}"], capture_output=True,
+                                text=True)
         (folder / f"model_{case}.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
             raise MeasureError(f"the model's {case} case failed: {(result.stdout + result.stderr).strip()[-400:]}")
@@ -302,19 +392,31 @@ def transistor_gain(folder, header, netlist):
 
 
 def model_figures(folder, parameter_file):
-    """Gain, bandwidth, wake-up time and final output of the model on one parameter file."""
+    """Gain, bandwidth, wake-up time and final output of the model on one parameter file, and the servo's figures."""
     waves = run_model(folder, parameter_file)
     gain, _, _ = reversal_gain(waves["gain"], MODEL_WINDOWS)
     _, bandwidth = tone_bandwidth(waves["tones"])
     wake, final = wake_time(waves["wake"])
-    return gain, bandwidth, wake, final
+    servo = servo_figures(waves["servo"], servo_parameter(SERVO_PARAMETERS, "transfer_gain"))
+    servo["bw_hz"] = tone_bandwidth(waves["tones_servo"])[1]
+    return gain, bandwidth, wake, final, servo
+
+
+def print_servo(servo):
+    print(f"servo_acquisition_tick = {servo['acquisition_tick']}")
+    print(f"servo_code = {servo['code']:+.0f}")
+    print(f"servo_residue_uv = {servo['residue_uv']:.3f}")
+    print(f"servo_transfers_per_s = {servo['transfers_per_s']:.1f}")
+    print(f"servo_corner_hz = {servo['corner_hz']:.4f}")
+    print(f"servo_inband_uvrms = {servo['inband_uvrms']:.4f}")
+    print(f"servo_bw_hz = {servo['bw_hz']:.1f}")
 
 
 def alone(parameters, folder):
     """The model on a committed parameter file, with no transistor run."""
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        gain, bandwidth, wake, final = model_figures(folder, parameters.resolve())
+        gain, bandwidth, wake, final, servo = model_figures(folder, parameters.resolve())
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -322,6 +424,7 @@ def alone(parameters, folder):
     print(f"bw_hz = {bandwidth:.1f}")
     print(f"t_wake_us = {wake * 1e6:.2f}")
     print(f"vout_final_mv = {final * 1e3:.2f}")
+    print_servo(servo)
     return 0
 
 
@@ -342,7 +445,7 @@ def main():
         parameter_file = folder / "halec_params.txt"
         write_parameters(parameter_file, parameters,
                          f"benches/model.py at corner {corner} (signoff sim signoff/halec.toml model --corner {corner})")
-        gain_model, bandwidth, wake, final = model_figures(folder, parameter_file)
+        gain_model, bandwidth, wake, final, servo = model_figures(folder, parameter_file)
         error = gain_error_pct(gain_model, gain_transistors)
     except MeasureError as error_text:
         print(f"model: {error_text}", file=sys.stderr)
@@ -363,6 +466,7 @@ def main():
     print(f"t_wake_us = {wake * 1e6:.2f}")
     print(f"vout_final_mv = {final * 1e3:.2f}")
     print(f"gain_error_pct = {error:.4f}")
+    print_servo(servo)
     return 0
 
 

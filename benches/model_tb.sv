@@ -6,6 +6,7 @@ module model_tb;
     localparam real CHOP_HALF = 10_000.0;
     localparam real REF_HALF  = 15_258.8;
     localparam real SAMPLE    = 100.0;
+    localparam real SERVO_ROW = 1_000_000.0;
 
     real  vin_diff = 0.0;
     real  vin_cm;
@@ -17,6 +18,8 @@ module model_tb;
 
     string  stimulus, out_path;
     real    stop_us;
+    real    vin_mv;
+    real    row_ns = SAMPLE;
     integer out;
 
     halec_model dut (.*);
@@ -67,21 +70,33 @@ module model_tb;
                                      $sin(2.0 * 3.141592653589793 * 2000.0 * $realtime * 1e-9));
                 #(SAMPLE);
             end
+        end else if (stimulus == "servo") begin
+            // a first wake-up into a constant offset of 12.2 coarse units, then seconds of steady state
+            stop_us = 4_300_000.0;
+            vin_diff = 137e-3;
+        end else if (stimulus == "acquire") begin
+            if (!$value$plusargs("vin_mv=%f", vin_mv) || !$value$plusargs("stop_us=%f", stop_us))
+                $fatal(1, "model_tb: the acquire case needs +vin_mv= and +stop_us=");
+            vin_diff = vin_mv * 1e-3;
         end else begin
             $fatal(1, "model_tb: unknown case %s", stimulus);
         end
     end
 
     // record in ngspice's wrdata layout: time and value for each column
+    // The servo cases write a row every 10 us through the acquisition and every millisecond after it.
     initial begin
         #0.5;
         out = $fopen(out_path, "w");
         if (out == 0) $fatal(1, "model_tb: cannot write %s", out_path);
-        while ($realtime <= stop_us * 1e3 + SAMPLE) begin
-            $fdisplay(out, "%.9e %.9e %.9e %.9e %.9e %.9e %.9e %d %.9e %d", $realtime * 1e-9, vin_diff,
-                      $realtime * 1e-9, vout_diff, $realtime * 1e-9, vout_cm, $realtime * 1e-9,
-                      ready === 1'b1, $realtime * 1e-9, en === 1'b1);
-            #(SAMPLE);
+        while ($realtime <= stop_us * 1e3 + row_ns) begin
+            $fdisplay(out, "%.9e %.9e %.9e %.9e %.9e %.9e %.9e %d %.9e %d %.9e %.9e %.9e %d %.9e %d %.9e %d",
+                      $realtime * 1e-9, vin_diff, $realtime * 1e-9, vout_diff, $realtime * 1e-9, vout_cm,
+                      $realtime * 1e-9, ready === 1'b1, $realtime * 1e-9, en === 1'b1,
+                      $realtime * 1e-9, dut.servo_correction, $realtime * 1e-9, dut.servo.signed_code,
+                      $realtime * 1e-9, dut.servo.acquiring === 1'b1, $realtime * 1e-9, dut.servo.transfers);
+            if (stimulus == "servo" || stimulus == "acquire") row_ns = $realtime < 5e6 ? 10_000.0 : SERVO_ROW;
+            #(row_ns);
         end
         $fclose(out);
         $finish;

@@ -1,12 +1,16 @@
 // Real-number model of the HALEC macro, driven by the real sequencer (rtl/halec_seq.sv).
 // At baseband the chopped loop behaves like a capacitive-feedback amplifier around a one-pole OTA,
 // so the model carries its gain Cin/Cfb, its closed-loop pole, a residual input offset and white
-// input noise. Every figure is read at time 0 from the file named by +params=FILE, which the model
-// bench writes from block simulations of the transistors at one corner.
+// input noise. The DC servo (halec_servo_model) subtracts its correction from the electrode voltage,
+// and the output saturates at the supply. Every figure is read at time 0 from the file named by
+// +params=FILE, which the model bench writes from block simulations of the transistors at one corner,
+// and the servo's from the file named by +servo=FILE.
 `timescale 1ns / 1ps
 
 module halec_model #(
-    parameter int STEP_NS = 500
+    parameter int STEP_NS           = 500,
+    parameter int SERVO_CODE_MAX    = 31,
+    parameter int SERVO_STEP_DIVIDE = 64
 ) (
     input  real  vin_diff,
     input  real  vin_cm,
@@ -38,6 +42,7 @@ module halec_model #(
     logic running = 1'b0;
     real  state;
     real  noise;
+    real  servo_correction;
 
     halec_seq sequencer (
         .clk_ref (clk_ref),
@@ -46,6 +51,21 @@ module halec_model #(
         .rst_sum (rst_sum),
         .chop_en (chop_en),
         .ready   (ready)
+    );
+
+    halec_servo_model #(
+        .CODE_MAX    (SERVO_CODE_MAX),
+        .STEP_DIVIDE (SERVO_STEP_DIVIDE)
+    ) servo (
+        .clk_ref    (clk_ref),
+        .clk_chop   (clk_chop),
+        .en         (en),
+        .rst_sum    (rst_sum),
+        .ready      (ready),
+        .powered    (bias_on),
+        .vdd        (vdd),
+        .vout_diff  (vout_diff),
+        .correction (servo_correction)
     );
 
     // parameter file
@@ -168,7 +188,7 @@ module halec_model #(
         else if (clk_chop === 1'b1)                           running = 1'b1;
     end
 
-    // one-pole loop, stepped at STEP_NS
+    // one-pole loop, stepped at STEP_NS, saturated at the supply
     initial begin
         state = 0.0;
         noise = 0.0;
@@ -176,8 +196,10 @@ module halec_model #(
         forever begin
             #(STEP_NS);
             noise = noise_rms * gaussian();
-            if (running) state = state + settle * (gain * (vin_diff + offset + noise) - state);
+            if (running) state = state + settle * (gain * (vin_diff + offset + noise - servo_correction) - state);
             else         state = 0.0;
+            if (state > vdd)  state = vdd;
+            if (state < -vdd) state = -vdd;
         end
     end
 
@@ -195,8 +217,8 @@ module halec_model #(
             common_mode_warned = 1'b1;
         end
 
-    // outputs at vss until the bias is on, clipped at the rails
+    // outputs at vss until the bias is on
     assign vout_cm   = bias_on ? vdd / 2.0 : 0.0;
-    assign vout_diff = !bias_on ? 0.0 : state > vdd ? vdd : state < -vdd ? -vdd : state;
+    assign vout_diff = bias_on ? state : 0.0;
 
 endmodule

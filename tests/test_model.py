@@ -241,11 +241,13 @@ def test_tone_bandwidth_of_one_pole():
 
 # the model's parameter reader, in Icarus
 
-def read_in_model(tmp_path, name):
+def read_in_model(tmp_path, name, servo="servo_params_good.txt", *arguments):
     binary = tmp_path / "reader.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model/halec_model.sv"),
-                    str(ROOT / "rtl/halec_seq.sv"), str(CASES / "model_reader_tb.sv")], check=True)
-    result = subprocess.run(["vvp", "-n", str(binary), f"+params={CASES / name}"], capture_output=True, text=True)
+    sources = ["model/halec_model.sv", "model/halec_servo_model.sv", "rtl/halec_seq.sv", "rtl/halec_servo_ctl.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *[str(ROOT / source) for source in sources],
+                    str(CASES / "model_reader_tb.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(binary), f"+params={CASES / name}", f"+servo={CASES / servo}",
+                             *arguments], capture_output=True, text=True)
     return result.returncode, result.stdout + result.stderr
 
 
@@ -270,7 +272,8 @@ def test_reader_refuses_bad_file(tmp_path, name):
 # the model itself, through the bench's runs
 
 def test_model_runs(tmp_path):
-    waves = model.run_model(tmp_path, CASES / "model_params_good.txt")
+    waves = model.run_model(tmp_path, CASES / "model_params_good.txt", CASES / "servo_params_good.txt",
+                            cases=("wake", "gain", "tones"))
     wake = waves["wake"]
     before = wake["time"] < 20e-6
     assert np.all(wake["vod"][before] == 0) and np.all(wake["vcm"][before] == 0)
@@ -283,3 +286,147 @@ def test_model_runs(tmp_path):
     moving = wake["time"][np.nonzero(wake["vod"])[0][0]]
     assert 145e-6 < moving < 146e-6
     assert wake["ready"][-1] == 1
+
+
+# the servo's parameter reader and power-up state, in Icarus
+
+def stated_servo(text):
+    line = next(line for line in text.splitlines() if line.startswith("halec_servo_model: coarse step"))
+    numbers = [float(word) for word in line.replace(",", " ").split() if word[0] in "-0123456789"]
+    return dict(zip(["step_mv", "reach_mv", "window_low_mv", "window_high_mv", "corner_hz"], numbers))
+
+
+def test_servo_reader_good_file(tmp_path):
+    status, text = read_in_model(tmp_path, "model_params_good.txt")
+    assert status == 0 and "FATAL" not in text
+    stated = stated_servo(text)
+    assert stated["step_mv"] == pytest.approx(1.8 / 160 * 1e3, rel=1e-4)
+    assert stated["reach_mv"] == pytest.approx(0.9 / 40 * 1e3, rel=1e-4)
+    assert stated["window_high_mv"] == pytest.approx(292.8 / 40, rel=1e-3)
+    assert stated["window_low_mv"] == pytest.approx(-299.8 / 40, rel=1e-3)
+    assert stated["corner_hz"] == pytest.approx(3.471e-3 * 50e3 / 64 / (2 * math.pi), rel=1e-3)
+    # held registers at 0 fail the control's check, so the first wake-up acquires
+    assert "servo_valid = 0" in text
+
+
+@pytest.mark.parametrize("held", [-5, 27])
+def test_servo_held_code_loaded_valid(tmp_path, held):
+    status, text = read_in_model(tmp_path, "model_params_good.txt", "servo_params_good.txt", f"+servo_held={held}")
+    assert status == 0
+    assert f"servo_code = {held}\n" in text and "servo_valid = 1" in text
+
+
+@pytest.mark.parametrize("name, arguments", [
+    ("servo_params_missing.txt", ()), ("servo_params_garbled.txt", ()), ("servo_params_unknown.txt", ()),
+    ("servo_params_bits.txt", ()), ("servo_params_divide.txt", ()), ("servo_params_window.txt", ()),
+    ("servo_params_nowhere.txt", ()), ("servo_params_good.txt", ("+servo_held=32",))])
+def test_servo_reader_refuses_bad_file(tmp_path, name, arguments):
+    status, text = read_in_model(tmp_path, "model_params_good.txt", name, *arguments)
+    assert status != 0 and "FATAL" in text
+
+
+# the servo in the model
+
+def acquired(tmp_path, vin_mv, stop_us=2000.0, held=()):
+    waves = model.run_model(tmp_path, CASES / "model_params_good.txt", CASES / "servo_params_good.txt",
+                            cases=("acquire",), extra=(f"+vin_mv={vin_mv}", f"+stop_us={stop_us}", *held))
+    return waves["acquire"]
+
+
+@pytest.mark.parametrize("vin_mv, code", [(300.0, 27), (-300.0, -27), (137.0, 12), (-137.0, -12), (2.0, 0)])
+def test_first_wake_up_acquires(tmp_path, vin_mv, code):
+    wave = acquired(tmp_path, vin_mv)
+    ends = np.nonzero((wave["acquiring"][:-1] == 1) & (wave["acquiring"][1:] == 0))[0]
+    assert len(ends) == 1
+    assert model.ref_tick(20e-6, wave["time"][ends[0] + 1]) == 52
+    assert wave["code"][-1] == code
+    # the fine part takes what the coarse code leaves, to within the model's offset and noise
+    assert abs(wave["vod"][-1]) < 2e-3
+    assert wave["servo"][-1] == pytest.approx(vin_mv * 1e-3, abs=60e-6)
+
+
+def test_saturated_until_acquired(tmp_path):
+    wave = acquired(tmp_path, 300.0)
+    released = (wave["time"] > 200e-6) & (wave["time"] < 250e-6)
+    assert np.all(np.abs(wave["vod"][released]) == pytest.approx(1.8))
+
+
+def test_fine_loop_corner_with_a_held_code(tmp_path):
+    """5 mV with the held code 0: the output decays from 200 mV at the corner g x 781 / (2 pi), 0.4316 Hz."""
+    wave = acquired(tmp_path, 5.0, stop_us=100e3, held=("+servo_held=0",))
+    start = (wave["time"] > 1e-3) & (wave["time"] < 2e-3)
+    level = float(np.mean(wave["vod"][start]))
+    assert level == pytest.approx(0.2 * 40.0486 / 40, rel=2e-3)
+    expected = level * math.exp(-2 * math.pi * 0.4316 * (0.1 - 2.1e-3))
+    assert wave["vod"][-1] == pytest.approx(expected, rel=0.03)
+    assert np.all(wave["acquiring"] == 0) and np.all(wave["code"] == 0)
+
+
+# in-band activity
+
+def test_band_rms_known_answer():
+    time = np.arange(4000) * 1e-3
+    tone = 1e-6 * np.sin(2 * np.pi * 10.25 * time)
+    assert model.band_rms(time, tone, 0.5, 150.0) == pytest.approx(1e-6 / math.sqrt(2), rel=0.02)
+    # tones outside the band and a slow drift are left out
+    outside = 5e-6 * np.sin(2 * np.pi * 300.0 * time) + 20e-6 * time + 3e-6 * np.sin(2 * np.pi * 0.05 * time)
+    assert model.band_rms(time, tone + outside, 0.5, 150.0) == pytest.approx(1e-6 / math.sqrt(2), rel=0.05)
+
+
+def test_band_rms_of_white_noise():
+    generator = np.random.default_rng(3)
+    time = np.arange(8000) * 1e-3
+    density = 100e-9
+    value = density * math.sqrt(500.0) * generator.standard_normal(len(time))
+    assert model.band_rms(time, value, 0.5, 150.0) == pytest.approx(density * math.sqrt(149.5), rel=0.05)
+    assert model.band_rms(time, 2 * value, 0.5, 150.0) == pytest.approx(2 * density * math.sqrt(149.5), rel=0.05)
+
+
+@pytest.mark.parametrize("time, value", [
+    (np.arange(4000) * 1e-3, np.r_[np.zeros(3999), np.nan]),
+    (np.r_[np.arange(2000) * 1e-3, 2.5 + np.arange(2000) * 1e-3], np.zeros(4000)),
+    (np.arange(1000) * 1e-3, np.zeros(1000)),
+    (np.arange(10) * 1e-3, np.zeros(10))])
+def test_band_rms_garbled_record_fails(time, value):
+    with pytest.raises(MeasureError):
+        model.band_rms(time, value, 0.5, 150.0)
+
+
+def servo_wave(acquisition_end=52.5, codes=(12,), seconds=4.4):
+    period = model.CLK_REF_PERIOD
+    first = model.CLK_REF_FIRST_RISE + period
+    time = np.r_[np.arange(0, 5e-3, 10e-6), np.arange(5e-3, seconds, 1e-3)]
+    en = (time >= 20e-6).astype(float)
+    acquiring = ((time >= 130e-6) & (time < first + (acquisition_end - 1) * period)).astype(float)
+    code = np.full_like(time, codes[0])
+    if len(codes) > 1:
+        code[time > 2.0] = codes[1]
+    generator = np.random.default_rng(5)
+    servo = 0.137 + 1e-6 * np.sin(2 * np.pi * 20.0 * time) + 1e-9 * generator.standard_normal(len(time))
+    return {"time": time, "en": en, "acquiring": acquiring, "code": code, "vid": np.full_like(time, 0.137),
+            "servo": servo, "transfers": np.floor(781.0 * time)}
+
+
+def test_servo_figures_known_answer():
+    figures = model.servo_figures(servo_wave(), 3.471e-3)
+    assert figures["acquisition_tick"] == 52
+    assert figures["code"] == 12
+    assert figures["transfers_per_s"] == pytest.approx(781.0, rel=1e-3)
+    assert figures["corner_hz"] == pytest.approx(3.471e-3 * 781.0 / (2 * math.pi), rel=1e-3)
+    assert figures["inband_uvrms"] == pytest.approx(1 / math.sqrt(2), rel=0.03)
+    assert abs(figures["residue_uv"]) < 0.01
+    assert model.servo_figures(servo_wave(acquisition_end=26.5), 3.471e-3)["acquisition_tick"] == 26
+
+
+@pytest.mark.parametrize("wave", [servo_wave(codes=(12, 13)), servo_wave(seconds=3.0)])
+def test_servo_figures_unsteady_or_short_fails(wave):
+    with pytest.raises(MeasureError):
+        model.servo_figures(wave, 3.471e-3)
+
+
+def test_ref_tick_counts_from_the_enable_edge():
+    period, first = model.CLK_REF_PERIOD, model.CLK_REF_FIRST_RISE + model.CLK_REF_PERIOD
+    assert model.ref_tick(20e-6, first + 51.5 * period) == 52
+    assert model.ref_tick(20e-6, first + 50.6 * period) == 51
+    with pytest.raises(MeasureError):
+        model.ref_tick(20e-6, 10e-6)

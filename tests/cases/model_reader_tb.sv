@@ -12,6 +12,8 @@ module model_reader_tb;
         $display("gain = %.6f", dut.gain);
         $display("bandwidth = %.3f", dut.bandwidth);
         $display("vout_cm = %.3f", vout_cm);
+        $display("servo_code = %0d", dut.servo.signed_code);
+        $display("servo_valid = %b", dut.servo.control.held_valid);
         $finish;
     end
 endmodule
