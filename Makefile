@@ -225,12 +225,14 @@ offset_plot:
 	@test -d $(MISMATCH_RUN) || { echo "no mismatch run in $(MISMATCH_RUN): run make offset100 first"; exit 1; }
 	$(PYTHON) scripts/plot_offset.py $(MISMATCH_RUN) doc/offset_histogram.png --caption "$(MISMATCH_CAPTION)"
 
-# ECG-like records through the real-number model, outside CI: about 6 CPU-minutes a 12 s record
+# ECG-like records through the real-number model, outside CI: about 3 CPU-minutes a 12 s record
 MODEL_PARAMS ?= model/params_tt.txt
-RECORDS := $(addprefix tests/cases/,ecg_resting.csv ecg_exercise.csv ecg_reversed.csv ecg_short.csv)
+SERVO_PARAMS ?= model/servo_params_tt.txt
+RECORDS := $(addprefix tests/cases/,ecg_resting.csv ecg_exercise.csv ecg_reversed.csv ecg_short.csv ecg_servo.csv)
 records:
-	$(PYTHON) scripts/run_records.py $(RECORDS) --params $(MODEL_PARAMS) --report doc/ecg_records.md \
-		--plot doc/ecg_record.png --command "make records MODEL_PARAMS=$(MODEL_PARAMS)"
+	$(PYTHON) scripts/run_records.py $(RECORDS) --params $(MODEL_PARAMS) --servo $(SERVO_PARAMS) \
+		--report doc/ecg_records.md --plot doc/ecg_record.png \
+		--command "make records MODEL_PARAMS=$(MODEL_PARAMS) SERVO_PARAMS=$(SERVO_PARAMS)"
 
 # each block's shortest bench at the crossing corners X1 to X6, outside CI; failures are recorded too
 crossings: build

@@ -98,8 +98,8 @@ module records_tb;
         samples_file = $fopen({out_path, ".samples.csv"}, "w");
         events_file = $fopen({out_path, ".events.csv"}, "w");
         if (samples_file == 0 || events_file == 0) $fatal(1, "records_tb: cannot write %s.*", out_path);
-        $fdisplay(samples_file, "time_s,vin_diff_v,vin_cm_v,en,ready,vout_diff_v,vout_cm_v");
-        $fdisplay(events_file, "time_s,en,ready");
+        $fdisplay(samples_file, "time_s,vin_diff_v,vin_cm_v,en,ready,vout_diff_v,vout_cm_v,servo_v,code");
+        $fdisplay(events_file, "time_s,en,ready,acquiring");
 
         vin_diff = played(0.0);
         vin_cm = cm_mean;
@@ -130,19 +130,19 @@ module records_tb;
         $finish;
     end
 
-    // levels after the clear, then every edge of en and ready
-    initial #5 $fdisplay(events_file, "%.9f,%b,%b", $realtime * 1e-9, en, ready);
+    // levels after the clear, then every edge of en, ready and the servo's acquisition
+    initial #5 $fdisplay(events_file, "%.9f,%b,%b,%b", $realtime * 1e-9, en, ready, dut.servo.acquiring);
 
-    always @(en or ready) begin
-        if ($realtime > 5) $fdisplay(events_file, "%.9f,%b,%b", $realtime * 1e-9, en, ready);
+    always @(en or ready or dut.servo.acquiring) begin
+        if ($realtime > 5) $fdisplay(events_file, "%.9f,%b,%b,%b", $realtime * 1e-9, en, ready, dut.servo.acquiring);
     end
 
     // output rows every 1 ms, 15 us after a rising clk_chop edge
     initial begin
         #25_000;
         forever begin
-            $fdisplay(samples_file, "%.6f,%.9e,%.6e,%b,%b,%.9e,%.6e", $realtime * 1e-9, vin_diff, vin_cm, en, ready,
-                      vout_diff, vout_cm);
+            $fdisplay(samples_file, "%.6f,%.9e,%.6e,%b,%b,%.9e,%.6e,%.9e,%0d", $realtime * 1e-9, vin_diff, vin_cm, en,
+                      ready, vout_diff, vout_cm, dut.servo_correction, dut.servo.signed_code);
             #(ROW_NS);
         end
     end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Checks of an ECG-like record played through the real-number model: gain against 40, clipping, wake-up."""
+"""Checks of an ECG-like record played through the real-number model: gain against 40, clipping, wake-up, DC servo."""
 import math
 import sys
 from dataclasses import dataclass
@@ -17,6 +17,13 @@ CLK_REF_HZ = 32768.0
 STEP_S = 10e-6
 NOISE_SIGMAS = 6.0
 EDGE_GUARD_S = 1e-6
+# The first wake-up after the supply ramp acquires the servo's code until this clk_ref tick, and its rows are used
+# from USE_TICK on.
+ACQUISITION_TICK = 52
+USE_TICK = 56
+# a later wake-up whose held code no longer fits is used from its last coarse step plus USE_DELAY_S, and must leave
+# at least this much of its burst to judge
+JUDGED_MIN_S = 0.5
 
 
 class CheckError(Exception):
@@ -32,6 +39,8 @@ class ModelFigures:
     noise_v_rthz: float
     ripple_v: float
     wake_error: float
+    coarse_step_v: float
+    window_v: float
 
     @property
     def tau_s(self):
@@ -65,8 +74,8 @@ def read_csv(path, columns):
 def read_output(prefix):
     """Rows and en/ready edges that model/records_tb.sv wrote; an x or z on en or ready fails the read."""
     samples = read_csv(f"{prefix}.samples.csv", ["time_s", "vin_diff_v", "vin_cm_v", "en", "ready", "vout_diff_v",
-                                                 "vout_cm_v"])
-    events = read_csv(f"{prefix}.events.csv", ["time_s", "en", "ready"])
+                                                 "vout_cm_v", "servo_v", "code"])
+    events = read_csv(f"{prefix}.events.csv", ["time_s", "en", "ready", "acquiring"])
     return samples, events
 
 
@@ -92,7 +101,7 @@ def slope_bound(time, record):
 
 
 def error_bound(time, vin, record, model, since_use_s):
-    """Allowed |vout - 40 vin| at each row.
+    """Allowed |vout - 40 vin| at each row, vin being the amplified input (the electrode less the servo's correction).
 
     The terms are the gain's distance from 40, the lag of a first-order loop of the model's bandwidth behind
     a ramp (plus the testbench's 10 us update step), the model's offset, six sigma of its band-limited noise,
@@ -107,14 +116,41 @@ def error_bound(time, vin, record, model, since_use_s):
             + model.wake_error * NOMINAL_GAIN * numpy.abs(vin) * numpy.exp(-numpy.clip(since_use_s, 0.0, None) / model.tau_s))
 
 
+def tick_of(en_rise_s, event_s):
+    """clk_ref tick after the enable edge on whose falling edge an event of the servo's control lies."""
+    half = 0.5 / CLK_REF_HZ
+    first = math.floor((en_rise_s - half) / (2 * half)) + 1
+    return math.floor((event_s - half) / (2 * half)) - first + 1
+
+
+def walk(time, code, start, fall, offset_v, model):
+    """Coarse steps of one burst from start (after any acquisition): their count, the time of the last one, and a
+    problem if they go both ways, jump or move away from the burst's electrode offset."""
+    inside = (time > start) & (time < fall)
+    steps = numpy.nonzero(numpy.diff(code[inside]))[0]
+    if not len(steps):
+        return 0, None, None
+    moves = numpy.diff(code[inside])[steps]
+    start = code[inside][0]
+    wanted = numpy.sign(offset_v - start * model.coarse_step_v)
+    problem = None
+    if numpy.any(numpy.abs(moves) != 1):
+        problem = f"the coarse code jumps by {numpy.abs(moves).max():.0f} units in one row"
+    elif not (numpy.all(moves == wanted)):
+        problem = (f"the coarse code moves {'both ways' if len(set(moves)) > 1 else 'away from the offset'} "
+                   f"from {start:+.0f}")
+    return len(steps), float(time[inside][steps[-1] + 1]), problem
+
+
 def check(record, samples, events, model):
     """Figures of every burst and the verdict of the record."""
     problems = []
     bursts = record["bursts"]
-    if events["en"][0] != 0.0 or events["ready"][0] != 0.0:
-        raise CheckError("en or ready not low after the clear at the start")
+    if events["en"][0] != 0.0 or events["ready"][0] != 0.0 or events["acquiring"][0] != 0.0:
+        raise CheckError("en, ready or acquiring not low after the clear at the start")
     en_rises, en_falls = edges(events, "en", 1.0), edges(events, "en", 0.0)
     ready_rises = edges(events, "ready", 1.0)
+    acquisition_rises, acquisition_falls = edges(events, "acquiring", 1.0), edges(events, "acquiring", 0.0)
     if len(en_rises) != len(bursts):
         raise CheckError(f"{len(en_rises)} en bursts in the output against {len(bursts)} in the record")
     for (start, stop, _), rise, fall in zip(bursts, en_rises, en_falls):
@@ -125,11 +161,14 @@ def check(record, samples, events, model):
         raise CheckError(f"output ends at {samples['time_s'][-1]:.3f} s, record at {duration:.3f} s")
 
     time, vin, vout = samples["time_s"], samples["vin_diff_v"], samples["vout_diff_v"]
+    amplified = vin - samples["servo_v"]
     clipped = numpy.abs(vout) >= model.swing_v
     results = []
     for index, (rise, fall) in enumerate(zip(en_rises, en_falls)):
         ready = ready_rises[(ready_rises > rise) & (ready_rises < fall)]
-        burst = {"burst": index + 1, "offset_mv": bursts[index][2], "seconds": fall - rise}
+        offset_v = bursts[index][2] * 1e-3
+        burst = {"burst": index + 1, "offset_mv": bursts[index][2], "seconds": fall - rise, "acquisition_tick": None,
+                 "steps": 0, "walk_s": math.nan, "judged_s": 0.0, "residue_mv": math.nan}
         if not len(ready):
             problems.append(f"burst {index + 1}: ready never rose")
             burst.update(wake_us=math.nan, tick=None, rows=0, worst_error_mv=math.nan, bound_mv=math.nan,
@@ -144,18 +183,46 @@ def check(record, samples, events, model):
             problems.append(f"burst {index + 1}: ready rose {burst['wake_us']:.1f} us after en, after the data "
                             f"is used at {USE_DELAY_S * 1e6:.0f} us")
 
-        used = (time >= rise + USE_DELAY_S) & (time < fall - EDGE_GUARD_S)
-        if not numpy.any(used):
-            raise CheckError(f"burst {index + 1}: no output row between {rise + USE_DELAY_S:.6f} and {fall:.6f} s")
+        # servo: an acquisition at the first wake-up alone, then coarse steps only toward the offset
+        begun = acquisition_rises[(acquisition_rises > rise) & (acquisition_rises < fall)]
+        ended = acquisition_falls[(acquisition_falls > rise) & (acquisition_falls <= fall)]
+        use_from = rise + USE_DELAY_S
+        walk_from = rise
+        if index == 0:
+            if len(begun) != 1 or len(ended) != 1:
+                problems.append(f"burst 1: {len(begun)} acquisitions begun and {len(ended)} ended at the first "
+                                "wake-up, not one")
+            else:
+                burst["acquisition_tick"] = tick_of(rise, ended[0])
+                walk_from = ended[0]
+                if burst["acquisition_tick"] != ACQUISITION_TICK:
+                    problems.append(f"burst 1: the acquisition ended on clk_ref tick {burst['acquisition_tick']}, "
+                                    f"not {ACQUISITION_TICK}")
+            use_from = rise + (USE_TICK + 0.5) / CLK_REF_HZ
+        elif len(begun):
+            problems.append(f"burst {index + 1}: an acquisition at a later wake-up, so the held code was lost")
+        steps, last_step, walk_problem = walk(time, samples["code"], walk_from, fall, offset_v, model)
+        burst["steps"] = steps
+        if walk_problem:
+            problems.append(f"burst {index + 1}: {walk_problem}")
+        if last_step is not None:
+            burst["walk_s"] = last_step - rise
+            use_from = max(use_from, last_step + USE_DELAY_S)
+        burst["judged_s"] = max(0.0, fall - use_from)
+        if steps and burst["judged_s"] < JUDGED_MIN_S:
+            problems.append(f"burst {index + 1}: only {burst['judged_s']:.3f} s left to judge after the servo's "
+                            f"last step at {burst['walk_s']:.3f} s, not {JUDGED_MIN_S} s")
+
+        used = (time >= use_from) & (time < fall - EDGE_GUARD_S)
+        burst.update(rows=int(numpy.count_nonzero(used)), clipped=int(numpy.count_nonzero(used & clipped)),
+                     peak_mv=1e3 * float(numpy.max(numpy.abs(vout[used]))) if numpy.any(used) else math.nan)
         not_ready = used & (samples["ready"] != 1.0)
         if numpy.any(not_ready):
             problems.append(f"burst {index + 1}: ready low at {numpy.count_nonzero(not_ready)} used rows, first at "
                             f"{time[not_ready][0]:.6f} s")
         judged = used & ~clipped
-        error = vout - NOMINAL_GAIN * vin
-        bound = error_bound(time, vin, record, model, time - (rise + USE_DELAY_S))
-        burst.update(rows=int(numpy.count_nonzero(used)), clipped=int(numpy.count_nonzero(used & clipped)),
-                     peak_mv=1e3 * float(numpy.max(numpy.abs(vout[used]))))
+        error = vout - NOMINAL_GAIN * amplified
+        bound = error_bound(time, amplified, record, model, time - use_from)
         if not numpy.any(judged):
             burst.update(worst_error_mv=math.nan, bound_mv=math.nan, ratio=math.nan, gain=math.nan)
         else:
@@ -163,7 +230,12 @@ def check(record, samples, events, model):
             worst = int(numpy.argmax(ratio))
             burst.update(worst_error_mv=1e3 * error[judged][worst], bound_mv=1e3 * bound[judged][worst],
                          ratio=float(ratio[worst]),
-                         gain=float(numpy.dot(vout[judged], vin[judged]) / numpy.dot(vin[judged], vin[judged])))
+                         gain=float(numpy.dot(vout[judged], amplified[judged]) /
+                                    numpy.dot(amplified[judged], amplified[judged])),
+                         residue_mv=1e3 * float(numpy.mean(amplified[judged])))
+            if abs(burst["residue_mv"]) > model.window_v * 1e3:
+                problems.append(f"burst {index + 1}: the servo leaves {burst['residue_mv']:+.3f} mV of the "
+                                f"electrode offset, beyond the fine window of {model.window_v * 1e3:.3f} mV")
         if burst["ratio"] > 1.0:
             problems.append(f"burst {index + 1}: error {burst['worst_error_mv']:.3f} mV over its bound "
                             f"{burst['bound_mv']:.3f} mV at {time[judged][worst]:.6f} s")

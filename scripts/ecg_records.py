@@ -10,6 +10,7 @@ import numpy
 
 RATE_HZ = 500
 OFFSET_LIMIT_MV = 15.0
+SERVO_LIMIT_MV = 300.0
 
 # P, Q, R, S and T of one beat: amplitude (share of R), centre (s after R), width (s)
 WAVES = (
@@ -87,12 +88,16 @@ def offsets(count, generator, first_mv=None):
 
 
 def make_record(seed, seconds, bpm_low, bpm_high, count, r_mv=1.0, wander_mv=0.3, interferer_v=0.15,
-                first_offset_mv=None):
+                first_offset_mv=None, burst_offsets_mv=None):
     generator = numpy.random.default_rng(seed)
     time = numpy.arange(int(round(seconds * RATE_HZ)) + 1) / RATE_HZ
     peaks = beat_times(seconds, bpm_low, bpm_high, generator)
     windows = bursts(seconds, count, generator)
     steps = offsets(count, generator, first_offset_mv)
+    if burst_offsets_mv is not None:
+        if len(burst_offsets_mv) != count:
+            raise RecordError(f"{len(burst_offsets_mv)} offsets for {count} bursts")
+        steps = [round(value, 3) for value in burst_offsets_mv]
 
     # offset of each burst, stepped halfway through the gap before it
     offset = numpy.full_like(time, steps[0])
@@ -183,15 +188,27 @@ def main(argv):
     parser.add_argument("--wander-mv", type=float, default=0.3)
     parser.add_argument("--interferer-v", type=float, default=0.15, help="50 Hz common-mode amplitude")
     parser.add_argument("--first-offset-mv", type=float, help="electrode offset of the first burst")
+    parser.add_argument("--offsets-mv", help="electrode offset of every burst, comma-separated, up to the servo's "
+                        f"{SERVO_LIMIT_MV:.0f} mV")
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
 
     bpm_low, bpm_high = (float(value) for value in args.bpm.split(","))
     if args.first_offset_mv is not None and abs(args.first_offset_mv) > OFFSET_LIMIT_MV:
         parser.error(f"the electrode offset is accepted up to {OFFSET_LIMIT_MV} mV")
+    burst_offsets = None
+    if args.offsets_mv is not None:
+        if args.first_offset_mv is not None:
+            parser.error("give either --first-offset-mv or --offsets-mv")
+        try:
+            burst_offsets = [float(value) for value in args.offsets_mv.split(",")]
+        except ValueError:
+            parser.error(f"--offsets-mv {args.offsets_mv} is not a list of numbers")
+        if any(abs(value) > SERVO_LIMIT_MV for value in burst_offsets):
+            parser.error(f"the servo removes electrode offsets up to {SERVO_LIMIT_MV} mV")
     try:
         record = make_record(args.seed, args.seconds, bpm_low, bpm_high, args.bursts, args.r_mv, args.wander_mv,
-                             args.interferer_v, args.first_offset_mv)
+                             args.interferer_v, args.first_offset_mv, burst_offsets)
     except RecordError as error:
         print(f"ecg_records: {error}", file=sys.stderr)
         return 1

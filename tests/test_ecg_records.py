@@ -53,8 +53,30 @@ def test_committed_records_read_back():
         record = ecg_records.read_record(path)
         assert record["rate_hz"] == 500
         assert record["common_mode"][2] == 50.0
-        assert all(abs(offset) <= 15.0 for _, _, offset in record["bursts"])
-        assert numpy.max(numpy.abs(record["vin_v"])) < 16.5e-3
+        limit = ecg_records.SERVO_LIMIT_MV if path.stem.startswith("ecg_servo") else ecg_records.OFFSET_LIMIT_MV
+        assert all(abs(offset) <= limit for _, _, offset in record["bursts"])
+        assert numpy.max(numpy.abs(record["vin_v"])) < (limit + 1.5) * 1e-3
+
+
+def test_offsets_of_every_burst():
+    record = ecg_records.make_record(8, 10.0, 50.0, 80.0, 3, wander_mv=0.0, r_mv=0.0,
+                                     burst_offsets_mv=[300.0, 0.0, -300.0])
+    vin_mv = record["vin_uv"] / 1000
+    time = numpy.arange(len(vin_mv)) / ecg_records.RATE_HZ
+    assert [offset for _, offset in record["bursts"]] == [300.0, 0.0, -300.0]
+    for (start, stop), offset in record["bursts"]:
+        inside = (time >= start) & (time <= stop)
+        assert numpy.allclose(vin_mv[inside], offset, atol=1e-3)
+    with pytest.raises(RecordError, match="2 offsets for 3 bursts"):
+        ecg_records.make_record(8, 10.0, 50.0, 80.0, 3, burst_offsets_mv=[300.0, 0.0])
+
+
+@pytest.mark.parametrize("arguments", [["--offsets-mv", "300,0,-301"], ["--offsets-mv", "300,x,0"],
+                                       ["--offsets-mv", "300,0,0", "--first-offset-mv", "5"]])
+def test_offsets_beyond_the_servo_or_garbled_fail(tmp_path, arguments):
+    with pytest.raises(SystemExit):
+        ecg_records.main(["--seed", "5", "--seconds", "6", "--bpm", "60,60", "--bursts", "3",
+                          "-o", str(tmp_path / "record.csv"), *arguments])
 
 
 def test_too_many_bursts_fail():

@@ -18,8 +18,15 @@ def test_short_record_through_the_model(tmp_path):
     run = run_records.run_record(binary, CASES / "ecg_short.csv", PARAMETERS, tmp_path)
     assert run["problems"] == []
     assert [burst["tick"] for burst in run["bursts"]] == [15, 15]
+    assert [burst["acquisition_tick"] for burst in run["bursts"]] == [52, None]
     assert all(abs(burst["gain"] - 40) < 0.8 for burst in run["bursts"])
     assert all(burst["rows"] > 400 for burst in run["bursts"])
+
+
+def test_missing_servo_parameters_stop_the_testbench(tmp_path):
+    binary = run_records.compile_bench(tmp_path)
+    with pytest.raises(CheckError, match="vvp failed"):
+        run_records.play(binary, CASES / "ecg_short.csv", PARAMETERS, tmp_path / "short", CASES / "absent.txt")
 
 
 def test_garbled_record_stops_the_testbench(tmp_path):
@@ -41,9 +48,22 @@ def test_parameters_missing_or_garbled(tmp_path):
         run_records.read_parameters(tmp_path / "bad.txt")
 
 
+SERVO_LINE = ("halec_servo_model: coarse step 11.2500 mV, fine reach 22.5000 mV, window -7.4952 to 7.3201 mV, "
+              "corner 0.4316 Hz")
+
+
 def test_figures_come_from_the_model_log():
     parameters = {"vdd": 1.8, "offset": 2e-6, "vn_density": 50e-9}
-    model = run_records.model_figures(parameters, "halec_model: gain 39.8089 V/V, bandwidth 5296.1 Hz, beta 0.02")
+    model = run_records.model_figures(parameters, "halec_model: gain 39.8089 V/V, bandwidth 5296.1 Hz, beta 0.02\n"
+                                      + SERVO_LINE)
     assert (model.gain, model.bandwidth_hz, model.swing_v) == (39.8089, 5296.1, 1.8)
+    assert model.coarse_step_v == pytest.approx(11.25e-3)
+    # the narrower side of the window
+    assert model.window_v == pytest.approx(7.3201e-3)
     with pytest.raises(CheckError, match="did not state"):
-        run_records.model_figures(parameters, "halec_model: ready")
+        run_records.model_figures(parameters, "halec_model: ready\n" + SERVO_LINE)
+    with pytest.raises(CheckError, match="did not state"):
+        run_records.model_figures(parameters, "halec_model: gain 39.8089 V/V, bandwidth 5296.1 Hz, beta 0.02")
+    with pytest.raises(CheckError, match="cannot read"):
+        run_records.model_figures(parameters, "halec_model: gain 39.8089 V/V, bandwidth 5296.1 Hz, beta 0.02\n"
+                                  + SERVO_LINE.replace("11.2500", "11.2.500"))
