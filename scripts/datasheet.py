@@ -432,9 +432,10 @@ def datasheet(rows, run, csv_path, spikes, records, with_model, offsets=None):
             "",
             f"{records['records']} ECG-like records ({', '.join(records['names'])}) were played through the "
             f"model by `{records['command']}` with {records['params']}, each with power-down between bursts of "
-            f"en, electrode offsets up to 15 mV and a 50 Hz common-mode interferer. {records['passed']} of "
-            f"{records['records']} met every check (output against 40 times the input within the bound that "
-            f"the model's gain and bandwidth give, no clipping, ready before the data is used). doc/ecg_records.md "
+            f"en, electrode offsets that step between bursts (up to 300 mV, which the DC servo removes) and a 50 Hz "
+            f"common-mode interferer. {records['passed']} of {records['records']} met every check (output against 40 "
+            f"times the input less the servo's correction within the bound that the model's gain and bandwidth "
+            f"give, the servo's acquisition and walk, no clipping, ready before the data is used). doc/ecg_records.md "
             f"holds the results and doc/ecg_record.png a record (model).",
             "",
         ]

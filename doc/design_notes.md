@@ -175,3 +175,11 @@ The model (model/halec_model.sv) treats the chopped loop at baseband as a capaci
 **A drift faster than the integrator.** The first drift case moved the offset by 1.5 units in 1 s. With a 0.5 Hz corner the fine integrator lagged by about 21 mV, the output clipped and the step came late. The drift now takes 3 s, so the integrator follows within about 7 mV and the step falls inside the case.
 
 **A wrong held code is walked back only to within the window.** A power-up state that passes the check with a wrong code was expected to return to the nearest code by normal-mode steps. It stops one unit short instead, because a residual of one unit lies inside the window of 1.04 units and the fine integrator covers it. This is the intended behaviour, so the case now checks that the output settles with the fine part in range, after one or two steps for a code 3 units high.
+
+## DC servo in the model
+
+**The servo's transfers moved the model's bandwidth.** With the servo placed, the tone case's fit read 6648 Hz instead of 6910 Hz at tt (model alone on model/params_tt.txt). From about 2 ms on, the fine integrator takes one or two transfers every 64 clk_ref ticks, each a sample of the tones, and the seven steps of the correction in the 10 ms record (up to 34 uV) are taken by the two-tone fit as tone content. A real 0.43 Hz high-pass moves the 2 kHz gain by about 2e-4. The tone case now keeps the fine integrator still (+servo_still) and reads 6910.3 Hz as before, and the bench prints the figure with the transfers running as servo_bw_hz.
+
+**Held registers unknown in Icarus.** The control's held code has no reset, so in Icarus it starts unknown and the first wake-up never decides to acquire. The servo model loads the held registers with 0 at time 0, which never passes the control's check, as a supply ramp can leave them. The bench's gain, tone and wake-up cases load a valid code of 0 instead (+servo_held=0), as after an earlier acquisition at an offset below the first step, so that they keep their figures.
+
+**A later wake-up with a moved offset takes seconds.** With the held code 27 units from a new offset, the control walks it one unit each time the fine integrator reaches its window, and the integrator needs about 47 slow transfers at a saturated output to get there (60 ms). In the ecg_servo record the walks of 300 mV took 27 steps and ended 2.1, 4.1 and 2.1 s after en. The 4.1 s walk ended at -300 mV, where the residue after 26 units (-7.5 mV) lies within 5 uV of the window's lower edge, so the fine integrator crawls to it. The record checker therefore judges a walking burst from its last coarse step on.
