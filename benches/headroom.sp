@@ -3,7 +3,7 @@ headroom: smallest Vds - Vdsat of the HALEC OTA's stacked devices, summing nodes
 * supply and bias block
 vsupply vdd 0 {vdd}
 vbias_en bias_en 0 {vdd}
-xbias vdd 0 bias_en bias_en_b vcm_in vcm_out ib_tail ib_pcas ib_sink ib_ncas ib_stage2 ib_cmfb halec_bias
+xbias vdd 0 bias_en bias_en_b 0 vcm_in vcm_out ib_tail ib_pcas ib_sink ib_ncas ib_stage2 ib_cmfb halec_bias
 
 * summing nodes follow vcm_in with a step of either sign
 ebase vbase 0 vcm_in 0 1

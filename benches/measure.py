@@ -353,6 +353,29 @@ def power(folder):
     return {"p_active_uw": abs(current) * vdd * 1e6, "i_active_ua": abs(current) * 1e6, "ready_tick": macro_tick(wave)}
 
 
+def mean_before_ready(time, enable, ready, value, vdd):
+    """Mean of value over the chopper period that ends where ready rises after the enable edge."""
+    half = 0.5 * vdd
+    start = edge_time(time, enable, half)
+    raised = edge_time(time, ready, half, start=start)
+    if raised - CHOP_PERIOD < start:
+        raise MeasureError(f"ready rose {(raised - start) * 1e6:.1f} us after en, within one chopper period")
+    return mean_over(time, value, raised - CHOP_PERIOD, raised)
+
+
+def wake_cm(folder):
+    wave = read_wrdata(folder / "wake_cm.txt",
+                       ["en", "ready_low", "ready_high", "sum_low", "sum_high", "vcm_low", "vcm_high"])
+    vdd = supply()
+    figures = {}
+    for side in ("low", "high"):
+        ready = wave[f"ready_{side}"]
+        figures[f"sum_{side}_mv"] = mean_before_ready(wave["time"], wave["en"], ready, wave[f"sum_{side}"], vdd) * 1e3
+        figures[f"vcm_in_{side}_v"] = mean_before_ready(wave["time"], wave["en"], ready, wave[f"vcm_{side}"], vdd)
+    figures["sum_worst_mv"] = worst((abs(figures["sum_low_mv"]), abs(figures["sum_high_mv"])), "max")
+    return figures
+
+
 POWERDOWN_WINDOW = 100e-6
 
 
@@ -477,7 +500,7 @@ def en_filter(folder):
 
 BENCHES = {"closed_loop": closed_loop, "mismatch": mismatch, "wakeup": wakeup, "function": function,
            "stability": stability, "power": power, "powerdown": powerdown, "en_pulse": en_pulse,
-           "en_filter": en_filter}
+           "en_filter": en_filter, "wake_cm": wake_cm}
 
 
 def main(argv):

@@ -11,7 +11,7 @@ model_core: HALEC core blocks held static in phase 1 and the capacitor array, pa
 * floating (one Cin unit off its summing node) still has an operating point.
 .option rshunt=1e15
 .include benches/static_core.inc
-xbias vdd vss bias_en bias_en_b vcm_in vcm_out ib_tail ib_pcas ib_sink ib_ncas ib_stage2 ib_cmfb halec_bias
+xbias vdd vss bias_en bias_en_b vss vcm_in vcm_out ib_tail ib_pcas ib_sink ib_ncas ib_stage2 ib_cmfb halec_bias
 
 * differential probes ahead of chop_fb, straight into the CMFB
 vprobe_p feed_p outp dc 0 ac 0

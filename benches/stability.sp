@@ -7,7 +7,7 @@ stability: HALEC core blocks with the switches held in phase 1, differential and
 * pair give Tv and Ti, which benches/measure.py combines into the loop gain.
 
 .include benches/static_core.inc
-xbias vdd vss bias_en bias_en_b vcm_in vcm_out ib_tail ib_pcas ib_sink ib_ncas ib_stage2 ib_cmfb halec_bias
+xbias vdd vss bias_en bias_en_b vss vcm_in vcm_out ib_tail ib_pcas ib_sink ib_ncas ib_stage2 ib_cmfb halec_bias
 
 * differential probes ahead of chop_fb
 vprobe_p feed_p outp dc 0 ac 0

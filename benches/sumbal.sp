@@ -18,7 +18,7 @@ vdem2_b dem2_b 0 {vdd}
 * The first stage loads the summing nodes with the input pair's gates. Its
 * outputs and vcmfb are held, because the differential loop has no DC path here
 * and the open-loop operating point does not converge with gmin this low.
-xbias vdd vss bias_en bias_en_b vcm_in vcm_out ib_tail ib_pcas ib_sink ib_ncas ib_stage2 ib_cmfb halec_bias
+xbias vdd vss bias_en bias_en_b vss vcm_in vcm_out ib_tail ib_pcas ib_sink ib_ncas ib_stage2 ib_cmfb halec_bias
 xpseudo vdd vss sump sumn vcm_in rst_sum halec_pseudores
 xcaps plates plates sump sumn plates plates halec_caps
 vplates plates 0 {vdd/2}

@@ -39,7 +39,7 @@ LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5), MET5: (72, 
 # layers by name, as the row builder takes them
 LAYER = {"nwell": NWELL, "diff": DIFF, "tap": TAP, "poly": POLY, "polyres": POLYRES, "licon": LICON, "li": LI,
          "mcon": MCON, "m1": MET1, "via1": VIA1, "m2": MET2, "via2": VIA2, "m3": MET3, "via3": VIA3, "m4": MET4,
-         "via4": VIA4, "m5": MET5, "capm": CAPM}
+         "via4": VIA4, "m5": MET5, "capm": CAPM, "boundary": (235, 4)}
 
 # via sizes, their spacing and the enclosure each metal needs (um)
 VIAS = {
@@ -395,6 +395,16 @@ class Builder:
     def box(self):
         (x0, y0), (x1, y1) = self.top.bounding_box()
         return Rect(x0, y0, x1, y1)
+
+    def keep_outline(self, outline):
+        """Draws the boundary at the outline that the macro was floor-planned with, refusing a block that has
+        outgrown it."""
+        box = self.box()
+        x0, y0, x1, y1 = outline
+        if box.x0 < x0 - 1e-6 or box.y0 < y0 - 1e-6 or box.x1 > x1 + 1e-6 or box.y1 > y1 + 1e-6:
+            raise RuntimeError(f"{self.top.name} spans ({box.x0:.2f}, {box.y0:.2f}) to ({box.x1:.2f}, {box.y1:.2f}), "
+                               f"outside its outline {outline}")
+        self.rect("boundary", x0, y0, x1, y1)
 
 
 class Channel:

@@ -11,6 +11,9 @@ SPINE = ["vss", "vdd", "ib_cmfb", "ptail", "ctail", "vcmfb", "dsense", "dref", "
 STRIPE_LENGTH = 67.5
 STRIPES = 64
 
+# The loads and the mirror became shorter, which narrowed the NMOS row, and the macro keeps the block's slot.
+OUTLINE = (0.3, 0.6, 72.55, 105.53)
+
 
 def build(out):
     b = Builder("halec_cmfb")
@@ -18,6 +21,7 @@ def build(out):
     x_devices = snap(0.5 + len(SPINE) * 1.0 + 1.5)
 
     nmos = mos("nfet_01v8", 1, 6)
+    load = mos("nfet_01v8", 1, 1.5)
     tail = mos("pfet_01v8", 3, 4)
     source_unit = mos("pfet_01v8", 1.8, 4)
     pair = mos("pfet_01v8_lvt", 5, 0.5, nf=2)
@@ -30,7 +34,7 @@ def build(out):
     n_bottom_nets = ["vss", "ib_cmfb", "ptail", "dsense", "dref", "vcmfb"]
     n_top_nets = ["ib_cmfb", "dsense", "dref", "vss"]
     y = snap(channel_depth(n_bottom_nets) + 0.5)
-    placed = row(b, [nmos] * len(n_row), x_devices, y)
+    placed = row(b, [nmos] * 3 + [load] * 4, x_devices, y)
     n_bottom = Channel(b, n_bottom_nets, min(p.box.y0 for p in placed), "below")
     n_top = Channel(b, n_top_nets, max(p.box.y1 for p in placed), "above")
     for (_, gate, drain), device in zip(n_row, placed):
@@ -85,6 +89,7 @@ def build(out):
     for net in PORTS:
         b.label(net, "m3", columns.x[net], min(columns.ys[net]) - 0.1)
 
+    b.keep_outline(OUTLINE)
     b.write(out)
     box = b.box()
     print(f"halec_cmfb: {box.width:.1f} x {box.height:.1f} um")

@@ -4,7 +4,7 @@
 // ticks counted from the first clk_ref edge after en. The first gate on clk_ref holds the internal clock while en is low.
 module halec_seq #(
     parameter int CHOP_TICK    = 3,
-    parameter int RELEASE_TICK = 4,
+    parameter int RELEASE_TICK = 6,
     parameter int READY_TICK   = 15
 ) (
     input  logic clk_ref,

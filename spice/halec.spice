@@ -7,7 +7,7 @@ xdeglitch vdd vss en en_clean halec_deglitch
 xseq vdd vss clk_ref en_clean bias_en rst_sum chop_en ready halec_seq
 
 * bias
-xbias vdd vss bias_en bias_en_b vcm_in vcm_out ib_tail ib_pcas ib_sink ib_ncas ib_stage2 ib_cmfb halec_bias
+xbias vdd vss bias_en bias_en_b rst_sum vcm_in vcm_out ib_tail ib_pcas ib_sink ib_ncas ib_stage2 ib_cmfb halec_bias
 
 * chopper clock
 xclkgen vdd vss clk_chop chop_en rst_sum phi1 phi1_b phi2 phi2_b dem1 dem1_b dem2 dem2_b halec_clkgen

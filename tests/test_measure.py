@@ -11,6 +11,7 @@ import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 PERIOD = measure.CHOP_PERIOD
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def square(time, amplitude=1.0):
@@ -655,3 +656,59 @@ def test_en_pulse_window_stops_at_next_pulse(tmp_path, monkeypatch):
     figures = measure.en_pulse(tmp_path)
     assert figures["partial_clears"] == 0
     assert figures["widest_ignored_ns"] == pytest.approx(1, abs=0.1)
+
+
+# summing nodes at ready, two macros woken together
+
+def wake_record(path, low_mv, high_mv, ready_high_tick=15):
+    """en, both ready lines, both summing-node offsets and both vcm_in lines. Each offset is low_mv or high_mv
+    over the chopper period before its ready, 300 mV before that, -100 mV after ready, with chopper ripple."""
+    time = np.linspace(0, 0.55e-3, 110001)
+    en, _, ready_low = macro_logic(time)
+    _, _, ready_high = macro_logic(time, ready_tick=ready_high_tick)
+    columns = []
+    for ready, level in ((ready_low, low_mv), (ready_high, high_mv)):
+        raised = time[np.argmax(ready > 0.9)]
+        offset = np.where(time < raised - PERIOD, 0.3, np.where(time < raised, level * 1e-3, -0.1))
+        columns.append(offset + square(time, 0.01))
+    write(path, time, en, ready_low, ready_high, *columns, 0.5 + 0 * time, 0.45 + 0 * time)
+
+
+def test_wake_cm_known_answer(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    wake_record(tmp_path / "wake_cm.txt", 12.0, -7.0, ready_high_tick=14)
+    figures = measure.wake_cm(tmp_path)
+    assert figures["sum_low_mv"] == pytest.approx(12.0, abs=0.2)
+    assert figures["sum_high_mv"] == pytest.approx(-7.0, abs=0.2)
+    assert figures["vcm_in_low_v"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["vcm_in_high_v"] == pytest.approx(0.45, abs=1e-6)
+    assert figures["sum_worst_mv"] == pytest.approx(12.0, abs=0.2)
+
+
+def test_wake_cm_worst_both_orders(tmp_path, monkeypatch):
+    # the larger magnitude wins whichever macro has it, and a negative one counts by its size
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    wake_record(tmp_path / "wake_cm.txt", 5.0, -15.0)
+    assert measure.wake_cm(tmp_path)["sum_worst_mv"] == pytest.approx(15.0, abs=0.2)
+    wake_record(tmp_path / "wake_cm.txt", -15.0, 5.0)
+    assert measure.wake_cm(tmp_path)["sum_worst_mv"] == pytest.approx(15.0, abs=0.2)
+
+
+def test_wake_cm_ready_never_raised(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    wake_record(tmp_path / "wake_cm.txt", 1.0, 1.0, ready_high_tick=30)
+    with pytest.raises(MeasureError, match="no rising"):
+        measure.wake_cm(tmp_path)
+
+
+def test_wake_cm_missing(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(MeasureError, match="missing"):
+        measure.wake_cm(tmp_path)
+
+
+def test_wake_cm_garbled(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    (tmp_path / "wake_cm.txt").write_text(CASES.joinpath("wake_cm_garbled.txt").read_text())
+    with pytest.raises(MeasureError, match="not a row of numbers"):
+        measure.wake_cm(tmp_path)

@@ -8,7 +8,7 @@ module halec_tb;
 
     // The ticks are written out here rather than read from the sequencer, so a wrong parameter fails.
     localparam int  CHOP_TICK    = 3;
-    localparam int  RELEASE_TICK = 4;
+    localparam int  RELEASE_TICK = 6;
     localparam int  READY_TICK   = 15;
 
     localparam real VIN_DIFF     = 10e-3;

@@ -7,7 +7,7 @@ static_sweep: HALEC core blocks and bias with the switches held in phase 1, clos
 * 50 kHz, and the figure at 50 kHz is the estimate of the chopped floor.
 
 .include benches/static_core.inc
-xbias vdd vss bias_en bias_en_b vcm_in vcm_out ib_tail ib_pcas ib_sink ib_ncas ib_stage2 ib_cmfb halec_bias
+xbias vdd vss bias_en bias_en_b vss vcm_in vcm_out ib_tail ib_pcas ib_sink ib_ncas ib_stage2 ib_cmfb halec_bias
 
 * outputs straight into chop_fb and the CMFB
 vfeed_p outp feed_p 0
