@@ -82,6 +82,18 @@ Each design failure met while building HALEC, with its cause and the fix taken. 
 
 **Bias flicker through vcm_in counted at 1 Hz.** On the extracted core at tt the 1 Hz estimate read 167 nV/rtHz, led by the bias block's mirror diode (103 nV/rtHz) and the vcm_in replica's sink (93 nV/rtHz). vcm_in reaches the core only at the summing nodes, through the pseudo-resistors and the junctions of their wells, where the layout's small asymmetry turns its common-mode noise into a differential one. That is ahead of the demodulator, so the chopper moves it to 50 kHz, but the estimate took every bias device at 1 Hz. The noise bench now gives vcm_in a bias block of its own, whose devices noise_split.py takes at 50 kHz, and the first block feeds every other line and is taken at 1 Hz. The estimate reads 46.8, 43.5 and 55.9 nV/rtHz at tt, slow and fast (signoff sim, noise bench, extracted core). The second block's mirror also counts at 50 kHz, which raises noise_50khz from 47.4, 44.4 and 50.0 to 47.7, 45.0 and 54.4 nV/rtHz. At the crossings the margin is thin: 59.8 nV/rtHz at 1 Hz at X1 and 59.5 nV/rtHz at 50 kHz at X5 (doc/crossings.md, schematic), against 49.2 and 54.9 with one bias block. vcm_in's own noise at 50 kHz is now the largest single share there, and a low-pass between the replica and the pseudo-resistors' wells would remove it.
 
+**Summing nodes released away from vcm_in (R26).** In power-down the Cin input plates float with the summing nodes and vcm_in. When chop_en closed both input phases, the plates jumped to the electrodes' common mode, and the 8 pF kicked the summing nodes and, through the closed reset switches, vcm_in. The replica's 0.25 uA needed tens of microseconds to pull vcm_in back, rst_sum fell one tick later, and the pseudo-resistors kept what was left for seconds: +303 mV at ready at slow with the electrodes at vdd - 0.5 V (wakeup bench, extracted blocks). vcm_in is now held during the reset by a follower in halec_bias (a 5-transistor OTA of 1 uA), enabled by rst_sum and drawing nothing in power-down, since pb then sits at vdd. Its reference is the replica's own node, vcm_rep, which a transmission gate joins to vcm_in once rst_sum has fallen. rst_sum now falls at tick 6 instead of 4, so after the kick at tick 3 the summing nodes have two ticks to settle on vcm_in. In the wake_cm bench on the schematic at slow, a +0.6 V kick on vcm_in is gone within 20 us. What the summing nodes keep at ready is the follower's offset, which they hold once rst_sum falls: 0.62, 7.70 and 3.50 mV at tt, slow and fast (`signoff sim signoff/halec.toml wake_cm`, extracted blocks), against 20 mV allowed. The offset is systematic and comes from the pair's and the mirror's unequal drain voltages, because the output sits at vcm_in (0.17 V at slow) and the mirror's diode at its Vgs. The two ticks move the wake-up by 61 us, to 303.5 us at tt (wakeup bench, extracted blocks).
+
+**The follower's lvt pair leaked into the lift.** With its output wired straight to vcm_in, the follower's lvt pair conducted about 1 nA at Vgs = 0 at fs, 1.62 V, 85 C while rst_sum was low. vcm_in is fed through the 7 MOhm lift string, so this lowered it by 18 mV (headroom bench, schematic). A regular-threshold pair does not leak, but it needs a Vsg of about 1.08 V at 0.5 uA (gm/ID table at tt), and vcm_in reaches 0.94 V at that corner, so the pair stays lvt. Its output is instead cut from vcm_in by a transmission gate and its mirror is clamped off while rst_sum is low, and the lift then moves by less than 0.1 mV.
+
+**The replica's sink short of room at sf, -40 C (R27).** Sizing xrep to the pair's density (7.1/4 um at 0.25 uA, 0.14 uA a square) gives the tail the 30 to 40 mV that the lower replica Vsg had taken from it, but it lowers vcm_in by as much. At sf, 1.62 V, -40 C, passives high, vcm_in fell to 0.077 V, and the replica's sink, a core unit with a Vdsat of 54 mV there, kept 22 mV (headroom bench, schematic). The sink now has a mirror of its own, ten times wider than a core unit (40/4 um, Vdsat 32 mV, which is as low as weak inversion goes), and the lift string has 46 stripes instead of 44, which raises vcm_in by about 9 mV at -40 C and 14 mV at 85 C. Each stripe takes about 13 mV from the tail at 85 C and gives the sink about 7 mV at -40 C, so the string cannot fix the sink alone. The headroom bench gives 104.97, 78.22 and 94.54 mV at tt, slow and fast and 54.11 to 104.79 mV at the eight skewed corners (sf and fs, 1.62 V, 85 C and -40 C, passives low and high), the least being the replica's sink at sf, -40 C, high (54.11 mV) and then the tail at sf, 85 C, low (60.83 mV), on the schematic as in CI.
+
+**The replica's fingers on the extraction.** The headroom deck run by hand with every block's merged extraction (build/merged) in place of the schematics reads 104.65, 84.93 and 94.30 mV at tt, slow and fast, 50.78 mV at sf, 85 C, low (the tail), 52.61 mV at fs, 85 C, low (the tail), 104.37 mV at fs, 85 C, high (the CMFB pair 138 mV) and 66.76 mV at sf, -40 C, high (the sink). The tail has 10 mV less than on the schematic because vcm_in sits 13 to 16 mV higher. The replica is drawn as two fingers of 3.55 um, the pair as twenty of 5 um, and the kit's narrow-width effect lowers the replica's Vsg (one 7.1 um finger in the extracted netlist gives 13 mV less). A single 5 um finger at 0.175 uA would match the pair's drawn fingers, but on the schematic, whose pair is one finger of 100 um, it left the sink 48 mV at sf, -40 C, high. The replica stays at two fingers, and the schematic pair's fingers are left as they are.
+
+**An operating point with both outputs at vdd.** At sf, 1.62 V, 85 C, passives high, the same hand run's .op found, for the cases with the summing nodes 0.2 V above vcm_in, a solution with both outputs near 1.56 V and the CMFB at the end of its range, which reads -11 mV at the second-stage drivers. A 300 us transient started from that point returns to outputs at vdd/2 within 100 us without any kick, so it is not a state the circuit stays in, and with each case settled that way the margin is 86.39 mV (the NMOS sinks). The schematic runs of CI find the right solution at all eleven corners.
+
+**The CMFB pair at fs, 85 C.** The comparison pair's drains sit at the Vgs of their NMOS loads, which is high for slow NMOS, and its sources sit at vcm_out plus an lvt Vsg, which is low for fast PMOS. At fs, 1.62 V, 85 C the pair kept 24 mV with passives low (higher bias current) and 54 mV with passives high (headroom bench, schematic, 45 mV on the extraction in R27). The loads and the mirror went from 1/6 to 1/1.5 um (gm/ID 12 to 18 at 0.5 uA), and the pair now keeps 140 mV there. The common-mode phase margin stays at 90.1 and 90.7 deg at slow and fast (stability bench, schematic).
+
 ## CI time
 
 **A whole run over the CPU budget.** With gear integration, the drawn cells' extraction, the fast-cold wakeup row and a powerdown bench that first wakes the macro, the first full run took 240 CPU-minutes, over the 200 that a 2-core machine allows. The records were shortened to what the measurements need: closed_loop fits its two tones over 2.5 ms (a synthetic test with 0.1 mV of drift gives 2e-4 of gain error there), wakeup ends at 0.65 ms, power at 0.5 ms, function at 0.8 ms, and powerdown drops en at 350 us once the output has settled. closed_loop and mismatch hold the clock generator's logic but no sequencer, and trapezoidal integration halves their time against gear; both now count phase 1's rising edges over their window and fail unless there is exactly one a chopper period, so a lost state in the clock generator cannot pass. The next run took 146 CPU-minutes.
@@ -90,7 +102,7 @@ Each design failure met while building HALEC, with its cause and the fix taken. 
 
 ## Bias, en filter and clock generator layout
 
-halec_bias and halec_deglitch are drawn on the same row floor as the OTA cells (layout/ota_floor.py): rows of generated devices, gates escaping upward and stripes and rings downward to metal2 tracks, and metal3 spines on both sides. In the bias, the beta multiplier's unit sits between its four K units in the NMOS mirror row, and every other NMOS and PMOS unit of the mirrors shares its row, symmetric about the middle, with a dummy at each end. The replica and the two vcm_out diodes each have a well of their own, tied to their sources as in the schematic. Every poly string is one serpentine (layout/floor_parts.py) with a dummy stripe at each end tied to the guard ring. The lift string is drawn as 44 stripes of 50 um and the en filter's resistor as 8 stripes of 25 um. LVS merges series resistors, so both compare with the schematic's 22 x 100 um and 200 um. Every port column is run down to the block's lower edge and labelled there on metal3.
+halec_bias and halec_deglitch are drawn on the same row floor as the OTA cells (layout/ota_floor.py): rows of generated devices, gates escaping upward and stripes and rings downward to metal2 tracks, and metal3 spines on both sides. In the bias, the beta multiplier's unit sits between its four K units in the NMOS mirror row, and every other NMOS and PMOS unit of the mirrors shares its row, symmetric about the middle, with a dummy at each end. The replica, the two vcm_out diodes and every PMOS of the vcm_in follower each have a well of their own, tied to their bodies as in the schematic. Every poly string is one serpentine (layout/floor_parts.py) with a dummy stripe at each end tied to the guard ring. The lift string is drawn as 46 stripes of 50 um and the en filter's resistor as 8 stripes of 25 um. LVS merges series resistors, so both compare with the schematic's 23 x 100 um and 200 um. Every port column is run down to the block's lower edge and labelled there on metal3.
 
 halec_clkgen is one row of the kit's cells from their GDS, with a tapvpwrvgnd_1 before every sixth cell and at both ends, and metal1 rails and one n-well drawn along the whole row. The delay devices stand to the right of the row and the two MIM delay capacitors above the channel. Each pin gets an mcon and a via1 stacked on one metal1 pad, chosen on the pin's li1 clear of the rails, and a metal2 riser up to its net's metal3 track. Risers keep 0.4 um apart, so a riser never passes another pin's pad, and a cell is moved one site right when its pins do not fit beside the previous cell's. Ports have tracks of their own that reach the left edge, where they are labelled. The supplies reach the channel through the taps' rails.
 
@@ -101,6 +113,8 @@ halec_clkgen is one row of the kit's cells from their GDS, with a tapvpwrvgnd_1 
 | halec_clkgen | 126.7 x 25.2 | metal3, left edge |
 
 **Escapes crossing in the bias channels.** The first row order put nb and vss in one channel from both sides, and an escape of each met at the same x (m1 spacing, refused by the floor's own check). A channel sees the gates of the row below and the stripes of the row above, so the rows are now ordered so that at most one net of a channel (nb or bias_en_b) comes from both sides.
+
+**The vcm_in follower in the bias outline.** The follower, the replica's own mirror and a port for rst_sum add 15 devices and seven metal3 columns to halec_bias, and the first arrangement came out at 124.5 x 170.7 um. The macro places its blocks side by side from their outlines, so a narrower or wider bias moves every pin to its right. The start-up chain now runs in three rows instead of two (the rows of 5 were the widest), the small vdd switches share the last start-up row, the follower's PMOS devices sit in the row of own wells, its NMOS devices beside the resistor strings, and xsn and xfold are drawn with two fingers, so that no row is taller than its neighbours need. The block fits in its old outline, which layout/halec_bias.py draws as the cell's boundary (layer 235/4) and refuses to exceed. The CMFB keeps its outline the same way, since its shorter loads narrowed its NMOS row.
 
 **Kit cells whose pins leave no room.** Taking each pin's widest li1 rectangle left nand2_1's and nand3_1's output too close to an input, and the script moved the cell right without end. The access points now try every rectangle of every pin, and a cell that still does not fit after four sites stops the script.
 
