@@ -21,7 +21,7 @@ rrst_sum rst_sum_src rst_sum 1k
 .include benches/clocks.inc
 
 * device under test
-xbias vdd vss bias_en bias_en_b vss vcm_in vcm_out ib_tail ib_pcas ib_sink ib_ncas ib_stage2 ib_cmfb halec_bias
+xbias vdd vss bias_en bias_en_b rst_sum vcm_in vcm_out ib_tail ib_pcas ib_sink ib_ncas ib_stage2 ib_cmfb halec_bias
 xclkgen vdd vss clk_chop chop_en rst_sum phi1 phi1_b phi2 phi2_b dem1 dem1_b dem2 dem2_b halec_clkgen
 xcore vdd vss inp inn outp outn phi1 phi1_b phi2 phi2_b dem1 dem1_b dem2 dem2_b
 + rst_sum bias_en_b vcm_in vcm_out ib_tail ib_pcas ib_sink ib_ncas ib_stage2 ib_cmfb sump sumn halec_core

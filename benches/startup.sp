@@ -5,7 +5,8 @@ startup: beta-multiplier bias from the enable edge, after a short power-down and
 vdda vdda 0 {vdd}
 vena ena_src 0 pwl(0 0 10u 0 10.005u {vdd} 100u {vdd} 100.005u 0 101u 0 101.005u {vdd})
 rena ena_src ena 1k
-xa vdda 0 ena enba 0 vcmia vcmoa ta pa sa na s2a ca halec_bias
+* rst_sum high, as the sequencer holds it while the bias starts
+xa vdda 0 ena enba vdda vcmia vcmoa ta pa sa na s2a ca halec_bias
 vama vdda ta_load 0
 xlta ta ta ta_load vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlpa pa pa vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -23,7 +24,7 @@ cena enba 0 50f
 * supply ramp with bias_en tied high
 vddb vddb 0 pwl(0 0 10u {vdd})
 renb vddb enb 1k
-xb vddb 0 enb enbb 0 vcmib vcmob tb pb sb nb s2b cb halec_bias
+xb vddb 0 enb enbb vddb vcmib vcmob tb pb sb nb s2b cb halec_bias
 vamb vddb tb_load 0
 xltb tb tb tb_load vddb sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlpb pb pb vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -6,8 +6,8 @@ from devices import Builder, mos
 from floor_parts import ports_to_edge, res_string, string_part
 from ota_floor import Floor, Part, dummy
 
-PORTS = ["vdd", "vss", "bias_en", "bias_en_b", "rst_sum", "vcm_in", "vcm_out", "ib_tail", "ib_pcas", "ib_sink", "ib_ncas",
-         "ib_stage2", "ib_cmfb"]
+PORTS = ["vdd", "vss", "bias_en", "bias_en_b", "rst_sum", "vcm_in", "vcm_out", "ib_tail", "ib_pcas", "ib_sink",
+         "ib_ncas", "ib_stage2", "ib_cmfb"]
 
 # Devices as in spice/halec_bias.spice: kind, w, l, nf, drain, gate, source, body
 NMOS_UNIT = ("nfet_01v8", 2, 4, 1)
@@ -62,8 +62,9 @@ DEVICES = {
 }
 
 # Rows from the bottom. The beta multiplier's unit sits between its K = 4 units, and every NMOS unit of the
-# mirror shares the row, symmetric about it, with a dummy at each end; the PMOS mirror row likewise. The
-# replica and the vcm_out diodes each have a well of their own, tied to their sources.
+# mirror shares the row, symmetric about it, with a dummy at each end; the PMOS mirror row likewise. Every PMOS
+# of the row of own wells (the replica, the vcm_out diodes and the vcm_in follower's) has a well of its own, tied
+# to its body. The start-up chain takes three rows, because two rows of five set the block's width.
 # Gates leave every row upward and the rest downward, so a channel meets the gates of the row below and the
 # stripes of the row above. The rows are ordered so that at most one net (nb, bias_en_b) comes from both sides
 # of a channel, because escapes of two such nets at the same x would cross.
@@ -88,8 +89,8 @@ LIFT_STRIPES = 46
 # the outline that the macro was floor-planned with, kept when the vcm_in follower was added
 OUTLINE = (0.3, 0.3, 135.9, 149.04)
 
-LEFT = ["vss", "vdd", "bias_en", "bias_en_b", "rst_sum", "vcm_in", "vcm_out", "ib_tail", "ib_pcas", "ib_sink", "ib_ncas",
-        "ib_stage2", "ib_cmfb"]
+LEFT = ["vss", "vdd", "bias_en", "bias_en_b", "rst_sum", "vcm_in", "vcm_out", "ib_tail", "ib_pcas", "ib_sink",
+        "ib_ncas", "ib_stage2", "ib_cmfb"]
 RIGHT = ["nb", "pb", "rs", "kick", "pu4", "pu7", "o0", "o2", "lift", "fold", "nr", "vcm_rep", "rst_b", "fload", "fout"]
 
 
