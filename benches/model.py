@@ -21,8 +21,8 @@ NOISE_SEED = 1
 
 # windows of the chopped transistor run: chopping starts at 105 us, the electrodes reverse at 305 us
 TRANSISTOR_WINDOWS = (145e-6, 305e-6, 345e-6, 505e-6)
-# windows of the model's gain case: chopping starts at 145 us, the electrodes reverse at 705 us
-MODEL_WINDOWS = (185e-6, 705e-6, 745e-6, 1105e-6)
+# windows of the model's gain case: chopping starts at 205 us, the electrodes reverse at 705 us
+MODEL_WINDOWS = (245e-6, 705e-6, 745e-6, 1105e-6)
 TONES = (100.0, 2000.0)
 TONE_WINDOW = (1e-3, 11e-3)
 WAKE_TOLERANCE = 4e-3

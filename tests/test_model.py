@@ -279,7 +279,7 @@ def test_model_runs(tmp_path):
     expected = 8.376e-12 / 2.0914e-13 / (1 + 1 / (2.1135e6 * beta))
     assert model.reversal_gain(waves["gain"], model.MODEL_WINDOWS)[0] == pytest.approx(expected, rel=2e-3)
     assert model.tone_bandwidth(waves["tones"])[1] == pytest.approx(2.523e5 * beta, rel=1e-2)
-    # released at clk_ref tick 4 (129 us), moving from the next clk_chop rising edge (145 us)
+    # released at clk_ref tick 6 (190 us), moving from the next clk_chop rising edge (205 us)
     moving = wake["time"][np.nonzero(wake["vod"])[0][0]]
-    assert 145e-6 < moving < 146e-6
+    assert 205e-6 < moving < 206e-6
     assert wake["ready"][-1] == 1

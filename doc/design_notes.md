@@ -164,6 +164,8 @@ The model (model/halec_model.sv) treats the chopped loop at baseband as a capaci
 
 **A Cin unit off one summing node only.** The differential gain is the mean of the two sides' Cin/Cfb, so one unit missing from one side would move it by 1.25 % (about 39.56 V/V at tt, from the capacitor ratio), inside the 2 % of the row. A unit left open in the layout alone is also refused by LVS, so `signoff extract` writes no netlist to simulate. The planted fault (tests/faults/cin_unit_open.patch) therefore takes one unit off each summing node, in the layout and the schematic alike, and the model gain falls to 39.07 V/V at tt (38.91 V/V on the transistors).
 
+**The model's gain window after the later release.** With rst_sum released at tick 6, the model's own gain case starts chopping at 205 us instead of 145 us, and its first window, which began at 185 us, took in the start of the settling, so the bench stopped on a residue that one pole does not explain. The window now begins at 245 us, 40 us after chopping starts as before.
+
 ## Plots and records
 
 **A .meas that cannot read a noise sweep.** The first static_sweep deck took the 50 kHz density from its .noise sweep with meas, and ngspice answered that meas is limited to tran, dc, sp and ac analyses and left the figure empty. The deck now runs a one-point .noise at 50 kHz after the sweep, as the noise bench does, and the plot script reads the sweep from its wrdata file.
