@@ -82,7 +82,7 @@ Each design failure met while building HALEC, with its cause and the fix taken. 
 
 **Bias flicker through vcm_in counted at 1 Hz.** On the extracted core at tt the 1 Hz estimate read 167 nV/rtHz, led by the bias block's mirror diode (103 nV/rtHz) and the vcm_in replica's sink (93 nV/rtHz). vcm_in reaches the core only at the summing nodes, through the pseudo-resistors and the junctions of their wells, where the layout's small asymmetry turns its common-mode noise into a differential one. That is ahead of the demodulator, so the chopper moves it to 50 kHz, but the estimate took every bias device at 1 Hz. The noise bench now gives vcm_in a bias block of its own, whose devices noise_split.py takes at 50 kHz, and the first block feeds every other line and is taken at 1 Hz. The estimate reads 46.8, 43.5 and 55.9 nV/rtHz at tt, slow and fast (signoff sim, noise bench, extracted core). The second block's mirror also counts at 50 kHz, which raises noise_50khz from 47.4, 44.4 and 50.0 to 47.7, 45.0 and 54.4 nV/rtHz. At the crossings the margin is thin: 59.8 nV/rtHz at 1 Hz at X1 and 59.5 nV/rtHz at 50 kHz at X5 (doc/crossings.md, schematic), against 49.2 and 54.9 with one bias block. vcm_in's own noise at 50 kHz is now the largest single share there, and a low-pass between the replica and the pseudo-resistors' wells would remove it.
 
-**Summing nodes released away from vcm_in (R26).** In power-down the Cin input plates float with the summing nodes and vcm_in. When chop_en closed both input phases, the plates jumped to the electrodes' common mode, and the 8 pF kicked the summing nodes and, through the closed reset switches, vcm_in. The replica's 0.25 uA needed tens of microseconds to pull vcm_in back, rst_sum fell one tick later, and the pseudo-resistors kept what was left for seconds: +303 mV at ready at slow with the electrodes at vdd - 0.5 V (wakeup bench, extracted blocks). vcm_in is now held during the reset by a follower in halec_bias (a 5-transistor OTA of 1 uA), enabled by rst_sum and drawing nothing in power-down, since pb then sits at vdd. Its reference is the replica's own node, vcm_rep, which a transmission gate joins to vcm_in once rst_sum has fallen. rst_sum now falls at tick 6 instead of 4, so after the kick at tick 3 the summing nodes have two ticks to settle on vcm_in. In the wake_cm bench on the schematic at slow, a +0.6 V kick on vcm_in is gone within 20 us. What the summing nodes keep at ready is the follower's offset, which they hold once rst_sum falls: 0.62, 7.70 and 3.50 mV at tt, slow and fast (`signoff sim signoff/halec.toml wake_cm`, extracted blocks), against 20 mV allowed. The offset is systematic and comes from the pair's and the mirror's unequal drain voltages, because the output sits at vcm_in (0.17 V at slow) and the mirror's diode at its Vgs. The two ticks move the wake-up by 61 us, to 303.5 us at tt (wakeup bench, extracted blocks).
+**Summing nodes released away from vcm_in (R26).** In power-down the Cin input plates float with the summing nodes and vcm_in. When chop_en closed both input phases, the plates jumped to the electrodes' common mode, and the 8 pF kicked the summing nodes and, through the closed reset switches, vcm_in. The replica's 0.25 uA needed tens of microseconds to pull vcm_in back, rst_sum fell one tick later, and the pseudo-resistors kept what was left for seconds: +303 mV at ready at slow with the electrodes at vdd - 0.5 V (wakeup bench, extracted blocks). vcm_in is now held during the reset by a follower in halec_bias (a 5-transistor OTA of 1 uA), enabled by rst_sum and drawing nothing in power-down, since pb then sits at vdd. Its reference is the replica's own node, vcm_rep, which a transmission gate joins to vcm_in once rst_sum has fallen. rst_sum now falls at tick 6 instead of 4, so after the kick at tick 3 the summing nodes have two ticks to settle on vcm_in. In the wake_cm bench on the schematic at slow, a +0.6 V kick on vcm_in is gone within 20 us. What the summing nodes keep at ready is the follower's offset, which they hold once rst_sum falls: 0.62, 7.70 and 3.50 mV at tt, slow and fast (`signoff sim signoff/halec.toml wake_cm`, extracted blocks), against 20 mV allowed. The offset is systematic and comes from the pair's and the mirror's unequal drain voltages, because the output sits at vcm_in (0.17 V at slow) and the mirror's diode at its Vgs. The two ticks move the wake-up by about 60 us, to 303.5, 322.0 and 285.0 us at tt, slow and fast (wakeup bench, extracted blocks).
 
 **The follower's lvt pair leaked into the lift.** With its output wired straight to vcm_in, the follower's lvt pair conducted about 1 nA at Vgs = 0 at fs, 1.62 V, 85 C while rst_sum was low. vcm_in is fed through the 7 MOhm lift string, so this lowered it by 18 mV (headroom bench, schematic). A regular-threshold pair does not leak, but it needs a Vsg of about 1.08 V at 0.5 uA (gm/ID table at tt), and vcm_in reaches 0.94 V at that corner, so the pair stays lvt. Its output is instead cut from vcm_in by a transmission gate and its mirror is clamped off while rst_sum is low, and the lift then moves by less than 0.1 mV.
 
