@@ -17,6 +17,8 @@ RESET_BENCH = ROOT / "benches" / "logic" / "halec_seq_reset_tb.sv"
 MODEL_BENCH = ROOT / "benches" / "logic" / "halec_tb.sv"
 SERVO_RTL = ROOT / "rtl" / "halec_servo_ctl.sv"
 SERVO_BENCH = ROOT / "benches" / "logic" / "halec_servo_ctl_tb.sv"
+SERVO_MODEL = ROOT / "model" / "halec_servo_model.sv"
+SERVO_PARAMS = ROOT / "model" / "servo_params_tt.txt"
 
 # the servo bench's figures besides its counts
 SERVO_FIGURES = [
@@ -117,7 +119,12 @@ def run(work, rtl=RTL, model=MODEL, params=PARAMS, servo_rtl=SERVO_RTL):
     reset_output = simulate([rtl, RESET_BENCH], work, "reset")
     if not Path(params).is_file():
         raise LogicError(f"missing parameter file {params}")
-    bench_output = simulate([rtl, model, MODEL_BENCH], work, "bench", [f"+params={Path(params).resolve()}"])
+    if not SERVO_PARAMS.is_file():
+        raise LogicError(f"missing parameter file {SERVO_PARAMS}")
+    # The sequencer's bench starts from a valid held servo code of 0, so that the servo's first acquisition,
+    # which its own bench covers, does not move the wake-up that this bench checks.
+    bench_output = simulate([rtl, servo_rtl, model, SERVO_MODEL, MODEL_BENCH], work, "bench",
+                            [f"+params={Path(params).resolve()}", f"+servo={SERVO_PARAMS}", "+servo_held=0"])
     failures, kinds = bench_result(bench_output)
     servo_figures, servo_kinds, servo_output = run_servo(work, rtl, servo_rtl)
     figures = {"bench_failures": failures, "reset_unknowns": reset_unknowns(reset_output), **servo_figures}

@@ -19,8 +19,8 @@ NOISE_SIGMAS = 6.0
 EDGE_GUARD_S = 1e-6
 # The first wake-up after the supply ramp acquires the servo's code until this clk_ref tick, and its rows are used
 # from USE_TICK on.
-ACQUISITION_TICK = 52
-USE_TICK = 56
+ACQUISITION_TICK = 54
+USE_TICK = 58
 # a later wake-up whose held code no longer fits is used from its last coarse step plus USE_DELAY_S, and must leave
 # at least this much of its burst to judge
 JUDGED_MIN_S = 0.5

@@ -24,7 +24,7 @@ def tick_time(start, tick):
 
 
 def write_output(prefix, gain=39.87, bandwidth_hz=5268.0, tick=15, power_down_v=0.0, clip_v=None, record=RECORD,
-                 acquisition_tick=52, walk_period_s=0.06, walk_sign=1, acquire_again=False, stuck=False):
+                 acquisition_tick=54, walk_period_s=0.06, walk_sign=1, acquire_again=False, stuck=False):
     """The testbench's two files for a first-order loop of the given gain and bandwidth behind a stand-in servo.
 
     The servo acquires the first burst's offset, ending on acquisition_tick, and at a later wake-up walks its code
@@ -182,7 +182,7 @@ def test_servo_record_passes_with_its_figures(tmp_path):
     results, problems = problems_of(tmp_path, record=SERVO_RECORD)
     assert problems == []
     first, second = results
-    assert first["acquisition_tick"] == 52 and first["steps"] == 0
+    assert first["acquisition_tick"] == 54 and first["steps"] == 0
     # 120 mV and 40 mV: codes 11 and 4, so the held code walks 7 units down, one every 60 ms
     assert second["acquisition_tick"] is None and second["steps"] == 7
     assert second["walk_s"] == pytest.approx(7 * 0.06, abs=2e-3)

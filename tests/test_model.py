@@ -338,7 +338,7 @@ def test_first_wake_up_acquires(tmp_path, vin_mv, code):
     wave = acquired(tmp_path, vin_mv)
     ends = np.nonzero((wave["acquiring"][:-1] == 1) & (wave["acquiring"][1:] == 0))[0]
     assert len(ends) == 1
-    assert model.ref_tick(20e-6, wave["time"][ends[0] + 1]) == 52
+    assert model.ref_tick(20e-6, wave["time"][ends[0] + 1]) == 54
     assert wave["code"][-1] == code
     # the fine part takes what the coarse code leaves, to within the model's offset and noise
     assert abs(wave["vod"][-1]) < 2e-3
@@ -347,7 +347,7 @@ def test_first_wake_up_acquires(tmp_path, vin_mv, code):
 
 def test_saturated_until_acquired(tmp_path):
     wave = acquired(tmp_path, 300.0)
-    released = (wave["time"] > 200e-6) & (wave["time"] < 250e-6)
+    released = (wave["time"] > 250e-6) & (wave["time"] < 300e-6)
     assert np.all(np.abs(wave["vod"][released]) == pytest.approx(1.8))
 
 

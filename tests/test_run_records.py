@@ -18,7 +18,7 @@ def test_short_record_through_the_model(tmp_path):
     run = run_records.run_record(binary, CASES / "ecg_short.csv", PARAMETERS, tmp_path)
     assert run["problems"] == []
     assert [burst["tick"] for burst in run["bursts"]] == [15, 15]
-    assert [burst["acquisition_tick"] for burst in run["bursts"]] == [52, None]
+    assert [burst["acquisition_tick"] for burst in run["bursts"]] == [54, None]
     assert all(abs(burst["gain"] - 40) < 0.8 for burst in run["bursts"])
     assert all(burst["rows"] > 400 for burst in run["bursts"])
 

@@ -48,21 +48,21 @@ Only tt exists, so the model bench uses this file at every corner. Because the s
 
 ## Figures
 
-`python3 benches/model.py --alone model/params_tt.txt build/model` (model, tt) prints, besides the model's own figures (gain 40.05247 V/V, bandwidth 6910.3 Hz, wake-up 244.05 us, final output 400.46 mV, all as without the servo):
+`python3 benches/model.py --alone model/params_tt.txt build/model` (model, tt) prints, besides the model's own figures (gain 40.05270 V/V, bandwidth 6910.3 Hz, wake-up 302.05 us, final output 400.46 mV, all as without the servo; the wake-up follows rst_sum's release at tick 6):
 
 | Figure | Value | Case |
 |---|---|---|
-| servo_acquisition_tick | 52 | first wake-up into 137 mV, clk_ref tick on which acquiring falls |
+| servo_acquisition_tick | 54 | first wake-up into 137 mV, clk_ref tick on which acquiring falls |
 | servo_code | +12 | coarse code after it |
-| servo_residue_uv | 0.416 | electrode voltage less the correction, mean over 0.3 to 4.3 s |
-| servo_transfers_per_s | 781.0 | slow transfers in steady state |
-| servo_corner_hz | 0.4314 | transfer_gain x the transfer rate / (2 pi) |
-| servo_inband_uvrms | 0.552 | the correction's RMS from 0.5 to 150 Hz over 0.3 to 4.3 s (limit 1) |
-| servo_bw_hz | 6647.6 | the tone case with the transfers running |
+| servo_residue_uv | 0.574 | electrode voltage less the correction, mean over 0.3 to 4.3 s |
+| servo_transfers_per_s | 780.3 | slow transfers in steady state |
+| servo_corner_hz | 0.4310 | transfer_gain x the transfer rate / (2 pi) |
+| servo_inband_uvrms | 0.513 | the correction's RMS from 0.5 to 150 Hz over 0.3 to 4.3 s (limit 1) |
+| servo_bw_hz | 6645.3 | the tone case with the transfers running |
 
 The in-band figure is the correction itself, sampled every millisecond for 4 s with the offset constant. Its straight-line trend is removed and its Hann-windowed periodogram is summed over the band. Each transfer steps vfine by g x vout, where vout carries the model's white input noise over its bandwidth, plus the kT/C charge of the sampling capacitor, sqrt(2 k T g / Ch) = 2.8 uV on vfine or 70 nV at the input. The kT/C term dominates, and the figure lies near the 0.6 uVrms of a hand estimate of the random walk.
 
-The acquisition ends on tick 52 and not on the control's default 48, because 31 units a side take a stored code of 6 bits and so a search of 24 ticks.
+The acquisition ends on tick 54, 48 ticks after rst_sum falls at tick 6, because 31 units a side take a stored code of 6 bits and so a search of 24 ticks.
 
 ## Differences between the control and the analog part
 
