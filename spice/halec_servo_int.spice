@@ -1,0 +1,61 @@
+* HALEC DC servo fine integrator: switched-capacitor integrator of the differential output
+.subckt halec_servo_int vdd vss outp outn vref vfine phi1 phi1_b phi2 phi2_b acq upd fine_rst ib_servo
+
+* switch phases
+* The output is sampled in phase 1 alone, at the end of which the chopper spikes of
+* the previous edge have settled, and the charge is moved in phase 2 alone. acq
+* clocks the fast capacitor every chopper period; upd clocks the slow one, also in acq.
+xclock acq upd vss vss vdd vdd clocked sky130_fd_sc_hd__or2_1
+xsslow phi1 phi2_b clocked vss vss vdd vdd smp_s sky130_fd_sc_hd__and3_1
+xtslow phi2 phi1_b clocked vss vss vdd vdd xfr_s sky130_fd_sc_hd__and3_1
+xsfast phi1 phi2_b acq vss vss vdd vdd smp_f sky130_fd_sc_hd__and3_1
+xtfast phi2 phi1_b acq vss vss vdd vdd xfr_f sky130_fd_sc_hd__and3_1
+xsslowb smp_s vss vss vdd vdd smp_s_b sky130_fd_sc_hd__inv_1
+xtslowb xfr_s vss vss vdd vdd xfr_s_b sky130_fd_sc_hd__inv_1
+xsfastb smp_f vss vss vdd vdd smp_f_b sky130_fd_sc_hd__inv_1
+xtfastb xfr_f vss vss vdd vdd xfr_f_b sky130_fd_sc_hd__inv_1
+xrstb fine_rst vss vss vdd vdd fine_rst_b sky130_fd_sc_hd__inv_1
+
+* sampling capacitors
+* Each one is charged between outp and outn and emptied into the integrator, which
+* moves vfine by Cs/Ch of the differential output a transfer.
+xcss sa_s sb_s sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9.2 fF, the kit's smallest: 2.5e-3 a transfer, corner 0.32 Hz at one update window every 64 clk_ref ticks
+xcsf sa_f sb_f sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8 $ 1.45 pF: 0.40 a transfer, acquisition time constant near 50 us
+
+* sampling and transfer switches, minimum transmission gates: 1.45 pF settles in tens of ns
+xssan outp smp_s sa_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xssap outp smp_s_b sa_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xssbn outn smp_s sb_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xssbp outn smp_s_b sb_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtsan vref xfr_s sa_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtsap vref xfr_s_b sa_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtsbn sum xfr_s sb_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtsbp sum xfr_s_b sb_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsfan outp smp_f sa_f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsfap outp smp_f_b sa_f vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsfbn outn smp_f sb_f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsfbp outn smp_f_b sb_f vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtfan vref xfr_f sa_f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtfap vref xfr_f_b sa_f vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtfbn sum xfr_f sb_f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtfbp sum xfr_f_b sb_f vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* integrating capacitor, top plate on the virtual ground
+xch1 sum vfine sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 2 x 1.82 pF: the kit's largest unit
+xch2 sum vfine sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* reset of the integrator to vref
+xrsn sum fine_rst vfine vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrsp sum fine_rst_b vfine vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* OTA: PMOS pair, NMOS mirror, output vfine
+* The inverting input is the pair's gate on the output side.
+xmref pb ib_servo vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the CMFB's 0.5 uA reference
+xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm/ID 12, 0.5 uA, as the CMFB tail
+xmtail tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.5 uA
+xmp1 d1 vref tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gm/ID 17, 0.25 uA; 320 um2: flicker, which the fine unit passes at 1/40
+xmp2 vfine sum tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gm/ID 17, 0.25 uA
+xmn1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 11, 0.25 uA: low gm against the pair
+xmn2 vfine d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends halec_servo_int
