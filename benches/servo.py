@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import CHOP_PERIOD, MeasureError, chopping, mean_over, read_wrdata  # noqa: E402
+from measure import CHOP_PERIOD, MeasureError, chopping, mean_over, read_wrdata, supply  # noqa: E402
 
 STEP_V = 1e-3
 SETTLED = (400e-6, 480e-6)
@@ -40,6 +40,9 @@ def servo_static(folder):
 
 
 FINE_SHARE = 1.0 / 40.0
+# One update window of one clk_ref tick every 64 ticks holds 1.53 chopper periods on average,
+# so it makes one slow transfer every 64 chopper periods.
+UPDATE_TICKS = 64
 CORNER_COLUMNS = ["vod", "vfd", "upd", "acq", "phi1"]
 
 
@@ -63,36 +66,75 @@ def held_step(time, value, rise, fall, settle=10e-6):
     return after - before
 
 
+def phase_edges(time, phase, rising):
+    half = 0.5 * float(np.max(phase))
+    high = phase > half
+    edge = (high[1:] & ~high[:-1]) if rising else (~high[1:] & high[:-1])
+    return time[1:][edge]
+
+
 def servo_corner(folder):
+    """Gain of one slow transfer, the corner at one window every UPDATE_TICKS, and the acquisition gain a period."""
     wave = read_wrdata(folder / "servo_corner.txt", CORNER_COLUMNS)
-    time, vfd = wave["time"], wave["vfd"]
-    windows = pulses(time, wave["upd"])
-    if len(windows) < 3:
-        raise MeasureError(f"{len(windows)} update windows, at least 3 are needed")
-    vod = float(np.mean(wave["vod"]))
-    if abs(vod) < 1e-3:
-        raise MeasureError(f"the output difference is {vod * 1e3:.3g} mV, too small to integrate")
-    spacing = float(np.mean(np.diff([rise for rise, _ in windows])))
-    gains = [held_step(time, vfd, rise, fall) / vod for rise, fall in windows]
-    if min(gains) <= 0:
-        raise MeasureError("an update window moved vfine against the output")
-    rate = float(np.mean(gains)) / spacing
+    time, vfd, vod = wave["time"], wave["vfd"], wave["vod"]
+    falls = phase_edges(time, wave["phi1"], rising=False)
+    drives, steps = [], []
+    for rise, fall in pulses(time, wave["upd"]):
+        transfers = int(np.count_nonzero((falls >= rise) & (falls <= fall - 1e-6)))
+        if transfers == 0:
+            raise MeasureError(f"no transfer in the update window at {rise * 1e6:.1f} us")
+        drives.append(float(np.mean(vod[(time >= rise) & (time <= fall)])))
+        steps.append(held_step(time, vfd, rise, fall) / transfers)
+    drives, steps = np.array(drives), np.array(steps)
+    if np.count_nonzero(drives > 1e-3) < 2 or np.count_nonzero(drives < -1e-3) < 2:
+        raise MeasureError("the update windows need at least two with each sign of the output difference")
+    gain, intercept = np.polyfit(drives, steps, 1)
+    if gain <= 0:
+        raise MeasureError("the update windows move vfine against the output")
     (acq_rise, acq_fall), = pulses(time, wave["acq"])
-    half = 0.5 * float(np.max(wave["phi1"]))
-    phase = wave["phi1"] > half
-    starts = time[1:][phase[1:] & ~phase[:-1]]
-    transfers = int(np.count_nonzero((starts >= acq_rise) & (starts < acq_fall - 0.5 * CHOP_PERIOD)))
-    if transfers < 2:
-        raise MeasureError(f"{transfers} chopper periods in the acquisition window")
-    fast = held_step(time, vfd, acq_rise, acq_fall) / vod / transfers
+    starts = phase_edges(time, wave["phi1"], rising=True)
+    starts = starts[(starts > acq_rise + CHOP_PERIOD) & (starts < acq_fall)]
+    if len(starts) < 3:
+        raise MeasureError(f"{len(starts)} whole chopper periods in the acquisition window")
+    held = np.interp(starts, time, vfd)
+    drive = float(np.mean(np.interp(starts, time, vod)))
+    fast = float(np.median(np.diff(held))) / drive
     if not 0 < fast < 1:
         raise MeasureError(f"acquisition moves vfine by {fast:.3g} of the output a period")
-    return {"update_gain": float(np.mean(gains)), "update_spread": max(gains) / min(gains),
-            "corner_hz": rate * 40.0 * FINE_SHARE / (2 * math.pi),
+    per_second = gain / (UPDATE_TICKS * CHOP_PERIOD)
+    return {"transfer_gain": gain, "null_offset_mv": -intercept / gain * 1e3,
+            "corner_hz": per_second * 40.0 * FINE_SHARE / (2 * math.pi),
             "acq_gain": fast, "acq_tau_us": -CHOP_PERIOD / math.log(1 - fast) * 1e6}
 
 
-BENCHES = {"servo_static": servo_static, "servo_corner": servo_corner}
+WINDOW_COLUMNS = ["vfine", "vref", "above", "below"]
+WINDOW_SHARE = 1.0 / 6.0
+
+
+def first_rise(time, level, vdd):
+    high = level > vdd / 2
+    if high[0]:
+        raise MeasureError("a comparator output starts high")
+    rising = np.nonzero(high[1:] & ~high[:-1])[0]
+    if len(rising) == 0:
+        raise MeasureError("a comparator output never rises")
+    return int(rising[0]) + 1
+
+
+def servo_window(folder):
+    vdd = supply()
+    wave = read_wrdata(folder / "servo_window.txt", WINDOW_COLUMNS)
+    offset = wave["vfine"] - wave["vref"]
+    high = offset[first_rise(wave["time"], wave["above"], vdd)]
+    low = offset[first_rise(wave["time"], wave["below"], vdd)]
+    if not low < 0 < high:
+        raise MeasureError(f"the window runs from {low * 1e3:.4g} to {high * 1e3:.4g} mV about vref")
+    edge = WINDOW_SHARE * vdd
+    return {"window_high_mv": high * 1e3, "window_low_mv": low * 1e3,
+            "window_error_pct": max(abs(high - edge), abs(low + edge)) / edge * 100.0}
+
+
+BENCHES = {"servo_static": servo_static, "servo_corner": servo_corner, "servo_window": servo_window}
 
 
 def main(argv):

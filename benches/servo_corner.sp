@@ -13,21 +13,28 @@ vrst_sum rst_sum_src 0 pwl(0 {vdd} 100u {vdd} 100.002u 0)
 rrst_sum rst_sum_src rst_sum 1k
 .include benches/clocks.inc
 
-* servo modes: one update window of one clk_ref tick every 64 ticks, then 100 us of acquisition
+* servo modes
+* Update windows of one clk_ref tick, eight ticks apart, four with the outputs 20 mV
+* apart and four with them reversed, then 100 us of acquisition. The corner follows
+* from the gain of a transfer and the design's spacing of 64 ticks.
 vfine_rst fine_rst_src 0 pwl(0 {vdd} 100u {vdd} 100.002u 0)
 rfine_rst fine_rst_src fine_rst 1k
 vupd upd_src 0 pwl(0 0
-+ 200u 0 200.002u {vdd} 230.518u {vdd} 230.520u 0
-+ 2153.1u 0 2153.102u {vdd} 2183.618u {vdd} 2183.620u 0
-+ 4106.2u 0 4106.202u {vdd} 4136.718u {vdd} 4136.720u 0
-+ 6059.3u 0 6059.302u {vdd} 6089.818u {vdd} 6089.820u 0)
++ 200.000u 0 200.002u {vdd} 230.518u {vdd} 230.520u 0
++ 444.141u 0 444.143u {vdd} 474.659u {vdd} 474.661u 0
++ 688.282u 0 688.284u {vdd} 718.800u {vdd} 718.802u 0
++ 932.423u 0 932.425u {vdd} 962.941u {vdd} 962.943u 0
++ 1200.000u 0 1200.002u {vdd} 1230.518u {vdd} 1230.520u 0
++ 1444.141u 0 1444.143u {vdd} 1474.659u {vdd} 1474.661u 0
++ 1688.282u 0 1688.284u {vdd} 1718.800u {vdd} 1718.802u 0
++ 1932.423u 0 1932.425u {vdd} 1962.941u {vdd} 1962.943u 0)
 rupd upd_src upd 1k
-vacq acq_src 0 pwl(0 0 6200u 0 6200.002u {vdd} 6300u {vdd} 6300.002u 0)
+vacq acq_src 0 pwl(0 0 2100u 0 2100.002u {vdd} 2200u {vdd} 2200.002u 0)
 racq acq_src acq 1k
 
-* amplifier outputs held 20 mV apart around vdd/2 through 1 kOhm
-voutp outp_src 0 {vdd / 2 + 0.01}
-voutn outn_src 0 {vdd / 2 - 0.01}
+* amplifier outputs 20 mV apart around vdd/2, reversed at 1.1 ms, through 1 kOhm
+voutp outp_src 0 pwl(0 {vdd / 2 + 0.01} 1100u {vdd / 2 + 0.01} 1100.1u {vdd / 2 - 0.01})
+voutn outn_src 0 pwl(0 {vdd / 2 - 0.01} 1100u {vdd / 2 - 0.01} 1100.1u {vdd / 2 + 0.01})
 routp outp_src outp 1k
 routn outn_src outn 1k
 
@@ -45,7 +52,7 @@ xwin vdd vss vfine vref bias_en ib_cmfb above below halec_servo_win
 set num_threads=1
 option method=gear
 save outp outn vfine vref upd acq phi1
-tran 100n 6.35m 0 1u
+tran 100n 2.25m 0 1u
 let vod = v(outp) - v(outn)
 let vfd = v(vfine) - v(vref)
 wrdata servo_corner.txt vod vfd upd acq phi1

@@ -8,8 +8,10 @@ import gmid  # noqa: E402
 
 # integrator OTA, 0.5 uA tail mirrored from ib_cmfb
 INTEGRATOR_TAIL = 0.5e-6
-PAIR = ("pfet_01v8_lvt", 8.0, 20.0)
-MIRROR = ("nfet_01v8", 16.0, 8.0)
+# The pair and the mirror are sized for flicker at vfine, so gm/ID follows from the area chosen.
+PAIR = ("pfet_01v8_lvt", 8.0, 18.5)
+MIRROR = ("nfet_01v8", 16.0, 7.6)
+MIRROR_STACK = 4
 
 # window comparators, 0.25 uA tails
 COMPARATOR_TAIL = 0.25e-6
@@ -31,7 +33,8 @@ def size(name, device, length, gm_id, current, corner="tt"):
 def main():
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
     size("integrator pair", *PAIR, INTEGRATOR_TAIL / 2, corner)
-    size("integrator mirror", *MIRROR, INTEGRATOR_TAIL / 2, corner)
+    width = size("integrator mirror, stack as one", *MIRROR, INTEGRATOR_TAIL / 2, corner)
+    print(f"  {MIRROR_STACK} in series: W = {width * MIRROR_STACK:.2f} each")
     size("comparator pair (low, P)", *COMPARATOR_PAIR_P, COMPARATOR_TAIL / 2, corner)
     size("comparator load (low, N)", *COMPARATOR_LOAD, COMPARATOR_TAIL / 2, corner)
     size("comparator pair (high, N)", *COMPARATOR_PAIR_N, COMPARATOR_TAIL / 2, corner)

@@ -40,6 +40,18 @@ xtfap vref xfr_f_b sa_f vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 xtfbn sum xfr_f sb_f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtfbp sum xfr_f_b sb_f vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* sampling capacitors emptied while the integrator is reset
+* Otherwise a capacitor that has not sampled since power-up, or since its last use,
+* dumps its stale charge at its first transfer (0.25 V on vfine in the first servo_corner run).
+xcsan sa_s fine_rst vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcsap sa_s fine_rst_b vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcsbn sb_s fine_rst vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcsbp sb_s fine_rst_b vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcfan sa_f fine_rst vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcfap sa_f fine_rst_b vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcfbn sb_f fine_rst vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcfbp sb_f fine_rst_b vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * integrating capacitor, top plate on the virtual ground
 xch1 sum vfine sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 2 x 1.82 pF: the kit's largest unit
 xch2 sum vfine sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -53,9 +65,18 @@ xrsp sum fine_rst_b vfine vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.
 xmref pb ib_servo vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the CMFB's 0.5 uA reference
 xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm/ID 12, 0.5 uA, as the CMFB tail
 xmtail tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.5 uA
-xmp1 d1 vref tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gm/ID 17, 0.25 uA; 320 um2: flicker, which the fine unit passes at 1/40
-xmp2 vfine sum tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gm/ID 17, 0.25 uA
-xmn1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 11, 0.25 uA: low gm against the pair
-xmn2 vfine d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp1 d1 vref tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ gm/ID 18.5, 0.25 uA; 640 um2: flicker, which the fine unit passes at 1/40
+xmp2 vfine sum tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ gm/ID 18.5, 0.25 uA
+* mirror, four W = 2, L = 16 in series a side
+* A stack of four gives L = 64 and 128 um2 a device, gm/ID near 7.6: the mirror's
+* flicker at vfine falls as its gm over its area, which a single L = 16 device could not give.
+xmn1a d1 d1 n1a vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn1b n1a d1 n1b vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn1c n1b d1 n1c vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn1d n1c d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2a vfine d1 n2a vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2b n2a d1 n2b vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2c n2b d1 n2c vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2d n2c d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends halec_servo_int

@@ -83,38 +83,50 @@ def test_static_garbled(tmp_path):
         servo.servo_static(tmp_path)
 
 
-def corner_wave(path, update_gain, acq_gain, vod=0.02, spacing=1953.1e-6, sign=1.0):
-    """vfine moves by update_gain * vod in every update window and by acq_gain * vod every acquisition period."""
-    time = np.arange(0, 6.35e-3 + 1e-9, 0.5e-6)
-    starts = 200e-6 + spacing * np.arange(4)
+def corner_wave(path, transfer_gain, acq_gain, injection=0.0, vod=0.02):
+    """vfine moves by transfer_gain * vod + injection at each phase-1 fall inside an update window, whose
+    sign of vod reverses at 1.1 ms, and by acq_gain * vod each acquisition period."""
+    time = np.arange(0, 2.25e-3 + 1e-9, 0.25e-6)
+    drive = np.where(time < 1.1e-3, vod, -vod)
     upd = np.zeros_like(time)
     vfd = np.zeros_like(time)
-    for start in starts:
-        inside = (time >= start) & (time < start + 30.5e-6)
-        upd[inside] = VDD
-        vfd += sign * update_gain * vod * np.clip((time - start) / 30.5e-6, 0, 1)
-    acq = np.where((time >= 6.2e-3) & (time < 6.3e-3), VDD, 0.0)
-    periods = np.clip(np.floor((time - 6.2e-3) / CHOP_PERIOD + 1e-9), 0, 5)
-    vfd += sign * acq_gain * vod * periods
-    write(path, time, np.full_like(time, vod), vfd, upd, acq, phase1(time))
+    falls = np.arange(10e-6, 2.25e-3, CHOP_PERIOD)
+    for start in [200e-6, 444e-6, 688e-6, 932e-6, 1200e-6, 1444e-6, 1688e-6, 1932e-6]:
+        stop = start + 30.5e-6
+        upd[(time >= start) & (time < stop)] = VDD
+        sign = 1.0 if start < 1.1e-3 else -1.0
+        for fall in falls[(falls >= start) & (falls <= stop - 1e-6)]:
+            vfd += (sign * transfer_gain * vod + injection) * (time > fall + 0.5e-6)
+    acq = np.where((time >= 2.1e-3) & (time < 2.2e-3), VDD, 0.0)
+    for rise in np.arange(2.1e-3, 2.2e-3, CHOP_PERIOD):
+        vfd += acq_gain * (-vod) * (time > rise + 15e-6)
+    write(path, time, drive, vfd, upd, acq, phase1(time))
 
 
 def test_corner_known_answer(tmp_path):
     corner_wave(tmp_path / "servo_corner.txt", 2.5e-3, 0.4)
     figures = servo.servo_corner(tmp_path)
-    assert figures["update_gain"] == pytest.approx(2.5e-3, rel=1e-3)
-    assert figures["corner_hz"] == pytest.approx(2.5e-3 / 1953.1e-6 / (2 * math.pi), rel=1e-3)
+    assert figures["transfer_gain"] == pytest.approx(2.5e-3, rel=1e-3)
+    assert figures["corner_hz"] == pytest.approx(2.5e-3 / (64 * 20e-6) / (2 * math.pi), rel=1e-3)
+    assert figures["null_offset_mv"] == pytest.approx(0.0, abs=1e-3)
     assert figures["acq_gain"] == pytest.approx(0.4, rel=1e-3)
     assert figures["acq_tau_us"] == pytest.approx(-20 / math.log(0.6), rel=1e-3)
 
 
 def test_corner_doubles_with_the_gain(tmp_path):
     corner_wave(tmp_path / "servo_corner.txt", 5e-3, 0.4)
-    assert servo.servo_corner(tmp_path)["corner_hz"] == pytest.approx(5e-3 / 1953.1e-6 / (2 * math.pi), rel=1e-3)
+    assert servo.servo_corner(tmp_path)["corner_hz"] == pytest.approx(5e-3 / (64 * 20e-6) / (2 * math.pi), rel=1e-3)
+
+
+def test_corner_injection(tmp_path):
+    corner_wave(tmp_path / "servo_corner.txt", 2.5e-3, 0.4, injection=25e-6)
+    figures = servo.servo_corner(tmp_path)
+    assert figures["transfer_gain"] == pytest.approx(2.5e-3, rel=1e-3)
+    assert figures["null_offset_mv"] == pytest.approx(-10.0, rel=1e-3)
 
 
 def test_corner_wrong_sign(tmp_path):
-    corner_wave(tmp_path / "servo_corner.txt", 2.5e-3, 0.4, sign=-1.0)
+    corner_wave(tmp_path / "servo_corner.txt", -2.5e-3, 0.4)
     with pytest.raises(MeasureError, match="against the output"):
         servo.servo_corner(tmp_path)
 
@@ -122,3 +134,44 @@ def test_corner_wrong_sign(tmp_path):
 def test_corner_missing(tmp_path):
     with pytest.raises(MeasureError, match="missing"):
         servo.servo_corner(tmp_path)
+
+
+def window_wave(path, high, low, swap=False):
+    """vfine ramps up from vref and back down; above rises at vref + high, below at vref + low."""
+    time = np.linspace(0, 1.6e-3, 3201)
+    vref = np.full_like(time, VDD / 2)
+    offset = np.where(time < 600e-6, 0.5 * time / 600e-6, 0.5 - 0.9 * (time - 600e-6) / 1e-3)
+    above = np.where((offset > high) & (time < 600e-6), VDD, 0.0)
+    below = np.where(offset < low, VDD, 0.0)
+    if swap:
+        above, below = below, above
+    write(path, time, vref + offset, vref, above, below)
+
+
+def test_window_known_answer(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    window_wave(tmp_path / "servo_window.txt", 0.33, -0.3)
+    figures = servo.servo_window(tmp_path)
+    assert figures["window_high_mv"] == pytest.approx(330.0, abs=1.0)
+    assert figures["window_low_mv"] == pytest.approx(-300.0, abs=1.0)
+    assert figures["window_error_pct"] == pytest.approx(10.0, abs=0.4)
+
+
+def test_window_worst_in_both_orders(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    window_wave(tmp_path / "servo_window.txt", 0.3, -0.24)
+    assert servo.servo_window(tmp_path)["window_error_pct"] == pytest.approx(20.0, abs=0.4)
+
+
+def test_window_swapped_outputs(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    window_wave(tmp_path / "servo_window.txt", 0.3, -0.3, swap=True)
+    with pytest.raises(MeasureError, match="window runs from"):
+        servo.servo_window(tmp_path)
+
+
+def test_window_no_supply(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    window_wave(tmp_path / "servo_window.txt", 0.3, -0.3)
+    with pytest.raises(MeasureError, match="SIGNOFF_VDD"):
+        servo.servo_window(tmp_path)
