@@ -109,13 +109,15 @@ def servo_corner(folder):
 
 WINDOW_COLUMNS = ["vfine", "vref", "above", "below"]
 WINDOW_SHARE = 1.0 / 6.0
+# The comparators may toggle while the bias and the ladder start, before the integrator's reset ends.
+WINDOW_START = 100e-6
 
 
 def first_rise(time, level, vdd):
     high = level > vdd / 2
-    if high[0]:
-        raise MeasureError("a comparator output starts high")
-    rising = np.nonzero(high[1:] & ~high[:-1])[0]
+    rising = np.nonzero(high[1:] & ~high[:-1] & (time[1:] > WINDOW_START))[0]
+    if high[np.searchsorted(time, WINDOW_START)]:
+        raise MeasureError("a comparator output is high when the integrator's reset ends")
     if len(rising) == 0:
         raise MeasureError("a comparator output never rises")
     return int(rising[0]) + 1

@@ -137,7 +137,7 @@ def test_corner_missing(tmp_path):
 
 
 def window_wave(path, high, low, swap=False):
-    """vfine ramps up from vref and back down; above rises at vref + high, below at vref + low."""
+    """vfine ramps up from vref and back down; above rises at vref + high, below at vref + low, after\n    a start-up pulse of above."""
     time = np.linspace(0, 1.6e-3, 3201)
     vref = np.full_like(time, VDD / 2)
     offset = np.where(time < 600e-6, 0.5 * time / 600e-6, 0.5 - 0.9 * (time - 600e-6) / 1e-3)
@@ -145,6 +145,7 @@ def window_wave(path, high, low, swap=False):
     below = np.where(offset < low, VDD, 0.0)
     if swap:
         above, below = below, above
+    above[time < 20e-6] = VDD
     write(path, time, vref + offset, vref, above, below)
 
 
@@ -174,4 +175,11 @@ def test_window_no_supply(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     window_wave(tmp_path / "servo_window.txt", 0.3, -0.3)
     with pytest.raises(MeasureError, match="SIGNOFF_VDD"):
+        servo.servo_window(tmp_path)
+
+
+def test_window_high_at_start(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    window_wave(tmp_path / "servo_window.txt", -0.1, -0.3)
+    with pytest.raises(MeasureError, match="high when"):
         servo.servo_window(tmp_path)
