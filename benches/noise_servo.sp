@@ -30,14 +30,20 @@ vsense_n outn sense_n 0
 
 .include spice/halec_servo.spice
 
-* servo: full code, positive sign, comparators on
+* servo: full code unless the run sets another, positive sign, comparators on
 * The integrator is held in its reset, a follower of vref. Holding, its virtual ground
 * has no DC path and the operating point would leave it anywhere; the noise gain from
 * the OTA to vfine is one either way.
-vcode code 0 {vdd}
+.param code = 31
+vcode0 code0 0 {vdd * (code - 2 * floor(code / 2))}
+vcode1 code1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vcode2 code2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vcode3 code3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vcode4 code4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+vmode_on mode_on 0 {vdd}
 vmode_off mode_off 0 0
-xservo vdd vss sump sumn outp outn phi1 phi1_b phi2 phi2_b code code code code code code
-+ mode_off mode_off code bias_en ib_cmfb above below vfine halec_servo
+xservo vdd vss sump sumn outp outn phi1 phi1_b phi2 phi2_b code0 code1 code2 code3 code4 mode_on
++ mode_off mode_off mode_on bias_en ib_cmfb above below vfine halec_servo
 
 .control
 set num_threads=1

@@ -2,8 +2,8 @@
 """Input noise at 1 Hz of the chopped HALEC core, an estimate from the static noise bench.
 
 The chopper moves the noise of every device ahead of the demodulator (input pair,
-tail, NMOS sinks, PMOS sources, what sits on the summing nodes, and the bias block
-that the bench gives vcm_in alone) to 50 kHz, so those devices are taken from the
+tail, NMOS sinks, PMOS sources, what sits on the summing nodes, the bias block
+that the bench gives vcm_in alone, and the DC servo's charge DAC) to 50 kHz, so those devices are taken from the
 bench's 50 kHz run. Every device after the demodulator keeps its baseband noise and
 is taken from the bench's own run at 1 Hz, in which the DC-path resistors no longer
 shunt the summing nodes. Every density is referred to the input by the bench's gain
@@ -27,6 +27,7 @@ CHOPPED = [
     r"xpseudo\.",
     r"xbias_cm\.",
     r"xcm_",
+    r"xservo\.xdac\.",
 ]
 REQUIRED = [r"xstage1\.xmin[pn]$", r"xstage1\.xmsink", r"xstage1\.xmsrc", r"xstage1\.xmncas"]
 

@@ -109,6 +109,8 @@ def servo_corner(folder):
 
 WINDOW_COLUMNS = ["vfine", "vref", "above", "below"]
 WINDOW_SHARE = 1.0 / 6.0
+# one coarse unit of 50 fF swinging vdd against the fine unit of 200 fF
+STEP_SHARE = 1.0 / 4.0
 # The comparators may toggle while the bias and the ladder start, before the integrator's reset ends.
 WINDOW_START = 100e-6
 
@@ -132,8 +134,11 @@ def servo_window(folder):
     if not low < 0 < high:
         raise MeasureError(f"the window runs from {low * 1e3:.4g} to {high * 1e3:.4g} mV about vref")
     edge = WINDOW_SHARE * vdd
+    late = wave["time"] > WINDOW_START
+    reach = min(float(np.max(offset[late])), -float(np.min(offset[late])))
     return {"window_high_mv": high * 1e3, "window_low_mv": low * 1e3,
-            "window_error_pct": max(abs(high - edge), abs(low + edge)) / edge * 100.0}
+            "window_error_pct": max(abs(high - edge), abs(low + edge)) / edge * 100.0,
+            "fine_reach_mv": reach * 1e3, "fine_reach_steps": reach / (STEP_SHARE * vdd)}
 
 
 BENCHES = {"servo_static": servo_static, "servo_corner": servo_corner, "servo_window": servo_window}

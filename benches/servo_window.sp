@@ -1,4 +1,4 @@
-servo_window: DC servo integrator ramped through its window by a fixed output in acquisition, comparator thresholds
+servo_window: DC servo integrator ramped by a fixed output in acquisition through its window and over one coarse step each way
 
 * supply
 vsupply vdd 0 {vdd}
@@ -20,9 +20,9 @@ vupd upd 0 0
 vacq acq_src 0 pwl(0 0 100u 0 100.002u {vdd})
 racq acq_src acq 1k
 
-* amplifier outputs 40 mV apart, reversed at 600 us, through 1 kOhm
-voutp outp_src 0 pwl(0 {vdd / 2 + 0.02} 600u {vdd / 2 + 0.02} 600.1u {vdd / 2 - 0.02})
-voutn outn_src 0 pwl(0 {vdd / 2 - 0.02} 600u {vdd / 2 - 0.02} 600.1u {vdd / 2 + 0.02})
+* amplifier outputs 40 mV apart, reversed at 800 us, long enough to take vfine over one coarse step each way, through 1 kOhm
+voutp outp_src 0 pwl(0 {vdd / 2 + 0.02} 800u {vdd / 2 + 0.02} 800.1u {vdd / 2 - 0.02})
+voutn outn_src 0 pwl(0 {vdd / 2 - 0.02} 800u {vdd / 2 - 0.02} 800.1u {vdd / 2 + 0.02})
 routp outp_src outp 1k
 routn outn_src outn 1k
 
@@ -40,7 +40,7 @@ xwin vdd vss vfine vref bias_en ib_cmfb above below halec_servo_win
 set num_threads=1
 option method=gear
 save vfine vref above below
-tran 100n 1.6m 0 1u
+tran 100n 2.5m 0 1u
 wrdata servo_window.txt vfine vref above below
 .endc
 .end

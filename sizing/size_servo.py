@@ -13,6 +13,10 @@ PAIR = ("pfet_01v8_lvt", 8.0, 18.5)
 MIRROR = ("nfet_01v8", 16.0, 7.6)
 MIRROR_STACK = 4
 
+# second stage, 0.5 uA
+SECOND = ("nfet_01v8", 1.0, 16.5)  # at the minimum width of 0.42 um
+SECOND_CURRENT = 0.5e-6
+
 # window comparators, 0.25 uA tails
 COMPARATOR_TAIL = 0.25e-6
 COMPARATOR_PAIR_P = ("pfet_01v8_lvt", 1.0, 20.0)
@@ -35,6 +39,7 @@ def main():
     size("integrator pair", *PAIR, INTEGRATOR_TAIL / 2, corner)
     width = size("integrator mirror, stack as one", *MIRROR, INTEGRATOR_TAIL / 2, corner)
     print(f"  {MIRROR_STACK} in series: W = {width * MIRROR_STACK:.2f} each")
+    size("integrator second stage", *SECOND, SECOND_CURRENT, corner)
     size("comparator pair (low, P)", *COMPARATOR_PAIR_P, COMPARATOR_TAIL / 2, corner)
     size("comparator load (low, N)", *COMPARATOR_LOAD, COMPARATOR_TAIL / 2, corner)
     size("comparator pair (high, N)", *COMPARATOR_PAIR_N, COMPARATOR_TAIL / 2, corner)

@@ -14,37 +14,26 @@ xsignb sign vss vss vdd vdd sign_b sky130_fd_sc_hd__inv_1
 xhigh one sign two sign_b vss vss vdd vdd high sky130_fd_sc_hd__a22o_1
 xlow two sign one sign_b vss vss vdd vdd low sky130_fd_sc_hd__a22o_1
 
-* per-bit gates
-xph0 high code0 vss vss vdd vdd ph0_b sky130_fd_sc_hd__nand2_1
-xpl0 low code0 vss vss vdd vdd pl0 sky130_fd_sc_hd__and2_1
-xnh0 low code0 vss vss vdd vdd nh0_b sky130_fd_sc_hd__nand2_1
-xnl0 high code0 vss vss vdd vdd nl0 sky130_fd_sc_hd__and2_1
-xm0 rst code0 vss vss vdd vdd m0 sky130_fd_sc_hd__and2_1
-xm0b rst code0 vss vss vdd vdd m0_b sky130_fd_sc_hd__nand2_1
-xph1 high code1 vss vss vdd vdd ph1_b sky130_fd_sc_hd__nand2_1
-xpl1 low code1 vss vss vdd vdd pl1 sky130_fd_sc_hd__and2_1
-xnh1 low code1 vss vss vdd vdd nh1_b sky130_fd_sc_hd__nand2_1
-xnl1 high code1 vss vss vdd vdd nl1 sky130_fd_sc_hd__and2_1
-xm1 rst code1 vss vss vdd vdd m1 sky130_fd_sc_hd__and2_1
-xm1b rst code1 vss vss vdd vdd m1_b sky130_fd_sc_hd__nand2_1
-xph2 high code2 vss vss vdd vdd ph2_b sky130_fd_sc_hd__nand2_1
-xpl2 low code2 vss vss vdd vdd pl2 sky130_fd_sc_hd__and2_1
-xnh2 low code2 vss vss vdd vdd nh2_b sky130_fd_sc_hd__nand2_1
-xnl2 high code2 vss vss vdd vdd nl2 sky130_fd_sc_hd__and2_1
-xm2 rst code2 vss vss vdd vdd m2 sky130_fd_sc_hd__and2_1
-xm2b rst code2 vss vss vdd vdd m2_b sky130_fd_sc_hd__nand2_1
-xph3 high code3 vss vss vdd vdd ph3_b sky130_fd_sc_hd__nand2_1
-xpl3 low code3 vss vss vdd vdd pl3 sky130_fd_sc_hd__and2_1
-xnh3 low code3 vss vss vdd vdd nh3_b sky130_fd_sc_hd__nand2_1
-xnl3 high code3 vss vss vdd vdd nl3 sky130_fd_sc_hd__and2_1
-xm3 rst code3 vss vss vdd vdd m3 sky130_fd_sc_hd__and2_1
-xm3b rst code3 vss vss vdd vdd m3_b sky130_fd_sc_hd__nand2_1
-xph4 high code4 vss vss vdd vdd ph4_b sky130_fd_sc_hd__nand2_1
-xpl4 low code4 vss vss vdd vdd pl4 sky130_fd_sc_hd__and2_1
-xnh4 low code4 vss vss vdd vdd nh4_b sky130_fd_sc_hd__nand2_1
-xnl4 high code4 vss vss vdd vdd nl4 sky130_fd_sc_hd__and2_1
-xm4 rst code4 vss vss vdd vdd m4 sky130_fd_sc_hd__and2_1
-xm4b rst code4 vss vss vdd vdd m4_b sky130_fd_sc_hd__nand2_1
+* phase enables for the switch stacks
+xhighb high vss vss vdd vdd high_b sky130_fd_sc_hd__inv_1
+xlowb low vss vss vdd vdd low_b sky130_fd_sc_hd__inv_1
+xrstb rst vss vss vdd vdd rst_b sky130_fd_sc_hd__inv_1
+
+* code complements
+* Each switch is a stack of a phase device and a code device, so that no gate is
+* needed a bit. Every kit cell leaks 2 to 6 nA at ff, 100 C by its Liberty, and the
+* held code must keep the power-down current within its row.
+* long, minimum-width inverters: static, lower leakage than a kit cell
+xcb0p code0_b code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcb0n code0_b code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcb1p code1_b code1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcb1n code1_b code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcb2p code2_b code2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcb2n code2_b code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcb3p code3_b code3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcb3n code3_b code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcb4p code4_b code4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcb4n code4_b code4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * coarse units, 50 fF each (w = l = 4.85 um), bit k holds 2^k units a side
 * A bit that is clear leaves its plates floating, so that the unit adds only its
@@ -70,51 +59,92 @@ xcn4b sumn bn4 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xcn4c sumn bn4 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xcn4d sumn bn4 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
-* drive switches, bits 0 to 2
-* 0.42/0.15: under 15 kOhm at tt, 3 ns against 200 fF
-xsph0 bp0 ph0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xspl0 bp0 pl0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xspmn0 bp0 m0 vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xspmp0 bp0 m0_b vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsnh0 bn0 nh0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsnl0 bn0 nl0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsnmn0 bn0 m0 vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsnmp0 bn0 m0_b vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsph1 bp1 ph1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xspl1 bp1 pl1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xspmn1 bp1 m1 vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xspmp1 bp1 m1_b vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsnh1 bn1 nh1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsnl1 bn1 nl1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsnmn1 bn1 m1 vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsnmp1 bn1 m1_b vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsph2 bp2 ph2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xspl2 bp2 pl2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xspmn2 bp2 m2 vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xspmp2 bp2 m2_b vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsnh2 bn2 nh2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsnl2 bn2 nl2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsnmn2 bn2 m2 vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsnmp2 bn2 m2_b vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* drive switch stacks, bits 0 to 2
+* The code device sits on the plate, so that a floating unit sees only a static gate.
+* 0.42/0.15, two in series: under 30 kOhm at tt, 6 ns against 200 fF
+xsph0a ph0 high_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsph0b bp0 code0_b ph0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xspl0a pl0 low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xspl0b bp0 code0 pl0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xspmn0a pmn0 rst vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xspmn0b bp0 code0 pmn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xspmp0a pmp0 rst_b vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xspmp0b bp0 code0_b pmp0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsnh0a nh0 low_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsnh0b bn0 code0_b nh0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsnl0a nl0 high vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsnl0b bn0 code0 nl0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsnmn0a nmn0 rst vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsnmn0b bn0 code0 nmn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsnmp0a nmp0 rst_b vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsnmp0b bn0 code0_b nmp0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsph1a ph1 high_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsph1b bp1 code1_b ph1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xspl1a pl1 low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xspl1b bp1 code1 pl1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xspmn1a pmn1 rst vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xspmn1b bp1 code1 pmn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xspmp1a pmp1 rst_b vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xspmp1b bp1 code1_b pmp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsnh1a nh1 low_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsnh1b bn1 code1_b nh1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsnl1a nl1 high vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsnl1b bn1 code1 nl1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsnmn1a nmn1 rst vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsnmn1b bn1 code1 nmn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsnmp1a nmp1 rst_b vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsnmp1b bn1 code1_b nmp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsph2a ph2 high_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsph2b bp2 code2_b ph2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xspl2a pl2 low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xspl2b bp2 code2 pl2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xspmn2a pmn2 rst vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xspmn2b bp2 code2 pmn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xspmp2a pmp2 rst_b vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xspmp2b bp2 code2_b pmp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsnh2a nh2 low_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsnh2b bn2 code2_b nh2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsnl2a nl2 high vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsnl2b bn2 code2 nl2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsnmn2a nmn2 rst vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsnmn2b bn2 code2 nmn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsnmp2a nmp2 rst_b vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsnmp2b bn2 code2_b nmp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* drive switches, bits 3 and 4
-* 1/0.15: 800 fF settles in under 30 ns at tt
-xsph3 bp3 ph3_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xspl3 bp3 pl3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xspmn3 bp3 m3 vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xspmp3 bp3 m3_b vref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsnh3 bn3 nh3_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsnl3 bn3 nl3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsnmn3 bn3 m3 vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsnmp3 bn3 m3_b vref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsph4 bp4 ph4_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xspl4 bp4 pl4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xspmn4 bp4 m4 vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xspmp4 bp4 m4_b vref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsnh4 bn4 nh4_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsnl4 bn4 nl4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsnmn4 bn4 m4 vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsnmp4 bn4 m4_b vref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* drive switch stacks, bits 3 and 4
+* 1/0.15, two in series: 800 fF settles in under 60 ns at tt
+xsph3a ph3 high_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsph3b bp3 code3_b ph3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspl3a pl3 low vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspl3b bp3 code3 pl3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspmn3a pmn3 rst vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspmn3b bp3 code3 pmn3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspmp3a pmp3 rst_b vref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspmp3b bp3 code3_b pmp3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnh3a nh3 low_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnh3b bn3 code3_b nh3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnl3a nl3 high vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnl3b bn3 code3 nl3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnmn3a nmn3 rst vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnmn3b bn3 code3 nmn3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnmp3a nmp3 rst_b vref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnmp3b bn3 code3_b nmp3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsph4a ph4 high_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsph4b bp4 code4_b ph4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspl4a pl4 low vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspl4b bp4 code4 pl4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspmn4a pmn4 rst vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspmn4b bp4 code4 pmn4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspmp4a pmp4 rst_b vref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspmp4b bp4 code4_b pmp4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnh4a nh4 low_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnh4b bn4 code4_b nh4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnl4a nl4 high vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnl4b bn4 code4 nl4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnmn4a nmn4 rst vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnmn4b bn4 code4 nmn4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnmp4a nmp4 rst_b vref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnmp4b bn4 code4_b nmp4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fine unit, 200 fF a side, its plate between vfine and vref
 * The sump unit takes vfine in phase 1 alone and vref in phase 2 and in the reset

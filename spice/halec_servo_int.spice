@@ -60,13 +60,16 @@ xch2 sum vfine sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrsn sum fine_rst vfine vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrsp sum fine_rst_b vfine vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* OTA: PMOS pair, NMOS mirror, output vfine
-* The inverting input is the pair's gate on the output side.
+* OTA, first stage: PMOS pair, NMOS mirror
+* A single stage reached only 0.42 V above vref at tt, its input's level plus a threshold,
+* short of the vdd/4 that one coarse step asks of vfine, so a second stage swings vfine
+* to within a saturation voltage of either rail. The inverting input is the pair's gate
+* on the diode side, since the second stage inverts.
 xmref pb ib_servo vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the CMFB's 0.5 uA reference
 xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm/ID 12, 0.5 uA, as the CMFB tail
 xmtail tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.5 uA
-xmp1 d1 vref tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ gm/ID 18.5, 0.25 uA; 640 um2: flicker, which the fine unit passes at 1/40
-xmp2 vfine sum tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ gm/ID 18.5, 0.25 uA
+xmp1 d1 sum tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ gm/ID 18.5, 0.25 uA; 640 um2: flicker, which the fine unit passes at 1/40
+xmp2 o1 vref tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ gm/ID 18.5, 0.25 uA
 * mirror, four W = 2, L = 16 in series a side
 * A stack of four gives L = 64 and 128 um2 a device, gm/ID near 7.6: the mirror's
 * flicker at vfine falls as its gm over its area, which a single L = 16 device could not give.
@@ -74,9 +77,15 @@ xmn1a d1 d1 n1a vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=
 xmn1b n1a d1 n1b vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn1c n1b d1 n1c vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn1d n1c d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn2a vfine d1 n2a vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2a o1 d1 n2a vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn2b n2a d1 n2b vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn2c n2b d1 n2c vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn2d n2c d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* OTA, second stage: NMOS common source, PMOS source, Miller capacitor with its nulling resistor
+xmcs vfine o1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, gm/ID 16, 0.5 uA: second pole near 1 MHz against 1.3 pF
+xmsrc vfine pb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.5 uA
+xcc o1 ccz sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ 1.5 pF: 490 kHz of gain-bandwidth, 70 deg in acquisition
+xrz ccz vfine vss sky130_fd_pr__res_high_po w=0.35 l=130 $ 130 kOhm, 1/gm of the second stage: zero moved off the right half-plane
 
 .ends halec_servo_int

@@ -125,3 +125,22 @@ def test_vcm_in_bias_taken_at_50khz_and_main_bias_at_1hz():
     assert ahead == pytest.approx(math.sqrt(5e-8 ** 2 + 2 * 2e-8 ** 2))
     assert set(after_devices) == {"xstage1.xmncasp", "xbias.xm3"}
     assert after_devices["xbias.xm3"] == pytest.approx(4e-7 / 20)
+
+
+def test_servo_dac_at_50khz_and_servo_integrator_at_1hz():
+    """A floating coarse unit's switch reads huge at 1 Hz in the static run, but its noise reaches the
+    summing node at baseband, where the demodulator moves it to 50 kHz; the integrator's is chopped by the
+    fine unit's phases and comes back to baseband."""
+    dac = "onoise.m.xservo.xdac.xsph4.msky130_fd_pr__pfet_01v8"
+    integrator = "onoise.m.xservo.xint.xmn2a.msky130_fd_pr__nfet_01v8"
+    chop, target = two_runs()
+    for vectors, value in ((chop, 1e-7), (target, 0.1)):
+        vectors[dac] = value
+        vectors[dac + ".1overf"] = value
+    for vectors, value in ((chop, 0.1), (target, 6e-7)):
+        vectors[integrator] = value
+        vectors[integrator + ".1overf"] = value
+    total, ahead, after, after_devices = noise_split.split(chop, target)
+    assert ahead == pytest.approx(math.sqrt(5e-8 ** 2 + 1e-8 ** 2))
+    assert set(after_devices) == {"xstage1.xmncasp", "xservo.xint.xmn2a"}
+    assert after_devices["xservo.xint.xmn2a"] == pytest.approx(6e-7 / 20)

@@ -136,11 +136,11 @@ def test_corner_missing(tmp_path):
         servo.servo_corner(tmp_path)
 
 
-def window_wave(path, high, low, swap=False):
+def window_wave(path, high, low, swap=False, top=0.5):
     """vfine ramps up from vref and back down; above rises at vref + high, below at vref + low, after\n    a start-up pulse of above."""
     time = np.linspace(0, 1.6e-3, 3201)
     vref = np.full_like(time, VDD / 2)
-    offset = np.where(time < 600e-6, 0.5 * time / 600e-6, 0.5 - 0.9 * (time - 600e-6) / 1e-3)
+    offset = np.where(time < 600e-6, top * time / 600e-6, top - 0.9 * (time - 600e-6) / 1e-3)
     above = np.where((offset > high) & (time < 600e-6), VDD, 0.0)
     below = np.where(offset < low, VDD, 0.0)
     if swap:
@@ -156,6 +156,14 @@ def test_window_known_answer(tmp_path, monkeypatch):
     assert figures["window_high_mv"] == pytest.approx(330.0, abs=1.0)
     assert figures["window_low_mv"] == pytest.approx(-300.0, abs=1.0)
     assert figures["window_error_pct"] == pytest.approx(10.0, abs=0.4)
+    assert figures["fine_reach_mv"] == pytest.approx(400.0, abs=1.0)
+    assert figures["fine_reach_steps"] == pytest.approx(400.0 / 450.0, abs=0.01)
+
+
+def test_fine_reach_in_both_orders(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    window_wave(tmp_path / "servo_window.txt", 0.15, -0.3, top=0.2)
+    assert servo.servo_window(tmp_path)["fine_reach_mv"] == pytest.approx(200.0, abs=1.0)
 
 
 def test_window_worst_in_both_orders(tmp_path, monkeypatch):

@@ -1,0 +1,107 @@
+# DC servo
+
+The servo removes the electrode's differential half-cell offset, up to 300 mV either way, before the gain of 40 turns it into a saturated output. It works with charge. At every chopper edge the input chopper moves each Cin plate by the offset Vos, which puts Cin·Vos on each summing node. The servo puts the opposite charge on the summing nodes at the same edges, from two kinds of capacitor whose bottom plates are switched in step with the chopper phases:
+
+- a coarse binary DAC of 50 fF units whose plates swing from vss to vdd, set by a held 5-bit code and a sign;
+- one fine unit of 200 fF a side whose plate swings between vref (vdd/2) and vfine, the output of a switched-capacitor integrator of the differential output.
+
+The coarse code takes the offset to within half a step (5 to 6 mV at the input), and the fine loop takes the rest to zero and follows slow drift. Two comparators tell the logic when vfine nears either end of its range. The servo is placed beside halec_core and reaches it at sump, sumn, outp and outn, so no file of the core changes.
+
+```
+ outp, outn --> Cs (slow 9.2 fF / fast 1.45 pF) --> integrator (Ch 3.64 pF) --> vfine --+--> window comparators --> above, below
+                 phase 1: sample, phase 2: transfer                                   |
+                                                                                       v
+ code[4:0], sign --> switch stacks --> coarse units (31 x 50 fF a side) ----+   fine unit (200 fF a side)
+                     phi1/phi2 decode                                      |          |
+                                                                           +---> sump, sumn
+```
+
+## Files
+
+| File | Content |
+|---|---|
+| spice/halec_servo.spice | the servo: the three blocks below |
+| spice/halec_servo_dac.spice | phase decode, coarse units and their switch stacks, fine unit and its switches |
+| spice/halec_servo_int.spice | sampling capacitors and switches, integrator capacitor and reset, two-stage OTA |
+| spice/halec_servo_win.spice | reference ladder (vref, vdd/2 +- vdd/6), two comparators |
+| sizing/size_servo.py | gm/ID sizes of the OTA and comparators |
+
+## The arithmetic
+
+A unit C whose plate swings by V cancels C·V/Cin of offset, with Cin = 8 pF. The coarse unit is 50 fF (w = l = 4.85 um, 2 fF/um2 over (w + 0.15)2), bits 0 and 1 are made of these, and bits 2 to 4 of the array's 200 fF units. The fine unit is one array unit, so Cf/Cin is exactly 1/40.
+
+| Quantity | 1.62 V | 1.8 V | 1.98 V |
+|---|---|---|---|
+| coarse step, 50 fF x vdd / 8 pF | 10.1 mV | 11.3 mV | 12.4 mV |
+| full code 31 | 314 mV | 349 mV | 384 mV |
+| vfine change for one coarse step, 50 fF x vdd / 200 fF = vdd/4 | 405 mV | 450 mV | 495 mV |
+| window edge, vdd/6 about vref | 270 mV | 300 mV | 330 mV |
+| offset covered by the fine unit at the window edge, vdd/240 | 6.8 mV | 7.5 mV | 8.3 mV |
+
+The window (vdd/6) is wider than half a step (vdd/8), so a coarse step taken at either edge lands vfine inside the window, vdd/12 past the middle, and no code limit-cycles. Because every figure is a fraction of vdd, the supply moves none of these relations. The charge that the servo must supply is 300 mV x 8 pF = 2.4 pC an edge a side, so with plates that swing at most vdd it needs at least 1.48 pF a side at 1.62 V. The coarse DAC holds 1.55 pF a side.
+
+The loop gain of the fine path is simple because 40 x Cf/Cin = 1. One transfer of a sampling capacitor Cs moves vfine by g = Cs/Ch of the differential output, and the offset that the fine unit removes by the same fraction of what is left. In acquisition the fast capacitor transfers once a chopper period with g near 0.4, a time constant of about 2.5 periods. In normal operation the slow capacitor transfers only in update windows of one clk_ref tick every 64 ticks, which hold 1.53 chopper periods on average, so there is one slow transfer every 64 chopper periods (781 a second) and the high-pass corner is g x 781 / 2 pi.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | as the macro |
+| sump, sumn | analog | the core's summing nodes, the top plates of every servo unit |
+| outp, outn | analog in | the core's outputs, sampled by the integrator |
+| phi1, phi1_b, phi2, phi2_b | in | the chopper phases of halec_clkgen |
+| code0 to code4 | in | coarse code, binary, code0 the least significant; held through power-down |
+| sign | in | high: the sump units are driven high in phase 1, which cancels inp above inn |
+| acq | in | high: the fast sampling capacitor transfers once a chopper period (acquisition) |
+| upd | in | high: the slow sampling capacitor transfers; one clk_ref tick every 64 in normal operation, low in power-down |
+| fine_rst | in | high: the integrator is reset to vref and both sampling capacitors are emptied |
+| en_servo | in | high: the reference ladder is on; low in power-down |
+| ib_servo | in | gate of the CMFB's 0.5 uA reference (ib_cmfb), so the servo's bias is off whenever the macro's is |
+| above, below | out | vfine above vref + vdd/6, below vref - vdd/6; low while en_servo is low |
+| vfine | analog out | the integrator's output, for benches only |
+
+The phases select the mode of every switch. With phase 1 alone the sump units in use are driven to vdd (sign high) or vss, and the sumn units the other way round, and phase 2 alone swaps them. With both phases high (the reset mode, rst_sum high) every unit in use sits at vref, as every Cin plate sits at the electrodes' mean, so the first edge after the release is half a swing for both. A unit is driven high and low only from phase 1 alone and phase 2 alone, which never overlap, so vdd is never joined to vss. With both phases low (power-down) every switch is open and every plate floats. A unit whose bit is clear floats as well, and its switch stack has the static code device next to the plate, so that the clocked device cannot kick it.
+
+## What the logic must do
+
+A SystemVerilog block beside halec_seq (call it halec_servo_seq) drives the modes from clk_ref and the sequencer's own signals. It needs en, clk_ref, rst_sum, chop_en and ready from the sequencer, above and below from the servo, and an input cal from the microcontroller, and it drives code[4:0], sign, acq, upd, fine_rst, en_servo and a status output servo_ok.
+
+- The code and sign are held through power-down. Their registers must therefore not be cleared by en. Nothing in the macro tells a first wake-up from a later one after a supply ramp (en is low during the ramp and in every power-down), so the registers start at an unknown value, and a cal input from the microcontroller's reset, or a power-on reset cell, must start the first acquisition. A flag cleared by cal and set when an acquisition ends tells the logic which kind of wake-up it is.
+- At every wake-up, fine_rst follows rst_sum, acq is high from the release of rst_sum for a fixed count of ticks (8 ticks, 244 us, covers 6 time constants), and then acq falls and upd starts its windows. In the servo_static run the output was within 5 mV of its final value 140 us after the release, so the wake-up can keep ready at tick 15 as long as the electrode's offset moved by less than about 7 mV in power-down.
+- At the first wake-up after cal, the code is found by a binary search on the signed code (sign and code together, -31 to +31) with the window flags as a three-way comparison. For each trial the integrator is reset for a tick and acquires for three more: above means that vfine has to supply a positive residue beyond the window, so the signed code goes up, below means that it goes down, and neither ends the search. Six trials of 4 ticks take about 0.75 ms, and ready is raised after the last one, so this wake-up is longer than 500 us.
+- After ready, the code never changes, because a coarse step moves the input by 10 to 12 mV. If above or below rises in normal operation, the logic raises a status flag (servo_ok low) and the microcontroller can power down and call cal.
+- en_servo follows bias_en, and upd and acq are low in power-down.
+
+The code registers leak in power-down. Six flip-flops and the flag at about 18 nA each at ff, 100 C by the kit's Liberty add about 130 nA to today's 184.6 nA, and the servo's own kit cells (26 cells) about 100 nA, inside the 500 nA row but no longer with a wide margin. Latches instead of flip-flops, and fewer kit cells in the integrator's clock decode, would bring that down.
+
+## Figures at tt
+
+All figures are from the schematic at tt (1.8 V, 27 C) with `signoff sim signoff/halec_servo.toml BENCH --corner tt`, the core, bias and clock generator as their schematics.
+
+| Bench | Figure | Value | CPU |
+|---|---|---|---|
+| servo_static | differential output settled, +300 mV of electrode offset, code 27, sign high | RESULT_PLUS mV | RESULT_CPU_STATIC min |
+| servo_static | differential output settled, -300 mV, code 27, sign low | RESULT_MINUS mV | |
+| servo_static | gain of a 1 mV step, +300 mV and -300 mV | RESULT_GAIN V/V | |
+| servo_corner | gain of one slow transfer | RESULT_TRANSFER | RESULT_CPU_CORNER min |
+| servo_corner | high-pass corner, one window every 64 ticks | RESULT_CORNER Hz | |
+| servo_corner | output at which the slow updates stand still (switch injection) | RESULT_NULL mV | |
+| servo_corner | acquisition, gain a period and time constant | RESULT_ACQ | |
+| servo_window | comparator edges about vref (vdd/6 = 300 mV) | RESULT_WINDOW mV | RESULT_CPU_WINDOW min |
+| servo_window | reach of vfine each way, in coarse steps | RESULT_REACH | |
+
+## Noise
+
+The noise_servo bench is the noise bench with the servo placed and every switch held in phase 1 (estimate from .noise, as every noise figure of the macro). Its 50 kHz figure shows the noise gain of the capacitance that the servo adds to the summing nodes, and its 1 Hz figure adds the integrator's own noise, which the fine unit's phases chop and the demodulator brings back to baseband, at 1/40. The noise_split script takes the coarse DAC's devices at 50 kHz, because a floating unit's switch puts baseband current on the summing node, which the demodulator moves to 50 kHz like the pseudo-resistors' noise. On the schematic at tt, against the noise bench without the servo (the same split, which leaves out the resistors as in R28):
+
+NOISE_TABLE
+
+Only the units in use add noise gain, because a floating unit loads the summing node through its bottom-plate parasitic alone. At full code the 1.55 pF of coarse units and the fine unit's 200 fF raise Ctot from about 9.2 to 11 pF, and the 50 kHz figure by 18 %. The aim of 10 % more noise is met up to about half the full code (150 mV of offset), and cannot be met at 300 mV with any DAC on the summing nodes whose plates swing at most vdd, because that needs 1.48 pF a side.
+
+## Open problems
+
+**Noise of the slow update path.** ngspice's .noise cannot see the noise that the switched capacitors sample, and it is the largest noise of the servo. Each slow transfer puts sqrt(2 kT Cs) of charge noise on Ch, so vfine performs a random walk whose steps, referred to the input, are 70 nV (Cs of 12.6 fF with its parasitics, Ch of 3.64 pF, divided by 40). At 781 transfers a second this is 440 nV/rtHz at 1 Hz, falling as 1/f (44 nV/rtHz at 10 Hz), and 0.6 uVrms from 0.5 to 150 Hz (hand estimate). The sampled amplifier noise that folds down from its 6.8 kHz bandwidth adds 15 nV a step, less than kT/C. The density at a frequency f is (1/40) sqrt(8 pi kT fc / Ch) / (2 pi f) whatever Cs and the update rate, so it can only be lowered by a lower corner (as the square root), a larger Ch, a smaller fine unit (a finer coarse step) or gain ahead of the sampling capacitor (as the square root of that gain). Holding the fine state through a burst (no update after acquisition, a corner of zero) removes it altogether and leaves the droop below.
+
+**Leakage on the integrator's virtual ground.** With upd running, the integrator balances any leakage into its virtual ground by a standing output difference of I / (Cs fs): 1 pA at 85 C gives 100 mV, twice the 50 mV allowed. The switch junctions on that node must face vref (as those of the summing nodes do, R15) or cancel.
+
+**Corners.** Only tt has been run. The window and the step are ratios of vdd and of capacitors, but the corner (0.43 Hz at tt) moves with the slow capacitor's parasitic share and the integrator's swing with the process.
