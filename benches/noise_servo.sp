@@ -45,6 +45,23 @@ vmode_off mode_off 0 0
 xservo vdd vss sump sumn outp outn phi1 phi1_b phi2 phi2_b code0 code1 code2 code3 code4 mode_on
 + mode_off mode_off mode_on bias_en ib_cmfb above below vfine halec_servo
 
+* coarse plates tied to vref by 1 GOhm, without noise
+* A clear bit leaves its plate floating, and in .noise that node reaches the summing
+* node at 1 Hz through nothing but the open switches' tiny conductances, which let the
+* main bias's noise through (42.6 nV/rtHz at 1 Hz with code 0). Whatever reaches a
+* summing node at baseband this way is moved to 50 kHz by the demodulator, so the
+* static bench ties the plates; at 50 kHz 1 GOhm is 15 times a 50 fF unit's impedance.
+rplate_p0 xservo.xdac.bp0 xservo.vref 1g noisy=0
+rplate_p1 xservo.xdac.bp1 xservo.vref 1g noisy=0
+rplate_p2 xservo.xdac.bp2 xservo.vref 1g noisy=0
+rplate_p3 xservo.xdac.bp3 xservo.vref 1g noisy=0
+rplate_p4 xservo.xdac.bp4 xservo.vref 1g noisy=0
+rplate_n0 xservo.xdac.bn0 xservo.vref 1g noisy=0
+rplate_n1 xservo.xdac.bn1 xservo.vref 1g noisy=0
+rplate_n2 xservo.xdac.bn2 xservo.vref 1g noisy=0
+rplate_n3 xservo.xdac.bn3 xservo.vref 1g noisy=0
+rplate_n4 xservo.xdac.bn4 xservo.vref 1g noisy=0
+
 .control
 set num_threads=1
 op

@@ -161,3 +161,19 @@ The model (model/halec_model.sv) treats the chopped loop at baseband as a capaci
 **The start-up fault no longer reached the simulation.** kick_clamp_polarity patched only spice/halec_bias.spice, and once the bias was simulated from its extraction signoff refused the unpatched extraction as not matching the patched schematic, so the row gave no value instead of failing. The patch now draws the same wrong gate in layout/halec_bias.py, the fault rebuilds build/merged/halec_bias.spice, and bias_startup fails at every corner (169 to 199 us).
 
 **A floating plate stopped the model bench.** cin_unit_open leaves one Cin unit's top plate on no net. With the reworked first stage the static core's operating point at tt no longer converged around that floating node (singular matrix, gmin and source stepping failed), the loop gain came out near 1e-11 and the model bench stopped with an error, so model_own_gain gave no value at tt. benches/model_core.sp now puts 1 POhm from every node to ground (40 times the DC-path resistors), which leaves the clean figures unchanged at tt (gain error 0.3951 %) and gives the fault 39.06 to 39.07 V/V at every corner. Its .ac now starts at 10 uHz, well below the OTA's dominant pole near 0.2 Hz.
+
+## DC servo
+
+**Stale charge in the sampling capacitors.** In the first servo_corner run (tt, schematic) the first acquisition transfer moved vfine by 0.25 V, because the fast sampling capacitor had not sampled since power-up and dumped the charge that its floating plates held. Both sampling capacitors are now emptied to vref while fine_rst is high, which also covers the first slow transfer after a wake-up.
+
+**Flicker of the integrator's mirror.** With a single W = 1, L = 16 mirror device a side, noise_servo read 103.7 nV/rtHz at 1 Hz at tt with the full code, 65 nV/rtHz of it from each mirror device: the fine unit passes the integrator's noise at 1/40, and the fine unit's phases chop it back to baseband. The mirror is now four L = 16 devices in series a side and the pair twice as wide, and the figure is 51.6 nV/rtHz, of which the integrator still gives about 25.
+
+**Swing of a one-stage integrator.** The PMOS-input one-stage OTA took vfine only 424 mV above vref at tt (servo_window), its input's level plus a threshold, short of the 450 mV of one coarse step. A second stage (NMOS common source, Miller capacitor with nulling resistor) gives 571 mV each way at tt, 1.27 steps.
+
+**A floating unit in the static noise bench.** With a clear bit, a coarse unit's plate floats on its open switches, and .noise put 6.8 uV/rtHz at 1 Hz on the input from each switch, since a floating node turns their small noise currents into large voltages. That current reaches the summing node at baseband, where the chopped amplifier sees it as it sees the pseudo-resistors' noise, so noise_split now takes the servo's DAC at 50 kHz.
+
+**Leakage of per-bit gates.** The first DAC decoded every bit with kit gates, 41 cells, about 126 nA at ff, 100 C by the kit's Liberty, which the held code would add to the power-down current. Each switch is now a stack of a phase device and a code device, and the DAC holds 11 kit cells.
+
+**Comparators at start-up.** The window comparators toggled while the bias and the ladder started, before the integrator's reset ended, and the first servo_window measurement took a threshold from there. The measurement reads the comparators only after the reset.
+
+**The main bias through floating plates.** With code 0 or 8, noise_servo read 90.3 and 77.2 nV/rtHz at 1 Hz, the main bias's devices giving 42.6 nV/rtHz of it, and with code 31 (no plate floating) 51.6. Tying the plates of clear bits to vref through 1 GOhm took the bias's share away (47.1 at code 0). What reaches a summing node at baseband through a floating plate is moved to 50 kHz by the demodulator in the chopped circuit, so the bench now ties every coarse plate to vref through a noiseless 1 GOhm.

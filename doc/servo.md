@@ -76,25 +76,35 @@ The code registers leak in power-down. Six flip-flops and the flag at about 18 n
 
 ## Figures at tt
 
-All figures are from the schematic at tt (1.8 V, 27 C) with `signoff sim signoff/halec_servo.toml BENCH --corner tt`, the core, bias and clock generator as their schematics.
+All figures are from the schematic at tt (1.8 V, 27 C), each from its own run of `signoff sim signoff/halec_servo.toml BENCH --corner tt` on the netlists of this commit, with the core, bias and clock generator as their schematics. CPU is the run's user time on one thread.
+
+In servo_static the bench sets the code that the logic would find (27, the nearest to 300 mV at 1.8 V, which leaves -3.75 mV to the fine unit), keeps acq high from the start, releases fine_rst with rst_sum at 100 us, and drops acq at 480 us. The output is within 5 mV of its final value 140 us after the release, and vfine settles 170 mV below vref, the fine unit's share of the residue. The gain is taken between 80 us windows of whole chopper periods before the step and from 120 us after it.
 
 | Bench | Figure | Value | CPU |
 |---|---|---|---|
-| servo_static | differential output settled, +300 mV of electrode offset, code 27, sign high | RESULT_PLUS mV | RESULT_CPU_STATIC min |
-| servo_static | differential output settled, -300 mV, code 27, sign low | RESULT_MINUS mV | |
-| servo_static | gain of a 1 mV step, +300 mV and -300 mV | RESULT_GAIN V/V | |
-| servo_corner | gain of one slow transfer | RESULT_TRANSFER | RESULT_CPU_CORNER min |
-| servo_corner | high-pass corner, one window every 64 ticks | RESULT_CORNER Hz | |
-| servo_corner | output at which the slow updates stand still (switch injection) | RESULT_NULL mV | |
-| servo_corner | acquisition, gain a period and time constant | RESULT_ACQ | |
-| servo_window | comparator edges about vref (vdd/6 = 300 mV) | RESULT_WINDOW mV | RESULT_CPU_WINDOW min |
-| servo_window | reach of vfine each way, in coarse steps | RESULT_REACH | |
+| servo_static | differential output settled, +300 mV of electrode offset, code 27, sign high | -2.79 mV | 6.5 min |
+| servo_static | differential output settled, -300 mV, code 27, sign low | +4.11 mV | |
+| servo_static | gain of a 1 mV step, +300 mV and -300 mV | 40.00 and 39.73 V/V (0.67 % worst) | |
+| servo_corner | gain of one slow transfer | 3.48e-3 (9.2 fF drawn, 12.7 fF with its parasitics, over 3.64 pF) | 3.3 min |
+| servo_corner | high-pass corner, one window every 64 ticks | 0.433 Hz | |
+| servo_corner | output at which the slow updates stand still (switch injection) | 2.78 mV | |
+| servo_corner | acquisition, gain a period and time constant | 0.41, 38 us | |
+| servo_window | comparator edges about vref (vdd/6 = 300 mV) | +294.5 and -299.9 mV (1.9 % worst) | 4.1 min |
+| servo_window | reach of vfine each way, in coarse steps | 571 mV, 1.27 steps (the ramp's end, not the limit) | |
 
 ## Noise
 
-The noise_servo bench is the noise bench with the servo placed and every switch held in phase 1 (estimate from .noise, as every noise figure of the macro). Its 50 kHz figure shows the noise gain of the capacitance that the servo adds to the summing nodes, and its 1 Hz figure adds the integrator's own noise, which the fine unit's phases chop and the demodulator brings back to baseband, at 1/40. The noise_split script takes the coarse DAC's devices at 50 kHz, because a floating unit's switch puts baseband current on the summing node, which the demodulator moves to 50 kHz like the pseudo-resistors' noise. On the schematic at tt, against the noise bench without the servo (the same split, which leaves out the resistors as in R28):
+The noise_servo bench is the noise bench with the servo placed and every switch held in phase 1 (estimate from .noise, as every noise figure of the macro). Its 50 kHz figure shows the noise gain of the capacitance that the servo adds to the summing nodes, and its 1 Hz figure adds the integrator's own noise, which the fine unit's phases chop and the demodulator brings back to baseband, at 1/40. The noise_split script takes the coarse DAC's devices at 50 kHz, because a floating unit's switch puts baseband current on the summing node, which the demodulator moves to 50 kHz like the pseudo-resistors' noise. For the same reason the bench ties every coarse plate to vref through 1 GOhm without noise, which keeps a floating plate from carrying baseband noise to the summing node in the static run. On the schematic at tt, against the noise bench without the servo (the same split, which leaves out the resistors as in R28):
 
-NOISE_TABLE
+| Servo code | Capacitance added a side | 50 kHz (nV/rtHz) | 1 Hz (nV/rtHz) |
+|---|---|---|---|
+| no servo (noise bench) | - | 37.45 | 38.27 |
+| 0 | 0.2 pF (fine unit) | 38.36 (+2.4 %) | 47.14 (+23 %) |
+| 8 | 0.6 pF | 39.85 (+6.4 %) | 48.26 (+26 %) |
+| 16 | 1.0 pF | 41.38 (+10.5 %) | 49.43 (+29 %) |
+| 31 | 1.75 pF | 44.21 (+18.0 %) | 51.62 (+35 %) |
+
+Of the rise at 1 Hz, about 26.5 nV/rtHz comes from the integrator's OTA (its mirror stacks and pair), which the code does not change, and the rest from the noise gain. These figures are 0.1 CPU-minutes a run.
 
 Only the units in use add noise gain, because a floating unit loads the summing node through its bottom-plate parasitic alone. At full code the 1.55 pF of coarse units and the fine unit's 200 fF raise Ctot from about 9.2 to 11 pF, and the 50 kHz figure by 18 %. The aim of 10 % more noise is met up to about half the full code (150 mV of offset), and cannot be met at 300 mV with any DAC on the summing nodes whose plates swing at most vdd, because that needs 1.48 pF a side.
 
