@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import CHOP_PERIOD, MeasureError, chopping, mean_over, read_wrdata, supply  # noqa: E402
+from measure import (CHOP_PERIOD, MeasureError, chopping, edge_time, mean_over, read_wrdata, ready_tick,  # noqa: E402
+                     settling_time, supply, trailing_mean)
 
 STEP_V = 1e-3
 SETTLED = (400e-6, 480e-6)
@@ -141,7 +142,25 @@ def servo_window(folder):
             "fine_reach_mv": reach * 1e3, "fine_reach_steps": reach / (STEP_SHARE * vdd)}
 
 
-BENCHES = {"servo_static": servo_static, "servo_corner": servo_corner, "servo_window": servo_window}
+WAKEUP_COLUMNS = ["en", "clk_ref", "ready", "vod", "vfine"]
+WAKEUP_TOLERANCE = 4e-3
+
+
+def servo_wakeup(folder):
+    """Enable edge to the chopper-period mean of the output within 4 mV of its final level, as the wakeup row."""
+    vdd = supply()
+    wave = read_wrdata(folder / "servo_wakeup.txt", WAKEUP_COLUMNS)
+    time = wave["time"]
+    enable = edge_time(time, wave["en"], 0.5 * vdd)
+    grid, vod = trailing_mean(time, wave["vod"])
+    final = mean_over(time, wave["vod"], time[-1] - 5 * CHOP_PERIOD, time[-1])
+    return {"t_wake_us": settling_time(grid, vod, final, WAKEUP_TOLERANCE, enable) * 1e6,
+            "vout_final_mv": final * 1e3,
+            "ready_tick": ready_tick(time, wave["en"], wave["clk_ref"], wave["ready"], vdd)}
+
+
+BENCHES = {"servo_static": servo_static, "servo_corner": servo_corner, "servo_window": servo_window,
+           "servo_wakeup": servo_wakeup}
 
 
 def main(argv):

@@ -191,3 +191,46 @@ def test_window_high_at_start(tmp_path, monkeypatch):
     window_wave(tmp_path / "servo_window.txt", -0.1, -0.3)
     with pytest.raises(MeasureError, match="high when"):
         servo.servo_window(tmp_path)
+
+
+def wakeup_wave(path, settle_at, final=0.002, ready_at=478e-6, dip=-0.2):
+    """en at 20 us, the output held at dip, then a 10 us exponential that is within 4 mV of final at settle_at."""
+    time = np.arange(0, 0.65e-3 + 1e-9, 0.25e-6)
+    en = np.where(time >= 20e-6, VDD, 0.0)
+    clock = np.where(((time - 7e-6) % 30.5176e-6) < 15.2588e-6, VDD, 0.0) * (time >= 7e-6)
+    ready = np.where(time >= ready_at, VDD, 0.0)
+    start = settle_at - 10e-6 * math.log(abs(dip - final) / 4e-3)
+    vod = np.where(time < start, dip, final + (dip - final) * np.exp(-(time - start) / 10e-6))
+    write(path, time, en, clock, ready, vod, np.zeros_like(time))
+
+
+def test_wakeup_known_answer(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    wakeup_wave(tmp_path / "servo_wakeup.txt", 300e-6)
+    figures = servo.servo_wakeup(tmp_path)
+    # the period mean trails the waveform by up to a period
+    assert 280.0 < figures["t_wake_us"] < 300.5
+    assert figures["vout_final_mv"] == pytest.approx(2.0, abs=0.01)
+    assert figures["ready_tick"] == 15
+
+
+def test_wakeup_slower_from_above(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    wakeup_wave(tmp_path / "servo_wakeup.txt", 560e-6, dip=0.2)
+    assert 540.0 < servo.servo_wakeup(tmp_path)["t_wake_us"] < 560.5
+
+
+def test_wakeup_never_settles(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    time = np.arange(0, 0.65e-3 + 1e-9, 0.25e-6)
+    en = np.where(time >= 20e-6, VDD, 0.0)
+    vod = 0.1 * np.sin(2 * math.pi * time / 200e-6)
+    write(tmp_path / "servo_wakeup.txt", time, en, en, en, vod, vod)
+    with pytest.raises(MeasureError):
+        servo.servo_wakeup(tmp_path)
+
+
+def test_wakeup_missing(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(MeasureError, match="missing"):
+        servo.servo_wakeup(tmp_path)

@@ -67,18 +67,20 @@ The phases select the mode of every switch. With phase 1 alone the sump units in
 A SystemVerilog block beside halec_seq (call it halec_servo_seq) drives the modes from clk_ref and the sequencer's own signals. It needs en, clk_ref, rst_sum, chop_en and ready from the sequencer, above and below from the servo, and an input cal from the microcontroller, and it drives code[4:0], sign, acq, upd, fine_rst, en_servo and a status output servo_ok.
 
 - The code and sign are held through power-down. Their registers must therefore not be cleared by en. Nothing in the macro tells a first wake-up from a later one after a supply ramp (en is low during the ramp and in every power-down), so the registers start at an unknown value, and a cal input from the microcontroller's reset, or a power-on reset cell, must start the first acquisition. A flag cleared by cal and set when an acquisition ends tells the logic which kind of wake-up it is.
-- At every wake-up, fine_rst follows rst_sum, acq is high from the release of rst_sum for a fixed count of ticks (8 ticks, 244 us, covers 6 time constants), and then acq falls and upd starts its windows. In the servo_static run the output was within 5 mV of its final value 140 us after the release, so the wake-up can keep ready at tick 15 as long as the electrode's offset moved by less than about 7 mV in power-down.
+- At every wake-up, fine_rst follows rst_sum, acq is high from the release of rst_sum for a fixed count of ticks (8 ticks, 244 us, covers 6 time constants), and then acq falls and upd starts its windows. In servo_wakeup the output was settled 344 us after the enable edge, so the wake-up keeps ready at tick 15 as long as the electrode's offset moved by less than about 7 mV in power-down (the fine unit's window).
 - At the first wake-up after cal, the code is found by a binary search on the signed code (sign and code together, -31 to +31) with the window flags as a three-way comparison. For each trial the integrator is reset for a tick and acquires for three more: above means that vfine has to supply a positive residue beyond the window, so the signed code goes up, below means that it goes down, and neither ends the search. Six trials of 4 ticks take about 0.75 ms, and ready is raised after the last one, so this wake-up is longer than 500 us.
 - After ready, the code never changes, because a coarse step moves the input by 10 to 12 mV. If above or below rises in normal operation, the logic raises a status flag (servo_ok low) and the microcontroller can power down and call cal.
 - en_servo follows bias_en, and upd and acq are low in power-down.
 
-The code registers leak in power-down. Six flip-flops and the flag at about 18 nA each at ff, 100 C by the kit's Liberty add about 130 nA to today's 184.6 nA, and the servo's own kit cells (26 cells) about 100 nA, inside the 500 nA row but no longer with a wide margin. Latches instead of flip-flops, and fewer kit cells in the integrator's clock decode, would bring that down.
+The code registers leak in power-down. Six flip-flops and the flag at about 18 nA each at ff, 100 C by the kit's Liberty add about 130 nA to today's 184.6 nA, and the servo's own kit cells (26 cells) about 110 nA, inside the 500 nA row but no longer with a wide margin. Latches instead of flip-flops, and fewer kit cells in the integrator's clock decode, would bring that down.
 
 ## Figures at tt
 
 All figures are from the schematic at tt (1.8 V, 27 C), each from its own run of `signoff sim signoff/halec_servo.toml BENCH --corner tt` on the netlists of this commit, with the core, bias and clock generator as their schematics. CPU is the run's user time on one thread.
 
 In servo_static the bench sets the code that the logic would find (27, the nearest to 300 mV at 1.8 V, which leaves -3.75 mV to the fine unit), keeps acq high from the start, releases fine_rst with rst_sum at 100 us, and drops acq at 480 us. The output is within 5 mV of its final value 140 us after the release, and vfine settles 170 mV below vref, the fine unit's share of the residue. The gain is taken between 80 us windows of whole chopper periods before the step and from 120 us after it.
+
+In servo_wakeup the whole macro (halec.spice, with its sequencer) wakes from power-down with 300 mV of offset and the code held by the bench. The servo reaches the macro's inner nets (sump, sumn, the phases, rst_sum, bias_en, ib_cmfb) by their hierarchical names, fine_rst is the sequencer's rst_sum, and acq falls at 390 us, near tick 12. The first chopper edge after the release takes the output to -107 mV, the fast loop brings it within 4 mV of its final level 344 us after the enable edge, and nothing moves when acq falls. The same wake-up with 10 mV and no servo takes 243.5 us at tt on the extracted blocks (README), so the servo's acquisition costs about 100 us of the 500 us.
 
 | Bench | Figure | Value | CPU |
 |---|---|---|---|
@@ -91,6 +93,8 @@ In servo_static the bench sets the code that the logic would find (27, the neare
 | servo_corner | acquisition, gain a period and time constant | 0.41, 38 us | |
 | servo_window | comparator edges about vref (vdd/6 = 300 mV) | +294.5 and -299.9 mV (1.9 % worst) | 4.1 min |
 | servo_window | reach of vfine each way, in coarse steps | 571 mV, 1.27 steps (the ramp's end, not the limit) | |
+| servo_wakeup | enable edge to the output within 4 mV of its final level, 300 mV of offset, code 27 held | 344 us | 6.0 min |
+| servo_wakeup | output at the end of the run, and ready's clk_ref tick | -1.88 mV, tick 15 | |
 
 ## Noise
 
