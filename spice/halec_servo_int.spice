@@ -22,41 +22,47 @@ xrstb fine_rst vss vss vdd vdd fine_rst_b sky130_fd_sc_hd__inv_1
 xcss sa_s sb_s sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9.2 fF, the kit's smallest: 2.5e-3 a transfer, corner 0.32 Hz at one update window every 64 clk_ref ticks
 xcsf sa_f sb_f sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8 $ 1.45 pF: 0.40 a transfer, acquisition time constant near 50 us
 
-* sampling and transfer switches, minimum transmission gates: 1.45 pF settles in tens of ns
-xssan outp smp_s sa_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xssap outp smp_s_b sa_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xssbn outn smp_s sb_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xssbp outn smp_s_b sb_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtsan vref xfr_s sa_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtsap vref xfr_s_b sa_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtsbn sum xfr_s sb_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtsbp sum xfr_s_b sb_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsfan outp smp_f sa_f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsfap outp smp_f_b sa_f vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsfbn outn smp_f sb_f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsfbp outn smp_f_b sb_f vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtfan vref xfr_f sa_f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtfap vref xfr_f_b sa_f vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtfbn sum xfr_f sb_f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtfbp sum xfr_f_b sb_f vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* sampling and transfer switches, lvt transmission gates
+* Standard-threshold gates near vdd/2 all but stopped at slow, 1.62 V, -40 C (servo_window:
+* 0.16 of the output a period instead of 0.4), as the input chopper's did (R4).
+* minimum lvt gates for the slow capacitor: 9.2 fF settles in ns, and they inject little on the virtual ground
+* 1/0.15 and 2/0.35 lvt gates for the fast capacitor: 1.45 pF settles in under 1 us at slow
+xssan outp smp_s sa_s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xssap outp smp_s_b sa_s vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xssbn outn smp_s sb_s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xssbp outn smp_s_b sb_s vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtsan vref xfr_s sa_s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtsap vref xfr_s_b sa_s vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtsbn sum xfr_s sb_s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtsbp sum xfr_s_b sb_s vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsfan outp smp_f sa_f vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsfap outp smp_f_b sa_f vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsfbn outn smp_f sb_f vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsfbp outn smp_f_b sb_f vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtfan vref xfr_f sa_f vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtfap vref xfr_f_b sa_f vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtfbn sum xfr_f sb_f vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtfbp sum xfr_f_b sb_f vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sampling capacitors emptied while the integrator is reset
 * Otherwise a capacitor that has not sampled since power-up, or since its last use,
 * dumps its stale charge at its first transfer (0.25 V on vfine in the first servo_corner run).
-xcsan sa_s fine_rst vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcsap sa_s fine_rst_b vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcsbn sb_s fine_rst vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcsbp sb_s fine_rst_b vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcfan sa_f fine_rst vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcfap sa_f fine_rst_b vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcfbn sb_f fine_rst vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcfbp sb_f fine_rst_b vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcsan sa_s fine_rst vref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcsap sa_s fine_rst_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcsbn sb_s fine_rst vref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcsbp sb_s fine_rst_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcfan sa_f fine_rst vref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcfap sa_f fine_rst_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcfbn sb_f fine_rst vref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcfbp sb_f fine_rst_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * integrating capacitor, top plate on the virtual ground
 xch1 sum vfine sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 2 x 1.82 pF: the kit's largest unit
 xch2 sum vfine sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * reset of the integrator to vref
+* Standard threshold and L = 0.5: this gate holds vfine off the virtual ground, and an lvt
+* gate's leakage there would need a standing output difference to balance it.
 xrsn sum fine_rst vfine vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrsp sum fine_rst_b vfine vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

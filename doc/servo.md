@@ -28,7 +28,7 @@ The coarse code takes the offset to within half a step (5 to 6 mV at the input),
 
 ## The arithmetic
 
-A unit C whose plate swings by V cancels C·V/Cin of offset, with Cin = 8 pF. The coarse unit is 50 fF (w = l = 4.85 um, 2 fF/um2 over (w + 0.15)2), bits 0 and 1 are made of these, and bits 2 to 4 of the array's 200 fF units. The fine unit is one array unit, so Cf/Cin is exactly 1/40.
+A unit C whose plate swings by V cancels C·V/Cin of offset, with Cin = 8 pF. The coarse unit is 50 fF (w = l = 4.85 um, 2 fF/um2 times (w + 0.15) squared), bits 0 and 1 are made of these, and bits 2 to 4 of the array's 200 fF units. The fine unit is one array unit, so Cf/Cin is exactly 1/40.
 
 | Quantity | 1.62 V | 1.8 V | 1.98 V |
 |---|---|---|---|
@@ -80,7 +80,7 @@ All figures are from the schematic at tt (1.8 V, 27 C), each from its own run of
 
 In servo_static the bench sets the code that the logic would find (27, the nearest to 300 mV at 1.8 V, which leaves -3.75 mV to the fine unit), keeps acq high from the start, releases fine_rst with rst_sum at 100 us, and drops acq at 480 us. The output is within 5 mV of its final value 140 us after the release, and vfine settles 170 mV below vref, the fine unit's share of the residue. The gain is taken between 80 us windows of whole chopper periods before the step and from 120 us after it.
 
-In servo_wakeup the whole macro (halec.spice, with its sequencer) wakes from power-down with 300 mV of offset and the code held by the bench. The servo reaches the macro's inner nets (sump, sumn, the phases, rst_sum, bias_en, ib_cmfb) by their hierarchical names, fine_rst is the sequencer's rst_sum, and acq falls at 390 us, near tick 12. The first chopper edge after the release takes the output to -107 mV, the fast loop brings it within 4 mV of its final level 344 us after the enable edge, and nothing moves when acq falls. The same wake-up with 10 mV and no servo takes 243.5 us at tt on the extracted blocks (README), so the servo's acquisition costs about 100 us of the 500 us.
+In servo_wakeup the whole macro (halec.spice, with its sequencer) wakes from power-down with 300 mV of offset and the code held by the bench. The servo reaches the macro's inner nets (sump, sumn, the phases, rst_sum, bias_en, ib_cmfb) by their hierarchical names, fine_rst is the sequencer's rst_sum, and acq falls at 390 us, near tick 12. The first chopper edge after the release takes the output to -107 mV, the fast loop brings it within 4 mV of its final level 344 us after the enable edge, and nothing moves when acq falls. The wakeup bench of signoff/halec.toml (10 mV, no servo) takes 234.5 us on the same schematics at tt (`--schematic`, 3.3 CPU-minutes), so the servo's acquisition costs about 110 us of the 500 us.
 
 | Bench | Figure | Value | CPU |
 |---|---|---|---|
@@ -110,12 +110,14 @@ The noise_servo bench is the noise bench with the servo placed and every switch 
 
 Of the rise at 1 Hz, about 26.5 nV/rtHz comes from the integrator's OTA (its mirror stacks and pair), which the code does not change, and the rest from the noise gain. These figures are 0.1 CPU-minutes a run.
 
-Only the units in use add noise gain, because a floating unit loads the summing node through its bottom-plate parasitic alone. At full code the 1.55 pF of coarse units and the fine unit's 200 fF raise Ctot from about 9.2 to 11 pF, and the 50 kHz figure by 18 %. The aim of 10 % more noise is met up to about half the full code (150 mV of offset), and cannot be met at 300 mV with any DAC on the summing nodes whose plates swing at most vdd, because that needs 1.48 pF a side.
+Only the units in use add noise gain, because a floating unit loads the summing node through its bottom-plate parasitic alone. At full code the 1.55 pF of coarse units and the fine unit's 200 fF raise Ctot from about 9.2 to 11 pF, and the 50 kHz figure by 18 %. At 50 kHz the aim of 10 % more noise is met up to about code 15 (170 mV of offset at 1.8 V), and it cannot be met at 300 mV by any DAC on the summing nodes whose plates swing at most vdd, because that needs 1.48 pF a side. At 1 Hz it is missed at every code, by the integrator's own noise.
 
 ## Open problems
 
-**Noise of the slow update path.** ngspice's .noise cannot see the noise that the switched capacitors sample, and it is the largest noise of the servo. Each slow transfer puts sqrt(2 kT Cs) of charge noise on Ch, so vfine performs a random walk whose steps, referred to the input, are 70 nV (Cs of 12.6 fF with its parasitics, Ch of 3.64 pF, divided by 40). At 781 transfers a second this is 440 nV/rtHz at 1 Hz, falling as 1/f (44 nV/rtHz at 10 Hz), and 0.6 uVrms from 0.5 to 150 Hz (hand estimate). The sampled amplifier noise that folds down from its 6.8 kHz bandwidth adds 15 nV a step, less than kT/C. The density at a frequency f is (1/40) sqrt(8 pi kT fc / Ch) / (2 pi f) whatever Cs and the update rate, so it can only be lowered by a lower corner (as the square root), a larger Ch, a smaller fine unit (a finer coarse step) or gain ahead of the sampling capacitor (as the square root of that gain). Holding the fine state through a burst (no update after acquisition, a corner of zero) removes it altogether and leaves the droop below.
+**Noise of the slow update path.** ngspice's .noise cannot see the noise that the switched capacitors sample, and it is the largest noise of the servo. Each slow transfer puts sqrt(2 kT Cs) of charge noise on Ch, so vfine performs a random walk whose steps, referred to the input, are 70 nV (Cs of 12.7 fF with its parasitics, Ch of 3.64 pF, divided by 40). At 781 transfers a second this is 440 nV/rtHz at 1 Hz, falling as 1/f (44 nV/rtHz at 10 Hz), and 0.6 uVrms from 0.5 to 150 Hz (hand estimate). The sampled amplifier noise that folds down from its 6.8 kHz bandwidth adds 15 nV a step, less than kT/C. The density at a frequency f is (1/40) sqrt(8 pi kT fc / Ch) / (2 pi f) whatever Cs and the update rate, so it can only be lowered by a lower corner (as the square root), a larger Ch, a smaller fine unit (a finer coarse step) or gain ahead of the sampling capacitor (as the square root of that gain). Holding the fine state through a burst (no update after acquisition, a corner of zero) removes it altogether and leaves the droop below.
 
-**Leakage on the integrator's virtual ground.** With upd running, the integrator balances any leakage into its virtual ground by a standing output difference of I / (Cs fs): 1 pA at 85 C gives 100 mV, twice the 50 mV allowed. The switch junctions on that node must face vref (as those of the summing nodes do, R15) or cancel.
+**Leakage on the integrator's virtual ground.** With upd running, the integrator balances any leakage I into its virtual ground by a standing output difference of I / (Cs fs): 1 pA at 85 C gives 100 mV, twice the 50 mV allowed. With the fine state held and no update, the same 1 pA makes vfine droop by I / Ch, 0.27 V/s, which is 6.9 mV/s at the input. The switch junctions on that node must face vref (as those of the summing nodes do, R15) or cancel.
+
+**Power.** The servo draws 2.55 uA from vdd (0.5 uA each for the OTA's reference, tail and second stage, 0.75 uA for the comparators and their reference, 0.3 uA in the ladder), and the coarse units at full code take 2 x 1.55 pF x vdd squared x 50 kHz, 0.5 uW at 1.8 V: about 5 uW in all (estimate), against the 15.7 uW left under the active power row at tt.
 
 **Corners.** Only tt has been run. The window and the step are ratios of vdd and of capacitors, but the corner (0.43 Hz at tt) moves with the slow capacitor's parasitic share and the integrator's swing with the process.
