@@ -62,6 +62,8 @@ The loop gain of the fine path is simple because 40 x Cf/Cin = 1. One transfer o
 
 The phases select the mode of every switch. With phase 1 alone the sump units in use are driven to vdd (sign high) or vss, and the sumn units the other way round, and phase 2 alone swaps them. With both phases high (the reset mode, rst_sum high) every unit in use sits at vref, as every Cin plate sits at the electrodes' mean, so the first edge after the release is half a swing for both. A unit is driven high and low only from phase 1 alone and phase 2 alone, which never overlap, so vdd is never joined to vss. With both phases low (power-down) every switch is open and every plate floats. A unit whose bit is clear floats as well, and its switch stack has the static code device next to the plate, so that the clocked device cannot kick it.
 
+A floating unit costs little. Its plate sits where its open switches' leakage puts it (1.3 to 1.5 V in the noise bench's operating point at tt) and drifts with temperature, which moves the summing node only at baseband, where the demodulator takes it away. When its bit is set the plate jumps to a rail and kicks the summing node by up to 50 fF x vdd, which the fine loop absorbs, and a bit is set only during acquisition or in the reset mode. The schematic holds no parasitic from a MIM's bottom plate to the substrate, so the 0.2 % that the floating units add to the 50 kHz noise at code 0 (the rest of the 2.4 % is the fine unit) must be confirmed on an extraction.
+
 ## What the logic must do
 
 A SystemVerilog block beside halec_seq (call it halec_servo_seq) drives the modes from clk_ref and the sequencer's own signals. It needs en, clk_ref, rst_sum, chop_en and ready from the sequencer, above and below from the servo, and an input cal from the microcontroller, and it drives code[4:0], sign, acq, upd, fine_rst, en_servo and a status output servo_ok.
@@ -84,15 +86,15 @@ In servo_wakeup the whole macro (halec.spice, with its sequencer) wakes from pow
 
 | Bench | Figure | Value | CPU |
 |---|---|---|---|
-| servo_static | differential output settled, +300 mV of electrode offset, code 27, sign high | -2.79 mV | 6.5 min |
-| servo_static | differential output settled, -300 mV, code 27, sign low | +4.11 mV | |
-| servo_static | gain of a 1 mV step, +300 mV and -300 mV | 40.00 and 39.73 V/V (0.67 % worst) | |
-| servo_corner | gain of one slow transfer | 3.48e-3 (9.2 fF drawn, 12.7 fF with its parasitics, over 3.64 pF) | 3.3 min |
-| servo_corner | high-pass corner, one window every 64 ticks | 0.433 Hz | |
-| servo_corner | output at which the slow updates stand still (switch injection) | 2.78 mV | |
-| servo_corner | acquisition, gain a period and time constant | 0.41, 38 us | |
-| servo_window | comparator edges about vref (vdd/6 = 300 mV) | +294.5 and -299.9 mV (1.9 % worst) | 4.1 min |
-| servo_window | reach of vfine each way, in coarse steps | 571 mV, 1.27 steps (the ramp's end, not the limit) | |
+| servo_static | differential output settled, +300 mV of electrode offset, code 27, sign high | -2.97 mV | 7.8 min |
+| servo_static | differential output settled, -300 mV, code 27, sign low | +4.06 mV | |
+| servo_static | gain of a 1 mV step, +300 mV and -300 mV | 40.01 and 39.74 V/V (0.66 % worst) | |
+| servo_corner | gain of one slow transfer | 3.52e-3 (9.2 fF drawn, 12.8 fF with its parasitics, over 3.64 pF) | 3.9 min |
+| servo_corner | high-pass corner, one window every 64 ticks | 0.437 Hz | |
+| servo_corner | output at which the slow updates stand still (switch injection) | -0.44 mV | |
+| servo_corner | acquisition, gain a period and time constant | 0.411, 37.8 us | |
+| servo_window | comparator edges about vref (vdd/6 = 300 mV) | +293.8 and -299.5 mV (2.1 % worst) | 4.4 min |
+| servo_window | reach of vfine each way, in coarse steps | 582 mV, 1.29 steps (the ramp's end, not the limit) | |
 | servo_wakeup | enable edge to the output within 4 mV of its final level, 300 mV of offset, code 27 held | 344 us | 6.0 min |
 | servo_wakeup | output at the end of the run, and ready's clk_ref tick | -1.88 mV, tick 15 | |
 
@@ -103,10 +105,10 @@ The noise_servo bench is the noise bench with the servo placed and every switch 
 | Servo code | Capacitance added a side | 50 kHz (nV/rtHz) | 1 Hz (nV/rtHz) |
 |---|---|---|---|
 | no servo (noise bench) | - | 37.45 | 38.27 |
-| 0 | 0.2 pF (fine unit) | 38.36 (+2.4 %) | 47.14 (+23 %) |
+| 0 | 0.2 pF (fine unit) | 38.35 (+2.4 %) | 47.13 (+23 %) |
 | 8 | 0.6 pF | 39.85 (+6.4 %) | 48.26 (+26 %) |
 | 16 | 1.0 pF | 41.38 (+10.5 %) | 49.43 (+29 %) |
-| 31 | 1.75 pF | 44.21 (+18.0 %) | 51.62 (+35 %) |
+| 31 | 1.75 pF | 44.20 (+18.0 %) | 51.62 (+35 %) |
 
 Of the rise at 1 Hz, about 26.5 nV/rtHz comes from the integrator's OTA (its mirror stacks and pair), which the code does not change, and the rest from the noise gain. These figures are 0.1 CPU-minutes a run.
 
@@ -114,10 +116,10 @@ Only the units in use add noise gain, because a floating unit loads the summing 
 
 ## Open problems
 
-**Noise of the slow update path.** ngspice's .noise cannot see the noise that the switched capacitors sample, and it is the largest noise of the servo. Each slow transfer puts sqrt(2 kT Cs) of charge noise on Ch, so vfine performs a random walk whose steps, referred to the input, are 70 nV (Cs of 12.7 fF with its parasitics, Ch of 3.64 pF, divided by 40). At 781 transfers a second this is 440 nV/rtHz at 1 Hz, falling as 1/f (44 nV/rtHz at 10 Hz), and 0.6 uVrms from 0.5 to 150 Hz (hand estimate). The sampled amplifier noise that folds down from its 6.8 kHz bandwidth adds 15 nV a step, less than kT/C. The density at a frequency f is (1/40) sqrt(8 pi kT fc / Ch) / (2 pi f) whatever Cs and the update rate, so it can only be lowered by a lower corner (as the square root), a larger Ch, a smaller fine unit (a finer coarse step) or gain ahead of the sampling capacitor (as the square root of that gain). Holding the fine state through a burst (no update after acquisition, a corner of zero) removes it altogether and leaves the droop below.
+**Noise of the slow update path.** ngspice's .noise cannot see the noise that the switched capacitors sample, and it is the largest noise of the servo. Each slow transfer puts sqrt(2 kT Cs) of charge noise on Ch, so vfine performs a random walk whose steps, referred to the input, are 70 nV (Cs of 12.8 fF with its parasitics, Ch of 3.64 pF, divided by 40). At 781 transfers a second this is 440 nV/rtHz at 1 Hz, falling as 1/f (44 nV/rtHz at 10 Hz), and 0.6 uVrms from 0.5 to 150 Hz (hand estimate). The sampled amplifier noise that folds down from its 6.8 kHz bandwidth adds 15 nV a step, less than kT/C. The density at a frequency f is (1/40) sqrt(8 pi kT fc / Ch) / (2 pi f) whatever Cs and the update rate, so it can only be lowered by a lower corner (as the square root), a larger Ch, a smaller fine unit (a finer coarse step) or gain ahead of the sampling capacitor (as the square root of that gain). Holding the fine state through a burst (no update after acquisition, a corner of zero) removes it altogether and leaves the droop below.
 
 **Leakage on the integrator's virtual ground.** With upd running, the integrator balances any leakage I into its virtual ground by a standing output difference of I / (Cs fs): 1 pA at 85 C gives 100 mV, twice the 50 mV allowed. With the fine state held and no update, the same 1 pA makes vfine droop by I / Ch, 0.27 V/s, which is 6.9 mV/s at the input. The switch junctions on that node must face vref (as those of the summing nodes do, R15) or cancel.
 
 **Power.** The servo draws 2.55 uA from vdd (0.5 uA each for the OTA's reference, tail and second stage, 0.75 uA for the comparators and their reference, 0.3 uA in the ladder), and the coarse units at full code take 2 x 1.55 pF x vdd squared x 50 kHz, 0.5 uW at 1.8 V: about 5 uW in all (estimate), against the 15.7 uW left under the active power row at tt.
 
-**Corners.** Only tt has been run. The window and the step are ratios of vdd and of capacitors, but the corner (0.43 Hz at tt) moves with the slow capacitor's parasitic share and the integrator's swing with the process.
+**Corners.** Only tt has been run. The window and the step are ratios of vdd and of capacitors, but the corner (0.44 Hz at tt) moves with the slow capacitor's parasitic share and the integrator's swing with the process.
