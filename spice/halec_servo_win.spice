@@ -32,13 +32,25 @@ xlp2 lout vfine ltail ltail sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 
 xln1 ld1 ld1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gm/ID 10: gain
 xln2 lout ld1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* second stages
+* A one-stage comparator's output reaches no further than its tail, which follows the
+* lower input: at fast, with vfine far below th_lo, lout stopped near 0.5 V and never
+* crossed the inverter's threshold (servo_window). Each comparator gets a common-source
+* stage that swings rail to rail.
+xhcs hout2 hout vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong against its 0.25 uA load at every corner
+xhld hout2 ib_servo vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.15 as=0.15 pd=2 ps=2 $ 0.25 uA
+xlcs lout2 lout vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong against its 0.25 uA load at every corner
+xlld lout2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.44 as=0.44 pd=3.88 ps=3.88 $ 0.25 uA
+
 * outputs held low in power-down, where the comparators lose their bias
+* The first stages are pulled low, which leaves the lower second stage off, and both
+* second-stage outputs are pulled high.
 xenb en_servo vss vss vdd vdd en_b sky130_fd_sc_hd__inv_1
 xhclr hout en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlclr lout en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhbuf1 hout vss vss vdd vdd hout_b sky130_fd_sc_hd__inv_1
-xhbuf2 hout_b vss vss vdd vdd above sky130_fd_sc_hd__inv_1
-xlbuf1 lout vss vss vdd vdd lout_b sky130_fd_sc_hd__inv_1
-xlbuf2 lout_b vss vss vdd vdd below sky130_fd_sc_hd__inv_1
+xhset hout2 en_servo vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlset lout2 en_servo vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhbuf hout2 vss vss vdd vdd above sky130_fd_sc_hd__inv_1
+xlbuf lout2 vss vss vdd vdd below sky130_fd_sc_hd__inv_1
 
 .ends halec_servo_win

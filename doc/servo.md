@@ -23,7 +23,7 @@ The coarse code takes the offset to within half a step (5 to 6 mV at the input),
 | spice/halec_servo.spice | the servo: the three blocks below |
 | spice/halec_servo_dac.spice | phase decode, coarse units and their switch stacks, fine unit and its switches |
 | spice/halec_servo_int.spice | sampling capacitors and switches, integrator capacitor and reset, two-stage OTA |
-| spice/halec_servo_win.spice | reference ladder (vref, vdd/2 +- vdd/6), two comparators |
+| spice/halec_servo_win.spice | reference ladder (vref, vdd/2 +- vdd/6), two comparators of two stages each |
 | sizing/size_servo.py | gm/ID sizes of the OTA and comparators |
 
 ## The arithmetic
@@ -69,12 +69,12 @@ A floating unit costs little. Its plate sits where its open switches' leakage pu
 A SystemVerilog block beside halec_seq (call it halec_servo_seq) drives the modes from clk_ref and the sequencer's own signals. It needs en, clk_ref, rst_sum, chop_en and ready from the sequencer, above and below from the servo, and an input cal from the microcontroller, and it drives code[4:0], sign, acq, upd, fine_rst, en_servo and a status output servo_ok.
 
 - The code and sign are held through power-down. Their registers must therefore not be cleared by en. Nothing in the macro tells a first wake-up from a later one after a supply ramp (en is low during the ramp and in every power-down), so the registers start at an unknown value, and a cal input from the microcontroller's reset, or a power-on reset cell, must start the first acquisition. A flag cleared by cal and set when an acquisition ends tells the logic which kind of wake-up it is.
-- At every wake-up, fine_rst follows rst_sum, acq is high from the release of rst_sum for a fixed count of ticks (8 ticks, 244 us, covers 6 time constants), and then acq falls and upd starts its windows. In servo_wakeup the output was settled 344 us after the enable edge, so the wake-up keeps ready at tick 15 as long as the electrode's offset moved by less than about 7 mV in power-down (the fine unit's window).
+- At every wake-up, fine_rst follows rst_sum, acq is high from the release of rst_sum for a fixed count of ticks (8 ticks, 244 us, covers 6 time constants), and then acq falls and upd starts its windows. In servo_wakeup the output was settled 341 us after the enable edge, so the wake-up keeps ready at tick 15 as long as the electrode's offset moved by less than about 7 mV in power-down (the fine unit's window).
 - At the first wake-up after cal, the code is found by a binary search on the signed code (sign and code together, -31 to +31) with the window flags as a three-way comparison. For each trial the integrator is reset for a tick and acquires for three more: above means that vfine has to supply a positive residue beyond the window, so the signed code goes up, below means that it goes down, and neither ends the search. Six trials of 4 ticks take about 0.75 ms, and ready is raised after the last one, so this wake-up is longer than 500 us.
 - After ready, the code never changes, because a coarse step moves the input by 10 to 12 mV. If above or below rises in normal operation, the logic raises a status flag (servo_ok low) and the microcontroller can power down and call cal.
 - en_servo follows bias_en, and upd and acq are low in power-down.
 
-The code registers leak in power-down. Six flip-flops and the flag at about 18 nA each at ff, 100 C by the kit's Liberty add about 130 nA to today's 184.6 nA, and the servo's own kit cells (26 cells) about 110 nA, inside the 500 nA row but no longer with a wide margin. Latches instead of flip-flops, and fewer kit cells in the integrator's clock decode, would bring that down.
+The code registers leak in power-down. Six flip-flops and the flag at about 18 nA each at ff, 100 C by the kit's Liberty add about 130 nA to today's 184.6 nA, and the servo's own kit cells (24 cells) about 100 nA, inside the 500 nA row but no longer with a wide margin. Latches instead of flip-flops, and fewer kit cells in the integrator's clock decode, would bring that down.
 
 ## Figures at tt
 
@@ -82,7 +82,7 @@ All figures are from the schematic at tt (1.8 V, 27 C), each from its own run of
 
 In servo_static the bench sets the code that the logic would find (27, the nearest to 300 mV at 1.8 V, which leaves -3.75 mV to the fine unit), keeps acq high from the start, releases fine_rst with rst_sum at 100 us, and drops acq at 480 us. The output is within 5 mV of its final value 140 us after the release, and vfine settles 170 mV below vref, the fine unit's share of the residue. The gain is taken between 80 us windows of whole chopper periods before the step and from 120 us after it.
 
-In servo_wakeup the whole macro (halec.spice, with its sequencer) wakes from power-down with 300 mV of offset and the code held by the bench. The servo reaches the macro's inner nets (sump, sumn, the phases, rst_sum, bias_en, ib_cmfb) by their hierarchical names, fine_rst is the sequencer's rst_sum, and acq falls at 390 us, near tick 12. The first chopper edge after the release takes the output to -107 mV, the fast loop brings it within 4 mV of its final level 344 us after the enable edge, and nothing moves when acq falls. The wakeup bench of signoff/halec.toml (10 mV, no servo) takes 234.5 us on the same schematics at tt (`--schematic`, 3.3 CPU-minutes), so the servo's acquisition costs about 110 us of the 500 us.
+In servo_wakeup the whole macro (halec.spice, with its sequencer) wakes from power-down with 300 mV of offset and the code held by the bench. The servo reaches the macro's inner nets (sump, sumn, the phases, rst_sum, bias_en, ib_cmfb) by their hierarchical names, fine_rst is the sequencer's rst_sum, and acq falls at 390 us, near tick 12. The first chopper edge after the release takes the output to -107 mV, the fast loop brings it within 4 mV of its final level 341 us after the enable edge, and nothing moves when acq falls. The wakeup bench of signoff/halec.toml (10 mV, no servo) takes 234.5 us on the same schematics at tt (`--schematic`, 3.3 CPU-minutes), so the servo's acquisition costs about 107 us of the 500 us.
 
 | Bench | Figure | Value | CPU |
 |---|---|---|---|
@@ -95,8 +95,8 @@ In servo_wakeup the whole macro (halec.spice, with its sequencer) wakes from pow
 | servo_corner | acquisition, gain a period and time constant | 0.411, 37.8 us | |
 | servo_window | comparator edges about vref (vdd/6 = 300 mV) | +293.8 and -299.5 mV (2.1 % worst) | 4.4 min |
 | servo_window | reach of vfine each way, in coarse steps | 582 mV, 1.29 steps (the ramp's end, not the limit) | |
-| servo_wakeup | enable edge to the output within 4 mV of its final level, 300 mV of offset, code 27 held | 344 us | 6.0 min |
-| servo_wakeup | output at the end of the run, and ready's clk_ref tick | -1.88 mV, tick 15 | |
+| servo_wakeup | enable edge to the output within 4 mV of its final level, 300 mV of offset, code 27 held | 341 us | 7.3 min |
+| servo_wakeup | output at the end of the run, and ready's clk_ref tick | -1.84 mV, tick 15 | |
 
 ## Noise
 
@@ -120,6 +120,6 @@ Only the units in use add noise gain, because a floating unit loads the summing 
 
 **Leakage on the integrator's virtual ground.** With upd running, the integrator balances any leakage I into its virtual ground by a standing output difference of I / (Cs fs): 1 pA at 85 C gives 100 mV, twice the 50 mV allowed. With the fine state held and no update, the same 1 pA makes vfine droop by I / Ch, 0.27 V/s, which is 6.9 mV/s at the input. The switch junctions on that node must face vref (as those of the summing nodes do, R15) or cancel.
 
-**Power.** The servo draws 2.55 uA from vdd (0.5 uA each for the OTA's reference, tail and second stage, 0.75 uA for the comparators and their reference, 0.3 uA in the ladder), and the coarse units at full code take 2 x 1.55 pF x vdd squared x 50 kHz, 0.5 uW at 1.8 V: about 5 uW in all (estimate), against the 15.7 uW left under the active power row at tt.
+**Power.** The servo draws 3.05 uA from vdd (0.5 uA each for the OTA's reference, tail and second stage, 1.25 uA for the comparators and their reference, 0.3 uA in the ladder), and the coarse units at full code take 2 x 1.55 pF x vdd squared x 50 kHz, 0.5 uW at 1.8 V: about 6 uW in all (estimate), against the 15.7 uW left under the active power row at tt.
 
 **Corners.** Only tt has been run. The window and the step are ratios of vdd and of capacitors, but the corner (0.44 Hz at tt) moves with the slow capacitor's parasitic share and the integrator's swing with the process.
