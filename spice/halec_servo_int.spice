@@ -19,8 +19,8 @@ xrstb fine_rst vss vss vdd vdd fine_rst_b sky130_fd_sc_hd__inv_1
 * sampling capacitors
 * Each one is charged between outp and outn and emptied into the integrator, which
 * moves vfine by Cs/Ch of the differential output a transfer.
-xcss sa_s sb_s sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9.2 fF, the kit's smallest: 2.5e-3 a transfer, corner 0.32 Hz at one update window every 64 clk_ref ticks
-xcsf sa_f sb_f sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8 $ 1.45 pF: 0.40 a transfer, acquisition time constant near 50 us
+xcss sa_s sb_s sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9.2 fF, the kit's smallest: 3.5e-3 a transfer with its parasitics, corner 0.44 Hz at tt with one update window every 64 clk_ref ticks
+xcsf sa_f sb_f sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8 $ 1.45 pF: 0.41 a transfer, acquisition time constant 38 us at tt
 
 * sampling and transfer switches, lvt transmission gates
 * Standard-threshold gates near vdd/2 all but stopped at slow, 1.62 V, -40 C (servo_window:

@@ -86,17 +86,32 @@ In servo_wakeup the whole macro (halec.spice, with its sequencer) wakes from pow
 
 | Bench | Figure | Value | CPU |
 |---|---|---|---|
-| servo_static | differential output settled, +300 mV of electrode offset, code 27, sign high | -2.97 mV | 7.8 min |
-| servo_static | differential output settled, -300 mV, code 27, sign low | +4.06 mV | |
-| servo_static | gain of a 1 mV step, +300 mV and -300 mV | 40.01 and 39.74 V/V (0.66 % worst) | |
+| servo_static | differential output settled, +300 mV of electrode offset, code 27, sign high | -2.97 mV | 6.8 min |
+| servo_static | differential output settled, -300 mV, code 27, sign low | +4.04 mV | |
+| servo_static | gain of a 1 mV step, +300 mV and -300 mV | 40.01 and 39.74 V/V (0.65 % worst) | |
 | servo_corner | gain of one slow transfer | 3.52e-3 (9.2 fF drawn, 12.8 fF with its parasitics, over 3.64 pF) | 3.9 min |
 | servo_corner | high-pass corner, one window every 64 ticks | 0.437 Hz | |
 | servo_corner | output at which the slow updates stand still (switch injection) | -0.44 mV | |
 | servo_corner | acquisition, gain a period and time constant | 0.411, 37.8 us | |
-| servo_window | comparator edges about vref (vdd/6 = 300 mV) | +293.8 and -299.5 mV (2.1 % worst) | 4.4 min |
+| servo_window | comparator edges about vref (vdd/6 = 300 mV) | +296.0 and -291.0 mV (3.0 % worst) | 4.3 min |
 | servo_window | reach of vfine each way, in coarse steps | 582 mV, 1.29 steps (the ramp's end, not the limit) | |
-| servo_wakeup | enable edge to the output within 4 mV of its final level, 300 mV of offset, code 27 held | 341 us | 7.3 min |
+| servo_wakeup | enable edge to the output within 4 mV of its final level, 300 mV of offset, code 27 held | 341 us | 6.9 min |
 | servo_wakeup | output at the end of the run, and ready's clk_ref tick | -1.84 mV, tick 15 | |
+
+## Slow and fast
+
+The two block benches were also run at the locked limits' slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 85 C, passives low) corners, with `signoff sim` on a copy of signoff/halec_servo.toml to which those corners were added. The copy is not committed, so that CI does not run the servo at three corners yet. servo_corner ran on the netlist of commit 0527d7a, whose comparators were one stage, which the figures below do not depend on, and servo_window on the netlist of this commit.
+
+| Figure | slow | tt | fast |
+|---|---|---|---|
+| high-pass corner | 0.468 Hz | 0.437 Hz | 0.399 Hz |
+| output at which the slow updates stand still | 1.99 mV | -0.44 mV | -12.4 mV |
+| acquisition gain a period, time constant | 0.404, 38.6 us | 0.411, 37.8 us | 0.418, 36.9 us |
+| comparator edges about vref, against vdd/6 | +265.0, -262.2 mV (270) | +296.0, -291.0 mV (300) | +325.2, -319.8 mV (330) |
+| reach of vfine, in coarse steps | 1.42 | 1.29 | 1.17 |
+| CPU of servo_corner and servo_window | 4.2 and 5.7 min | | 3.7 and 5.2 min |
+
+The -12.4 mV at fast is the leakage into the integrator's virtual ground at 85 C, about 0.12 pA (I = Vod Cs fs), balanced by the slow transfers. The corner at slow is 6 % under its row, because the slow capacitor's parasitic share grows there. The window between updates is a parameter of the logic: 96 ticks would give the corner a third of margin, at the cost of 1.5 times the leakage's standing output.
 
 ## Noise
 
@@ -112,6 +127,8 @@ The noise_servo bench is the noise bench with the servo placed and every switch 
 
 Of the rise at 1 Hz, about 26.5 nV/rtHz comes from the integrator's OTA (its mirror stacks and pair), which the code does not change, and the rest from the noise gain. These figures are 0.1 CPU-minutes a run.
 
+At the crossing X6 (ff, 1.62 V, 85 C, passives high), where the noise rows are closest to their limit, the same benches (on the copy of the configuration with that corner added) read 46.29 and 46.87 nV/rtHz without the servo and 55.08 and 65.03 nV/rtHz at full code, at 50 kHz and 1 Hz. The 1 Hz figure is over the 60 nV/rtHz of its row, and the integrator's OTA gives 36 nV/rtHz of it. Without that share the servo would leave about 56 nV/rtHz. The integrator's low-frequency noise must therefore go, and the way that costs least is to chop its OTA in step with the chopper phases: the sump unit takes vfine in phase 1 and the sumn unit in phase 2, so an OTA error that changes sign with the phase reaches the two summing nodes with the same sign and cancels in the difference. A finer coarse step, which lets the fine unit shrink, lowers it in proportion.
+
 Only the units in use add noise gain, because a floating unit loads the summing node through its bottom-plate parasitic alone. At full code the 1.55 pF of coarse units and the fine unit's 200 fF raise Ctot from about 9.2 to 11 pF, and the 50 kHz figure by 18 %. At 50 kHz the aim of 10 % more noise is met up to about code 15 (170 mV of offset at 1.8 V), and it cannot be met at 300 mV by any DAC on the summing nodes whose plates swing at most vdd, because that needs 1.48 pF a side. At 1 Hz it is missed at every code, by the integrator's own noise.
 
 ## Open problems
@@ -122,4 +139,4 @@ Only the units in use add noise gain, because a floating unit loads the summing 
 
 **Power.** The servo draws 3.05 uA from vdd (0.5 uA each for the OTA's reference, tail and second stage, 1.25 uA for the comparators and their reference, 0.3 uA in the ladder), and the coarse units at full code take 2 x 1.55 pF x vdd squared x 50 kHz, 0.5 uW at 1.8 V: about 6 uW in all (estimate), against the 15.7 uW left under the active power row at tt.
 
-**Corners.** Only tt has been run. The window and the step are ratios of vdd and of capacitors, but the corner (0.44 Hz at tt) moves with the slow capacitor's parasitic share and the integrator's swing with the process.
+**Corners.** servo_static, servo_wakeup and noise_servo have run at tt only, and the whole servo on its schematic only. The window and the step are ratios of vdd and of capacitors, and the block runs above hold at slow and fast, but the wake-up at slow, where today's takes 262.5 us, is still to be shown, and the noise at X6 misses its row at full code (above).
