@@ -182,4 +182,4 @@ The model (model/halec_model.sv) treats the chopped loop at baseband as a capaci
 
 **The lower comparator at fast.** The lower window comparator was one PMOS-input stage, whose output can rise no higher than its tail, and the tail follows the lower of its inputs. At fast (ff, 1.98 V, 85 C) vfine went down to 0.23 V, 0.43 V below th_lo, and the output stayed near 0.5 V, under the inverter's threshold, so below never rose. Both comparators now have a common-source second stage that swings rail to rail.
 
-**The integrator's noise at X6.** At X6 (ff, 1.62 V, 85 C, passives high) noise_servo read 65.0 nV/rtHz at 1 Hz with the full code on the schematic, over the 60 of the row, against 46.9 without the servo; the integrator's OTA gives 36 of it through the fine unit. Not fixed in this cut: chopping the integrator's OTA in step with the chopper phases would cancel its low-frequency noise in the difference of the summing nodes (doc/servo.md).
+**The integrator's noise at X6.** At X6 (ff, 1.62 V, 85 C, passives high) noise_servo read 65.0 nV/rtHz at 1 Hz with the full code on the schematic, over the 60 of the row, against 46.9 without the servo; the integrator's OTA gives about 34 of it through the fine unit. Not fixed in this cut: chopping the integrator's OTA in step with the chopper phases would cancel its low-frequency noise in the difference of the summing nodes (doc/servo.md).

@@ -40,7 +40,7 @@ A unit C whose plate swings by V cancels C·V/Cin of offset, with Cin = 8 pF. Th
 
 The window (vdd/6) is wider than half a step (vdd/8), so a coarse step taken at either edge lands vfine inside the window, vdd/12 past the middle, and no code limit-cycles. Because every figure is a fraction of vdd, the supply moves none of these relations. The charge that the servo must supply is 300 mV x 8 pF = 2.4 pC an edge a side, so with plates that swing at most vdd it needs at least 1.48 pF a side at 1.62 V. The coarse DAC holds 1.55 pF a side.
 
-The loop gain of the fine path is simple because 40 x Cf/Cin = 1. One transfer of a sampling capacitor Cs moves vfine by g = Cs/Ch of the differential output, and the offset that the fine unit removes by the same fraction of what is left. In acquisition the fast capacitor transfers once a chopper period with g near 0.4, a time constant of about 2.5 periods. In normal operation the slow capacitor transfers only in update windows of one clk_ref tick every 64 ticks, which hold 1.53 chopper periods on average, so there is one slow transfer every 64 chopper periods (781 a second) and the high-pass corner is g x 781 / 2 pi.
+The loop gain of the fine path is simple because 40 x Cf/Cin = 1. One transfer of a sampling capacitor Cs moves vfine by g = Cs/Ch of the differential output, and the offset that the fine unit removes by the same fraction of what is left. In acquisition the fast capacitor transfers once a chopper period with g near 0.4, a time constant of about 1.9 periods (38 us). In normal operation the slow capacitor transfers only in update windows of one clk_ref tick every 64 ticks, which hold 1.53 chopper periods on average, so there is one slow transfer every 64 chopper periods (781 a second) and the high-pass corner is g x 781 / 2 pi.
 
 ## Ports
 
@@ -125,11 +125,11 @@ The noise_servo bench is the noise bench with the servo placed and every switch 
 | 16 | 1.0 pF | 41.38 (+10.5 %) | 49.43 (+29 %) |
 | 31 | 1.75 pF | 44.20 (+18.0 %) | 51.62 (+35 %) |
 
-Of the rise at 1 Hz, about 26.5 nV/rtHz comes from the integrator's OTA (its mirror stacks and pair), which the code does not change, and the rest from the noise gain. These figures are 0.1 CPU-minutes a run.
-
-At the crossing X6 (ff, 1.62 V, 85 C, passives high), where the noise rows are closest to their limit, the same benches (on the copy of the configuration with that corner added) read 46.29 and 46.87 nV/rtHz without the servo and 55.08 and 65.03 nV/rtHz at full code, at 50 kHz and 1 Hz. The 1 Hz figure is over the 60 nV/rtHz of its row, and the integrator's OTA gives 36 nV/rtHz of it. Without that share the servo would leave about 56 nV/rtHz. The integrator's low-frequency noise must therefore go, and the way that costs least is to chop its OTA in step with the chopper phases: the sump unit takes vfine in phase 1 and the sumn unit in phase 2, so an OTA error that changes sign with the phase reaches the two summing nodes with the same sign and cancels in the difference. A finer coarse step, which lets the fine unit shrink, lowers it in proportion.
+Of the rise at 1 Hz, about 25 nV/rtHz comes from the integrator's OTA (its mirror stacks and pair), which the code does not change, and the rest from the noise gain. These figures are 0.1 CPU-minutes a run.
 
 Only the units in use add noise gain, because a floating unit loads the summing node through its bottom-plate parasitic alone. At full code the 1.55 pF of coarse units and the fine unit's 200 fF raise Ctot from about 9.2 to 11 pF, and the 50 kHz figure by 18 %. At 50 kHz the aim of 10 % more noise is met up to about code 15 (170 mV of offset at 1.8 V), and it cannot be met at 300 mV by any DAC on the summing nodes whose plates swing at most vdd, because that needs 1.48 pF a side. At 1 Hz it is missed at every code, by the integrator's own noise.
+
+At the crossing X6 (ff, 1.62 V, 85 C, passives high), where the noise rows are closest to their limit, the same benches (on the copy of the configuration with that corner added) read 46.29 and 46.87 nV/rtHz without the servo and 55.08 and 65.03 nV/rtHz at full code, at 50 kHz and 1 Hz. The 1 Hz figure is over the 60 nV/rtHz of its row, and the integrator's OTA gives about 34 nV/rtHz of it. Without that share the servo would leave about 56 nV/rtHz. The integrator's low-frequency noise must therefore go, and the way that costs least is to chop its OTA in step with the chopper phases: the sump unit takes vfine in phase 1 and the sumn unit in phase 2, so an OTA error that changes sign with the phase reaches the two summing nodes with the same sign and cancels in the difference. A finer coarse step, which lets the fine unit shrink, lowers it in proportion.
 
 ## Open problems
 
