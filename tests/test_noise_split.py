@@ -170,3 +170,22 @@ def test_resistor_flicker_above_total_fails():
         vectors["onoise_relectrode_n_1overf"] = 2e-7
     with pytest.raises(NoiseError, match="flicker"):
         noise_split.split(chop, target)
+
+
+def test_servo_dac_at_50khz_and_servo_integrator_at_1hz():
+    """A floating coarse unit's switch reads huge at 1 Hz in the static run, but its noise reaches the
+    summing node at baseband, where the demodulator moves it to 50 kHz; the integrator's is chopped by the
+    fine unit's phases and comes back to baseband."""
+    dac = "onoise.m.xservo.xdac.xsph4.msky130_fd_pr__pfet_01v8"
+    integrator = "onoise.m.xservo.xint.xmn2a.msky130_fd_pr__nfet_01v8"
+    chop, target = two_runs()
+    for vectors, value in ((chop, 1e-7), (target, 0.1)):
+        vectors[dac] = value
+        vectors[dac + ".1overf"] = value
+    for vectors, value in ((chop, 0.1), (target, 6e-7)):
+        vectors[integrator] = value
+        vectors[integrator + ".1overf"] = value
+    total, ahead, after, after_devices = noise_split.split(chop, target)
+    assert ahead == pytest.approx(math.sqrt(5e-8 ** 2 + 1e-8 ** 2))
+    assert set(after_devices) == {"xstage1.xmncasp", "xservo.xint.xmn2a"}
+    assert after_devices["xservo.xint.xmn2a"] == pytest.approx(6e-7 / 20)

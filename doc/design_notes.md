@@ -199,3 +199,25 @@ The model (model/halec_model.sv) treats the chopped loop at baseband as a capaci
 **Held registers unknown in Icarus.** The control's held code has no reset, so in Icarus it starts unknown and the first wake-up never decides to acquire. The servo model loads the held registers with 0 at time 0, which never passes the control's check, as a supply ramp can leave them. The bench's gain, tone and wake-up cases load a valid code of 0 instead (+servo_held=0), as after an earlier acquisition at an offset below the first step, so that they keep their figures.
 
 **A later wake-up with a moved offset takes seconds.** With the held code 27 units from a new offset, the control walks it one unit each time the fine integrator reaches its window, and the integrator needs about 47 slow transfers at a saturated output to get there (60 ms). In the ecg_servo record the walks of 300 mV took 27 steps and ended 2.1, 4.1 and 2.1 s after en. The 4.1 s walk ended at -300 mV, where the residue after 26 units (-7.5 mV) lies within 5 uV of the window's lower edge, so the fine integrator crawls to it. The record checker therefore judges a walking burst from its last coarse step on.
+
+## DC servo
+
+**Stale charge in the sampling capacitors.** In the first servo_corner run (tt, schematic) the first acquisition transfer moved vfine by 0.25 V, because the fast sampling capacitor had not sampled since power-up and dumped the charge that its floating plates held. Both sampling capacitors are now emptied to vref while fine_rst is high, which also covers the first slow transfer after a wake-up.
+
+**Flicker of the integrator's mirror.** With a single W = 1, L = 16 mirror device a side, noise_servo read 103.7 nV/rtHz at 1 Hz at tt with the full code, 65 nV/rtHz of it from each mirror device: the fine unit passes the integrator's noise at 1/40, and the fine unit's phases chop it back to baseband. The mirror is now four L = 16 devices in series a side and the pair twice as wide, and the figure is 51.6 nV/rtHz, of which the integrator still gives about 25.
+
+**Swing of a one-stage integrator.** The PMOS-input one-stage OTA took vfine only 424 mV above vref at tt (servo_window), its input's level plus a threshold, short of the 450 mV of one coarse step. A second stage (NMOS common source, Miller capacitor with nulling resistor) gives 571 mV each way at tt, 1.27 steps.
+
+**A floating unit in the static noise bench.** With a clear bit, a coarse unit's plate floats on its open switches, and .noise put 6.8 uV/rtHz at 1 Hz on the input from each switch, since a floating node turns their small noise currents into large voltages. That current reaches the summing node at baseband, where the chopped amplifier sees it as it sees the pseudo-resistors' noise, so noise_split now takes the servo's DAC at 50 kHz.
+
+**Leakage of per-bit gates.** The first DAC decoded every bit with kit gates, 41 cells, about 126 nA at ff, 100 C by the kit's Liberty, which the held code would add to the power-down current. Each switch is now a stack of a phase device and a code device, and the DAC holds 11 kit cells.
+
+**Comparators at start-up.** The window comparators toggled while the bias and the ladder started, before the integrator's reset ended, and the first servo_window measurement took a threshold from there. The measurement reads the comparators only after the reset.
+
+**The main bias through floating plates.** With code 0 or 8, noise_servo read 90.3 and 77.2 nV/rtHz at 1 Hz, the main bias's devices giving 42.6 nV/rtHz of it, and with code 31 (no plate floating) 51.6. Tying the plates of clear bits to vref through 1 GOhm took the bias's share away (47.1 at code 0). What reaches a summing node at baseband through a floating plate is moved to 50 kHz by the demodulator in the chopped circuit, so the bench now ties every coarse plate to vref through a noiseless 1 GOhm.
+
+**Standard-threshold switches at slow.** At slow (ss, 1.62 V, -40 C) the integrator's minimum standard-threshold transmission gates, which pass levels near vdd/2, nearly stopped conducting, as the input chopper's did in the first plan (R4): servo_window moved vfine by 0.16 of the output a chopper period instead of 0.4, and vfine never reached the upper comparator's edge. Every servo switch that passes a level near vdd/2 (sampling, transfer, the fine unit, the stacks to vref) is now an lvt gate. The integrator's reset stays standard-threshold with L = 0.5, because it joins vfine to the virtual ground, where an lvt gate's leakage would need a standing output difference to balance.
+
+**The lower comparator at fast.** The lower window comparator was one PMOS-input stage, whose output can rise no higher than its tail, and the tail follows the lower of its inputs. At fast (ff, 1.98 V, 85 C) vfine went down to 0.23 V, 0.43 V below th_lo, and the output stayed near 0.5 V, under the inverter's threshold, so below never rose. Both comparators now have a common-source second stage that swings rail to rail.
+
+**The integrator's noise at X6.** At X6 (ff, 1.62 V, 85 C, passives high) noise_servo read 65.0 nV/rtHz at 1 Hz with the full code on the schematic, over the 60 of the row, against 46.9 without the servo; the integrator's OTA gives about 34 of it through the fine unit. Not fixed in this cut: chopping the integrator's OTA in step with the chopper phases would cancel its low-frequency noise in the difference of the summing nodes (doc/servo.md).
