@@ -11,8 +11,8 @@ noise_servo: HALEC core blocks, bias and the DC servo at full code with the swit
 * and the chopper moves it to 50 kHz. A second bias block drives vcm_in alone,
 * which lets benches/noise_split.py take its devices at 50 kHz and those of the
 * first block, which feeds every other line, at 1 Hz.
-xbias vdd vss bias_en bias_en_b vcm_in_unused vcm_out ib_tail ib_pcas ib_sink ib_ncas ib_stage2 ib_cmfb halec_bias
-xbias_cm vdd vss bias_en bias_en_b_cm vcm_in vcm_out_cm ib_tail_cm ib_pcas_cm ib_sink_cm ib_ncas_cm
+xbias vdd vss bias_en bias_en_b vss vcm_in_unused vcm_out ib_tail ib_pcas ib_sink ib_ncas ib_stage2 ib_cmfb halec_bias
+xbias_cm vdd vss bias_en bias_en_b_cm vss vcm_in vcm_out_cm ib_tail_cm ib_pcas_cm ib_sink_cm ib_ncas_cm
 + ib_stage2_cm ib_cmfb_cm halec_bias
 * The second block's NMOS cascode gate needs the stage-1 reference diode as its
 * load: left open it rises to vdd and lifts vcm_in by 0.3 to 0.7 V, which puts

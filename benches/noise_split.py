@@ -3,7 +3,8 @@
 
 The chopper moves the noise of every device ahead of the demodulator (electrodes,
 input pair, tail, NMOS sinks, PMOS sources, what sits on the summing nodes, the bias block
-that the bench gives vcm_in alone, and the DC servo's charge DAC) to 50 kHz, so those devices are taken from the
+that the bench gives vcm_in alone, and the DC servo's charge DAC) to 50 kHz, and so does the
+servo integrator's own chopper for the mirror of its OTA. Those devices are taken from the
 bench's 50 kHz run. Every device after the demodulator, resistors included, keeps its baseband noise and
 is taken from the bench's own run at 1 Hz, in which the DC-path resistors no longer
 shunt the summing nodes. Every density is referred to the input by the bench's gain
@@ -18,7 +19,7 @@ from pathlib import Path
 CHOP = 50e3
 TARGET = 1.0
 
-# instance paths ahead of the demodulator
+# instance paths whose noise a chopper moves to 50 kHz
 CHOPPED = [
     r"xstage1\.xmin[pn]$",
     r"xstage1\.xmtail",
@@ -29,6 +30,7 @@ CHOPPED = [
     r"xcm_",
     r"relectrode_",
     r"xservo\.xdac\.",
+    r"xservo\.xint\.x(mn[12][a-d]|co)",
 ]
 REQUIRED = [r"xstage1\.xmin[pn]$", r"xstage1\.xmsink", r"xstage1\.xmsrc", r"xstage1\.xmncas"]
 

@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import (CHOP_PERIOD, MeasureError, chopping, edge_time, mean_over, read_wrdata, ready_tick,  # noqa: E402
-                     settling_time, supply, trailing_mean)
+from measure import (CHOP_PERIOD, MACRO_LOGIC, POWERDOWN_WINDOW, MeasureError, chopping, edge_time,  # noqa: E402
+                     mean_over, read_wrdata, ready_tick, settling_time, supply, trailing_mean)
 
 STEP_V = 1e-3
 SETTLED = (400e-6, 480e-6)
@@ -60,10 +60,14 @@ def pulses(time, level):
     return list(zip(rises, falls))
 
 
-def held_step(time, value, rise, fall, settle=10e-6):
-    """Change of a held value across a pulse: the value settle after the fall less the value just before the rise."""
-    before = float(np.interp(rise - 1e-6, time, value))
-    after = float(np.interp(fall + settle, time, value))
+def held_step(time, value, rise, fall, settle=10e-6, periods=2):
+    """Change of a held value across a pulse, each side a mean over whole chopper periods.
+
+    The chopped mirror of the integrator's OTA leaves a square wave of about a millivolt
+    on vfine at the chopper rate, ten times a slow transfer's step, so a single sample
+    would read the phase and not the step."""
+    before = mean_over(time, value, rise - 1e-6 - periods * CHOP_PERIOD, rise - 1e-6)
+    after = mean_over(time, value, fall + settle, fall + settle + periods * CHOP_PERIOD)
     return after - before
 
 
@@ -159,8 +163,23 @@ def servo_wakeup(folder):
             "ready_tick": ready_tick(time, wave["en"], wave["clk_ref"], wave["ready"], vdd)}
 
 
+def servo_powerdown(folder):
+    """Supply currents of the servo and of the macro, averaged over the record's last 100 us in power-down."""
+    wave = read_wrdata(folder / "servo_powerdown.txt", MACRO_LOGIC + ["imacro", "iservo"])
+    time, half = wave["time"], 0.5 * supply()
+    enable = edge_time(time, wave["en"], half)
+    disable = edge_time(time, wave["en"], half, rising=False, start=enable)
+    if time[-1] - disable < 2 * POWERDOWN_WINDOW:
+        raise MeasureError("the record ends too soon after en fell")
+    if np.any(wave["ready"][time > time[-1] - POWERDOWN_WINDOW] > half):
+        raise MeasureError("ready is still high in power-down")
+    servo = abs(mean_over(time, wave["iservo"], time[-1] - POWERDOWN_WINDOW, time[-1]))
+    macro = abs(mean_over(time, wave["imacro"], time[-1] - POWERDOWN_WINDOW, time[-1]))
+    return {"i_servo_na": servo * 1e9, "i_macro_na": macro * 1e9, "i_total_na": (servo + macro) * 1e9}
+
+
 BENCHES = {"servo_static": servo_static, "servo_corner": servo_corner, "servo_window": servo_window,
-           "servo_wakeup": servo_wakeup}
+           "servo_wakeup": servo_wakeup, "servo_powerdown": servo_powerdown}
 
 
 def main(argv):

@@ -39,7 +39,7 @@ routp outp_src outp 1k
 routn outn_src outn 1k
 
 * bias, clock generator and the CMFB's reference diode that sets ib_cmfb
-xbias vdd vss bias_en bias_en_b vcm_in vcm_out ib_tail ib_pcas ib_sink ib_ncas ib_stage2 ib_cmfb halec_bias
+xbias vdd vss bias_en bias_en_b rst_sum vcm_in vcm_out ib_tail ib_pcas ib_sink ib_ncas ib_stage2 ib_cmfb halec_bias
 xclkgen vdd vss clk_chop chop_en rst_sum phi1 phi1_b phi2 phi2_b dem1 dem1_b dem2 dem2_b halec_clkgen
 * This copy must follow xmrefd of halec_cmfb.
 xcmfb_ref ib_cmfb ib_cmfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -172,20 +172,24 @@ def test_resistor_flicker_above_total_fails():
         noise_split.split(chop, target)
 
 
-def test_servo_dac_at_50khz_and_servo_integrator_at_1hz():
+def test_servo_dac_and_chopped_mirror_at_50khz():
     """A floating coarse unit's switch reads huge at 1 Hz in the static run, but its noise reaches the
-    summing node at baseband, where the demodulator moves it to 50 kHz; the integrator's is chopped by the
-    fine unit's phases and comes back to baseband."""
+    summing node at baseband, where the demodulator moves it to 50 kHz. The mirror of the integrator's
+    OTA is chopped with the fine unit's phases, so its noise counts at 50 kHz too, while the OTA's pair
+    and second stage keep their baseband noise."""
     dac = "onoise.m.xservo.xdac.xsph4.msky130_fd_pr__pfet_01v8"
-    integrator = "onoise.m.xservo.xint.xmn2a.msky130_fd_pr__nfet_01v8"
+    mirror = "onoise.m.xservo.xint.xmn2a.msky130_fd_pr__nfet_01v8"
+    chopper = "onoise.m.xservo.xint.xcodan.msky130_fd_pr__nfet_01v8_lvt"
+    pair = "onoise.m.xservo.xint.xmp1.msky130_fd_pr__pfet_01v8_lvt"
+    second = "onoise.m.xservo.xint.xmcs.msky130_fd_pr__nfet_01v8"
     chop, target = two_runs()
-    for vectors, value in ((chop, 1e-7), (target, 0.1)):
-        vectors[dac] = value
-        vectors[dac + ".1overf"] = value
-    for vectors, value in ((chop, 0.1), (target, 6e-7)):
-        vectors[integrator] = value
-        vectors[integrator + ".1overf"] = value
+    for name, at_chop, at_target in ((dac, 1e-7, 0.1), (mirror, 2e-7, 0.1), (chopper, 1e-7, 0.1),
+                                     (pair, 0.1, 4e-7), (second, 0.1, 6e-7)):
+        for vectors, value in ((chop, at_chop), (target, at_target)):
+            vectors[name] = value
+            vectors[name + ".1overf"] = value
     total, ahead, after, after_devices = noise_split.split(chop, target)
-    assert ahead == pytest.approx(math.sqrt(5e-8 ** 2 + 1e-8 ** 2))
-    assert set(after_devices) == {"xstage1.xmncasp", "xservo.xint.xmn2a"}
-    assert after_devices["xservo.xint.xmn2a"] == pytest.approx(6e-7 / 20)
+    assert ahead == pytest.approx(math.sqrt(5e-8 ** 2 + 1e-8 ** 2 + 2e-8 ** 2 + 1e-8 ** 2))
+    assert set(after_devices) == {"xstage1.xmncasp", "xservo.xint.xmp1", "xservo.xint.xmcs"}
+    assert after_devices["xservo.xint.xmp1"] == pytest.approx(4e-7 / 20)
+    assert after_devices["xservo.xint.xmcs"] == pytest.approx(6e-7 / 20)

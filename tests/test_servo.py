@@ -83,7 +83,7 @@ def test_static_garbled(tmp_path):
         servo.servo_static(tmp_path)
 
 
-def corner_wave(path, transfer_gain, acq_gain, injection=0.0, vod=0.02):
+def corner_wave(path, transfer_gain, acq_gain, injection=0.0, vod=0.02, ripple=0.0):
     """vfine moves by transfer_gain * vod + injection at each phase-1 fall inside an update window, whose
     sign of vod reverses at 1.1 ms, and by acq_gain * vod each acquisition period."""
     time = np.arange(0, 2.25e-3 + 1e-9, 0.25e-6)
@@ -100,6 +100,7 @@ def corner_wave(path, transfer_gain, acq_gain, injection=0.0, vod=0.02):
     acq = np.where((time >= 2.1e-3) & (time < 2.2e-3), VDD, 0.0)
     for rise in np.arange(2.1e-3, 2.2e-3, CHOP_PERIOD):
         vfd += acq_gain * (-vod) * (time > rise + 15e-6)
+    vfd += ripple * np.where((time % CHOP_PERIOD) < CHOP_PERIOD / 2, 1.0, -1.0)
     write(path, time, drive, vfd, upd, acq, phase1(time))
 
 
@@ -111,6 +112,15 @@ def test_corner_known_answer(tmp_path):
     assert figures["null_offset_mv"] == pytest.approx(0.0, abs=1e-3)
     assert figures["acq_gain"] == pytest.approx(0.4, rel=1e-3)
     assert figures["acq_tau_us"] == pytest.approx(-20 / math.log(0.6), rel=1e-3)
+
+
+def test_corner_through_chopper_ripple(tmp_path):
+    """A 1 mV square wave at the chopper rate on vfine, twenty times a transfer's step, must not move the figures."""
+    corner_wave(tmp_path / "servo_corner.txt", 2.5e-3, 0.4, ripple=1e-3)
+    figures = servo.servo_corner(tmp_path)
+    assert figures["transfer_gain"] == pytest.approx(2.5e-3, rel=1e-2)
+    assert figures["null_offset_mv"] == pytest.approx(0.0, abs=0.1)
+    assert figures["acq_gain"] == pytest.approx(0.4, rel=1e-2)
 
 
 def test_corner_doubles_with_the_gain(tmp_path):
@@ -234,3 +244,53 @@ def test_wakeup_missing(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     with pytest.raises(MeasureError, match="missing"):
         servo.servo_wakeup(tmp_path)
+
+
+def powerdown_wave(path, servo, macro, disable=350e-6, ready_high=False):
+    """Both currents high while awake, then decaying to their power-down levels with chopper-rate ripple."""
+    time = np.linspace(0, 0.56e-3, 56001)
+    en = np.where((time > 20e-6) & (time < disable), VDD, 0.0)
+    clock = np.where((time % 30.5176e-6) < 15.2588e-6, VDD, 0.0)
+    ready = np.where((time > 478e-6) if ready_high else (time < 0), VDD, 0.0)
+    ripple = 20e-9 * np.where((time % CHOP_PERIOD) < CHOP_PERIOD / 2, 1.0, -1.0)
+    after = np.exp(-np.clip(time - disable, 0, None) / 5e-6)
+    imacro = -np.where(time < disable, 15e-6, macro + 15e-6 * after) + ripple
+    iservo = -np.where(time < disable, 3e-6, servo + 3e-6 * after) - ripple
+    write(path, time, en, clock, ready, imacro, iservo)
+
+
+def test_powerdown_known_answer(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    powerdown_wave(tmp_path / "servo_powerdown.txt", 40e-9, 180e-9)
+    figures = servo.servo_powerdown(tmp_path)
+    assert figures["i_servo_na"] == pytest.approx(40, rel=1e-3)
+    assert figures["i_macro_na"] == pytest.approx(180, rel=1e-3)
+    assert figures["i_total_na"] == pytest.approx(220, rel=1e-3)
+
+
+def test_powerdown_columns_in_order(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    powerdown_wave(tmp_path / "servo_powerdown.txt", 180e-9, 40e-9)
+    figures = servo.servo_powerdown(tmp_path)
+    assert figures["i_servo_na"] == pytest.approx(180, rel=1e-3)
+    assert figures["i_macro_na"] == pytest.approx(40, rel=1e-3)
+
+
+def test_powerdown_ready_left_high(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    powerdown_wave(tmp_path / "servo_powerdown.txt", 40e-9, 180e-9, ready_high=True)
+    with pytest.raises(MeasureError, match="ready is still high"):
+        servo.servo_powerdown(tmp_path)
+
+
+def test_powerdown_record_too_short(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    powerdown_wave(tmp_path / "servo_powerdown.txt", 40e-9, 180e-9, disable=0.4e-3)
+    with pytest.raises(MeasureError, match="too soon"):
+        servo.servo_powerdown(tmp_path)
+
+
+def test_powerdown_missing(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(MeasureError):
+        servo.servo_powerdown(tmp_path)
