@@ -220,4 +220,13 @@ The model (model/halec_model.sv) treats the chopped loop at baseband as a capaci
 
 **The lower comparator at fast.** The lower window comparator was one PMOS-input stage, whose output can rise no higher than its tail, and the tail follows the lower of its inputs. At fast (ff, 1.98 V, 85 C) vfine went down to 0.23 V, 0.43 V below th_lo, and the output stayed near 0.5 V, under the inverter's threshold, so below never rose. Both comparators now have a common-source second stage that swings rail to rail.
 
-**The integrator's noise at X6.** At X6 (ff, 1.62 V, 85 C, passives high) noise_servo read 65.0 nV/rtHz at 1 Hz with the full code on the schematic, over the 60 of the row, against 46.9 without the servo; the integrator's OTA gives about 34 of it through the fine unit. Not fixed in this cut: chopping the integrator's OTA in step with the chopper phases would cancel its low-frequency noise in the difference of the summing nodes (doc/servo.md).
+**The integrator's noise at X6.** At X6 (ff, 1.62 V, 85 C, passives high) noise_servo read 65.0 nV/rtHz at 1 Hz with the full code on the schematic, over the 60 of the row, against 46.9 without the servo; the integrator's OTA gives about 34 of it through the fine unit. The integrator's mirror is now chopped with the phases, which takes X6 to 57.6 (doc/servo.md).
+
+**A chopper on the virtual ground leaks.** With the integrator's OTA chopped at its input (both gates swapped between sum and vref with phi2), servo_corner at tt saw vfine drift by 21 mV/ms between update windows, about 76 pA into 3.64 pF. The chopper swaps the pair's gate capacitance (a few pF) between the virtual ground and vref at 50 kHz, a switched-capacitor resistor of a few megaohms, and the OTA's finite gain leaves a fraction of a millivolt across it that follows vfine. Only the mirror is chopped now, by swapping which stack is the diode, and the pair's gates stay on sum and vref.
+
+**Chopper ripple read as a step.** With the mirror chopped, vfine carries a square wave of about 1.5 mV at the chopper rate, and servo_corner read each slow step (about 50 uV) from single samples before and after the window, which took the phase for the step: the fast corner's gain read 0.92e-3 instead of 1.54e-3 from the same waveform. The measurement now takes means over two whole chopper periods each side, with a test whose ripple is twenty times the step.
+
+**The T-switch's injection over the corners.** After the transfer switches on the virtual ground became T-switches with their wells at vref, servo_corner read a standing output of -57 mV at tt, first taken for leakage. Holding the mirror chopper still changed it by 2 mV, and widening the inner NMOS moved it linearly (-32 mV at 1.0 um, -7 mV at 1.5 um), so it is the channel charge of the inner pair, whose PMOS no longer has body effect. At 1.65 um it reads -1.25 mV at tt but +47.1 mV at slow and -66.3 mV at fast, because the two device types do not track. Not fixed in this pass: dummies of each type, clocked in antiphase, must cancel it.
+
+**The bias gained a port.** halec_bias now takes rst_sum, and noise_servo, servo_corner and servo_window stopped with "too few parameters" until they passed it (vss in the noise bench, as benches/noise.sp does).
+

@@ -8,7 +8,7 @@ The servo removes the electrode's differential half-cell offset, up to 300 mV ei
 The coarse code takes the offset to within half a step (5 to 6 mV at the input), and the fine loop takes the rest to zero and follows slow drift. Two comparators tell the logic when vfine nears either end of its range. The servo is placed beside halec_core and reaches it at sump, sumn, outp and outn, so no file of the core changes.
 
 ```
- outp, outn --> Cs (slow 9.2 fF / fast 1.45 pF) --> integrator (Ch 3.64 pF) --> vfine --+--> window comparators --> above, below
+ outp, outn --> Cs (slow 9.2 fF / fast 2.9 pF) --> integrator (Ch 7.3 pF) --> vfine --+--> window comparators --> above, below
                  phase 1: sample, phase 2: transfer                                   |
                                                                                        v
  code[4:0], sign --> switch stacks --> coarse units (31 x 50 fF a side) ----+   fine unit (200 fF a side)
@@ -22,7 +22,7 @@ The coarse code takes the offset to within half a step (5 to 6 mV at the input),
 |---|---|
 | spice/halec_servo.spice | the servo: the three blocks below |
 | spice/halec_servo_dac.spice | phase decode, coarse units and their switch stacks, fine unit and its switches |
-| spice/halec_servo_int.spice | sampling capacitors and switches, integrator capacitor and reset, two-stage OTA |
+| spice/halec_servo_int.spice | sampling capacitors and switches, integrator capacitor and reset, two-stage OTA with a chopped mirror |
 | spice/halec_servo_win.spice | reference ladder (vref, vdd/2 +- vdd/6), two comparators of two stages each |
 | sizing/size_servo.py | gm/ID sizes of the OTA and comparators |
 
@@ -40,7 +40,17 @@ A unit C whose plate swings by V cancels C·V/Cin of offset, with Cin = 8 pF. Th
 
 The window (vdd/6) is wider than half a step (vdd/8), so a coarse step taken at either edge lands vfine inside the window, vdd/12 past the middle, and no code limit-cycles. Because every figure is a fraction of vdd, the supply moves none of these relations. The charge that the servo must supply is 300 mV x 8 pF = 2.4 pC an edge a side, so with plates that swing at most vdd it needs at least 1.48 pF a side at 1.62 V. The coarse DAC holds 1.55 pF a side.
 
-The loop gain of the fine path is simple because 40 x Cf/Cin = 1. One transfer of a sampling capacitor Cs moves vfine by g = Cs/Ch of the differential output, and the offset that the fine unit removes by the same fraction of what is left. In acquisition the fast capacitor transfers once a chopper period with g near 0.4, a time constant of about 1.9 periods (38 us). In normal operation the slow capacitor transfers only in update windows of one clk_ref tick every 64 ticks, which hold 1.53 chopper periods on average, so there is one slow transfer every 64 chopper periods (781 a second) and the high-pass corner is g x 781 / 2 pi.
+The loop gain of the fine path is simple because 40 x Cf/Cin = 1. One transfer of a sampling capacitor Cs moves vfine by g = Cs/Ch of the differential output, and the offset that the fine unit removes by the same fraction of what is left. In acquisition the fast capacitor transfers once a chopper period with g near 0.38, a time constant of about 2.1 periods (42 us). In normal operation the slow capacitor transfers only in update windows of one clk_ref tick every 64 ticks, which hold 1.53 chopper periods on average, so there is one slow transfer every 64 chopper periods (781 a second) and the high-pass corner is g x 781 / 2 pi. The slow capacitor is the kit's smallest MIM (9.2 fF, about 12 fF with its switches), so Ch is what sets g. With Ch = 7.3 pF, g is 1.6e-3 and the corner about 0.2 Hz, which leaves the 0.5 Hz row a margin of more than two at every corner with the control's 64-tick window.
+
+## The integrator
+
+The integrator is a two-stage OTA (PMOS pair, NMOS mirror, NMOS common-source second stage with Miller compensation) around Ch. Two details keep its own errors away from the summing nodes.
+
+The mirror is chopped. Its two stacks take turns as the diode, and a latch of two kit NOR gates turns them at the start of each phase (set by phi1, reset by phi2, which also covers the reset mode). The mirror's offset and flicker therefore reach vfine as a square wave in step with the phases, about 1.5 mV peak to peak at vfine at tt. The sump fine unit takes vfine in phase 1 alone and the sumn unit in phase 2 alone, so the square wave reaches both summing nodes with the same sign and cancels in their difference, as a common-mode charge. The chopper turns at the start of a phase and never at its end, because the end of phase 2 is where the transfer switches open and the fine units sample vfine.
+
+The pair is not chopped. A chopper ahead of the pair would swap the pair's gate capacitance (a few pF) between the virtual ground and vref at 50 kHz. That is a switched-capacitor resistor of a few megaohms on the virtual ground, and with the OTA's finite gain every millivolt of vfine away from its null drives a current through it, so the integrator leaks (see doc/design_notes.md). The pair keeps its flicker, which is small because its gates are 640 um2 each.
+
+Every device on the virtual ground (sum) has its wells at vref, and the transfer switches and the reset are T-switches whose middle node is tied to vref while they are open. The junctions and the channels on sum then see only the OTA's error, not the substrate, vdd or an output level, and the leakage at 85 C no longer needs a standing output to balance it. The inner NMOS of the slow transfer switch is 1.65 um wide, so that its channel charge cancels that of its PMOS partner (0.42/0.35) when the switch opens. Ch is four of the kit's largest MIM units (7.3 pF). The fast capacitor is 2.9 pF, so that the acquisition keeps g near 0.4.
 
 ## Ports
 
@@ -76,67 +86,70 @@ A SystemVerilog block beside halec_seq (call it halec_servo_seq) drives the mode
 
 The code registers leak in power-down. Six flip-flops and the flag at about 18 nA each at ff, 100 C by the kit's Liberty add about 130 nA to today's 184.6 nA, and the servo's own kit cells (24 cells) about 100 nA, inside the 500 nA row but no longer with a wide margin. Latches instead of flip-flops, and fewer kit cells in the integrator's clock decode, would bring that down.
 
-## Figures at tt
+## Figures
 
-All figures are from the schematic at tt (1.8 V, 27 C), each from its own run of `signoff sim signoff/halec_servo.toml BENCH --corner tt` on the netlists of this commit, with the core, bias and clock generator as their schematics. CPU is the run's user time on one thread.
+All figures below are from the schematic, each from its own run of `signoff sim` on the netlists of the commit that adds them, with the core, bias and clock generator as their schematics (run servoana). tt is the configuration's own corner. The other corners come from a copy of signoff/halec_servo.toml kept outside the repository, to which the locked limits' slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 85 C, passives low) and the crossings X5 (ff, 1.98 V, 85 C, high) and X6 (ff, 1.62 V, 85 C, high) were added. CPU is the run's user time on one thread.
 
-In servo_static the bench sets the code that the logic would find (27, the nearest to 300 mV at 1.8 V, which leaves -3.75 mV to the fine unit), keeps acq high from the start, releases fine_rst with rst_sum at 100 us, and drops acq at 480 us. The output is within 5 mV of its final value 140 us after the release, and vfine settles 170 mV below vref, the fine unit's share of the residue. The gain is taken between 80 us windows of whole chopper periods before the step and from 120 us after it.
+| Bench | Figure | slow | tt | fast | Limit |
+|---|---|---|---|---|---|
+| servo_corner | gain of one slow transfer | 1.83e-3 | 1.64e-3 | 1.47e-3 | |
+| servo_corner | high-pass corner, one window every 64 ticks | 0.228 Hz | 0.204 Hz | 0.183 Hz | at most 0.5 Hz |
+| servo_corner | output at which the slow updates stand still | +47.1 mV | -1.25 mV | -66.3 mV | 50 mV (as servo_settled_output) |
+| servo_corner | acquisition gain a period, time constant | 0.403, 38.8 us | 0.380, 41.8 us | 0.378, 42.2 us | |
+| servo_corner | CPU | 4.3 min | 4.1 min | 4.0 min | |
+| servo_static | settled output, +300 mV and -300 mV, code 27 | - | -3.98 and +3.36 mV | - | 50 mV |
+| servo_static | gain of a 1 mV step, worst of the two | - | 0.89 % (40.14 and 39.65 V/V) | - | 2 % |
+| servo_static | CPU | - | 6.7 min | - | |
+| servo_window | comparator edges about vref, against vdd/6 | +257.3, -253.2 mV (270), 6.2 % | - | WINDOW_FAST | 10 % |
+| servo_window | reach of vfine, in coarse steps | 1.42 | - | REACH_FAST | at least 1 |
+| servo_window | CPU | 5.7 min | - | CPU_WINDOW_FAST | |
+| servo_wakeup | enable edge to the output within 4 mV of its final level, 300 mV, code 27 held | - | 358.5 us | - | 500 us |
+| servo_wakeup | output at the end of the run, ready's tick | - | +2.47 mV, tick 15 | - | 50 mV, tick 15 |
+| servo_wakeup | CPU | - | 5.9 min | - | |
+| servo_powerdown | servo's supply current in power-down, code 27 held, 85 C | - | - | 7434 nA | |
+| servo_powerdown | macro and servo together | - | - | 7617 nA (macro 183 nA) | 500 nA |
+| servo_powerdown | CPU | - | - | 2.9 min | |
 
-In servo_wakeup the whole macro (halec.spice, with its sequencer) wakes from power-down with 300 mV of offset and the code held by the bench. The servo reaches the macro's inner nets (sump, sumn, the phases, rst_sum, bias_en, ib_cmfb) by their hierarchical names, fine_rst is the sequencer's rst_sum, and acq falls at 390 us, near tick 12. The first chopper edge after the release takes the output to -107 mV, the fast loop brings it within 4 mV of its final level 341 us after the enable edge, and nothing moves when acq falls. The wakeup bench of signoff/halec.toml (10 mV, no servo) takes 234.5 us on the same schematics at tt (`--schematic`, 3.3 CPU-minutes), so the servo's acquisition costs about 107 us of the 500 us.
+The standing output at slow and fast is the charge that the slow transfer switch leaves on the virtual ground when it opens, divided by the slow capacitor. The inner NMOS was widened until its channel charge cancelled the PMOS's at tt (-57, -32 and -7 mV with 0.42, 1.0 and 1.5 um), but the two channel charges do not track over the corners, so fast is 16 mV past the 50 mV of the settled-output row. With the leakage gone, injection is what is left, and it must be cancelled by device type (a half-size dummy of each type on the virtual ground, clocked in antiphase) before the servo is signed off. The servo_static runs hold no update window, so they do not see it.
 
-| Bench | Figure | Value | CPU |
-|---|---|---|---|
-| servo_static | differential output settled, +300 mV of electrode offset, code 27, sign high | -2.97 mV | 6.8 min |
-| servo_static | differential output settled, -300 mV, code 27, sign low | +4.04 mV | |
-| servo_static | gain of a 1 mV step, +300 mV and -300 mV | 40.01 and 39.74 V/V (0.65 % worst) | |
-| servo_corner | gain of one slow transfer | 3.52e-3 (9.2 fF drawn, 12.8 fF with its parasitics, over 3.64 pF) | 3.9 min |
-| servo_corner | high-pass corner, one window every 64 ticks | 0.437 Hz | |
-| servo_corner | output at which the slow updates stand still (switch injection) | -0.44 mV | |
-| servo_corner | acquisition, gain a period and time constant | 0.411, 37.8 us | |
-| servo_window | comparator edges about vref (vdd/6 = 300 mV) | +296.0 and -291.0 mV (3.0 % worst) | 4.3 min |
-| servo_window | reach of vfine each way, in coarse steps | 582 mV, 1.29 steps (the ramp's end, not the limit) | |
-| servo_wakeup | enable edge to the output within 4 mV of its final level, 300 mV of offset, code 27 held | 341 us | 6.9 min |
-| servo_wakeup | output at the end of the run, and ready's clk_ref tick | -1.84 mV, tick 15 | |
-
-## Slow and fast
-
-The two block benches were also run at the locked limits' slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 85 C, passives low) corners, with `signoff sim` on a copy of signoff/halec_servo.toml to which those corners were added. The copy is not committed, so that CI does not run the servo at three corners yet. servo_corner ran on the netlist of commit 0527d7a, whose comparators were one stage, which the figures below do not depend on, and servo_window on the netlist of this commit.
-
-| Figure | slow | tt | fast |
-|---|---|---|---|
-| high-pass corner | 0.468 Hz | 0.437 Hz | 0.399 Hz |
-| output at which the slow updates stand still | 1.99 mV | -0.44 mV | -12.4 mV |
-| acquisition gain a period, time constant | 0.404, 38.6 us | 0.411, 37.8 us | 0.418, 36.9 us |
-| comparator edges about vref, against vdd/6 | +265.0, -262.2 mV (270) | +296.0, -291.0 mV (300) | +325.2, -319.8 mV (330) |
-| reach of vfine, in coarse steps | 1.42 | 1.29 | 1.17 |
-| CPU of servo_corner and servo_window | 4.2 and 5.7 min | | 3.7 and 5.2 min |
-
-The -12.4 mV at fast is the leakage into the integrator's virtual ground at 85 C, about 0.12 pA (I = Vod Cs fs), balanced by the slow transfers. The corner at slow is 6 % under its row, because the slow capacitor's parasitic share grows there. The window between updates is a parameter of the logic: 96 ticks would give the corner a third of margin, at the cost of 1.5 times the leakage's standing output.
+The runs marked "-" did not fit in the time of this pass (servo_static and servo_wakeup at slow and fast, servo_window at tt).
 
 ## Noise
 
-The noise_servo bench is the noise bench with the servo placed and every switch held in phase 1 (estimate from .noise, as every noise figure of the macro). Its 50 kHz figure shows the noise gain of the capacitance that the servo adds to the summing nodes, and its 1 Hz figure adds the integrator's own noise, which the fine unit's phases chop and the demodulator brings back to baseband, at 1/40. The noise_split script takes the coarse DAC's devices at 50 kHz, because a floating unit's switch puts baseband current on the summing node, which the demodulator moves to 50 kHz like the pseudo-resistors' noise. For the same reason the bench ties every coarse plate to vref through 1 GOhm without noise, which keeps a floating plate from carrying baseband noise to the summing node in the static run. On the schematic at tt, against the noise bench without the servo (the same split, which leaves out the resistors as in R28):
+The noise_servo bench is the noise bench with the servo placed and every switch held in phase 1 (estimate from .noise, as every noise figure of the macro). noise_split takes the coarse DAC's devices and the integrator's mirror and mirror chopper at 50 kHz, and the integrator's pair and second stage at 1 Hz. The bench holds the integrator in its reset, a follower of vref, where the OTA's noise reaches vfine with a gain of one. While the integrator holds, that gain is 1 + Cgate/Ch, with Cgate the share of the pair's gate capacitance that loads the virtual ground, so the pair's share below reads low by up to about 20 % (estimate, with Cgate near 1.4 pF against 7.3 pF).
 
-| Servo code | Capacitance added a side | 50 kHz (nV/rtHz) | 1 Hz (nV/rtHz) |
-|---|---|---|---|
-| no servo (noise bench) | - | 37.45 | 38.27 |
-| 0 | 0.2 pF (fine unit) | 38.35 (+2.4 %) | 47.13 (+23 %) |
-| 8 | 0.6 pF | 39.85 (+6.4 %) | 48.26 (+26 %) |
-| 16 | 1.0 pF | 41.38 (+10.5 %) | 49.43 (+29 %) |
-| 31 | 1.75 pF | 44.20 (+18.0 %) | 51.62 (+35 %) |
+| Servo code | Capacitance added a side | tt, 50 kHz | tt, 1 Hz | X5, 1 Hz | X6, 1 Hz |
+|---|---|---|---|---|---|
+| no servo (noise bench) | - | 37.44 | 39.16 | 45.94 | 47.72 |
+| 0 | 0.2 pF (fine unit) | 38.35 | 42.55 (+8.7 %) | | |
+| 8 | 0.6 pF | 39.85 | 43.77 (+11.8 %) | | |
+| 16 | 1.0 pF | 41.37 | 45.04 (+15.0 %) | | |
+| 31 | 1.75 pF | 44.20 | 47.43 (+21.1 %) | 55.43 (+20.7 %) | 57.64 (+20.8 %) |
 
-Of the rise at 1 Hz, about 25 nV/rtHz comes from the integrator's OTA (its mirror stacks and pair), which the code does not change, and the rest from the noise gain. These figures are 0.1 CPU-minutes a run.
+All figures are in nV/rtHz, each run 0.1 CPU-minutes. Against the first cut, the 1 Hz figure at full code falls from 52.3 to 47.4 at tt (the first cut's netlist on the repaired bias) and from 65.0 to 57.6 at X6, and X5 reads 55.4, so the row's 60 now holds at full code at both crossings. At X6 the pair gives 11.5 nV/rtHz of it and the NMOS cascodes of stage 1 23 nV/rtHz. The rest of the rise is the noise gain of the capacitance that the servo adds to the summing nodes, which the code sets and the integrator cannot change. The 10 % aim is therefore met at 1 Hz only for codes up to about 4 (45 mV of offset at 1.8 V), and at 50 kHz up to about code 15.
 
-Only the units in use add noise gain, because a floating unit loads the summing node through its bottom-plate parasitic alone. At full code the 1.55 pF of coarse units and the fine unit's 200 fF raise Ctot from about 9.2 to 11 pF, and the 50 kHz figure by 18 %. At 50 kHz the aim of 10 % more noise is met up to about code 15 (170 mV of offset at 1.8 V), and it cannot be met at 300 mV by any DAC on the summing nodes whose plates swing at most vdd, because that needs 1.48 pF a side. At 1 Hz it is missed at every code, by the integrator's own noise.
+With codes 0, 8 and 16 the X6 runs read 414 to 1585 nV/rtHz at 1 Hz, nearly all of it from the main bias and the integrator's bias devices. The bench tied the plates of clear bits to the servo's own vref through 1 GOhm, and at 85 C the open switches' leakage through those ties is suspected of moving the ladder and the OTA's operating point. Ending the ties on a source of the bench's own at vdd/2 should remove it, which is still to be run.
 
-At the crossing X6 (ff, 1.62 V, 85 C, passives high), where the noise rows are closest to their limit, the same benches (on the copy of the configuration with that corner added) read 46.29 and 46.87 nV/rtHz without the servo and 55.08 and 65.03 nV/rtHz at full code, at 50 kHz and 1 Hz. The 1 Hz figure is over the 60 nV/rtHz of its row, and the integrator's OTA gives about 34 nV/rtHz of it. Without that share the servo would leave about 56 nV/rtHz. The integrator's low-frequency noise must therefore go, and the way that costs least is to chop its OTA in step with the chopper phases: the sump unit takes vfine in phase 1 and the sumn unit in phase 2, so an OTA error that changes sign with the phase reaches the two summing nodes with the same sign and cancels in the difference. A finer coarse step, which lets the fine unit shrink, lowers it in proportion.
+## Noise of the slow update path
+
+.noise cannot see the noise that the switched capacitors sample. Each slow transfer puts a charge of variance 2 kT Cs on Ch, so vfine performs a random walk, which the loop itself bounds below its corner fc. The input-referred density above the corner is
+
+    vn(f) = (1/40) sqrt(8 pi kT fc / Ch) / (2 pi f)
+
+whatever Cs and the update rate, because fc = (Cs/Ch) x 781 / 2 pi. Integrated from 0.5 to 150 Hz with the loop's shaping 1/(f^2 + fc^2), the variance is
+
+    vrms^2 = (1/1600) x 2 kT / (pi Ch) x (atan(150/fc) - atan(0.5/fc))
+
+At tt, with Ch = 7.27 pF (four 30 um units at 2 fF/um2) and the measured fc = 0.204 Hz, 2 kT / (pi Ch) = 3.63e-10 V2, the bracket is 1.569 - 1.183 = 0.387, and vrms = 0.30 uV. The step of one transfer is sqrt(2 kT Cs)/Ch/40 = 34 nV at the input with the effective Cs = g Ch = 11.9 fF, and vn is 215 nV/rtHz at 1 Hz and 21 nV/rtHz at 10 Hz. At slow (233 K, Ch high by 11.5 %, fc = 0.228 Hz) the same arithmetic gives 0.26 uVrms, and at fast (358 K, Ch low by 11 %, fc = 0.183 Hz) 0.33 uVrms. The sampled noise of the OTA adds about 5 % to the variance (its 6.8 kHz bandwidth folded into each transfer, about 15 nV a step against kT/C), and the OTA's unchopped error in phase 2, which the transfers take as an output offset, adds about 10 nVrms below the corner. Every corner is within the 1 uVrms limit. The first cut, with Ch = 3.64 pF and fc = 0.44 Hz, gave 0.6 uVrms.
 
 ## Open problems
 
-**Noise of the slow update path.** ngspice's .noise cannot see the noise that the switched capacitors sample, and it is the largest noise of the servo. Each slow transfer puts sqrt(2 kT Cs) of charge noise on Ch, so vfine performs a random walk whose steps, referred to the input, are 70 nV (Cs of 12.8 fF with its parasitics, Ch of 3.64 pF, divided by 40). At 781 transfers a second this is 440 nV/rtHz at 1 Hz, falling as 1/f (44 nV/rtHz at 10 Hz), and 0.6 uVrms from 0.5 to 150 Hz (hand estimate). The sampled amplifier noise that folds down from its 6.8 kHz bandwidth adds 15 nV a step, less than kT/C. The density at a frequency f is (1/40) sqrt(8 pi kT fc / Ch) / (2 pi f) whatever Cs and the update rate, so it can only be lowered by a lower corner (as the square root), a larger Ch, a smaller fine unit (a finer coarse step) or gain ahead of the sampling capacitor (as the square root of that gain). Holding the fine state through a burst (no update after acquisition, a corner of zero) removes it altogether and leaves the droop below.
+**Injection of the slow transfer switch.** The standing output in normal operation is +47.1 mV at slow and -66.3 mV at fast (servo_corner, above), against 50 mV. It must be cancelled by device type, with dummies on the virtual ground.
 
-**Leakage on the integrator's virtual ground.** With upd running, the integrator balances any leakage I into its virtual ground by a standing output difference of I / (Cs fs): 1 pA at 85 C gives 100 mV, twice the 50 mV allowed. With the fine state held and no update, the same 1 pA makes vfine droop by I / Ch, 0.27 V/s, which is 6.9 mV/s at the input. The switch junctions on that node must face vref (as those of the summing nodes do, R15) or cancel.
+**Leakage on the integrator's virtual ground.** Every junction and channel on sum now faces vref. The first cut's -12.4 mV at fast came from about 0.12 pA. What is left at 85 C is no longer visible under the injection above, and must be shown once that is cancelled, with gmin at 1e-15 or less.
 
-**Power.** The servo draws 3.05 uA from vdd (0.5 uA each for the OTA's reference, tail and second stage, 1.25 uA for the comparators and their reference, 0.3 uA in the ladder), and the coarse units at full code take 2 x 1.55 pF x vdd squared x 50 kHz, 0.5 uW at 1.8 V: about 6 uW in all (estimate), against the 15.7 uW left under the active power row at tt.
+**Power-down current.** servo_powerdown (whole macro and the servo on a supply source of its own, 210 us after en falls from a settled active period, fast, 85 C) reads 7.43 uA for the servo alone, fifteen times the macro's 500 nA row. It is not from this pass: the first cut's integrator in the same bench reads 7.28 uA (a scratch run of the same deck). The servo draws the same 7.4 uA at the start of the record, before en ever rises, so it is a static path with the bias off, not a state left by activity, and its cause is still to be found. The kit cells' junction leakage (27 cells, about 100 nA at ff, hot by their Liberty) comes on top, because their SPICE has none.
 
-**Corners.** servo_static, servo_wakeup and noise_servo have run at tt only, and the whole servo on its schematic only. The window and the step are ratios of vdd and of capacitors, and the block runs above hold at slow and fast, but the wake-up at slow, where today's takes 262.5 us, is still to be shown, and the noise at X6 misses its row at full code (above).
+**Power.** The servo draws about 3 uA from vdd when active (estimate of the first cut, 0.5 uA each for the OTA's reference, tail and second stage, 1.25 uA for the comparators and their reference, 0.3 uA in the ladder), and the coarse units at full code take 2 x 1.55 pF x vdd squared x 50 kHz, 0.5 uW at 1.8 V.
+
+**Corners.** servo_static and servo_wakeup have still to run at slow and fast, and the whole servo on its schematic only.
