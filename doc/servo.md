@@ -79,12 +79,12 @@ A floating unit costs little. Its plate sits where its open switches' leakage pu
 A SystemVerilog block beside halec_seq (call it halec_servo_seq) drives the modes from clk_ref and the sequencer's own signals. It needs en, clk_ref, rst_sum, chop_en and ready from the sequencer, above and below from the servo, and an input cal from the microcontroller, and it drives code[4:0], sign, acq, upd, fine_rst, en_servo and a status output servo_ok.
 
 - The code and sign are held through power-down. Their registers must therefore not be cleared by en. Nothing in the macro tells a first wake-up from a later one after a supply ramp (en is low during the ramp and in every power-down), so the registers start at an unknown value, and a cal input from the microcontroller's reset, or a power-on reset cell, must start the first acquisition. A flag cleared by cal and set when an acquisition ends tells the logic which kind of wake-up it is.
-- At every wake-up, fine_rst follows rst_sum, acq is high from the release of rst_sum for a fixed count of ticks (8 ticks, 244 us, covers 6 time constants), and then acq falls and upd starts its windows. In servo_wakeup the output was settled 341 us after the enable edge, so the wake-up keeps ready at tick 15 as long as the electrode's offset moved by less than about 7 mV in power-down (the fine unit's window).
+- At every wake-up, fine_rst follows rst_sum, acq is high from the release of rst_sum for a fixed count of ticks (8 ticks, 244 us, covers 6 time constants), and then acq falls and upd starts its windows. In servo_wakeup the output was settled 358.5 us after the enable edge, so the wake-up keeps ready at tick 15 as long as the electrode's offset moved by less than about 7 mV in power-down (the fine unit's window).
 - At the first wake-up after cal, the code is found by a binary search on the signed code (sign and code together, -31 to +31) with the window flags as a three-way comparison. For each trial the integrator is reset for a tick and acquires for three more: above means that vfine has to supply a positive residue beyond the window, so the signed code goes up, below means that it goes down, and neither ends the search. Six trials of 4 ticks take about 0.75 ms, and ready is raised after the last one, so this wake-up is longer than 500 us.
 - After ready, the code never changes, because a coarse step moves the input by 10 to 12 mV. If above or below rises in normal operation, the logic raises a status flag (servo_ok low) and the microcontroller can power down and call cal.
 - en_servo follows bias_en, and upd and acq are low in power-down.
 
-The code registers leak in power-down. Six flip-flops and the flag at about 18 nA each at ff, 100 C by the kit's Liberty add about 130 nA to today's 184.6 nA, and the servo's own kit cells (24 cells) about 100 nA, inside the 500 nA row but no longer with a wide margin. Latches instead of flip-flops, and fewer kit cells in the integrator's clock decode, would bring that down.
+The code registers leak in power-down. Six flip-flops and the flag at about 18 nA each at ff, 100 C by the kit's Liberty add about 130 nA to today's 184.6 nA, and the servo's own kit cells (27 cells) about 100 nA, inside the 500 nA row but no longer with a wide margin. Latches instead of flip-flops, and fewer kit cells in the integrator's clock decode, would bring that down.
 
 ## Figures
 
@@ -100,9 +100,9 @@ All figures below are from the schematic, each from its own run of `signoff sim`
 | servo_static | settled output, +300 mV and -300 mV, code 27 | - | -3.98 and +3.36 mV | - | 50 mV |
 | servo_static | gain of a 1 mV step, worst of the two | - | 0.89 % (40.14 and 39.65 V/V) | - | 2 % |
 | servo_static | CPU | - | 6.7 min | - | |
-| servo_window | comparator edges about vref, against vdd/6 | +257.3, -253.2 mV (270), 6.2 % | - | WINDOW_FAST | 10 % |
-| servo_window | reach of vfine, in coarse steps | 1.42 | - | REACH_FAST | at least 1 |
-| servo_window | CPU | 5.7 min | - | CPU_WINDOW_FAST | |
+| servo_window | comparator edges about vref, against vdd/6 | +257.3, -253.2 mV (270), 6.2 % | - | +317.1, -310.8 mV (330), 5.8 % | 10 % |
+| servo_window | reach of vfine, in coarse steps | 1.42 | - | 1.23 | at least 1 |
+| servo_window | CPU | 5.7 min | - | 4.8 min | |
 | servo_wakeup | enable edge to the output within 4 mV of its final level, 300 mV, code 27 held | - | 358.5 us | - | 500 us |
 | servo_wakeup | output at the end of the run, ready's tick | - | +2.47 mV, tick 15 | - | 50 mV, tick 15 |
 | servo_wakeup | CPU | - | 5.9 min | - | |
