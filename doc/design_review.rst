@@ -177,3 +177,38 @@ The design that first gave SIGNOFF PASS on every configuration, with the core dr
      - minor, a figure that is not true
      - The estimated loads are gone. The static benches take the drawn cells' extraction alone.
      - stability, noise, model
+
+Review of the whole macro
+-------------------------
+
+The macro that gave SIGNOFF PASS with every block drawn was reviewed once more, on the extracted blocks, at the corners, the crossings and the skewed process corners at the low supply. The cases below were found there, and the figures in the first column are what was seen. The last column names the runs that cover each fix: the CI run named in the README, or doc/crossings.md (`make crossings`, outside CI).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - The summing nodes were released away from vcm_in. In power-down the Cin plates float, and when chop_en closed both input phases the 8 pF kicked the summing nodes, and vcm_in through the closed reset switches, by +0.49 V at slow. The replica's 0.25 uA needed tens of us to pull vcm_in back and rst_sum fell one tick later: +303 mV at ready at slow with the electrodes at vdd - 0.5 V, -252 mV at X6 with them at 0.5 V.
+     - eats the common-mode range that the headroom row claims
+     - halec_bias holds vcm_in with a gated follower of 1 uA while rst_sum is high (nothing in power-down), referred to the replica's own node, which joins vcm_in once rst_sum falls. rst_sum falls at tick 6 instead of 4, so the kick at tick 3 has two ticks to settle. ready stays at tick 15.
+     - own row wake_summing_nodes (benches/wake_cm.sp, the electrodes at 0.5 V and at vdd - 0.5 V) at tt, slow and fast on every block's extraction, and in doc/crossings.md at X1 to X14 (8.63 mV at X10 the worst, at most 20); the wakeup rows stay met
+   * - R27
+     - Headroom under 50 mV at skewed corners on the extraction with the 0.2 V step: the tail 31 mV at sf, 1.62 V, 85 C, low; the replica's sink 44 mV at sf, -40 C, high; the CMFB pair 45 mV at fs, 85 C, high. The replica ran at 0.08 uA a square against the pair's 0.14.
+     - margin below the own row at legal corners
+     - The replica is 7.1/4 um, the pair's density, its sink has a 40/4 um mirror of its own, the lift string has 46 stripes, and the CMFB's loads and mirror are 1/1.5 um.
+     - headroom_margin in signoff/halec_blocks.toml at tt, slow, fast and the eight skewed corners (schematic, since signoff reads operating points only there), doc/crossings.md at X1 to X14 (54.1 mV at X10 the thinnest), and a hand run of the headroom deck with every block's extraction substituted (50.78 mV at sf, 85 C, low the thinnest; the README says why it is not a CI row)
+   * - R28
+     - noise_1hz left out every resistor: noise_split kept only vectors named onoise.*, and ngspice names a resistor's onoise_r.*, so the electrodes and every poly resistor were dropped (41.5 read 42.3 at tt).
+     - a figure that is not true
+     - noise_split reads every contribution: transistors, the kit's poly resistors summed per instance, and top-level resistors, each with its thermal and flicker parts, a missing thermal part failing; the electrodes count in the 50 kHz group.
+     - noise_1hz at tt, slow, fast, X5 and X6; tests/test_noise_split.py (a resistor vector in each group, a flicker part read, a missing thermal part and a flicker above the total failing)
+   * - R29
+     - The macro's views fell short of an integrator's: no SYMMETRY and no antenna data in the LEF, signal pins off the metal2 and metal3 track pitch (MPL-0002, DRT-0419), no pin shapes in the GDS, a power grid that dropped 178 via4 cuts inside the macro, and the digital row's guard ring tied to vss through one via stack.
+     - friction and risk at integration
+     - Outline on the site grid and the metal3 pitch, every signal pin on a metal3 track, pin shapes (purpose 16) and labels for every port, SYMMETRY X Y, antenna gate and diffusion areas per pin from the flat extraction, supply pins only on the metal4 sides of the rings with metal5 blocked elsewhere, and the guard ring tied by 100 via stacks under a metal4 overlay.
+     - signoff's lef check and the macro's DRC and LVS in signoff/halec_core.toml; `make integration` (outside CI): 8 of 8 pins on track, no MPL-0002 or DRT-0419, 0 route violations, 76 via4 on the macro's supply pins and none elsewhere inside it
