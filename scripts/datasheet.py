@@ -28,7 +28,7 @@ BENCH_NETLIST = {
     "sumbal": "extracted pseudo-resistors", "switches": "extracted switches", "startup": "extracted bias",
     "clkgen": "extracted clock generator", "seq_cells": "extracted sequencer", "en_pulse": EXTRACTED,
     "en_filter": "extracted en filter", "model": "model", "logic": "sequencer RTL in Icarus",
-    "flow": "sequencer layout from the OpenROAD flow",
+    "flow": "sequencer layout from the OpenROAD flow", "wake_cm": EXTRACTED,
 }
 ROW_BENCH = {
     "gain_100hz": "closed_loop", "bandwidth": "closed_loop", "noise_50khz": "noise", "noise_1hz": "noise",
@@ -40,7 +40,7 @@ ROW_BENCH = {
     "feedback_switch_ron": "switches", "clock_nonoverlap": "clkgen", "clock_modes": "clkgen",
     "sequence_order": "seq_cells", "en_partial_clears": "en_pulse", "en_filter_runts": "en_filter",
     "logic_bench": "logic", "logic_reset": "logic", "flow_violations": "flow", "flow_setup_slack": "flow",
-    "flow_hold_slack": "flow",
+    "flow_hold_slack": "flow", "wake_summing_nodes": "wake_cm",
 }
 
 # electrical characteristics: row, parameter, conditions, decimals
@@ -58,6 +58,7 @@ CHARACTERISTICS = [
     ("pm_differential", "Phase margin, differential loop", "switches static", 1),
     ("pm_common_mode", "Phase margin, common-mode loop", "switches static", 1),
     ("bias_startup", "Bias start-up", "after en rises or vdd ramps", 1),
+    ("wake_summing_nodes", "Summing nodes against vcm_in at ready", "worse of the electrodes at 0.5 V and vdd - 0.5 V, magnitude", 2),
 ]
 MODEL_CHARACTERISTICS = [
     ("model_own_gain", "Closed-loop gain", "model, 10 mV reversed", 3),

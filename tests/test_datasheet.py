@@ -141,3 +141,9 @@ def test_offset_summary_garbled_or_missing(tmp_path):
         datasheet.offset_summary(tmp_path / "offsets.md")
     with pytest.raises(DatasheetError, match="missing"):
         datasheet.offset_summary(tmp_path / "absent.md")
+
+
+def test_summing_node_row(tmp_path):
+    # smallest, typical and largest of tt 0.6, slow 7.7 and fast 3.5 mV
+    assert "| 0.60 | 0.60 | 7.70 | mV | extracted blocks, CI run of test |" in \
+        row_of(build(tmp_path), "Summing nodes against vcm_in at ready")

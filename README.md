@@ -22,35 +22,36 @@ The electrode voltage is chopped at 50 kHz ahead of the input capacitors, demodu
 
 Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). The power-down current and the summing-node balance are taken at 85 C at every corner.
 
-All figures below come from `make check` in a run of `.ci/run` on a fresh clone of commit 7d5765c with an empty home folder (`signoff run` on signoff/halec.toml, signoff/halec_blocks.toml, signoff/halec_core.toml and signoff/halec_crossings.toml). Every bench of signoff/halec.toml simulates the extraction of every block that it uses (Magic, capacitance only): the seven cells of the core, the bias, the en filter, the clock generator and the sequencer, which the stock flow routed. The blocks are joined by the schematics of halec_core and halec, so the wiring between them is not in these runs (see Layout and doc/wiring.md). The headroom row reads each transistor's operating point, which signoff reaches only in a schematic, so it runs in signoff/halec_blocks.toml on the schematic alone. The model column holds the real-number model's own figure for the same row at tt, slow and fast, with parameters from block runs of the transistors at that corner (model bench of the same run). Limits are the specification's, except the rows marked as the project's own.
+All figures below come from `make check` in a run of `.ci/run` on a fresh clone of commit 22eb0e7 with an empty home folder (`signoff run` on signoff/halec.toml, signoff/halec_blocks.toml, signoff/halec_core.toml, signoff/halec_crossings.toml and signoff/halec_servo.toml). Every bench of signoff/halec.toml simulates the extraction of every block that it uses (Magic, capacitance only): the seven cells of the core, the bias, the en filter, the clock generator and the sequencer, which the stock flow routed. The blocks are joined by the schematics of halec_core and halec, so the wiring between them is not in these runs (see Layout and doc/wiring.md). The headroom row reads each transistor's operating point by its instance path, which signoff's runs on the extraction do not keep (see Open items), so it runs in signoff/halec_blocks.toml on the schematic, at tt, slow, fast and eight skewed corners. The model column holds the real-number model's own figure for the same row at tt, slow and fast, with parameters from block runs of the transistors at that corner (model bench of the same run). Limits are the specification's, except the rows marked as the project's own.
 
 | Row | Figure | tt | slow | fast | Model (tt, slow, fast) | Limit | Unit |
 |---|---|---|---|---|---|---|---|
 | gain_100hz | closed_loop.gain_100hz | 39.89 | 39.77 | 39.92 | 40.05, 40.05, 40.06 | 39.2 to 40.8 | V/V |
-| bandwidth | closed_loop.bw_hz | 6820 | 5807 | 8221 | 6910, 5820, 8331 | at least 2000 | Hz |
+| bandwidth | closed_loop.bw_hz | 6820 | 5811 | 8219 | 6911, 5819, 8331 | at least 2000 | Hz |
 | noise_50khz | noise.vn_50khz (estimate, switches static) | 38.7 | 35.6 | 41.5 | - | at most 60 | nV/rtHz |
-| offset | mismatch.vos_uv, 10 samples | 0.03 to 7.93 | - | - | - | at most 100 | uV |
-| wakeup | wakeup.t_wake_us | 243.5 | 262.5 | 225.0 | 244.1, 263.6, 226.6 | at most 500 | us |
-| power_active | power.p_active_uw | 34.3 | - | - | - | at most 50 | uW |
-| powerdown_current | powerdown.i_pd_na, at 85 C | 47.5 | 33.0 | 184.6 | - | at most 500 | nA |
-| cmrr_50hz (stretch) | mismatch.cmrr_50hz_db, 10 samples | 113.7 to 137.1 | - | - | - | at least 80 | dB |
+| offset | mismatch.vos_uv, 10 samples | 0.20 to 8.41 | - | - | - | at most 100 | uV |
+| wakeup | wakeup.t_wake_us | 303.5 | 322.0 | 285.0 | 302.1, 321.1, 284.6 | at most 500 | us |
+| power_active | power.p_active_uw | 34.8 | - | - | - | at most 50 | uW |
+| powerdown_current | powerdown.i_pd_na, at 85 C | 47.5 | 33.0 | 184.8 | - | at most 500 | nA |
+| cmrr_50hz (stretch) | mismatch.cmrr_50hz_db, 10 samples | 114.6 to 133.1 | - | - | - | at least 80 | dB |
 | function_typical | function.gain_vv (settled level fitted after the reversal) | 39.90 | - | - | - | 39.2 to 40.8 | V/V |
 | wake_output | wakeup.vout_final_mv | 399.0 | 397.9 | 399.2 | - | 392 to 408 | mV |
 | pm_differential | stability.pm_dm_deg | 90.5 | 90.6 | 91.6 | - | at least 60 | deg |
-| pm_common_mode | stability.pm_cm_deg | 90.3 | 90.2 | 90.6 | - | at least 60 | deg |
-| bias_startup | startup.t_start_us | 13.8 | 16.2 | 12.2 | - | at most 50 | us |
-| model_gain | model.gain_error_pct, model against a chopped transient of the transistors | 0.40 | 0.63 | 0.34 | - | at most 1 | % |
+| pm_common_mode | stability.pm_cm_deg | 90.4 | 90.3 | 90.8 | - | at least 60 | deg |
+| bias_startup | startup.t_start_us | 14.8 | 17.6 | 13.1 | - | at most 50 | us |
+| model_gain | model.gain_error_pct, model against a chopped transient of the transistors | 0.40 | 0.62 | 0.34 | - | at most 1 | % |
 | logic_bench | logic.bench_failures, sequencer bench around the model | 0 | - | - | - | 0 | |
 | logic_reset | logic.reset_unknowns, Icarus | 0 | - | - | - | 0 | |
 | flow_violations | flow.route_violations, the sequencer's netlist through the stock OpenROAD flow | 0 | - | - | - | 0 | |
 | flow_setup_slack | flow.setup_slack_ns, slow and fast Liberty, 5 % derate | 12206.0 | - | - | - | at least 0 | ns |
-| flow_hold_slack | flow.hold_slack_ns, slow and fast Liberty, 5 % derate | 0.081 | - | - | - | at least 0 | ns |
+| flow_hold_slack | flow.hold_slack_ns, slow and fast Liberty, 5 % derate | 0.080 | - | - | - | at least 0 | ns |
 | model_own_gain, model_bandwidth, model_wakeup (own) | model.gain_vv, model.bw_hz, model.t_wake_us | | | | in the model column | as gain_100hz, bandwidth, wakeup | |
-| noise_1hz (own) | noise.vn_1hz (estimate) | 41.5 | 37.2 | 46.7 | - | at most 60 | nV/rtHz |
-| summing_node_balance (own) | sumbal.balance_mv, at 85 C | 1e-6 | 4e-6 | 1e-7 | - | at most 50 | mV |
-| headroom_margin (own, schematic) | headroom.margin_mv | 104.9 | 78.2 | 94.4 | - | at least 50 | mV |
-| wakeup_fast_cold (own) | wakeup.t_wake_us, fast at -40 C | - | - | 221.0 | - | at most 500 | us |
+| noise_1hz (own) | noise.vn_1hz (estimate, resistors counted) | 42.4 | 37.9 | 47.6 | - | at most 60 | nV/rtHz |
+| summing_node_balance (own) | sumbal.balance_mv, at 85 C | 9e-7 | 4e-6 | 1e-7 | - | at most 50 | mV |
+| headroom_margin (own, schematic) | headroom.margin_mv; at the eight skewed corners (sf and fs, 1.62 V, 85 and -40 C, passives low and high) 54.1 to 104.8, least at sf, -40 C, high | 105.0 | 78.2 | 94.5 | - | at least 50 | mV |
+| wakeup_fast_cold (own) | wakeup.t_wake_us, fast at -40 C | - | - | 281.0 | - | at most 500 | us |
 | ready_tick_wakeup, _function, _power (own) | ready's clk_ref tick | 15 | 15 | 15 | - | exactly 15 | |
+| wake_summing_nodes (own) | wake_cm.sum_worst_mv, mean of sump and sumn less vcm_in at ready, electrodes at 0.5 V and vdd - 0.5 V | 0.62 | 7.70 | 3.50 | - | at most 20 | mV |
 | en_partial_clears (own) | en_pulse.partial_clears | 0 | 0 | 0 | - | 0 | |
 | en_filter_runts (own) | en_filter.runts | 0 | 0 | 0 | - | 0 | |
 | input_switch_ron (own) | switches.ron_in_kohm | 0.63 | 2.07 | 0.44 | - | at most 3 | kOhm |
@@ -64,17 +65,38 @@ signoff/halec_crossings.toml holds the noise rows at the hot, fast corners with 
 | Row | tt | X5 (ff, 1.98 V, 85 C, high) | X6 (ff, 1.62 V, 85 C, high) | Limit | Unit |
 |---|---|---|---|---|---|
 | noise_50khz (own) | 38.7 | 46.3 | 47.7 | at most 60 | nV/rtHz |
-| noise_1hz (own) | 41.5 | 47.8 | 49.4 | at most 60 | nV/rtHz |
+| noise_1hz (own) | 42.4 | 48.7 | 50.2 | at most 60 | nV/rtHz |
 
-The drawn blocks' own rows in signoff/halec_core.toml (same run, extracted cells): capacitor array 20,972 um2 (at most 23,000), assembled core 119,202 um2 (at most 121,000), Cin/Cfb of the extracted array 0.12 to 0.15 % above 40 (at most 0.5 %), second stage 40,206 um2 (at most 45,000), bias 20,169 um2, en filter 1,311 um2, clock generator 3,188 um2 (each within its bound), CMFB averaging string 1.99 to 2.33 MOhm (1.5 to 3), second-stage power-down clamps 1.0 (at least 0.99). DRC has no error in KLayout or Magic on any of the 13 cells (the macro and the routed sequencer among them), LVS matches on all 13, and the macro's LEF passes signoff's lef check. The verdict of the run is SIGNOFF PASS for each of halec, halec_blocks, halec_core and halec_crossings.
+The drawn blocks' own rows in signoff/halec_core.toml (same run, extracted cells): capacitor array 20,972 um2 (at most 23,000), assembled core 119,202 um2 (at most 121,000), Cin/Cfb of the extracted array 0.12 to 0.15 % above 40 (at most 0.5 %), second stage 40,206 um2 (at most 45,000), bias 20,169 um2, en filter 1,311 um2, clock generator 3,188 um2 (each within its bound), CMFB averaging string 1.99 to 2.33 MOhm (1.5 to 3), second-stage power-down clamps 1.0 (at least 0.99). DRC has no error in KLayout or Magic on any of the 13 cells (the macro and the routed sequencer among them), LVS matches on all 13, and the macro's LEF passes signoff's lef check. The verdict of the run is SIGNOFF PASS for each of halec, halec_blocks, halec_core and halec_crossings, and SIGNOFF OPEN for halec_servo, whose power-down row is missed and on the pending list.
 
-Five faults are planted, each a patch applied to a copy, and every one is caught in the run: the start-up kick's clamp on the wrong enable, drawn and in the schematic alike (bias_startup, 169 to 199 us), one Cin unit left off each summing node in the layout and the schematic alike, which passes LVS and moves the model's own gain to 39.06 to 39.07 V/V (model_own_gain), ready decoded from chop_en's tick ahead of the reset release (logic_bench, 51 failed checks), and in the layout a via missing under a row of Cin units and the feedback chopper drawn with its phases swapped (both by LVS, in signoff/halec_core.toml).
+Five faults of the macro are planted, each a patch applied to a copy, and every one is caught in the run: the start-up kick's clamp on the wrong enable, drawn and in the schematic alike (bias_startup, 172.8 to 198.9 us), one Cin unit left off each summing node in the layout and the schematic alike, which passes LVS and moves the model's own gain to 39.06 to 39.08 V/V (model_own_gain), ready decoded from chop_en's tick ahead of the reset release (logic_bench, 48 failed checks), and in the layout a via missing under a row of Cin units and the feedback chopper drawn with its phases swapped (both by LVS, in signoff/halec_core.toml). The servo's control has its own planted fault, en clearing the held code, which tests/test_logic.py applies and its bench catches, with four other control faults.
 
 The noise figures are estimates from .noise with the switches held static in phase 1, because ngspice has no periodic noise analysis. noise_1hz takes the devices ahead of the demodulator from a run at 50 kHz and the others from the bench's own run at 1 Hz, in which the DC-path resistors are raised a hundredfold and the pseudo-resistors are cut off, so that neither shunts the summing nodes. vcm_in reaches the core only at the summing nodes, ahead of the demodulator, so the noise bench gives it a bias block of its own whose devices count at 50 kHz, and a second block feeds every other line and counts at 1 Hz. Both blocks' mirrors count at 50 kHz, which makes noise_50khz a little pessimistic. The 50 Hz CMRR is taken from a settled 0.2 V common-mode step, which stands for 50 Hz because 50 Hz lies between the pseudo-resistor corner and the bandwidth.
 
 The power-down current is taken after a settled active period, 210 us after en falls, with the kit cells of the sequencer and the clock generator simulated from their extracted layout, junctions included.
 
 The model agrees with the transistors within 0.34 to 0.63 %, the model reading high. It holds no loss of the chopped input, such as the switches' settling and the chopper's dead time, and both are largest at slow. The flow rows come from the stock flow placing and routing the very netlist that the SPICE benches simulate (see Layout).
+
+## DC servo (first cut, not yet in the macro)
+
+A DC servo for electrode offsets of up to +/-300 mV is designed beside the core and judged on the schematic at tt in signoff/halec_servo.toml. It is not yet placed in the macro, drawn or wired to its control, so the macro's rows above are those of the amplifier without it. doc/servo.md gives the circuit, doc/servo_logic.md the control and doc/servo_model.md the model.
+
+The servo cancels the offset with charge at the chopper edges. A coarse binary DAC of 50 fF units on each summing node (31 units and a sign, 10.1 to 12.4 mV of offset a step from 1.62 to 1.98 V, 314 mV at full code at 1.62 V) swings its plates between vss and vdd in step with the chopper phases, and leaves the units it does not use floating. One 200 fF unit a side, driven by a switched-capacitor integrator of the outputs, removes what the coarse code leaves and sets the high-pass corner. Two comparators flag the integrator near either end of its range. The control (rtl/halec_servo_ctl.sv) holds the coarse code through power-down in registers that en does not clear, with a complement copy that a supply ramp leaves inconsistent, so the first wake-up after a ramp runs a search.
+
+| Row (signoff/halec_servo.toml, own) | Figure | tt (schematic) | Limit | Unit |
+|---|---|---|---|---|
+| servo_settled_output | servo_static.vod_worst_mv, +300 and -300 mV, code set by the bench | 3.98 | at most 50 | mV |
+| servo_step_gain | servo_static.gain_error_pct, a 1 mV step | 0.89 | at most 2 | % |
+| servo_corner | servo_corner.corner_hz | 0.204 | at most 0.5 | Hz |
+| servo_fine_reach | servo_window.fine_reach_steps | 1.29 | at least 1 | steps |
+| servo_window | servo_window.window_error_pct | 5.9 | at most 10 | % |
+| servo_noise_50khz, servo_noise_1hz | noise_servo, full code | 44.2, 47.4 | at most 60 | nV/rtHz |
+| servo_wakeup, servo_wakeup_output, servo_ready_tick | servo_wakeup, 300 mV, code held, fine state reacquired | 358.5, 2.5, 15 | at most 500, within 50, exactly 15 | us, mV, tick |
+| servo_powerdown_current | servo_powerdown.i_total_na, the macro and the servo at 85 C | 4826 (missed, signoff/pending) | at most 500 | nA |
+
+The power-down row is missed and listed in signoff/pending: the servo's analog part draws 4.8 uA at tt and 7.4 uA at fast, 85 C with the bias off, a static path that is not yet found. Outside CI, on a copy of the configuration with the slow and fast corners added (schematic), the corner is 0.228 and 0.183 Hz at slow and fast, but the slow transfer switch's charge injection leaves +47.1 and -66.3 mV of standing output there, against 50 mV. With the servo at full code the 1 Hz noise reads 47.43, 55.43 and 57.64 nV/rtHz at tt, X5 and X6, against 39.16, 45.94 and 47.72 without it (noise_servo and noise, schematic). The added capacitance raises the noise gain, so the 10 % aim holds only up to about code 4 (+8.7 % at code 0, +11.8 % at code 8). The model carries the servo with the figures of the first pass (corner 0.431 Hz, 0.513 uVrms of in-band activity from 0.5 to 150 Hz against 1 uVrms, `make model` at tt), and `make records` plays ecg_servo, whose offset steps between 0 and +/-300 mV from one burst to the next, through it.
+
+The first wake-up after a supply ramp, with the control of this commit in the model, searches the code and ends its acquisition on clk_ref tick 54 (1.65 ms after en, model at tt); later wake-ups with the held code are settled by ready at tick 15 (servo_wakeup on the schematic: 358.5 us with 300 mV). A later wake-up whose offset has moved beyond the fine part's reach while powered down walks the code one step every 64 ticks after ready (see Open items).
 
 ## Ports
 
@@ -178,33 +200,34 @@ While designing, one bench at one corner is `signoff sim signoff/halec.toml BENC
 
 ## CPU time
 
-Each ngspice run is one thread at reltol = 1e-4. Every bench integrates with gear, except closed_loop and mismatch, which hold only the clock generator's logic, check that it chops through their whole window, and take half the time with trapezoidal integration. In the run of commit 7d5765c on 8 cores, `make check` took 17.5 minutes and 76.6 CPU-minutes (4514.8 s user, 83.4 s system), so a 2-core machine needs about 40 minutes. The minutes a run below are wall times of each run in that run (from the time stamps of its logs), one run a core.
+Each ngspice run is one thread at reltol = 1e-4. Every bench integrates with gear, except closed_loop and mismatch, which hold only the clock generator's logic, check that it chops through their whole window, and take half the time with trapezoidal integration. In the run of commit 22eb0e7 on 8 cores, `make check` took 45.0 minutes and 156.4 CPU-minutes (9275.4 s user, 110.6 s system), so a 2-core machine needs about 80 minutes. The minutes a run below are wall times of each run in that run (from the time stamps of its files), one run a core.
 
 | Bench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|
-| wakeup | 3 corners and fast at -40 C | 3.7 to 4.3 | 15.6 |
-| closed_loop | 3 corners | 4.4 to 4.7 | 13.8 |
-| mismatch | 10 samples at tt | 1.2 to 1.3 | 12.2 |
-| powerdown | 3 corners at 85 C | 2.5 | 7.5 |
-| function | tt | 4.6 | 4.6 |
-| power | tt | 3.0 | 3.0 |
-| model (block runs, chopped transient, model in Icarus) | 3 corners | 0.8 to 1.0 | 2.7 |
-| en_pulse | 3 corners | 0.8 to 0.9 | 2.6 |
-| seq_cells | 3 corners | 0.4 to 0.5 | 1.3 |
-| flow (stock OpenROAD flow on the sequencer) | once | 0.8 | 0.8 |
-| clkgen | 3 corners | 0.2 to 0.3 | 0.8 |
-| stability, noise, startup, switches, sumbal, en_filter, logic | 3 corners each, logic once | 0.1 or less | 0.5 |
-| faults of signoff/halec.toml (the bias rebuilt and startup at 3 corners, the capacitor array rebuilt and the model at 3 corners, logic) | once | 2.1 in all | 2.1 |
+| closed_loop | 3 corners | 9.1 to 9.6 | 28.0 |
+| wakeup | 3 corners and fast at -40 C | 4.3 to 8.1 | 27.4 |
+| wake_cm (two macros in one deck) | 3 corners | 6.9 to 9.4 | 25.0 |
+| mismatch | 10 samples at tt | 2.1 to 2.4 | 22.8 |
+| powerdown | 3 corners at 85 C | 3.5 to 4.2 | 11.4 |
+| servo_static, servo_wakeup, servo_window, servo_corner, servo_powerdown (signoff/halec_servo.toml) | tt | 4.7 to 8.9 | 33.8 |
+| function | tt | 7.4 | 7.4 |
+| power | tt | 6.0 | 6.0 |
+| en_pulse | 3 corners | 1.4 to 1.8 | 5.0 |
+| seq_cells, clkgen | 3 corners each | 0.4 to 0.8 | 3.6 |
+| stability, noise, noise_servo, startup, switches, sumbal, en_filter, headroom (11 corners) | | 0.4 or less | 1.9 |
 
-The rest is the build (the gm/ID sweeps, the sequencer's synthesis and flow, every cell's layout and extraction, the macro and its views), signoff/halec_core.toml (DRC, LVS, LEF and extraction of 13 cells and two layout faults, each of which builds the layout again), signoff/halec_crossings.toml (the noise bench at tt, X5 and X6) and pytest. This machine ran the same benches about three times faster than the one of the run of commit 70a5678, where closed_loop took 12.2 to 13.7 minutes a run and the whole check 185 CPU-minutes; a closed_loop run at tt alone took 4.1 minutes here on the decks of commit bf761d6, which are those of 70a5678, so we put the difference down to the machine.
+The rest is the build (the gm/ID sweeps, the sequencer's synthesis and flow, every cell's layout and extraction, the macro and its views), the model and logic benches, the faults of signoff/halec.toml (260 s) and signoff/halec_core.toml (79 s), the DRC, LVS and extraction of 13 cells, and pytest (424 tests, 3.2 minutes). The same benches ran about twice as long a run as in the run of commit 7d5765c (closed_loop 9.1 to 9.6 against 4.4 to 4.7 minutes on unchanged decks), because up to eight runs shared the machine here.
 
 ## Open items
 
-signoff/pending is empty: every row of the specification and every own row is met at every corner, and every part is built. What the benches do not yet show:
+signoff/pending lists what is open: the DC servo's power-down current (a row of signoff/halec_servo.toml, missed), the servo as a part not yet built into the macro, and the second gain range, not built. Every row of the specification and every own row of the amplifier is met at every corner. What the benches do not yet show:
 
-- The whole-macro benches join the blocks' own extractions. The wiring between the blocks is simulated only once, at tt, by `make wiring` (doc/wiring.md), where it adds 0.70 % to power_active and 0.21 % or less to every other row.
-- Both noise rows are estimates from .noise with the switches static, because ngspice has no periodic noise analysis. The highest at any corner or crossing is 49.4 nV/rtHz at 1 Hz at X6 (doc/crossings.md), inside the 51 nV/rtHz that leaves 15 % to the limit.
-- The headroom row reads operating points and so runs on the schematic alone (signoff/halec_blocks.toml).
-- The model reads 0.34 to 0.63 % above the transistors, and carries no chopper spikes, ripple or output swing limit (it clips at the supply).
-- The macro has no Liberty view, so the integration top treats it as an untimed black box, and `make integration` is not run in CI. The LEF's antenna areas count the transistors on each pin's own net, so the gates behind the en filter's resistor are left out.
+- The DC servo is a first cut beside the core, on the schematic at tt (see DC servo above). Its layout, its place in the macro, its control's netlist through the flow, and its rows on the extraction are not built. At slow and fast its slow transfer switch leaves up to 66 mV of standing output, and its analog part draws microamperes in power-down.
+- The servo's control in this tree walks the coarse code one step every 64 ticks after ready when the offset has moved while powered down (2 to 4 s for 300 mV in the ecg_servo record). A control that searches again at such a wake-up instead, before ready, and never steps the code after ready, was written and passes its own bench (164 checks) and the model's tests, but the record checker does not yet judge that behaviour, so it is not in this tree.
+- The whole-macro benches join the blocks' own extractions. The wiring between the blocks is simulated only by `make wiring` (doc/wiring.md), which was last run on commit 945657e, before the vcm_in follower and the pins on the track grid.
+- Both noise rows are estimates from .noise with the switches static, because ngspice has no periodic noise analysis.
+- The headroom row reads operating points by instance path. When signoff simulates a block from its extraction it writes those paths in the deck in a form that ngspice does not find (xstage1.xmtail1_msky130_fd_pr__pfet_01v8 for xstage1.xmtail1.msky130_fd_pr__pfet_01v8; a trial run at tt stopped on "no such device or model name"), so the row runs in signoff/halec_blocks.toml on the schematic, at tt, slow, fast and the eight skewed corners. The same deck run outside signoff with every block's extraction in place of the schematics gave 50.78 mV at sf, 1.62 V, 85 C, passives low as its least (R27).
+- In doc/crossings.md the summing-node balance bench finds no operating point at X4 (ss, 1.62 V, -40 C, passives low) since the vcm_in follower was added, with gmin at 1e-16; the row is judged at 85 C in CI, where it converges at every corner. This entry stays in the table as a miss.
+- The model reads 0.34 to 0.62 % above the transistors, and carries no chopper spikes, ripple or output swing limit (it clips at the supply).
+- The macro has no Liberty view, so the integration top treats it as an untimed black box, and `make integration` is not run in CI. The LEF's antenna areas count the transistors on each pin's own net, so the gates behind the en filter's resistor are left out. The top's grid lands 76 via4 cuts on the macro's supply pins inside its outline, and none elsewhere in it.
 - The removal check from en to the sequencer's clears is waived in flow/halec_seq.sdc, for the reason written there (en is synchronised, and every register but the synchroniser's first stage takes its own reset value at the edge that coincides with en's rise).

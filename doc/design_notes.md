@@ -230,3 +230,5 @@ The model (model/halec_model.sv) treats the chopped loop at baseband as a capaci
 
 **The bias gained a port.** halec_bias now takes rst_sum, and noise_servo, servo_corner and servo_window stopped with "too few parameters" until they passed it (vss in the noise bench, as benches/noise.sp does).
 
+
+**No operating point for the summing-node balance at X4.** Since the vcm_in follower and the resized replica went into halec_bias, the sumbal bench finds no operating point at X4 (ss, 1.62 V, -40 C, passives low): dynamic and true gmin stepping and source stepping all fail with gmin at 1e-16 (make crossings, every block's extraction, and the same on the schematic). A starting point for the follower's inner nodes (.nodeset to 0 V) and tying the follower on did not help, so its cause is not yet known. The row is judged at 85 C in CI, where the bench converges at tt, slow and fast and the balance is 4e-6 mV or less. The entry stays in doc/crossings.md as a miss.
