@@ -216,7 +216,7 @@ Each ngspice run is one thread at reltol = 1e-4. Every bench integrates with gea
 | seq_cells, clkgen | 3 corners each | 0.4 to 0.8 | 3.6 |
 | stability, noise, noise_servo, startup, switches, sumbal, en_filter, headroom (11 corners) | | 0.4 or less | 1.9 |
 
-The rest is the build (the gm/ID sweeps, the sequencer's synthesis and flow, every cell's layout and extraction, the macro and its views), the model and logic benches, the faults of signoff/halec.toml (260 s) and signoff/halec_core.toml (79 s), the DRC, LVS and extraction of 13 cells, and pytest (424 tests, 3.2 minutes). The same benches ran about twice as long a run as in the run of commit 7d5765c (closed_loop 9.1 to 9.6 against 4.4 to 4.7 minutes on unchanged decks), because up to eight runs shared the machine here.
+The rest is the build (the gm/ID sweeps, the sequencer's synthesis and flow, every cell's layout and extraction, the macro and its views), the model and logic benches, the faults of signoff/halec.toml (260 s) and signoff/halec_core.toml (79 s), the DRC, LVS and extraction of 13 cells, and pytest (424 tests, 3.2 minutes). The same benches ran about twice as long a run as in the run of commit 7d5765c (closed_loop 9.1 to 9.6 against 4.4 to 4.7 minutes on unchanged decks), which we put down to up to eight runs sharing the machine here.
 
 ## Open items
 
