@@ -6,16 +6,16 @@ Each record (tests/cases/, made by scripts/ecg_records.py) holds P, QRS and T wa
 
 ## Checks
 
-The model states a gain of 40.0486 V/V and a bandwidth of 6907.2 Hz (time constant 23.0 us), and it clips vout_diff at +/-1.80 V. The servo states a coarse step of 11.25 mV and a fine window whose narrower side lies 7.32 mV from the middle, both referred to the input. Each burst is judged from its use time until en falls, where the use time is:
+The model states a gain of 40.0486 V/V and a bandwidth of 6907.6 Hz (time constant 23.0 us), and it clips vout_diff at +/-1.80 V. The servo states a coarse step of 11.25 mV and a fine window whose narrower side lies 7.32 mV from the middle, both referred to the input. Each burst is judged from its use time until en falls, where the use time is:
 
-- at the first wake-up, clk_ref tick 56 after en rises, four ticks after the acquisition, which must end on tick 52 exactly;
+- at the first wake-up, clk_ref tick 58 after en rises, four ticks after the acquisition, which must end on tick 54 exactly;
 - at a later wake-up, 500 us after en rises, or 500 us after the last coarse step if the held code no longer fits and the servo walks it. Such a walk must move one unit at a time toward the burst's offset, and must leave at least 0.5 s of the burst to judge.
 
 From the use time on, every row must meet |vout_diff - 40 (vin_diff - servo)| <= bound, where servo is the correction and the bound adds these terms on the amplified input vin_diff - servo:
 
 - the gain's distance from 40 times its magnitude (0.0486 times);
 - 40 times the record's largest slope next to the row, times the time constant plus the testbench's 10 us input step (the lag of a one-pole loop behind a ramp);
-- 40 times the model's offset (-0.50 uV) and six sigma of its noise (38.7 nV/rtHz over pi/2 times the bandwidth);
+- 40 times the model's offset (-0.51 uV) and six sigma of its noise (38.7 nV/rtHz over pi/2 times the bandwidth);
 - 1 % of 40 times its magnitude, the wake-up row's settling, decaying with the time constant from the use time on.
 
 The mean of vin_diff - servo over the judged rows must lie inside the fine window, which shows that the servo has taken the offset. A record also fails when ready is not high by 500 us after en rises, when ready rises on any clk_ref tick but 15, when a later wake-up runs an acquisition (the held code was lost), when a used row reaches the output swing, or when vout_diff or ready is not zero while en is low. A factor of 2 in gain or a reversed sign exceeds the bound by about 40 times.
@@ -24,11 +24,11 @@ The mean of vin_diff - servo over the judged rows must lie inside the fine windo
 
 | Record | Length | Bursts | Electrode offsets | ready tick | Wake-up | Acquisition ends | Coarse steps at later wake-ups | Last step after en | Judged | Worst residue | Gain (fit) | Worst error | Its bound | Error over bound | Peak output | Clipped rows | CPU | Verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ecg_resting | 12.0 s | 3 | +15.0, -0.5, -4.4 mV | 15 | 440.1 us | tick 52 | 1, 0 | 0.486 s, - | 3.34, 3.09, 3.16 s | -0.460 mV | 40.057 to 40.111 V/V | -0.998 mV | 1.187 mV | 0.84 | 160 mV | 0 | 2.5 min | pass |
-| ecg_exercise | 12.0 s | 4 | -15.0, +3.0, +6.3, +1.1 mV | 15 | 452.1 us | tick 52 | 1, 0, 0 | 0.341 s, -, - | 2.31, 1.91, 2.49, 2.54 s | -0.741 mV | 40.040 to 40.062 V/V | -0.950 mV | 1.245 mV | 0.76 | 219 mV | 0 | 2.5 min | pass |
-| ecg_reversed | 10.0 s | 3 | +3.0, +14.0, -11.5 mV | 15 | 455.3 us | tick 52 | 1, 2 | 0.193 s, 0.582 s | 2.70, 2.61, 1.82 s | +0.361 mV | 40.031 to 40.042 V/V | -0.688 mV | 1.062 mV | 0.65 | 118 mV | 0 | 2.1 min | pass |
-| ecg_short | 1.5 s | 2 | +14.9, +10.0 mV | 15 | 452.9 us | tick 52 | 0 | - | 0.56, 0.52 s | -2.600 mV | 40.044 to 40.057 V/V | -0.985 mV | 1.224 mV | 0.81 | 200 mV | 0 | 0.3 min | pass |
-| ecg_servo | 24.0 s | 4 | +300.0, +0.0, -300.0, +0.0 mV | 15 | 447.7 us | tick 52 | 27, 27, 27 | 2.121 s, 4.053 s, 2.099 s | 5.21, 3.29, 0.88, 3.56 s | +1.454 mV | 40.037 to 40.046 V/V | +0.665 mV | 0.991 mV | 0.67 | 158 mV | 0 | 5.3 min | pass |
+| ecg_resting | 12.0 s | 3 | +15.0, -0.5, -4.4 mV | 15 | 440.1 us | tick 54 | 1, 0 | 0.488 s, - | 3.34, 3.09, 3.16 s | -0.450 mV | 40.055 to 40.112 V/V | +0.664 mV | 0.992 mV | 0.67 | 160 mV | 0 | 3.1 min | pass |
+| ecg_exercise | 12.0 s | 4 | -15.0, +3.0, +6.3, +1.1 mV | 15 | 452.1 us | tick 54 | 1, 0, 0 | 0.338 s, -, - | 2.31, 1.91, 2.49, 2.54 s | -0.743 mV | 40.039 to 40.062 V/V | -0.998 mV | 1.155 mV | 0.86 | 219 mV | 0 | 2.4 min | pass |
+| ecg_reversed | 10.0 s | 3 | +3.0, +14.0, -11.5 mV | 15 | 455.3 us | tick 54 | 1, 2 | 0.190 s, 0.593 s | 2.70, 2.62, 1.81 s | +0.350 mV | 40.035 to 40.043 V/V | -0.688 mV | 1.063 mV | 0.65 | 118 mV | 0 | 2.3 min | pass |
+| ecg_short | 1.5 s | 2 | +14.9, +10.0 mV | 15 | 452.9 us | tick 54 | 0 | - | 0.56, 0.52 s | -2.599 mV | 40.047 to 40.057 V/V | -1.048 mV | 1.155 mV | 0.91 | 200 mV | 0 | 0.3 min | pass |
+| ecg_servo | 24.0 s | 4 | +300.0, +0.0, -300.0, +0.0 mV | 15 | 447.7 us | tick 54 | 27, 27, 27 | 2.119 s, 4.053 s, 2.039 s | 5.21, 3.29, 0.88, 3.62 s | +1.449 mV | 40.038 to 40.045 V/V | +0.664 mV | 0.991 mV | 0.67 | 158 mV | 0 | 5.1 min | pass |
 
 ## Failures
 
