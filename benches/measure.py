@@ -503,19 +503,24 @@ BENCHES = {"closed_loop": closed_loop, "mismatch": mismatch, "wakeup": wakeup, "
            "en_filter": en_filter, "wake_cm": wake_cm}
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: measure.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+def run(argv, benches, program):
+    """Measures the bench named by argv[1] in signoff's run folder and prints its figures; the exit status of a post."""
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: {program} {{{'|'.join(benches)}}}", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        figures = BENCHES[argv[1]](folder)
+        figures = benches[argv[1]](folder)
     except MeasureError as error:
-        print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
+        print(f"{program} {argv[1]}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    return run(argv, BENCHES, "measure.py")
 
 
 if __name__ == "__main__":

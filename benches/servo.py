@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 """Figures of the DC servo benches, taken from the waveforms that each deck writes with wrdata."""
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import (CHOP_PERIOD, MACRO_LOGIC, POWERDOWN_WINDOW, MeasureError, chopping, edge_time,  # noqa: E402
+from measure import (CHOP_PERIOD, MACRO_LOGIC, POWERDOWN_WINDOW, MeasureError, chopping, edge_time, run,  # noqa: E402
                      mean_over, read_wrdata, ready_tick, settling_time, supply, trailing_mean)
 
 STEP_V = 1e-3
@@ -183,18 +182,7 @@ BENCHES = {"servo_static": servo_static, "servo_corner": servo_corner, "servo_wi
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: servo.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = BENCHES[argv[1]](folder)
-    except MeasureError as error:
-        print(f"servo.py {argv[1]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run(argv, BENCHES, "servo.py")
 
 
 if __name__ == "__main__":
