@@ -220,7 +220,7 @@ The rest is the build (the gm/ID sweeps, the sequencer's synthesis and flow, eve
 
 ## Open items
 
-signoff/pending lists what is open: the DC servo's power-down current (a row of signoff/halec_servo.toml, missed), the servo as a part not yet built into the macro, and the second gain range, not built. Every row of the specification and every own row of the amplifier is met at every corner. What the benches do not yet show:
+signoff/pending lists what is open: the DC servo's power-down current (a row of signoff/halec_servo.toml, missed), the summing-node balance at the crossing X4 (no operating point, outside CI), the servo as a part not yet built into the macro, and the second gain range, not built. Every row of the specification and every own row of the amplifier is met at every corner. What the benches do not yet show:
 
 - The DC servo is a first cut beside the core, on the schematic at tt (see DC servo above). Its layout, its place in the macro, its control's netlist through the flow, and its rows on the extraction are not built. At slow and fast its slow transfer switch leaves up to 66 mV of standing output, and its analog part draws microamperes in power-down.
 - The servo's control in this tree walks the coarse code one step every 64 ticks after ready when the offset has moved while powered down (2 to 4 s for 300 mV in the ecg_servo record). A control that searches again at such a wake-up instead, before ready, and never steps the code after ready, was written and passes its own bench (164 checks) and the model's tests, but the record checker does not yet judge that behaviour, so it is not in this tree.
