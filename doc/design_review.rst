@@ -212,3 +212,8 @@ The macro that gave SIGNOFF PASS with every block drawn was reviewed once more, 
      - friction and risk at integration
      - Outline on the site grid and the metal3 pitch, every signal pin on a metal3 track, pin shapes (purpose 16) and labels for every port, SYMMETRY X Y, antenna gate and diffusion areas per pin from the flat extraction, supply pins only on the metal4 sides of the rings with metal5 blocked elsewhere, and the guard ring tied by 100 via stacks under a metal4 overlay.
      - signoff's lef check and the macro's DRC and LVS in signoff/halec_core.toml; `make integration` (outside CI): 8 of 8 pins on track, no MPL-0002 or DRT-0419, 0 route violations, 76 via4 on the macro's supply pins and none elsewhere inside it
+   * - R30
+     - The datasheet gave no simulator settings for the macro's netlist, and its input resistance without a condition.
+     - wrong figures at integration
+     - An application note names the benches' settings; the resistance is stated for the nominal Cin.
+     - tests/test_datasheet.py

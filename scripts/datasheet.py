@@ -18,6 +18,9 @@ CFB_F = 200e-15
 F_CHOP_HZ = 50e3
 F_REF_HZ = 32768.0
 TICK_US = 1e6 / F_REF_HZ
+# the simulator options of every bench ([spice] options in signoff/halec.toml), named in the application notes
+SIM_OPTIONS = "reltol=1e-4 method=gear"
+SIM_OPTIONS_TEXT = f"reltol = 1e-4 with gear integration (`.options {SIM_OPTIONS}`)"
 
 # Which netlist each bench of signoff/halec.toml simulates. Every block is drawn and each bench simulates the
 # extraction of every block that it uses, the blocks joined by the schematic of the levels above them.
@@ -349,13 +352,15 @@ def datasheet(rows, run, csv_path, spikes, records, with_model, offsets=None):
         f"The input chopper swaps the electrode sides of the two input capacitors at every clk_chop edge, while "
         f"the loop holds the summing nodes still. Each swap moves a charge of Cin times the differential input "
         f"voltage through the electrodes, twice a chopper period, so the electrodes see a mean current of "
-        f"2 f_chop Cin vin_diff. The differential input resistance is therefore about "
-        f"1 / (2 f_chop Cin) = 1 / (2 x 50 kHz x 8 pF) = {rin / 1e6:.2f} MOhm. It loads the electrode "
-        f"resistance like a divider: with 2 kOhm on each side the gain falls by 4 kOhm / {rin / 1e6:.2f} MOhm, "
-        f"or {4e3 / rin * 100:.2f} %, which the gain figures above already hold ({gain_least:.2f} to "
-        f"{gain_greatest:.2f} V/V). An electrode of 100 kOhm on each side would lower the gain by about "
-        f"{200e3 / (rin + 200e3) * 100:.0f} %. A 10 mV electrode offset draws {2 * F_CHOP_HZ * CIN_F * 10e-3 * 1e9:.0f} nA "
-        f"on average. The input switches' on-resistance is {ron_least:.2f} to {ron_greatest:.2f} kOhm over the "
+        f"2 f_chop Cin vin_diff. For the nominal Cin the differential input resistance is therefore about "
+        f"1 / (2 f_chop Cin) = 1 / (2 x 50 kHz x 8 pF) = {rin / 1e6:.2f} MOhm, and a 10 mV electrode offset "
+        f"draws {2 * F_CHOP_HZ * CIN_F * 10e-3 * 1e9:.0f} nA on average. The resistance is lower where Cin is "
+        f"larger (the high-capacitance corner and the input plates' parasitic capacitance), and the electrode "
+        f"current higher in proportion. The resistance loads the electrodes like a divider: with 2 kOhm on each "
+        f"side the gain falls by about 4 kOhm / {rin / 1e6:.2f} MOhm, or {4e3 / rin * 100:.2f} %, which the gain "
+        f"figures above already hold ({gain_least:.2f} to {gain_greatest:.2f} V/V). An electrode of 100 kOhm on "
+        f"each side would lower the gain by about {200e3 / (rin + 200e3) * 100:.0f} % for the nominal Cin, and by "
+        f"more where Cin is larger. The input switches' on-resistance is {ron_least:.2f} to {ron_greatest:.2f} kOhm over the "
         f"corners ({source_of('input_switch_ron')}, {run}). The common-mode input impedance is capacitive, "
         "because a common-mode voltage moves no charge when the sides are swapped.",
         "",
@@ -412,6 +417,11 @@ def datasheet(rows, run, csv_path, spikes, records, with_model, offsets=None):
     text += [
         "## Application notes",
         "",
+        f"- Simulate the macro's transistor netlist in ngspice at {SIM_OPTIONS_TEXT}, with clk_ref, clk_chop and "
+        "en sources whose edges the time step resolves. The project's whole-macro benches write each 2 ns edge of "
+        "those sources as ten linear pieces of 0.2 ns (benches/clocks.inc), so ngspice puts a breakpoint at every "
+        "piece. At ngspice's default settings (reltol = 1e-3, trapezoidal integration) the sequencer's "
+        "flip-flops can lose their state at a clk_ref edge.",
         "- en must be low while vdd ramps. The sequencer has no power-on reset of its own, and the weak pull-down "
         "holds a floating en low. A low pulse on en shorter than the en filter's threshold (10 to 25 ns over the "
         "corners) is ignored, and any longer one clears the whole sequencer.",

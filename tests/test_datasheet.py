@@ -1,5 +1,6 @@
 """Tests of the datasheet generator on a small values.csv."""
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -53,7 +54,10 @@ def test_model_rows_are_marked_model(tmp_path):
 
 def test_input_impedance_and_ticks(tmp_path):
     text = build(tmp_path)
-    assert "1.25 MOhm" in text
+    assert "For the nominal Cin the differential input resistance is therefore about" in text
+    assert "= 1.25 MOhm, and a 10 mV electrode offset draws 8 nA on average" in text
+    assert "The resistance is lower where Cin is larger" in text
+    assert "by about 14 % for the nominal Cin, and by more where Cin is larger" in text
     assert "| 15 | ready rises |" in text and "427.2 to 457.8 us" in text
 
 
@@ -147,3 +151,16 @@ def test_summing_node_row(tmp_path):
     # smallest, typical and largest of tt 0.6, slow 7.7 and fast 3.5 mV
     assert "| 0.60 | 0.60 | 7.70 | mV | extracted blocks, CI run of test |" in \
         row_of(build(tmp_path), "Summing nodes against vcm_in at ready")
+
+
+def test_simulator_note_names_the_benches_settings(tmp_path):
+    text = build(tmp_path)
+    note = next(line for line in text.splitlines() if line.startswith("- Simulate the macro's transistor netlist"))
+    assert "reltol = 1e-4 with gear integration (`.options reltol=1e-4 method=gear`)" in note
+    assert "can lose their state at a clk_ref edge" in note
+    # the note names the options and the clock edges that the benches use now
+    with open(ROOT / "signoff" / "halec.toml", "rb") as config:
+        assert tomllib.load(config)["spice"]["options"] == datasheet.SIM_OPTIONS
+    clocks = (ROOT / "benches" / "clocks.inc").read_text()
+    assert "2 ns edges" in clocks and "ten linear pieces of 0.2 ns" in clocks
+    assert "2 ns edge of those sources as ten linear pieces of 0.2 ns (benches/clocks.inc)" in note
